@@ -1,0 +1,62 @@
+# Slice generator
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+from driverslice import names
+from driverslice.rules import load_rules
+from driverslice.slices import SLICES, build_slice
+from driverslice.template import build_template
+
+CELLS = ("slice_inv_x4", "slice_tap", "slice_rail")
+
+
+def write_gds(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    # Keep the output byte-identical between runs
+    options.gds2_write_timestamps = False
+    options.select_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path, options)
+
+
+def generate(cells, out_dir, prefix="", pad="sg13g2_IOPadInOut4mA", kit_name=None):
+    names.check_prefix(prefix)
+    written = [prefix + cell for cell in cells]
+    names.check_names(written, kit_name)
+
+    rules = load_rules()
+    template = build_template(rules, pad, kit_name)
+    paths = []
+    for cell_name in cells:
+        layout, cell = build_slice(cell_name, template, prefix + cell_name)
+        path = os.path.join(out_dir, f"{prefix}{cell_name}.gds")
+        write_gds(layout, cell, path)
+        print(f"gds: {path} ({template.width} x {template.height} um)")
+        paths.append(path)
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="driverslice-gds")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
+    parser.add_argument("--pad", default="sg13g2_IOPadInOut4mA")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in SLICES]
+    if unknown:
+        parser.error("unknown slice: " + ", ".join(unknown))
+    try:
+        generate(args.cells, args.out, args.prefix, args.pad)
+    except (ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
