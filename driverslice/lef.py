@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 from driverslice import kit
+from driverslice.cdl import CdlError, read_pininfo
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -15,24 +16,6 @@ OBS_LAYERS = ("metal1", "metal2", "metal4")
 
 class LefError(Exception):
     pass
-
-
-def read_pininfo(cdl_path, cell):
-    """Pin order and directions from the hand-written CDL."""
-    ports = directions = None
-    with open(cdl_path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) > 1 and words[0].upper() == ".SUBCKT" and words[1] == cell:
-                ports = words[2:]
-            elif ports is not None and words and words[0].upper() == "*.PININFO":
-                directions = dict(word.split(":") for word in words[1:])
-                break
-    if ports is None:
-        raise LefError(f"no .SUBCKT {cell} in {cdl_path}")
-    if directions is None or set(directions) != set(ports):
-        raise LefError(f"*.PININFO of {cell} in {cdl_path} does not list exactly its ports")
-    return ports, directions
 
 
 def fmt(value):
@@ -140,15 +123,17 @@ def write_lef(gds_path, cdl_path, lef_path, cell_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="driverslice-lef")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--cdl", default="cells")
+    parser.add_argument("--cdl", default="build/cdl")
     parser.add_argument("--out", default="build/lef")
+    parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
         for cell in args.cells:
-            write_lef(os.path.join(args.gds, f"{cell}.gds"), os.path.join(args.cdl, f"{cell}.cdl"),
-                      os.path.join(args.out, f"{cell}.lef"), cell)
-    except (LefError, OSError, RuntimeError) as error:
+            name = args.prefix + cell
+            write_lef(os.path.join(args.gds, f"{name}.gds"), os.path.join(args.cdl, f"{name}.cdl"),
+                      os.path.join(args.out, f"{name}.lef"), name)
+    except (LefError, CdlError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from driverslice.lef import read_pininfo
+from driverslice.cdl import CdlError, read_pininfo
 
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
@@ -37,8 +37,9 @@ def model(cell, cdl_path, name=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="driverslice-verilog")
-    parser.add_argument("--cdl", default="cells")
+    parser.add_argument("--cdl", default="build/cdl")
     parser.add_argument("--out", default="build/verilog")
+    parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
@@ -46,9 +47,15 @@ def main(argv=None):
         if cell not in FUNCTIONS:
             print(f"error: no function for {cell}", file=sys.stderr)
             return 1
-        path = os.path.join(args.out, f"{cell}.v")
+        name = args.prefix + cell
+        path = os.path.join(args.out, f"{name}.v")
+        try:
+            text = model(cell, os.path.join(args.cdl, f"{name}.cdl"), name)
+        except CdlError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         with open(path, "w") as handle:
-            handle.write(model(cell, os.path.join(args.cdl, f"{cell}.cdl")))
+            handle.write(text)
         print(f"verilog: {path}")
     return 0
 

@@ -1,0 +1,3 @@
+MACRO pad_a
+    CLASS PAD INOUT ;
+END pad_a

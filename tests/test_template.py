@@ -1,0 +1,60 @@
+# Template and slice tests
+import filecmp
+
+import klayout.db as db
+import pytest
+
+from driverslice import kit
+from driverslice.build import generate
+from driverslice.template import MAX_TRACKS, TRACK
+
+
+def test_height_is_whole_tracks_within_the_limit(template):
+    assert template.tracks <= MAX_TRACKS
+    assert template.height == pytest.approx(template.tracks * TRACK)
+
+
+def test_width_is_the_pad_pitch(template):
+    assert template.width == 80.0
+
+
+def test_pad_band_clears_the_inout_nwell(template, rules):
+    # Pad NWell reaches 0.62 um past the edge; another net needs NW.b1 beyond it
+    assert template.edge["nwell"].value == pytest.approx(0.62 + rules["NW.b1"])
+    assert template.y["nwell"] >= template.edge["nwell"].value
+    assert template.height - template.y["nwell_top"] >= template.edge["nwell"].value
+
+
+def test_side_setbacks_are_half_the_rule(template, rules):
+    assert template.side["nwell"].value == pytest.approx(rules["NW.b"] / 2)
+    assert template.side["psd"].value == pytest.approx(rules["pSD.b"] / 2)
+
+
+def test_rail_vias_keep_clear_of_pin_columns(template, rules):
+    for x in template.rail_via_sites():
+        for name in template.columns:
+            left, right = template.column_box(name)
+            assert x + 0.145 + rules["M2.b"] <= left or x - 0.145 - rules["M2.b"] >= right
+
+
+def test_two_generations_are_byte_identical(tmp_path):
+    first = generate(["slice_inv_x4", "slice_rail"], str(tmp_path / "one"))
+    second = generate(["slice_inv_x4", "slice_rail"], str(tmp_path / "two"))
+    for one, two in zip(first, second):
+        assert filecmp.cmp(one, two, shallow=False)
+
+
+def test_slice_labels_sit_on_their_metal(tmp_path):
+    path = generate(["slice_inv_x4"], str(tmp_path))[0]
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.top_cell()
+    layers = kit.layers()
+    found = set()
+    for key in ("metal2", "metal3"):
+        metal = db.Region(cell.shapes(layout.layer(*layers[key])))
+        for shape in cell.shapes(layout.layer(*layers[key + "_text"])).each():
+            point = shape.text.trans.disp
+            assert metal.interacting(db.Region(db.Box(point, point + db.Vector(1, 1)))).count() == 1
+            found.add(shape.text.string)
+    assert found == {"A", "Y", "c2p_en", "p2c", "VDD", "VSS"}
