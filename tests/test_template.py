@@ -58,3 +58,27 @@ def test_slice_labels_sit_on_their_metal(tmp_path):
             assert metal.interacting(db.Region(db.Box(point, point + db.Vector(1, 1)))).count() == 1
             found.add(shape.text.string)
     assert found == {"A", "Y", "c2p_en", "p2c", "VDD", "VSS"}
+
+
+@pytest.mark.parametrize("tops", [(0.62, 0.30), (0.30, 0.62)])
+def test_pad_band_takes_the_larger_reach_in_either_order(rules, tops):
+    from driverslice.pads import PadEdge
+    from driverslice.template import edge_setbacks
+    edges = [PadEdge("pad_one", (31, 0), (0, -1, 5, tops[0])), PadEdge("pad_two", (31, 0), (10, -1, 15, tops[1]))]
+    band = edge_setbacks(rules, edges)
+    assert band["nwell"].value == pytest.approx(0.62 + rules["NW.b1"])
+    assert band["nwell"].rule == "NW.b1"
+
+
+def test_pad_band_falls_back_to_half_the_rule(rules):
+    from driverslice.template import edge_setbacks
+    assert edge_setbacks(rules, [])["metal1"].value == pytest.approx(rules["M1.e"] / 2)
+
+
+def test_height_just_past_the_track_limit_stops(rules, template, monkeypatch):
+    from driverslice import template as module
+    monkeypatch.setattr(module, "MAX_TRACKS", template.tracks)
+    module.Template(rules, template.pads)
+    monkeypatch.setattr(module, "MAX_TRACKS", template.tracks - 1)
+    with pytest.raises(module.TemplateError, match="more than"):
+        module.Template(rules, template.pads)

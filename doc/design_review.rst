@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added the last three cases of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - ``slice_oen`` is stacked on ``slice_inv_x4``. The upper VDD strap can reach the pad's Metal3 ``vdd`` (pad y = 160 to 178 um) only across the full-width Metal3 VSS strap of the lower slice, and the pad's Metal4 at that edge is ``vss``. The upper VDD floats and LVS of the pair fails.
+     - high
+     - Every slice has a Metal4 VDD spine and a Metal4 VSS spine at fixed x from the lower to the upper edge, each tied to its strap by Via3, so stacked slices join their supplies by abutment. The spines are drawn by ``driverslice/template.py``.
+     - ``signoff`` ``lvs`` on ``slice_array`` with a column of three slices and no ``joined`` port. Not built yet.
+   * - A 12-track slice is placed beside a 20-track one. A rail that runs to x = 80 um then meets inner shapes or the other supply's rail of the neighbour (M1.b, or a VDD to VSS short).
+     - high
+     - Every slice has the same height, with the rails and straps at fixed heights (``driverslice/template.py``).
+     - ``signoff`` ``drc`` and ``lvs`` on ``slice_array``. Not built yet.
+   * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
+     - high
+     - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. The whole pad is simulated only under ``make corners``.
+     - Each timing bench in ``signoff run`` at tt and ss. Not built yet.
+   * - A plain bench deck that includes the pad stops with "no .subckt sg13g2_IOPadInOut4mA", because ``signoff`` removes every ``sg13g2_`` subcircuit from such a deck and supplies only the standard cells.
+     - high
+     - Timing benches are command benches. Their script writes the deck with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, the extracted netlist of the kit cell and the pad subcircuits. The first bench is run with ``signoff sim`` before the others are written.
+     - ``signoff sim`` of the first bench, then ``signoff run``. Not built yet.
+   * - A merged GDS that holds whole kit pads cannot pass. A bare ``sg13g2_IOPadInOut4mA`` gives M1.d (2), M1.e (6), LU.d (2) and LU.d1 (2) in the kit's DRC. In LVS, Magic extracts none of its 8 ``sg13_hv_nmos``, its diodes or its ``rppd``, and finds ``iovdd`` and ``iovss`` open.
+     - high
+     - The demonstrator has a separate sign-off configuration (kind analog). The markers and LVS gaps of the pads stand as pending rows with the measured reason. The project's pad-junction check gates instead. It allows no marker outside the pads or within 2 um of a slice, and requires every slice pin and spine to connect to its pad pin or supply.
+     - ``make check-ring`` and the pending rows. Not built yet.
+   * - A signed figure passes or fails by its sign. At tt the delay falls by 0.063 ps per mV of VDD, so a signed ``dvdd_ps_per_mv`` meets a lone maximum only by being negative, which ``signoff`` fails. A signed mismatch ratio can change sign and pass any maximum.
+     - medium
+     - Every figure is a magnitude, and the worst edge is the one with the larger magnitude.
+     - Tests of the worst-edge picker with unequal values in both orders. Not built yet, because the benches are not written.
+   * - A via stack deleted in the template goes unnoticed when the rail-via check takes its expected count from the template, because the expected and the drawn count fall together.
+     - medium
+     - The expected counts come from a committed table in ``tests/cases/``, never from the generator. The check counts Via1, Via2 and Via3.
+     - The ``rail_via_deleted`` fault. Not built yet, and neither is the rail-via check.
+   * - Reading the pitch from every macro of the kit's LEF stops every generation, because the fillers are 1 to 50 um wide and the corner is 180 um wide, so the macros never agree.
+     - medium
+     - The pitch comes only from the ``CLASS PAD INPUT``, ``OUTPUT``, ``INOUT`` and ``POWER`` macros. The demonstrator places pads edge to edge, and filler slots are left to a later release.
+     - ``tests/test_pads.py``. Its test ``test_kit_pitch_ignores_fillers_and_corner`` reads the kit's LEF and finds the pitch from the pad classes only. Other tests there cover a missing pad, a garbled LEF, pads that disagree on the pitch and the kit name ``nokit``.
+   * - ``sg13g2_IOPadIn`` has ``p2c`` at x = 39.975 um, not 59.975 um, so the default ``slice_rxbuf`` meets no pad metal there, and a slice redrawn for that pad would take the name of the default one.
+     - medium
+     - The library is drawn for the pin columns of the InOut pads. A slice drawn for another pad takes that pad's columns, a name suffix and its own views.
+     - The cell-name check and the demonstrator's net trace. The name suffix and the demonstrator are not built yet. The cell-name check (``driverslice/names.py``, ``tests/test_names.py``) compares written names with the kit's cell names only.
+   * - A secondary clamp on ``p2c`` protects nothing. The node is driven by a 1.2 V inverter inside ``sg13g2_LevelDown``, behind the pad's ``rppd`` and diodes, so no ESD event reaches it, and an undershoot of 0.8 V is a state that this inverter cannot produce.
+     - medium
+     - ``slice_esd2`` clamps the ``padres`` column of ``sg13g2_IOPadAnalog``, after the kit's ``rppd``, and states a signal range of 0 to 1.2 V.
+     - The ``dc_esd2`` bench. Not built yet, and neither is ``slice_esd2``.
+   * - The planted case of a prefix that recreates a kit cell name cannot be built. No name among the 1,736 cells of the kit's four GDS libraries ends in a name that the generator writes.
+     - medium
+     - The cell-name check also refuses a prefix that starts with ``sg13g2_``, ignoring letter case, and the fault plants that prefix instead. The check is in ``driverslice/names.py``, with tests in ``tests/test_names.py``.
+     - The ``prefix_kit_name`` fault. Not built yet. The literal case is a miss, because no kit cell name ends in a name that the generator writes.
+   * - The demonstrator's schematic keeps ``iovss`` and ``vss`` apart, but both tap the same substrate, so Magic extracts one net where the schematic has two.
+     - medium
+     - The schematic joins ``iovss`` to ``vss``, as the kit's gallery netlist does, and gives the reason.
+     - The demonstrator's LVS run. Not built yet.
+   * - A signal short between a slice and its pad would pass. The ring's LVS stands as pending, the pad-junction check looked only for opens, and ``ring_dc`` observes only ``c2p``.
+     - high
+     - The pad-junction check must also fail when any two different signal or supply nets of the merged metal are joined. The only permitted join is ``iovss`` to ``vss``.
+     - Not built yet. Listed in ``signoff/pending`` under ``unbuilt:check:pad_junctions``.
+   * - The data-to-enable skew, measured against the enable path of ``slice_oen`` in a separate bench, describes a column that cannot be built. ``slice_oen`` also buffers the ``c2p`` column, so a data slice above it is in series with its data path.
+     - medium
+     - The skew is measured from the core pins to the pad's ``c2p`` and ``c2p_en`` through the real stack, with the data slice above ``slice_oen``. The kit reference is built the same way, with ``sg13g2_buf_4`` in both paths.
+     - Not built yet. Described under ``unbuilt:bench:timing_inv_x4`` in ``signoff/pending``.
+   * - A prefixed build gives views whose cell names disagree. The GDS cells carry the prefix, but the hand-written CDL, the Liberty and the Verilog do not.
+     - medium
+     - The prefix is applied to the cell names of every delivered view, including a renamed copy of the CDL. A test builds with ``acme_`` and compares the names across the views.
+     - See the test ``tests/test_prefix.py``.
