@@ -36,4 +36,6 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 | LEF | `lef/SLICE.lef` | `make lef`, then `make views` copies it here |
 | Verilog | `verilog/SLICE.v` | `make verilog`, then `make views`; functional models without delays |
 
+A feedthrough is one wire from edge to edge. Its views declare it an input, so that the logic check drives it rather than waiting for a level from it.
+
 The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode from the taps, so these benches see only a device or short between the supplies.
