@@ -90,10 +90,6 @@ class Rules:
     def section(self, name):
         return TABLE[name][1]
 
-    def snap(self, value):
-        grid = self.values["grid"]
-        return round(round(value / grid) * grid, 6)
-
     def snap_up(self, value):
         grid = self.values["grid"]
         steps = value / grid

@@ -2,7 +2,7 @@
 from dataclasses import dataclass, field
 
 from driverslice import pads as pad_reader
-from driverslice.geometry import snap, snap_up
+from driverslice.geometry import cut_edges, snap, snap_up
 from driverslice.primitives import rail_via_stack, tap_strip, via_pad_size
 from driverslice.rules import via_to_rail_keepout
 
@@ -233,7 +233,6 @@ def draw_template(drawing, template, feedthroughs=(), labels=True):
         bottom, top = t.strap(net)
         size = r["V3.a"]
         enclosure = r["V3.c1"]
-        from driverslice.geometry import cut_edges
         for x in cut_edges(left + enclosure, right - enclosure, size, r["V3.b"]):
             for yy in cut_edges(bottom + enclosure, top - enclosure, size, r["V3.b"]):
                 drawing.box("via3", x, yy, x + size, yy + size)
