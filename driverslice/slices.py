@@ -119,7 +119,7 @@ def draw_tap(drawing, template):
     ptap = t.side["ptap"].value
     ntap = t.side["ntap"].value
     for kind, side, bottom, rail in (("ptap1", ptap, y["nmos"], "VSS"), ("ntap1", ntap, y["pmos"], "VDD")):
-        top = tap_strip(drawing, r, kind, side, snap(t.width - side), bottom)
+        tap_strip(drawing, r, kind, side, snap(t.width - side), bottom)
         if kind == "ptap1":
             # Join the implant to the rail's ptap, closer than pSD.b allows apart
             drawing.box("psd", snap(side - r["pSD.c1"]), snap(y["ptap_top"]), snap(t.width - side + r["pSD.c1"]), bottom)
