@@ -4,12 +4,23 @@ CELLS := slice_inv_x4 slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
 
+SETUP := build/setup.txt
+
 all: gds lef verilog extract
 
-gds:
+# Install the package and pytest once for this clone
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	@mkdir -p $(dir $(SETUP))
+	$(PYTHON) -c "import sys, pytest, klayout; print(sys.executable, 'pytest', pytest.__version__, 'klayout', klayout.__version__)" > $@
+	@echo "setup: installed for $$(cat $@)"
+
+gds: $(SETUP)
 	$(PYTHON) -m driverslice.build --out $(BUILD)/gds --prefix "$(PREFIX)" $(CELLS)
 
-cdl:
+cdl: $(SETUP)
 	$(PYTHON) -m driverslice.cdl --out $(BUILD)/cdl --prefix "$(PREFIX)" $(CELLS)
 
 lef: gds cdl
@@ -26,7 +37,7 @@ views: lef verilog
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
 signoff: gds lef verilog
@@ -34,4 +45,4 @@ signoff: gds lef verilog
 
 check: test signoff
 
-.PHONY: all gds cdl lef verilog extract views test signoff check
+.PHONY: all setup gds cdl lef verilog extract views test signoff check

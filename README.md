@@ -11,7 +11,7 @@ make          # builds every view into build/
 make check    # runs the tests and the whole sign-off
 ```
 
-`make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run signoff/driverslice.toml` on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
+The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run signoff/driverslice.toml` on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
 
 `make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), and `make lef verilog PREFIX=acme_` writes the CDL, LEF and Verilog under the same names. A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
 
