@@ -21,13 +21,13 @@ gds: $(SETUP)
 	$(PYTHON) -m driverslice.build --out $(BUILD)/gds --prefix "$(PREFIX)" $(CELLS)
 
 cdl: $(SETUP)
-	$(PYTHON) -m driverslice.cdl --out $(BUILD)/cdl --prefix "$(PREFIX)" $(CELLS)
+	$(PYTHON) -m driverslice.views.cdl --out $(BUILD)/cdl --prefix "$(PREFIX)" $(CELLS)
 
 lef: gds cdl
-	$(PYTHON) -m driverslice.lef --gds $(BUILD)/gds --cdl $(BUILD)/cdl --out $(BUILD)/lef --prefix "$(PREFIX)" $(CELLS)
+	$(PYTHON) -m driverslice.views.lef --gds $(BUILD)/gds --cdl $(BUILD)/cdl --out $(BUILD)/lef --prefix "$(PREFIX)" $(CELLS)
 
 verilog: cdl
-	$(PYTHON) -m driverslice.verilog --cdl $(BUILD)/cdl --out $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
+	$(PYTHON) -m driverslice.views.verilog --cdl $(BUILD)/cdl --out $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
 
 extract: gds
 	signoff extract signoff/driverslice.toml $(CELLS)

@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from driverslice import names
+from driverslice.checks import names
 from driverslice.rules import load_rules
 from driverslice.slices import SLICES, build_slice
 from driverslice.template import build_template

@@ -1,4 +1,4 @@
-# slice_tap abstract, written by driverslice.lef from the built GDS; do not edit
+# slice_tap abstract, written by driverslice.views.lef from the built GDS; do not edit
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,7 +1,7 @@
 # Cell-name check tests
 import pytest
 
-from driverslice import names
+from driverslice.checks import names
 
 
 @pytest.fixture(scope="module")

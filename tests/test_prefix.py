@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from driverslice.build import CELLS, generate
-from driverslice.names import CellNameError
+from driverslice.checks.names import CellNameError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

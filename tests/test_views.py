@@ -6,8 +6,8 @@ import pytest
 
 from conftest import case
 from driverslice.build import generate
-from driverslice.cdl import CdlError, read_pininfo, renamed
-from driverslice.lef import LefError, write_lef
+from driverslice.views.cdl import CdlError, read_pininfo, renamed
+from driverslice.views.lef import LefError, write_lef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -1,4 +1,4 @@
-// slice_inv_x4 functional model, written by driverslice.verilog; do not edit
+// slice_inv_x4 functional model, written by driverslice.views.verilog; do not edit
 `timescale 1ns/1ps
 module slice_inv_x4 (A, Y, c2p_en, p2c);
   input A;

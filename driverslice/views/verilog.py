@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from driverslice.cdl import CdlError, read_pininfo
+from driverslice.views.cdl import CdlError, read_pininfo
 
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
@@ -21,7 +21,7 @@ def model(cell, cdl_path, name=None):
     ports, directions = read_pininfo(cdl_path, name)
     signals = [port for port in ports if port not in SUPPLIES]
     lines = [
-        f"// {name} functional model, written by driverslice.verilog; do not edit",
+        f"// {name} functional model, written by driverslice.views.verilog; do not edit",
         "`timescale 1ns/1ps",
         f"module {name} ({', '.join(signals)});",
     ]

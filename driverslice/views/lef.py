@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 from driverslice import kit
-from driverslice.cdl import CdlError, read_pininfo
+from driverslice.views.cdl import CdlError, read_pininfo
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -69,7 +69,7 @@ def write_lef(gds_path, cdl_path, lef_path, cell_name):
         raise LefError(f"{cell_name}: no label for port " + ", ".join(missing))
 
     lines = [
-        f"# {cell_name} abstract, written by driverslice.lef from the built GDS; do not edit",
+        f"# {cell_name} abstract, written by driverslice.views.lef from the built GDS; do not edit",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

@@ -46,7 +46,7 @@ def write_prefixed(source_dir, out_dir, cells, prefix):
         path = os.path.join(out_dir, f"{prefix}{cell}.cdl")
         with open(path, "w") as handle:
             if prefix:
-                handle.write(f"* {prefix}{cell}: {source} with the prefix {prefix}, written by driverslice.cdl\n")
+                handle.write(f"* {prefix}{cell}: {source} with the prefix {prefix}, written by driverslice.views.cdl\n")
             handle.write(renamed(text, cell, prefix + cell))
         print(f"cdl: {path}")
         paths.append(path)
