@@ -10,6 +10,14 @@ SLICES = {
     "slice_rail": supply.draw_rail,
 }
 
+# Pin column of every signal port, as the LEF and the pad see it
+PORT_COLUMNS = {
+    "slice_inv_x4": {"A": "c2p", "Y": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
+    "slice_nand2_x2": {"A": "c2p", "B": "c2p_en", "Y": "c2p", "p2c": "p2c"},
+    "slice_tap": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
+    "slice_rail": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
+}
+
 
 def build_slice(name, template, cell_name=None, layout=None):
     if name not in SLICES:
