@@ -1,6 +1,6 @@
 # driverslice build
 PYTHON ?= python3
-CELLS := slice_inv_x4 slice_tap slice_rail
+CELLS := slice_inv_x4 slice_nand2_x2 slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
 

@@ -10,7 +10,7 @@ from driverslice.rules import load_rules
 from driverslice.slices import SLICES, build_slice
 from driverslice.template import build_template
 
-CELLS = ("slice_inv_x4", "slice_tap", "slice_rail")
+CELLS = ("slice_inv_x4", "slice_nand2_x2", "slice_tap", "slice_rail")
 
 
 def write_gds(layout, cell, path):

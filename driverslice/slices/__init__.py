@@ -1,11 +1,12 @@
 # Slice registry
 from driverslice import kit
 from driverslice.geometry import Drawing, new_layout
-from driverslice.slices import inverter, supply
+from driverslice.slices import inverter, nand, supply
 from driverslice.slices.common import SliceError
 
 SLICES = {
     "slice_inv_x4": lambda drawing, template: inverter.draw_inverter(drawing, template, inverter.INVERTERS["slice_inv_x4"]),
+    "slice_nand2_x2": lambda drawing, template: nand.draw_nand2(drawing, template, nand.NANDS["slice_nand2_x2"]),
     "slice_tap": supply.draw_tap,
     "slice_rail": supply.draw_rail,
 }

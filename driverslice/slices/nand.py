@@ -1,0 +1,126 @@
+# NAND2 slices
+from dataclasses import dataclass
+
+from driverslice.geometry import snap
+from driverslice.primitives import contact_row, mos_stack, stack_length
+from driverslice.slices.common import SliceError, via1_pad
+from driverslice.template import draw_template, pin_column
+
+
+@dataclass
+class NandSize:
+    nmos_width: float
+    pmos_width: float
+    length: float = 0.13
+
+
+# Two fingers a input, ordered B A A B in both stacks
+NANDS = {
+    "slice_nand2_x2": NandSize(0.72, 1.12),
+}
+
+FEEDTHROUGHS = ("p2c",)
+
+
+def draw_nand2(drawing, template, size):
+    """NAND2 with the A fingers inside and the B fingers outside.
+
+    nmos strips, left to right: VSS, n1, Y, n1, VSS; pmos strips: VDD, Y, VDD, Y, VDD.
+    The A gates share a bar between the rows and the B gates a bar above the pmos
+    stack, so neither bar crosses the other.
+    """
+    t = template
+    r = t.rules
+    y = t.y
+    draw_template(drawing, t, FEEDTHROUGHS)
+    pin_column(drawing, t, "c2p_en", "B", 0, t.height)
+
+    if size.nmos_width > t.nmos_row or size.pmos_width > t.pmos_row:
+        raise SliceError("finger width exceeds the template's device row")
+
+    # Place the stacks left of the c2p column
+    column_left, column_right = t.column_box("c2p")
+    right = snap(column_left - r["Cnt.a"] - 2 * r["M1.b"])
+    left = snap(right - stack_length(r, 4, size.length))
+    if left < t.side["activ"].value:
+        raise SliceError("the stacks do not fit left of the c2p column")
+
+    nmos_bottom = snap(y["nmos_top"] - size.nmos_width)
+    nmos = mos_stack(drawing, r, "sg13_lv_nmos", 4, size.nmos_width, size.length,
+                     left, nmos_bottom, gate_top=y["bar"])
+    pmos = mos_stack(drawing, r, "sg13_lv_pmos", 4, size.pmos_width, size.length,
+                     left, y["pmos"], gate_bottom=y["bar_top"])
+    gates = nmos.gates
+    strips = nmos.strips
+    half = r["Cnt.a"] / 2
+    pad = snap(r["V1.a"] / 2 + r["V2.c1"])
+
+    # A bar between the rows, B fingers run through
+    drawing.box("gatpoly", gates[1], y["bar"], gates[2] + size.length, y["bar_top"])
+    for gate in (gates[0], gates[3]):
+        drawing.box("gatpoly", gate, y["bar"], gate + size.length, y["bar_top"])
+
+    # A contact on the bar, routed on Metal1 to the c2p column
+    contact_row(drawing, r, snap(strips[2] - half - r["Cnt.d"]), snap(strips[2] + half + r["Cnt.d"]),
+                y["bar"], below="gatpoly")
+    bar_centre = snap((y["bar"] + y["bar_top"]) / 2)
+    centre = snap((column_left + column_right) / 2)
+    cut_bottom = snap(y["bar"] + r["Cnt.d"])
+    drawing.box("metal1", strips[2], cut_bottom, centre, snap(cut_bottom + r["Cnt.a"]))
+    via1_pad(drawing, r, centre, bar_centre)
+
+    # B bar above the pmos stack, its contact right of the stack
+    pmos_gate_top = snap(pmos.top + r["Gat.c"])
+    b_bar = snap(pmos_gate_top + r["Gat.b"])
+    b_bar_top = snap(b_bar + r["Gat.a"])
+    vdd_bottom = t.rail("VDD")[0]
+    b_centre_y = snap(vdd_bottom - t.keepout - r["V1.a"] / 2)
+    b_centre_x = snap(strips[4] + half + r["M1.b"] + r["M1.c1"] + half)
+    poly_half = snap(half + r["Cnt.d"])
+    for gate in (gates[0], gates[3]):
+        drawing.box("gatpoly", gate, pmos_gate_top, gate + size.length, b_bar_top)
+    drawing.box("gatpoly", gates[0], b_bar, b_centre_x, b_bar_top)
+    drawing.box("gatpoly", snap(b_centre_x - poly_half), snap(b_centre_y - poly_half),
+                snap(b_centre_x + poly_half), snap(b_centre_y + poly_half))
+    drawing.box("cont", snap(b_centre_x - half), snap(b_centre_y - half), snap(b_centre_x + half),
+                snap(b_centre_y + half))
+    b_column = snap(sum(t.column_box("c2p_en")) / 2)
+    drawing.box("metal1", snap(b_centre_x - half - r["M1.c1"]), snap(b_centre_y - half), b_column,
+                snap(b_centre_y + half))
+    via1_pad(drawing, r, b_column, b_centre_y)
+    if b_bar_top + r["Gat.d"] > y["ntap"]:
+        raise SliceError("the B bar reaches the ntap strip")
+
+    # Outer strips to the rails
+    vss_top = t.rail("VSS")[1]
+    for x in (strips[0], strips[4]):
+        drawing.box("metal1", snap(x - half), vss_top, snap(x + half), nmos.strip_top)
+    for x in (strips[0], strips[2], strips[4]):
+        drawing.box("metal1", snap(x - half), pmos.strip_bottom, snap(x + half), vdd_bottom)
+
+    # Series node n1 joined under the nmos stack
+    # The strap runs beside the wide rail for over 1 um, so M1.e applies there.
+    strap_bottom = snap(vss_top + r["M1.e"])
+    strap_top = snap(nmos.strip_bottom - r["M1.b"])
+    if strap_top - strap_bottom < r["M1.a"]:
+        raise SliceError("no room for the n1 strap under the nmos stack")
+    drawing.box("metal1", snap(strips[1] - half), strap_bottom, snap(strips[3] + half), strap_top)
+    for x in (strips[1], strips[3]):
+        drawing.box("metal1", snap(x - half), strap_bottom, snap(x + half), nmos.strip_bottom)
+
+    # Output: nmos Y strip and pmos Y strips on Metal2, out to the c2p column
+    y_out = snap(max((nmos.bottom + nmos.top) / 2, vss_top + t.keepout + r["V1.a"] / 2))
+    y_pmos = snap((pmos.bottom + pmos.top) / 2)
+    via1_pad(drawing, r, strips[2], y_out, metal2=False)
+    for x in (strips[1], strips[3]):
+        via1_pad(drawing, r, x, y_pmos, metal2=False)
+    drawing.box("metal2", snap(strips[1] - pad), snap(y_pmos - pad), snap(strips[3] + pad), snap(y_pmos + pad))
+    drawing.box("metal2", snap(strips[2] - pad), snap(y_out - pad), snap(strips[2] + pad), snap(y_pmos + pad))
+    drawing.box("metal2", snap(strips[2] - pad), snap(y_out - pad), column_right, snap(y_out + pad))
+
+    # Pin columns: Y from the pad edge, A from the core edge
+    pin_column(drawing, t, "c2p", "Y", 0, snap(y_out + pad))
+    pin_column(drawing, t, "c2p", "A", snap(bar_centre - pad), t.height)
+    gap = snap(bar_centre - pad) - snap(y_out + pad)
+    if gap < r["M2.b"]:
+        raise SliceError(f"A and Y columns are {gap} um apart, under M2.b")
