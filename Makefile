@@ -18,7 +18,7 @@ $(SETUP): pyproject.toml
 	@echo "setup: installed for $$(cat $@)"
 
 gds: $(SETUP)
-	$(PYTHON) -m driverslice.build --out $(BUILD)/gds --prefix "$(PREFIX)" $(CELLS)
+	$(PYTHON) -m driverslice.build --array --out $(BUILD)/gds --cdl $(BUILD)/cdl --verilog $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
 
 cdl: $(SETUP)
 	$(PYTHON) -m driverslice.views.cdl --out $(BUILD)/cdl --prefix "$(PREFIX)" $(CELLS)
@@ -32,17 +32,31 @@ verilog: cdl
 extract: gds
 	signoff extract signoff/driverslice.toml $(CELLS)
 
-# Copy the rebuilt abstracts and models over the committed ones
+# Copy the rebuilt abstracts, models and array schematic over the committed ones
 views: lef verilog
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/cdl/slice_array.cdl cells/
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
+# Own layout checks on the build
+check-rails: gds
+	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/rail_vias.csv --prefix "$(PREFIX)" \
+	  $(foreach cell,$(CELLS) slice_array,$(BUILD)/gds/$(PREFIX)$(cell).gds)
+
+check-lef: lef
+	$(PYTHON) -m driverslice.checks.lef_conventions --prefix "$(PREFIX)" $(foreach cell,$(CELLS),$(BUILD)/lef/$(PREFIX)$(cell).lef)
+
+check-repro: $(SETUP)
+	$(PYTHON) -m driverslice.checks.repro --prefix "$(PREFIX)" $(CELLS)
+
+checks: check-rails check-lef check-repro
+
 signoff: gds lef verilog
 	signoff run signoff/driverslice.toml
 
-check: test signoff
+check: test checks signoff
 
-.PHONY: all setup gds cdl lef verilog extract views test signoff check
+.PHONY: all setup gds cdl lef verilog extract views test check-rails check-lef check-repro checks signoff check

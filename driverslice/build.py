@@ -3,24 +3,14 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
-
+from driverslice import array
 from driverslice.checks import names
+from driverslice.geometry import write_gds
 from driverslice.rules import load_rules
 from driverslice.slices import SLICES, build_slice
 from driverslice.template import build_template
 
 CELLS = ("slice_inv_x4", "slice_nand2_x2", "slice_tap", "slice_rail")
-
-
-def write_gds(layout, cell, path):
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    # Keep the output byte-identical between runs
-    options.gds2_write_timestamps = False
-    options.select_cell(cell.cell_index())
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path, options)
 
 
 def generate(cells, out_dir, prefix="", pad="sg13g2_IOPadInOut4mA", kit_name=None):
@@ -45,6 +35,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
     parser.add_argument("--pad", default="sg13g2_IOPadInOut4mA")
+    parser.add_argument("--array", action="store_true", help="also write slice_array of the cells, with its CDL and Verilog")
+    parser.add_argument("--cdl", default="build/cdl")
+    parser.add_argument("--verilog", default="build/verilog")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in SLICES]
@@ -52,6 +45,8 @@ def main(argv=None):
         parser.error("unknown slice: " + ", ".join(unknown))
     try:
         generate(args.cells, args.out, args.prefix, args.pad)
+        if args.array:
+            array.generate(args.cells, args.out, args.cdl, args.verilog, args.prefix, args.pad)
     except (ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,6 @@
 # Drawing helpers
+import os
+
 import klayout.db as db
 
 DBU = 0.001
@@ -72,3 +74,13 @@ def snap_up(value, grid=GRID_DBU * DBU):
     if steps - whole > 1e-6:
         whole += 1
     return round(whole * grid, 6)
+
+
+def write_gds(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    # Keep the output byte-identical between runs
+    options.gds2_write_timestamps = False
+    options.select_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path, options)

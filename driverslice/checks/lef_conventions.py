@@ -128,9 +128,9 @@ def check_pin(pin, template, column):
     if layers != [SIGNAL_LAYER]:
         return f"signal pin on {', '.join(layers)}, must be on {SIGNAL_LAYER} only"
     left, right = (nm(x) for x in template.column_box(column))
-    edges = (0, nm(template.height))
+    top = nm(template.height)
     for _, (x1, y1, x2, y2) in pin.shapes:
-        if (nm(x1), nm(x2)) == (left, right) and (nm(y1) in edges or nm(y2) in edges):
+        if (nm(x1), nm(x2)) == (left, right) and (nm(y1) == 0 or nm(y2) == top):
             return ""
     return f"no rect spans x = {left / 1000:.3f}..{right / 1000:.3f} to an edge"
 

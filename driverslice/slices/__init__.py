@@ -19,6 +19,12 @@ PORT_COLUMNS = {
     "slice_rail": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
 }
 
+# Ports that reach only one edge; every other port runs from edge to edge
+PORT_EDGES = {
+    "slice_inv_x4": {"A": "upper", "Y": "lower"},
+    "slice_nand2_x2": {"A": "upper", "Y": "lower"},
+}
+
 
 def build_slice(name, template, cell_name=None, layout=None):
     if name not in SLICES:
