@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added the last three cases of the table.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases. The last case of the table was found by a random draw of layout changes, not by a review.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - ``slice_oen`` is stacked on ``slice_inv_x4``. The upper VDD strap can reach the pad's Metal3 ``vdd`` (pad y = 160 to 178 um) only across the full-width Metal3 VSS strap of the lower slice, and the pad's Metal4 at that edge is ``vss``. The upper VDD floats and LVS of the pair fails.
      - high
      - Every slice has a Metal4 VDD spine and a Metal4 VSS spine at fixed x from the lower to the upper edge, each tied to its strap by Via3, so stacked slices join their supplies by abutment. The spines are drawn by ``driverslice/template.py``.
-     - ``signoff`` ``lvs`` on ``slice_array`` with a column of three slices and no ``joined`` port. Not built yet.
+     - ``signoff`` ``lvs`` on ``slice_array``, whose column stacks 17 slices with no ``joined`` port and gets its supplies only through the spines of the slices below.
    * - A 12-track slice is placed beside a 20-track one. A rail that runs to x = 80 um then meets inner shapes or the other supply's rail of the neighbour (M1.b, or a VDD to VSS short).
      - high
      - Every slice has the same height, with the rails and straps at fixed heights (``driverslice/template.py``).
-     - ``signoff`` ``drc`` and ``lvs`` on ``slice_array``. Not built yet.
+     - ``signoff`` ``drc`` and ``lvs`` on ``slice_array``, which holds every ordered pair of the built slices side by side and stacked.
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
      - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. The whole pad is simulated only under ``make corners``.
@@ -38,7 +38,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A via stack deleted in the template goes unnoticed when the rail-via check takes its expected count from the template, because the expected and the drawn count fall together.
      - medium
      - The expected counts come from a committed table in ``tests/cases/``, never from the generator. The check counts Via1, Via2 and Via3.
-     - The ``rail_via_deleted`` fault. Not built yet, and neither is the rail-via check.
+     - The ``rail_via_deleted`` fault, caught by ``make check-rails`` against ``tests/cases/rail_vias.csv``, and ``tests/test_rail_vias.py`` with one cut fewer and one cut more than the table.
    * - Reading the pitch from every macro of the kit's LEF stops every generation, because the fillers are 1 to 50 um wide and the corner is 180 um wide, so the macros never agree.
      - medium
      - The pitch comes only from the ``CLASS PAD INPUT``, ``OUTPUT``, ``INOUT`` and ``POWER`` macros. The demonstrator places pads edge to edge, and filler slots are left to a later release.
@@ -54,7 +54,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - The planted case of a prefix that recreates a kit cell name cannot be built. No name among the 1,736 cells of the kit's four GDS libraries ends in a name that the generator writes.
      - medium
      - The cell-name check also refuses a prefix that starts with ``sg13g2_``, ignoring letter case, and the fault plants that prefix instead. The check is in ``driverslice/checks/names.py``, with tests in ``tests/test_names.py``.
-     - The ``prefix_kit_name`` fault. Not built yet. The literal case is a miss, because no kit cell name ends in a name that the generator writes.
+     - The ``prefix_kit_name`` fault, caught by the cell-name check in ``make gds``. The literal case is a miss, because no kit cell name ends in a name that the generator writes.
    * - The demonstrator's schematic keeps ``iovss`` and ``vss`` apart, but both tap the same substrate, so Magic extracts one net where the schematic has two.
      - medium
      - The schematic joins ``iovss`` to ``vss``, as the kit's gallery netlist does, and gives the reason.
@@ -70,4 +70,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A prefixed build gives views whose cell names disagree. The GDS cells carry the prefix, but the hand-written CDL, the Liberty and the Verilog do not.
      - medium
      - The prefix is applied to the cell names of every delivered view, including a renamed copy of the CDL. A test builds with ``acme_`` and compares the names across the views.
-     - See the test ``tests/test_prefix.py``.
+     - ``tests/test_prefix.py``, which builds with ``acme_``, compares the names of the GDS cells (the array's subcells too), the CDL, the LEF and the Verilog, and runs ``make check-rails`` and ``make check-lef`` on that build.
+   * - One contact of the ``ptap1`` strip under the VSS rail of ``slice_inv_x4`` is deleted (random layout change, seed 7101). No rule of the kit asks for that contact, so the kit's DRC and LVS both pass.
+     - low
+     - The rail-via check also counts the contacts of every tap strip against the committed table.
+     - The ``tap_contact_deleted`` fault, caught by ``make check-rails``, and the deleted-contact case in ``tests/test_rail_vias.py``.

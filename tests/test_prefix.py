@@ -32,6 +32,21 @@ def test_prefix_reaches_every_view(tmp_path):
         assert names_in(os.path.join(build, "lef", f"{name}.lef"), r"^MACRO (\S+)") == [name]
         assert names_in(os.path.join(build, "verilog", f"{name}.v"), r"^module (\S+)") == [name]
 
+    # Array and its subcells
+    layout = db.Layout()
+    layout.read(os.path.join(build, "gds", "acme_slice_array.gds"))
+    assert sorted(c.name for c in layout.each_cell()) == sorted("acme_" + cell for cell in CELLS + ("slice_array",))
+    cdl = os.path.join(build, "cdl", "acme_slice_array.cdl")
+    assert names_in(cdl, r"^\.SUBCKT (\S+)") == ["acme_slice_array"]
+    assert set(names_in(cdl, r"^X\S+ .* (\S+)$")) == {"acme_" + cell for cell in CELLS}
+    assert names_in(os.path.join(build, "verilog", "acme_slice_array.v"), r"^module (\S+)") == ["acme_slice_array"]
+
+
+def test_own_checks_read_a_prefixed_build(tmp_path):
+    print("running check-rails and check-lef with PREFIX=acme_")
+    subprocess.run(["make", "-s", "check-rails", "check-lef", "PREFIX=acme_", f"BUILD={tmp_path}",
+                    f"PYTHON={sys.executable}"], cwd=ROOT, check=True)
+
 
 def test_kit_prefix_stops_generation(tmp_path):
     with pytest.raises(CellNameError):

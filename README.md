@@ -20,18 +20,36 @@ The first command also installs the package and pytest into the Python that `pyt
 | Slice | Function | Ports |
 |---|---|---|
 | `slice_inv_x4` | `Y = !A` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, feedthroughs `c2p_en` and `p2c` |
+| `slice_nand2_x2` | `Y = !(A & B)` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `B` on the `c2p_en` column from edge to edge, feedthrough `p2c` |
 | `slice_tap` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 | `slice_rail` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 
 Every slice has a VSS rail at the pad edge and a VDD rail at the core edge, each under a Metal3 strap that is the LEF power pin, and a VSS and a VDD Metal4 spine at x = 10 um and x = 70 um from edge to edge. The slice height is 19 tracks of 0.42 um (7.98 um). `doc/pad_edges.rst` gives the pad band that sets it, and `doc/design_review.rst` the review of the plan.
 
+`slice_nand2_x2` has the device sizes of `sg13g2_nand2_2` (two fingers an input, 0.72 um nmos and 1.12 um pmos). Its A fingers sit inside the B fingers, so the A gates share a poly bar between the device rows and the B gates a bar above the pmos stack. The two pieces of its series node are joined by a Metal1 strap under the nmos stack.
+
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
+
+## Abutment array
+
+`make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (17 places for 4 slices). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`.
+
+## Own checks
+
+| Command | Fails when |
+|---|---|
+| `make check-rails` | a strap crossing (Metal3 strap over a Metal1 rail, or Metal4 spine over a Metal3 strap, of the same net) or a tap strip of any slice or of `slice_array` holds a Via1, Via2, Via3 or Cont count other than `tests/cases/rail_vias.csv` gives |
+| `make check-lef` | a power pin is on a layer other than Metal3, a signal pin is off its pin column, or the size is not the pitch by the library's height |
+| `make check-repro` | two generations into two folders give GDS files that are not byte-identical |
+| `make gds` | the prefix starts with `sg13g2_`, or a written name equals a cell of `sg13g2_stdcell`, `sg13g2_io`, `sg13g2_pr` or `sg13g2_sram` |
+
+`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
 
 ## Views
 
 | View | Path | Made by |
 |---|---|---|
-| Schematic | `cells/SLICE.cdl` | written by hand |
+| Schematic | `cells/SLICE.cdl` | written by hand, except `slice_array.cdl`, which `make gds` writes from the arrangement |
 | GDS | `build/gds/SLICE.gds` | `make gds` |
 | LEF | `lef/SLICE.lef` | `make lef`, then `make views` copies it here |
 | Verilog | `verilog/SLICE.v` | `make verilog`, then `make views`; functional models without delays |
