@@ -1,5 +1,6 @@
 # Shared slice drawing
 from driverslice.geometry import snap, snap_up
+from driverslice.template import pin_column
 
 
 class SliceError(Exception):
@@ -23,3 +24,14 @@ def via1_pad(drawing, rules, x_centre, y_centre, metal1=True, metal2=True):
         enclosure = rules["V2.c1"]
         drawing.box("metal2", left - enclosure, bottom - enclosure, left + size + enclosure,
                     bottom + size + enclosure)
+
+
+def split_column(drawing, template, column, y_out, y_in):
+    """Y from the pad edge up to the output bar, A from the input via up to the core edge."""
+    rules = template.rules
+    pad = snap(rules["V1.a"] / 2 + rules["V2.c1"])
+    pin_column(drawing, template, column, "Y", 0, snap(y_out + pad))
+    pin_column(drawing, template, column, "A", snap(y_in - pad), template.height)
+    gap = snap(y_in - pad) - snap(y_out + pad)
+    if gap < rules["M2.b"]:
+        raise SliceError(f"A and Y columns are {gap} um apart, under M2.b")

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 from driverslice.geometry import snap
 from driverslice.primitives import contact_row, mos_stack, stack_length
-from driverslice.slices.common import SliceError, via1_pad
-from driverslice.template import draw_template, pin_column
+from driverslice.slices.common import SliceError, split_column, via1_pad
+from driverslice.template import draw_template
 
 
 @dataclass
@@ -74,9 +74,4 @@ def draw_inverter(drawing, template, size):
     pad = snap(r["V1.a"] / 2 + r["V2.c1"])
     drawing.box("metal2", snap(drains[0] - pad), snap(y_out - pad), column_right, snap(y_out + pad))
 
-    # Pin columns: Y from the pad edge, A from the core edge
-    pin_column(drawing, t, "c2p", "Y", 0, snap(y_out + pad))
-    pin_column(drawing, t, "c2p", "A", snap(bar_centre - pad), t.height)
-    gap = snap(bar_centre - pad) - snap(y_out + pad)
-    if gap < r["M2.b"]:
-        raise SliceError(f"A and Y columns are {gap} um apart, under M2.b")
+    split_column(drawing, t, "c2p", y_out, bar_centre)

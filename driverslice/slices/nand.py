@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from driverslice.geometry import snap
 from driverslice.primitives import contact_row, mos_stack, stack_length
-from driverslice.slices.common import SliceError, via1_pad
+from driverslice.slices.common import SliceError, split_column, via1_pad
 from driverslice.template import draw_template, pin_column
 
 
@@ -118,9 +118,4 @@ def draw_nand2(drawing, template, size):
     drawing.box("metal2", snap(strips[2] - pad), snap(y_out - pad), snap(strips[2] + pad), snap(y_pmos + pad))
     drawing.box("metal2", snap(strips[2] - pad), snap(y_out - pad), column_right, snap(y_out + pad))
 
-    # Pin columns: Y from the pad edge, A from the core edge
-    pin_column(drawing, t, "c2p", "Y", 0, snap(y_out + pad))
-    pin_column(drawing, t, "c2p", "A", snap(bar_centre - pad), t.height)
-    gap = snap(bar_centre - pad) - snap(y_out + pad)
-    if gap < r["M2.b"]:
-        raise SliceError(f"A and Y columns are {gap} um apart, under M2.b")
+    split_column(drawing, t, "c2p", y_out, bar_centre)
