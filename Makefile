@@ -6,7 +6,7 @@ BUILD ?= build
 
 SETUP := build/setup.txt
 
-all: gds lef verilog extract
+all: gds lef verilog extract demo
 
 # Install the package and pytest once for this clone
 setup: $(SETUP)
@@ -41,10 +41,12 @@ views: lef verilog
 test: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
-# Own layout checks on the build
-check-rails: gds
+# Own layout checks on the build. The merged ring is read from 2 um below
+# the pad edge up, so that the supply ties count and the pads' insides do not.
+check-rails: gds demo
 	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/rail_vias.csv --prefix "$(PREFIX)" \
 	  $(foreach cell,$(CELLS) slice_array,$(BUILD)/gds/$(PREFIX)$(cell).gds)
+	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/ring_vias.csv --above 178 $(BUILD)/demo/ring_segment.gds
 
 check-lef: lef
 	$(PYTHON) -m driverslice.checks.lef_conventions --prefix "$(PREFIX)" $(foreach cell,$(CELLS),$(BUILD)/lef/$(PREFIX)$(cell).lef)
@@ -54,9 +56,25 @@ check-repro: $(SETUP)
 
 checks: check-rails check-lef check-repro
 
-signoff: gds lef verilog
-	signoff run signoff/driverslice.toml
+# Demonstrator: slices abutted against the kit's pads
+demo: $(SETUP)
+	$(PYTHON) demo/ring_segment.py --out $(BUILD)/demo
 
-check: test checks signoff
+# Picture of the demonstrator for the README
+picture: demo
+	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment.png --size 1600x800
+	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment_junction.png --box 0,170,80,196 --size 1600x520
 
-.PHONY: all setup gds cdl lef verilog extract views test check-rails check-lef check-repro checks signoff check
+# Run both sign-off configurations, and fail when either fails
+signoff: gds lef verilog demo
+	signoff run signoff/driverslice.toml; library=$$?; \
+	signoff run signoff/ring_segment.toml; ring=$$?; \
+	test $$library -eq 0 -a $$ring -eq 0
+
+# Pad junctions of the demonstrator, from the last sign-off run
+check-ring:
+	$(PYTHON) -m driverslice.checks.ring --report build/signoff/ring_segment/report.json --gds $(BUILD)/demo/ring_segment.gds
+
+check: test checks signoff check-ring
+
+.PHONY: all setup gds cdl lef verilog extract views test check-rails check-lef check-repro checks demo picture signoff check-ring check

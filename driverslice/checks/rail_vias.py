@@ -100,14 +100,25 @@ def read_top(path):
     return layout, top
 
 
-def measure(path):
-    """Crossings and taps of the one top cell, read flat, by key."""
+def measure(path, above=None):
+    """Crossings and taps of the one top cell, read flat, by key.
+
+    With above, only what lies at or above that height is read, and a tap
+    only when all of it does.
+    """
     layout, top = read_top(path)
     layers = kit.layers()
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     region = {key: l2n.make_layer(layout.layer(*layers[key]), key)
               for key in ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "via1", "metal2",
                           "via2", "metal3", "via3", "metal4")}
+    window = None
+    if above is not None:
+        window = db.Region(db.DBox(-1e5, above, 1e5, 1e5).to_itype(layout.dbu))
+        for key in region:
+            if key != "activ":
+                region[key] = region[key] & window
+                l2n.register(region[key], key + "_window")
     labels = l2n.make_text_layer(layout.layer(*layers["metal3_text"]), "metal3_text")
 
     # Require both supply labels
@@ -134,6 +145,8 @@ def measure(path):
 
     # Classify tap diffusions
     taps = region["activ"].merged().not_overlapping(region["gatpoly"])
+    if window is not None:
+        taps = taps.inside(window)
     tap_kinds = {"ptap": taps.inside(region["psd"]).outside(region["nwell"]),
                  "ntap": taps.inside(region["nwell"]).outside(region["psd"])}
     odd = taps - tap_kinds["ptap"] - tap_kinds["ntap"]
@@ -224,7 +237,7 @@ def write_table(path, found, cells):
             writer.writerow([cell, kind, net] + [f"{step * GRID:.3f}" for step in box] + list(found[key]))
 
 
-def run(table_path, gds_paths, write=False, prefix=""):
+def run(table_path, gds_paths, write=False, prefix="", above=None):
     expected = None if write else read_table(table_path)
 
     # Measure every GDS
@@ -232,7 +245,7 @@ def run(table_path, gds_paths, write=False, prefix=""):
     cells = []
     for path in gds_paths:
         print(f"rail vias: reading {path}")
-        cell, counts = measure(path)
+        cell, counts = measure(path, above)
         if prefix:
             if not cell.startswith(prefix):
                 raise RailViaError(f"GDS {path}: cell {cell} does not start with the prefix {prefix}")
@@ -275,10 +288,11 @@ def main(argv=None):
     parser.add_argument("--table", required=True)
     parser.add_argument("--write", action="store_true")
     parser.add_argument("--prefix", default="", help="cell name prefix of the GDS, left out when matching the table")
+    parser.add_argument("--above", type=float, help="read only what lies at or above this y, in um")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
     try:
-        return run(args.table, args.gds, args.write, args.prefix)
+        return run(args.table, args.gds, args.write, args.prefix, args.above)
     except (RailViaError, kit.KitError) as error:
         print(f"rail vias: FAIL, {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,41 @@
+* ring_dc: the InOut pad's c2p net with A of slice_inv_x4 held at 0 V and at VDD
+* Every supply reaches the slices only through the pads' pins. The pad's
+* output driver is disabled (c2p_en low).
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Viovdd iovdd 0 3.3
+Va a 0 0
+Ven en 0 0
+Xdut a en inout_p2c inout_pad in_c2p in_en in_p2c in_pad in_pad_p2c
++ analog_c2p analog_en analog_p2c analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
++ vss_c2p vss_en vss_p2c iovdd vdd vss ring_segment
+
+* Give every open pin a DC path, because the feedthroughs of the columns
+* without logic touch no device and leave the operating point singular
+Rp1 inout_p2c 0 1G
+Rp2 inout_pad 0 1G
+Rp3 in_c2p 0 1G
+Rp4 in_en 0 1G
+Rp5 in_p2c 0 1G
+Rp6 in_pad 0 1G
+Rp7 in_pad_p2c 0 1G
+Rp8 analog_c2p 0 1G
+Rp9 analog_en 0 1G
+Rp10 analog_p2c 0 1G
+Rp11 analog_pad 0 1G
+Rp12 analog_padres 0 1G
+Rp13 vdd_c2p 0 1G
+Rp14 vdd_en 0 1G
+Rp15 vdd_p2c 0 1G
+Rp16 vss_c2p 0 1G
+Rp17 vss_en 0 1G
+Rp18 vss_p2c 0 1G
+.dc Va 0 {vdd} {vdd}
+
+.control
+run
+let y_high_frac = abs(v(xdut.c2p)[0] / v(vdd)[0])
+let y_low_frac = abs(v(xdut.c2p)[1] / v(vdd)[1])
+print y_high_frac y_low_frac
+.endc
+.end

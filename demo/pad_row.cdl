@@ -1,0 +1,12 @@
+* pad_row
+* The pads of ring_segment edge to edge without slices, so that the kit's
+* own DRC markers and LVS gaps of the bare pads are measured in the same run.
+* iovss is joined to vss for the same reason as in ring_segment.
+.INCLUDE $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
+.SUBCKT pad_row inout4ma_pad in_pad in_pad_p2c analog_pad analog_padres iovdd vdd vss
+XP0 vss vdd vss iovdd inout4ma_p2c inout4ma_c2p inout4ma_c2p_en inout4ma_pad sg13g2_IOPadInOut4mA
+XP1 vss vdd vss iovdd in_pad_p2c in_pad sg13g2_IOPadIn
+XP2 vss vdd vss iovdd analog_pad analog_padres sg13g2_IOPadAnalog
+XP3 vss vdd vss iovdd sg13g2_IOPadVdd
+XP4 vss vdd vss iovdd sg13g2_IOPadVss
+.ENDS
