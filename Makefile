@@ -52,7 +52,7 @@ check-lef: lef
 	$(PYTHON) -m driverslice.checks.lef_conventions --prefix "$(PREFIX)" $(foreach cell,$(CELLS),$(BUILD)/lef/$(PREFIX)$(cell).lef)
 
 check-repro: $(SETUP)
-	$(PYTHON) -m driverslice.checks.repro --prefix "$(PREFIX)" $(CELLS)
+	$(PYTHON) -m driverslice.checks.repro --prefix "$(PREFIX)" --demo demo/ring_segment.py $(CELLS)
 
 checks: check-rails check-lef check-repro
 
@@ -62,8 +62,8 @@ demo: $(SETUP)
 
 # Picture of the demonstrator for the README
 picture: demo
-	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment.png --size 1600x800
-	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment_junction.png --box 0,170,80,196 --size 1600x520
+	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment.png --size 1200x600
+	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment_junction.png --box 0,170,80,196 --size 1200x390
 
 # Run both sign-off configurations, and fail when either fails
 signoff: gds lef verilog demo

@@ -1,11 +1,12 @@
 * ring_dc: the InOut pad's c2p net with A of slice_inv_x4 held at 0 V and at VDD
 * Every supply reaches the slices only through the pads' pins. The pad's
-* output driver is disabled (c2p_en low).
+* output driver is enabled (c2p_en high), because with it disabled the
+* operating point of the extracted pad does not converge at ss.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Viovdd iovdd 0 3.3
 Va a 0 0
-Ven en 0 0
+Ven en 0 {vdd}
 Xdut a en inout_p2c inout_pad in_c2p in_en in_p2c in_pad in_pad_p2c
 + analog_c2p analog_en analog_p2c analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
 + vss_c2p vss_en vss_p2c iovdd vdd vss ring_segment

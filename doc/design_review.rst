@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A merged GDS that holds whole kit pads cannot pass. A bare ``sg13g2_IOPadInOut4mA`` gives M1.d (2), M1.e (6), LU.d (2) and LU.d1 (2) in the kit's DRC. In LVS, Magic extracts none of its 8 ``sg13_hv_nmos``, its diodes or its ``rppd``, and finds ``iovdd`` and ``iovss`` open.
      - high
      - The demonstrator has a separate sign-off configuration (kind analog). The markers and LVS gaps of the pads stand as pending rows with the measured reason. The project's pad-junction check gates instead. It allows no marker outside the pads or within 2 um of a slice, and requires every slice pin and spine to connect to its pad pin or supply.
-     - ``make check-ring`` and the pending rows. Not built yet.
+     - ``make check-ring`` and the rows ``ring_segment:lvs:ring_segment`` and ``ring_segment:lvs:pad_row`` in ``signoff/pending``. In the ``signoff run`` of the demonstrator on this machine, the kit's DRC found no marker in ``ring_segment`` or ``pad_row``, and Magic extracted the pads' devices. LVS of both cells failed only on three antenna diodes inside the pads, whose areas differ between the kit's ``sg13g2_io.spi`` and its layout.
    * - A signed figure passes or fails by its sign. At tt the delay falls by 0.063 ps per mV of VDD, so a signed ``dvdd_ps_per_mv`` meets a lone maximum only by being negative, which ``signoff`` fails. A signed mismatch ratio can change sign and pass any maximum.
      - medium
      - Every figure is a magnitude, and the worst edge is the one with the larger magnitude.
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - ``sg13g2_IOPadIn`` has ``p2c`` at x = 39.975 um, not 59.975 um, so the default ``slice_rxbuf`` meets no pad metal there, and a slice redrawn for that pad would take the name of the default one.
      - medium
      - The library is drawn for the pin columns of the InOut pads. A slice drawn for another pad takes that pad's columns, a name suffix and its own views.
-     - The cell-name check and the demonstrator's net trace. The name suffix and the demonstrator are not built yet. The cell-name check (``driverslice/checks/names.py``, ``tests/test_names.py``) compares written names with the kit's cell names only.
+     - The cell-name check and the net trace of ``make check-ring``, in which the slice columns on ``sg13g2_IOPadIn`` meet no pad pin. The name suffix is not built yet. The cell-name check (``driverslice/checks/names.py``, ``tests/test_names.py``) compares written names with the kit's cell names only.
    * - A secondary clamp on ``p2c`` protects nothing. The node is driven by a 1.2 V inverter inside ``sg13g2_LevelDown``, behind the pad's ``rppd`` and diodes, so no ESD event reaches it, and an undershoot of 0.8 V is a state that this inverter cannot produce.
      - medium
      - ``slice_esd2`` clamps the ``padres`` column of ``sg13g2_IOPadAnalog``, after the kit's ``rppd``, and states a signal range of 0 to 1.2 V.
@@ -58,11 +58,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - The demonstrator's schematic keeps ``iovss`` and ``vss`` apart, but both tap the same substrate, so Magic extracts one net where the schematic has two.
      - medium
      - The schematic joins ``iovss`` to ``vss``, as the kit's gallery netlist does, and gives the reason.
-     - The demonstrator's LVS run. Not built yet.
+     - The demonstrator's LVS run, in which every net of the slices, the ties and the pads matches, ``iovss`` and ``vss`` included. Only the three antenna diodes of the kit's pads differ.
    * - A signal short between a slice and its pad would pass. The ring's LVS stands as pending, the pad-junction check looked only for opens, and ``ring_dc`` observes only ``c2p``.
      - high
      - The pad-junction check must also fail when any two different signal or supply nets of the merged metal are joined. The only permitted join is ``iovss`` to ``vss``.
-     - Not built yet. Listed in ``signoff/pending`` under ``unbuilt:check:pad_junctions``.
+     - ``make check-ring``, with the planted short of ``tests/test_ring.py``.
    * - The data-to-enable skew, measured against the enable path of ``slice_oen`` in a separate bench, describes a column that cannot be built. ``slice_oen`` also buffers the ``c2p`` column, so a data slice above it is in series with its data path.
      - medium
      - The skew is measured from the core pins to the pad's ``c2p`` and ``c2p_en`` through the real stack, with the data slice above ``slice_oen``. The kit reference is built the same way, with ``sg13g2_buf_4`` in both paths.

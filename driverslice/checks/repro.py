@@ -23,6 +23,7 @@ def compare(first, second):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="driverslice-repro")
     parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
+    parser.add_argument("--demo", help="also run this demonstrator script twice, as python3 SCRIPT --out FOLDER")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in SLICES]
@@ -36,18 +37,23 @@ def main(argv=None):
         # string hash seed shows any output that follows set or hash order
         for folder in folders:
             print(f"repro: generating {len(args.cells)} slice(s) and their array into {folder}", flush=True)
-            command = [sys.executable, "-m", "driverslice.build", "--array", "--out", os.path.join(folder, "gds"),
-                       "--cdl", os.path.join(folder, "cdl"), "--verilog", os.path.join(folder, "verilog"),
-                       "--prefix", args.prefix] + args.cells
-            result = subprocess.run(command, capture_output=True, text=True)
-            if result.returncode != 0:
-                print(result.stdout + result.stderr)
-                print(f"FAIL repro: generation into {folder} exited with {result.returncode}")
-                return 1
+            commands = [[sys.executable, "-m", "driverslice.build", "--array", "--out", os.path.join(folder, "gds"),
+                         "--cdl", os.path.join(folder, "cdl"), "--verilog", os.path.join(folder, "verilog"),
+                         "--prefix", args.prefix] + args.cells]
+            if args.demo:
+                commands.append([sys.executable, args.demo, "--out", os.path.join(folder, "gds")])
+            for command in commands:
+                result = subprocess.run(command, capture_output=True, text=True)
+                if result.returncode != 0:
+                    print(result.stdout + result.stderr)
+                    print(f"FAIL repro: {' '.join(command[1:3])} into {folder} exited with {result.returncode}")
+                    return 1
 
         # Compare each pair
         names = sorted(set(os.listdir(os.path.join(folders[0], "gds"))) | set(os.listdir(os.path.join(folders[1], "gds"))))
         expected = [f"{args.prefix}{cell}.gds" for cell in list(args.cells) + [ARRAY]]
+        if args.demo:
+            expected += ["ring_segment.gds", "pad_row.gds"]
         failed = 0
         for name in sorted(set(names) | set(expected)):
             problem = compare(*(os.path.join(folder, "gds", name) for folder in folders))

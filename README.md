@@ -11,7 +11,7 @@ make          # builds every view into build/
 make check    # runs the tests and the whole sign-off
 ```
 
-The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run signoff/driverslice.toml` on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
+The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run` on `signoff/driverslice.toml` (the library) and on `signoff/ring_segment.toml` (the demonstrator), on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
 
 `make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), and `make lef verilog PREFIX=acme_` writes the CDL, LEF and Verilog under the same names. A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
 
@@ -34,16 +34,37 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 `make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (17 places for 4 slices). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`.
 
+## Demonstrator
+
+`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places five kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pad has pins on the slices' columns, so the other columns hold only slices without logic.
+
+| Pad | Column, from the pad edge up |
+|---|---|
+| `sg13g2_IOPadInOut4mA` | `slice_inv_x4` (its `Y` drives the pad's `c2p`), `slice_tap` |
+| `sg13g2_IOPadIn` | `slice_tap`, `slice_rail` |
+| `sg13g2_IOPadAnalog` | `slice_rail` |
+| `sg13g2_IOPadVdd` | `slice_tap` |
+| `sg13g2_IOPadVss` | `slice_rail` |
+
+Each column is tied to the pads' supply bands in the 2 um below the pad edge. The VSS spine runs down onto the pad's Metal4 `vss` band, which ends at pad y = 178 um. The VDD spine stops M4.b short of that band and drops to the Metal3 `vdd` band through eight Via3 cuts. No other supply reaches the slices.
+
+![The ring segment](doc/ring_segment.png)
+
+![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
+
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the InOut column's `slice_inv_x4` at 0 V and then at VDD, with every supply fed through the pads' pins, and prints the pad's `c2p` net over VDD. The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on three antenna diodes inside the kit's pads, whose areas differ between the kit's netlist and its layout. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
+
 ## Own checks
 
 | Command | Fails when |
 |---|---|
 | `make check-rails` | a strap crossing (Metal3 strap over a Metal1 rail, or Metal4 spine over a Metal3 strap, of the same net) or a tap strip of any slice or of `slice_array` holds a Via1, Via2, Via3 or Cont count other than `tests/cases/rail_vias.csv` gives |
 | `make check-lef` | a power pin is on a layer other than Metal3, a signal pin is off its pin column, or the size is not the pitch by the library's height |
-| `make check-repro` | two generations into two folders give GDS files that are not byte-identical |
+| `make check-repro` | two generations into two folders give GDS files that are not byte-identical, the demonstrator's too |
+| `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
 | `make gds` | the prefix starts with `sg13g2_`, or a written name equals a cell of `sg13g2_stdcell`, `sg13g2_io`, `sg13g2_pr` or `sg13g2_sram` |
 
-`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
+`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
 
 ## Views
 
