@@ -6,6 +6,9 @@ BUILD ?= build
 
 SETUP := build/setup.txt
 
+# Import this checkout's package first, whichever checkout the editable install points at
+export PYTHONPATH := $(CURDIR)
+
 all: gds lef verilog extract demo
 
 # Install the package and pytest once for this clone

@@ -1,0 +1,207 @@
+# Pad junction check tests
+import hashlib
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import case
+from driverslice import kit
+from driverslice.checks import ring
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def load_demo():
+    spec = importlib.util.spec_from_file_location("ring_segment", os.path.join(ROOT, "demo", "ring_segment.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def compose_checked(paths, target):
+    """Flat top cell checked with the cells stacked in name order, 60 um apart, as signoff lays them out."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(ring.CHECKED)
+    y = 0
+    for name in sorted(paths):
+        source = db.Layout()
+        source.read(paths[name])
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        box = cell.bbox()
+        shift = (y - box.bottom) // 1000 * 1000
+        print(f"ring test: placing {name} at y = {shift / 1000} um in {ring.CHECKED}")
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, shift)))
+        y += box.height() + ring.APART_NM
+    top.flatten(True)
+    layout.write(target)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring")
+    demo = load_demo()
+    paths = {}
+    for with_slices in (True, False):
+        layout, top = demo.build(with_slices)
+        paths[top.name] = str(folder / "demo" / f"{top.name}.gds")
+        demo.write_gds(layout, top, paths[top.name])
+        print(f"ring test: built {paths[top.name]}")
+    compose_checked(paths, str(folder / "checked.gds"))
+    return folder, paths
+
+
+def signoff_folder(built, tmp_path, report, databases=None):
+    """A sign-off folder with report.json from a case, its input hashes filled in, and the marker databases."""
+    folder, paths = built
+    target = tmp_path / "signoff"
+    drc = target / "drc"
+    drc.mkdir(parents=True)
+    text = open(case(report)).read()
+    for path in paths.values():
+        with open(path, "rb") as handle:
+            text = text.replace(f"sha256 of {os.path.basename(path)}", hashlib.sha256(handle.read()).hexdigest())
+    (target / "report.json").write_text(text)
+    for name in ring.DATABASES:
+        source = (databases or {}).get(name, "ring_clean.lyrdb")
+        if source:
+            shutil.copy(case(source), drc / f"{name}.lyrdb")
+    shutil.copy(folder / "checked.gds", drc / "checked.gds")
+    print(f"ring test: sign-off folder {target} from {report}")
+    return str(target / "report.json")
+
+
+def edited_ring(built, tmp_path, edits):
+    """A copy of the built ring with the edits of a case file applied to its top cell."""
+    layout = db.Layout()
+    layout.read(built[1][ring.RING])
+    top = layout.cell(ring.RING)
+    layers = kit.layers()
+    with open(case(edits)) as handle:
+        for line in handle:
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            shapes = top.shapes(layout.layer(*layers[words[1]]))
+            if words[0] == "delete":
+                print(f"ring test: deleting {shapes.size()} shapes on {words[1]} of the top cell")
+                shapes.clear()
+            else:
+                print(f"ring test: adding a box on {words[1]} at {' '.join(words[2:])}")
+                shapes.insert(db.DBox(*map(float, words[2:6])))
+    path = str(tmp_path / f"{ring.RING}.gds")
+    layout.write(path)
+    return path
+
+
+def run_check(capsys, report, gds):
+    code = ring.main(["--report", report, "--gds", gds])
+    out, err = capsys.readouterr()
+    print(out + err)
+    return code, out + err
+
+
+def test_clean_ring_passes(built, tmp_path):
+    report = signoff_folder(built, tmp_path, "ring_report.json")
+    command = [sys.executable, "-m", "driverslice.checks.ring", "--report", report, "--gds", built[1][ring.RING]]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    assert "ring: 0 markers in ring_segment and 0 in pad_row" in result.stdout
+    assert "ring: trace PASS" in result.stdout
+    assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in result.stdout
+    assert "c2p c2p_en p2c joined to the pad" in result.stdout
+    assert result.stdout.splitlines()[-1].startswith("ring: PASS")
+    assert "FAIL" not in result.stdout
+
+
+def test_markers_judged(built, tmp_path):
+    report = signoff_folder(built, tmp_path, "ring_report_markers.json", {"back": "ring_markers.lyrdb"})
+    lines, failures = ring.check_markers(report, built[1][ring.RING])
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures == 2
+    assert "ring: 3 markers in ring_segment and 3 in pad_row" in text
+    assert ("ring: marker M1.b (30.000, 176.000; 30.500, 177.900) in back.lyrdb: "
+            "ok, twin in pad_row, 2.100 um from the nearest slice") in text
+    assert ("ring: marker M1.b (40.000, 176.000; 40.500, 178.100) in back.lyrdb: "
+            "FAIL (1.900 um from slice_inv_x4 at 0.000, 180.000)") in text
+    assert "ring: marker M1.b (5.000, 100.000; 5.500, 100.500) in back.lyrdb: FAIL (no twin in pad_row)" in text
+
+
+def test_marker_count_must_match_report(built, tmp_path, capsys):
+    report = signoff_folder(built, tmp_path, "ring_report.json", {"back": "ring_markers.lyrdb"})
+    code, text = run_check(capsys, report, built[1][ring.RING])
+    assert code == 1
+    assert "the marker databases give pad_row {'M1.b': 3}, the report no marker" in text
+
+
+@pytest.mark.parametrize("report, message", [
+    ("no_such.json", "not found"),
+    ("ring_report_no_drc.json", "has no drc check"),
+    ("ring_report_drc_error.json", "did not run to its end"),
+    ("ring_report_one_cell.json", "has no item for pad_row"),
+    ("ring_report_garbled.json", "cannot read report"),
+])
+def test_bad_report_fails(built, tmp_path, capsys, report, message):
+    if os.path.exists(case(report)):
+        path = signoff_folder(built, tmp_path, report)
+    else:
+        path = str(tmp_path / report)
+    code, text = run_check(capsys, path, built[1][ring.RING])
+    assert code == 1
+    assert message in text
+    assert "PASS" not in text
+
+
+@pytest.mark.parametrize("databases, message", [
+    ({"extra": None}, "extra.lyrdb not found"),
+    ({"front": "ring_report_garbled.json"}, "cannot read marker database"),
+    ({"back": "ring_unparsed.lyrdb"}, "item 1 (M1.b): value 'edge-pair: (30,416;30.5,416)|(30.5,417.9;30,zz)' does not parse"),
+])
+def test_bad_database_fails(built, tmp_path, capsys, databases, message):
+    report = signoff_folder(built, tmp_path, "ring_report.json", databases)
+    code, text = run_check(capsys, report, built[1][ring.RING])
+    assert code == 1
+    assert message in text
+
+
+def test_stale_report_fails(built, tmp_path, capsys):
+    report = signoff_folder(built, tmp_path, "ring_report.json")
+    gds = edited_ring(built, tmp_path, "ring_short.txt")
+    shutil.copy(built[1][ring.BARE], tmp_path / f"{ring.BARE}.gds")
+    code, text = run_check(capsys, report, gds)
+    assert code == 1
+    assert "was written for another ring_segment.gds" in text
+
+
+def test_open_ties_fail(built, tmp_path):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_open.txt"))
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures > 0
+    assert lines[-1].startswith("ring: trace FAIL")
+    columns = [line for line in lines if line.startswith("ring: column ")]
+    assert len(columns) == 5
+    assert all(") FAIL, " in line for line in columns)
+    assert "ring: supply vdd FAIL" in text
+    assert "ring: supply vss FAIL" in text
+    assert "ring: supply iovdd ok" in text
+    assert "open: VDD of slice_inv_x4 at 40.000, 186.330 on Metal3.text is apart from the pads' vdd" in text
+
+
+def test_short_fails(built, tmp_path):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_short.txt"))
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures == 1
+    assert lines[-1].startswith("ring: trace FAIL, 0 opens and 1 short")
+    assert ("short: sg13g2_IOPadInOut4mA c2p in column 0 and sg13g2_IOPadInOut4mA c2p_en in column 0 on one net") in text
+    assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL, 1 finding" in text
+    assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
