@@ -211,3 +211,17 @@ def test_inverter_counts_agree(built, template, capsys):
         for line in lines:
             print(line)
         print(f"{INVERTER} rail stack cuts by hand: (80 / 2 - 1) x {VIA_ROWS} = {rail_cuts} per via layer")
+
+
+@pytest.mark.parametrize("above, ptap_rows", [(0.855, 1), (0.865, 0)])
+def test_above_clips_crossings_and_keeps_only_whole_taps(built, above, ptap_rows):
+    # The ptap strip of slice_inv_x4 starts at y = 0.86 um, so it counts just below that line and not just above
+    cell, found = rail_vias.measure(built[INVERTER], above)
+    taps = [key for key in found if key[1] == "ptap"]
+    rails = {(key[2], key[3][1]): counts[:2] for key, counts in found.items() if key[1] == "rail"}
+    print(f"rail vias test: above {above}: {len(taps)} ptap rows, rail crossings {rails}")
+    assert len(taps) == ptap_rows
+
+    # The VSS rail's upper row of cuts spans y = 0.79 to 0.98 um, across both lines, so no cut counts
+    assert rails.pop(("VDD", rail_vias.grid_steps(4.92))) == (78, 78)
+    assert all(counts == (0, 0) for counts in rails.values())

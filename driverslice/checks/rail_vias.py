@@ -115,10 +115,15 @@ def measure(path, above=None):
     window = None
     if above is not None:
         window = db.Region(db.DBox(-1e5, above, 1e5, 1e5).to_itype(layout.dbu))
+        # Clip the metals, and keep only whole cuts so that a cut across the line never counts
         for key in region:
-            if key != "activ":
+            if key in ("cont", "via1", "via2", "via3"):
+                region[key] = region[key].inside(window)
+            elif key != "activ":
                 region[key] = region[key] & window
-                l2n.register(region[key], key + "_window")
+            else:
+                continue
+            l2n.register(region[key], key + "_window")
     labels = l2n.make_text_layer(layout.layer(*layers["metal3_text"]), "metal3_text")
 
     # Require both supply labels
