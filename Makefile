@@ -3,13 +3,16 @@ PYTHON ?= python3
 CELLS := slice_inv_x4 slice_nand2_x2 slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
+LIB_CORNERS := tt ss
+EXTRA_CORNERS := ff sf fs
+MAX_RUNS := 400
 
 SETUP := build/setup.txt
 
 # Import this checkout's package first, whichever checkout the editable install points at
 export PYTHONPATH := $(CURDIR)
 
-all: gds lef verilog extract demo
+all: gds lef verilog extract lib demo
 
 # Install the package and pytest once for this clone
 setup: $(SETUP)
@@ -29,14 +32,28 @@ cdl: $(SETUP)
 lef: gds cdl
 	$(PYTHON) -m driverslice.views.lef --gds $(BUILD)/gds --cdl $(BUILD)/cdl --out $(BUILD)/lef --prefix "$(PREFIX)" $(CELLS)
 
+# Verilog delays come from the committed typical Liberty, whose cells carry no prefix
 verilog: cdl
-	$(PYTHON) -m driverslice.views.verilog --cdl $(BUILD)/cdl --out $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
+	$(PYTHON) -m driverslice.views.verilog --cdl $(BUILD)/cdl --lib lib/driverslice_tt.lib --lib-prefix "" \
+	  --out $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
 
 extract: gds
 	signoff extract signoff/driverslice.toml $(CELLS)
 
+# Own characterisation at the corners that CI signs off, on the netlists of signoff extract
+lib: extract
+	$(foreach corner,$(LIB_CORNERS),$(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
+	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
+
+# The other corners, for the datasheets
+corners: extract
+	$(foreach corner,$(EXTRA_CORNERS),$(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
+	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
+
 # Copy the rebuilt abstracts, models and array schematic over the committed ones
-views: lef verilog
+views: lef lib verilog
+	mkdir -p lib
+	cp $(BUILD)/lib/driverslice_tt.lib $(BUILD)/lib/driverslice_ss.lib lib/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/cdl/slice_array.cdl cells/
@@ -69,7 +86,7 @@ picture: demo
 	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment_junction.png --box 0,170,80,196 --size 1200x390
 
 # Run both sign-off configurations, and fail when either fails
-signoff: gds lef verilog demo
+signoff: gds lef lib verilog demo
 	signoff run signoff/driverslice.toml; library=$$?; \
 	signoff run signoff/ring_segment.toml; ring=$$?; \
 	test $$library -eq 0 -a $$ring -eq 0
@@ -80,4 +97,4 @@ check-ring:
 
 check: test checks signoff check-ring
 
-.PHONY: all setup gds cdl lef verilog extract views test check-rails check-lef check-repro checks demo picture signoff check-ring check
+.PHONY: all setup gds cdl lef verilog extract lib corners views test check-rails check-lef check-repro checks demo picture signoff check-ring check

@@ -1,4 +1,4 @@
-// slice_inv_x4 functional model, written by driverslice.views.verilog; do not edit
+// slice_inv_x4 model, written from the CDL and the Liberty by driverslice.views.verilog; do not edit
 `timescale 1ns/1ps
 module slice_inv_x4 (A, Y, c2p_en, p2c);
   input A;
@@ -7,4 +7,8 @@ module slice_inv_x4 (A, Y, c2p_en, p2c);
   input p2c;
 
   not (Y, A);
+
+  specify
+    (A => Y) = (0.070, 0.066);
+  endspecify
 endmodule

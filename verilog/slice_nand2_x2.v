@@ -1,4 +1,4 @@
-// slice_nand2_x2 functional model, written by driverslice.views.verilog; do not edit
+// slice_nand2_x2 model, written from the CDL and the Liberty by driverslice.views.verilog; do not edit
 `timescale 1ns/1ps
 module slice_nand2_x2 (A, B, Y, p2c);
   input A;
@@ -7,4 +7,9 @@ module slice_nand2_x2 (A, B, Y, p2c);
   input p2c;
 
   nand (Y, A, B);
+
+  specify
+    (A => Y) = (0.096, 0.119);
+    (B => Y) = (0.099, 0.122);
+  endspecify
 endmodule

@@ -1,4 +1,4 @@
-// slice_rail functional model, written by driverslice.views.verilog; do not edit
+// slice_rail model, written from the CDL and the Liberty by driverslice.views.verilog; do not edit
 `timescale 1ns/1ps
 module slice_rail (c2p, c2p_en, p2c);
   input c2p;

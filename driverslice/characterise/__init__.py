@@ -1,0 +1,5 @@
+# Liberty characterisation
+
+
+class CharacteriseError(Exception):
+    pass

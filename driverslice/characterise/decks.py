@@ -1,0 +1,143 @@
+# ngspice decks of the characterisation runs
+import itertools
+
+from driverslice.characterise.corners import header
+from driverslice.characterise.thresholds import EDGES, ramp_time
+
+START = 0.1e-9
+
+# Leave a quiet gap between a window's end and the next edge. The standing
+# current is read at the window's end, and at a ramp's first corner it would
+# already hold the charging current of that ramp.
+GAP = 0.1e-9
+
+# Use the tolerances of signoff's own arc runs. Their chgtol lets femtocoulomb
+# charges set the time step, which ngspice's default would not.
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+def settle_time(load):
+    """Time after an input edge for the output to reach its rail: 2 ns and 25 ps a femtofarad."""
+    return 2e-9 + 25e3 * load
+
+
+def pwl(level, edges, vdd):
+    """A source that starts at level and makes each edge (start, ramp) in turn."""
+    points = [(0.0, level * vdd)]
+    for start, ramp in edges:
+        points += [(start, level * vdd), (start + ramp, (1 - level) * vdd)]
+        level = 1 - level
+    return "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def circuit(cell, corner, title, sources):
+    """Title, models, the cell, its supplies and a source on every input."""
+    lines = [f"* {title}", header(corner).rstrip(), f'.include "{cell.netlist}"']
+    lines.append(f"xdut {' '.join(cell.ports)} {cell.subckt}")
+    lines += [f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0"]
+    lines += [f"v{pin} {pin} 0 {sources[pin]}" for pin in cell.inputs]
+    return lines
+
+
+def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
+    """Both edges of one arc at one input transition, over every load.
+
+    Returns (deck, {measure: where}, {output edge: its window in seconds}).
+    """
+    vdd = corner.vdd
+    ramps = {edge: ramp_time(transition, thresholds, edge) for edge in EDGES}
+    settle = settle_time(max(loads))
+    first = (START, START + ramps["rise"] + settle)
+    second = (first[1] + GAP, first[1] + GAP + ramps["fall"] + settle)
+    outputs = {"rise": "fall" if arc.sense == "negative_unate" else "rise"}
+    outputs["fall"] = OTHER[outputs["rise"]]
+
+    # Ramp the related pin up and down
+    sources = {pin: f"{side.get(pin, 0) * vdd:g}" for pin in cell.inputs}
+    sources[arc.related] = pwl(0, [(first[0], ramps["rise"]), (second[0], ramps["fall"])], vdd)
+    lines = circuit(cell, corner, f"{cell.name} {arc.name} at transition {transition * 1e9:g} ns", sources)
+    lines += [f"c{pin} {pin} VSS {loads[0]:.6g}" for pin in cell.outputs]
+    step = (max(ramps.values()) + settle) / 50
+    lines += [f".option {OPTIONS}", ".control", "set num_threads=1"]
+
+    measures = {}
+    for index, load in enumerate(loads):
+        lines += [f"alter c{arc.pin} = {load:.6g}", f"tran {step / 10:.6g} {second[1] + GAP:.9g} 0 {step:.6g}"]
+        for edge, (begin, end) in zip(EDGES, (first, second)):
+            out = outputs[edge]
+            middle = thresholds[f"output_threshold_pct_{out}"] / 100 * vdd
+            lower = thresholds[f"slew_lower_threshold_pct_{out}"] / 100 * vdd
+            upper = thresholds[f"slew_upper_threshold_pct_{out}"] / 100 * vdd
+            trigger = thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
+            start, finish = (lower, upper) if out == "rise" else (upper, lower)
+            names = [f"{kind}_{out}_{index}" for kind in ("delay", "slew", "charge", "current", "level")]
+            lines += [
+                f"meas tran {names[0]} trig v({arc.related}) val={trigger:.6g} {edge}=1"
+                f" targ v({arc.pin}) val={middle:.6g} {out}=1",
+                f"meas tran {names[1]} trig v({arc.pin}) val={start:.6g} {out}=1 targ v({arc.pin}) val={finish:.6g} {out}=1",
+                f"meas tran {names[2]} integ i(vVDD) from={begin:.9g} to={end:.9g}",
+                f"meas tran {names[3]} find i(vVDD) at={end:.9g}",
+                f"meas tran {names[4]} find v({arc.pin}) at={end:.9g}",
+            ]
+            measures.update(dict.fromkeys(names, f"load {load * 1e12:g} pF, output {out}"))
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    windows = {outputs[edge]: end - begin for edge, (begin, end) in zip(EDGES, (first, second))}
+    return "\n".join(lines) + "\n", measures, windows
+
+
+def pins_deck(cell, corner, thresholds, transition, load):
+    """Each input in turn leaves its rest level and comes back.
+
+    Returns (deck, {measure: where}, {pin_edge: its window in seconds}).
+    """
+    vdd = corner.vdd
+    settle = settle_time(load)
+    sources, measures, windows, meas, time = {}, {}, {}, [], START
+    for pin in cell.inputs:
+        level = cell.rest_level(pin)
+        edges = ["fall", "rise"] if level else ["rise", "fall"]
+        ramps = []
+        for edge in edges:
+            ramp = ramp_time(transition, thresholds, edge)
+            ramps.append((time, ramp))
+            name = f"{pin.lower()}_{edge}"
+            meas += [
+                f"meas tran charge_{name} integ i(v{pin}) from={time:.9g} to={time + ramp + settle:.9g}",
+                f"meas tran current_{name} find i(v{pin}) at={time + ramp + settle:.9g}",
+            ]
+            measures.update(dict.fromkeys([f"charge_{name}", f"current_{name}"], f"pin {pin} {edge}"))
+            windows[name] = ramp + settle
+            time += ramp + settle + GAP
+        sources[pin] = pwl(level, ramps, vdd)
+
+    lines = circuit(cell, corner, f"{cell.name} pin capacitance", sources)
+    lines += [f"c{pin} {pin} VSS {load:.6g}" for pin in cell.outputs]
+    step = settle / 50
+    lines += [f".option {OPTIONS}", ".control", "set num_threads=1", f"tran {step / 10:.6g} {time:.9g} 0 {step:.6g}"]
+    lines += meas + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measures, windows
+
+
+def leakage_states(cell):
+    """Every combination of the logic inputs, as {pin: level}."""
+    pins = cell.logic_inputs
+    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def leakage_deck(cell, corner):
+    """Operating point of each input state, and the power that all sources deliver. Returns (deck, {measure: where}, {})."""
+    vdd = corner.vdd
+    lines = circuit(cell, corner, f"{cell.name} leakage", dict.fromkeys(cell.inputs, "0"))
+    lines += [".control", "set num_threads=1"]
+    measures = {}
+    for index, state in enumerate(leakage_states(cell)):
+        lines += [f"alter v{pin} = {level * vdd:g}" for pin, level in state.items()]
+        terms = [f"{vdd:g} * i(vVDD)"] + [f"{vdd:g} * i(v{pin})" for pin, level in state.items() if level]
+        lines += ["op", f"let power_{index} = -({' + '.join(terms)})", f"print power_{index}"]
+        where = " ".join(f"{pin}={level}" for pin, level in state.items()) or "inputs at 0"
+        measures[f"power_{index}"] = f"state {where}"
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measures, {}

@@ -1,0 +1,25 @@
+* Inverter check deck at transition 0.1 ns and load 30 fF
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include char_inverter.spice
+
+xinv a y en feed vdd vss slice_inv_x4
+vvdd vdd 0 1.2
+vvss vss 0 0
+ven en 0 0
+vfeed feed 0 0
+cload y 0 30f
+
+* A 0.1 ns slew from 20 to 80% is a 0.16667 ns ramp
+va a 0 pwl(0 0 1n 0 1.16667n 1.2 6n 1.2 6.16667n 0)
+.tran 1p 11n
+
+.meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+.meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+.meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
+.meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+.meas tran fall_charge integ i(vvdd) from=0.5n to=5.5n
+.meas tran fall_current avg i(vvdd) from=4.5n to=5.5n
+.meas tran rise_charge integ i(vvdd) from=5.5n to=10.5n
+.meas tran rise_current avg i(vvdd) from=9.5n to=10.5n
+.end

@@ -73,7 +73,12 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 | Schematic | `cells/SLICE.cdl` | written by hand, except `slice_array.cdl`, which `make gds` writes from the arrangement |
 | GDS | `build/gds/SLICE.gds` | `make gds` |
 | LEF | `lef/SLICE.lef` | `make lef`, then `make views` copies it here |
-| Verilog | `verilog/SLICE.v` | `make verilog`, then `make views`; functional models without delays |
+| Liberty | `lib/driverslice_tt.lib`, `lib/driverslice_ss.lib` | `make lib` (own ngspice characterisation), then `make views` |
+| Verilog | `verilog/SLICE.v` | `make verilog` from the CDL and the committed typical Liberty, then `make views` |
+
+`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 58 runs for the four slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
+
+The Verilog models carry `specify` delays taken from the typical Liberty. Each is the table entry at the input transition nearest 0.1 ns and the load nearest the `c2p` pin of `sg13g2_IOPadInOut4mA` in the kit's typical `sg13g2_io` Liberty (27.6 fF), because that pin is what a slice drives. The entry is never interpolated.
 
 A feedthrough is one wire from edge to edge. Its views declare it an input, so that the logic check drives it rather than waiting for a level from it.
 
