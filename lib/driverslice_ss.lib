@@ -1,3 +1,4 @@
+/* driverslice_ss: written by driverslice.characterise from ngspice runs on the netlists of signoff extract; do not edit */
 library (driverslice_ss) {
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);

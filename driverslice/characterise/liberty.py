@@ -29,6 +29,7 @@ def templates(transitions, loads):
 
 def header(name, corner, thresholds, transitions, loads):
     lines = [
+        f"/* {name}: written by driverslice.characterise from ngspice runs on the netlists of signoff extract; do not edit */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1, pf);",
