@@ -105,6 +105,9 @@ class Template:
                         snap(y["vss_top"] + r["M1.e"] - r["Cnt.c"] + r["M1.c1"]))
         y["nmos_top"] = snap(y["nmos"] + self.nmos_row)
 
+        # Lowest nmos gate edge, clear of the ptap implant by pSD.j
+        y["nmos_gate"] = max(y["nmos"], snap(y["ptap_top"] + r["pSD.c1"] + r["pSD.j"]))
+
         # Gate bar between the rows
         y["bar"] = snap(y["nmos_top"] + r["Gat.c"])
         y["bar_top"] = snap(y["bar"] + r["Cnt.a"] + 2 * r["Cnt.d"])
@@ -138,6 +141,12 @@ class Template:
         y["vss_strap_top"] = y["vss_top"]
         y["vdd_strap"] = y["vdd_bottom"]
         y["vdd_strap_top"] = min(y["vdd_top"], snap(self.height - s["metal3"]))
+
+    def widest(self, device):
+        """Widest finger that a device row holds."""
+        if device == "sg13_lv_nmos":
+            return snap(self.y["nmos_top"] - self.y["nmos_gate"])
+        return self.pmos_row
 
     def rail(self, net):
         key = net.lower()

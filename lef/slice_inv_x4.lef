@@ -20,8 +20,8 @@ MACRO slice_inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.330 0.000 18.620 1.895 ;
-        RECT 15.985 1.895 18.620 2.185 ;
+        RECT 18.330 0.000 18.620 1.865 ;
+        RECT 15.985 1.865 18.620 2.155 ;
     END
   END Y
   PIN c2p_en

@@ -28,10 +28,10 @@ MACRO slice_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.330 0.000 18.620 1.905 ;
-        RECT 16.495 1.905 18.620 2.195 ;
-        RECT 16.495 2.195 16.785 3.485 ;
-        RECT 15.985 3.485 17.295 3.775 ;
+        RECT 18.330 0.000 18.620 1.850 ;
+        RECT 16.495 1.850 18.620 2.140 ;
+        RECT 16.495 2.140 16.785 3.425 ;
+        RECT 15.985 3.425 17.295 3.715 ;
     END
   END Y
   PIN p2c
@@ -101,6 +101,7 @@ MACRO slice_nand2_x2
       RECT 75.120 0.330 75.410 1.030 ;
       RECT 77.120 0.330 77.410 1.030 ;
       RECT 79.120 0.330 79.410 1.030 ;
+      RECT 15.985 1.350 17.295 1.640 ;
       RECT 1.120 5.990 1.410 6.690 ;
       RECT 3.120 5.990 3.410 6.690 ;
       RECT 5.120 5.990 5.410 6.690 ;

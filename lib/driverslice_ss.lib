@@ -41,14 +41,14 @@ library (driverslice_ss) {
   }
   cell (slice_inv_x4) {
     area : 638.4;
-    cell_leakage_power : 1899.95;
+    cell_leakage_power : 1901.62;
     leakage_power () {
       when : "!A";
-      value : 527.145;
+      value : 583.838;
     }
     leakage_power () {
       when : "A";
-      value : 1899.95;
+      value : 1901.62;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -62,9 +62,9 @@ library (driverslice_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.0121766;
-      fall_capacitance : 0.0121762;
-      capacitance : 0.0121766;
+      rise_capacitance : 0.0125753;
+      fall_capacitance : 0.0125727;
+      capacitance : 0.0125753;
     }
     pin (Y) {
       direction : output;
@@ -78,46 +78,46 @@ library (driverslice_ss) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0184025, 0.0232033, 0.0334395, 0.0499692, 0.0717088, 0.115061, 0.190974", \
-            "0.0247534, 0.0294416, 0.0396777, 0.0563748, 0.0782841, 0.121845, 0.197441", \
-            "0.0345771, 0.0404647, 0.0506979, 0.0673225, 0.0892469, 0.13289, 0.208966", \
-            "0.0474052, 0.0565335, 0.0717408, 0.0898745, 0.111726, 0.155456, 0.231418", \
-            "0.063535, 0.0776089, 0.101085, 0.129033, 0.156694, 0.20086, 0.276726", \
-            "0.0862955, 0.108393, 0.146536, 0.192807, 0.238761, 0.306274, 0.39116", \
-            "0.111684, 0.144791, 0.202769, 0.275769, 0.350062, 0.460754, 0.599913" \
+            "0.0187041, 0.0235256, 0.0337945, 0.0503358, 0.0721633, 0.115553, 0.191292", \
+            "0.0250403, 0.0297195, 0.0400321, 0.0567296, 0.0786948, 0.12213, 0.197836", \
+            "0.0349795, 0.0408019, 0.0510171, 0.0676621, 0.0896591, 0.133286, 0.209021", \
+            "0.0480209, 0.057035, 0.0720935, 0.09018, 0.112036, 0.155773, 0.231807", \
+            "0.0645865, 0.0783862, 0.101706, 0.129493, 0.157064, 0.201096, 0.276995", \
+            "0.0885407, 0.110222, 0.147839, 0.193715, 0.23944, 0.306755, 0.391508", \
+            "0.116949, 0.149125, 0.206403, 0.278195, 0.351868, 0.46253, 0.600758" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0126485, 0.0188305, 0.0328409, 0.0561422, 0.086997, 0.149442, 0.258264", \
-            "0.0131326, 0.0188661, 0.0328142, 0.0561431, 0.0872271, 0.149427, 0.257824", \
-            "0.0189297, 0.0227789, 0.0340058, 0.0561159, 0.087115, 0.1494, 0.257966", \
-            "0.0303732, 0.03545, 0.0443615, 0.0614497, 0.0886531, 0.14948, 0.258208", \
-            "0.0481407, 0.0559504, 0.0690509, 0.0851461, 0.105352, 0.155666, 0.258201", \
-            "0.0816388, 0.0946808, 0.116643, 0.142512, 0.168316, 0.207322, 0.28635", \
-            "0.136384, 0.157989, 0.193852, 0.237494, 0.279274, 0.341214, 0.420148" \
+            "0.0128813, 0.019063, 0.0331095, 0.056396, 0.087369, 0.149654, 0.25809", \
+            "0.013323, 0.0190915, 0.033114, 0.0563347, 0.0875028, 0.14936, 0.258067", \
+            "0.0190172, 0.0229533, 0.0342919, 0.0562804, 0.0875008, 0.149623, 0.258179", \
+            "0.0305728, 0.035657, 0.0443889, 0.0615202, 0.0889321, 0.149674, 0.258234", \
+            "0.0484243, 0.0560339, 0.0691944, 0.0850242, 0.105102, 0.155755, 0.258228", \
+            "0.0816149, 0.0945185, 0.116427, 0.142507, 0.168327, 0.207858, 0.28645", \
+            "0.136035, 0.157135, 0.193366, 0.236834, 0.279344, 0.34117, 0.419688" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0170358, 0.0211114, 0.0297777, 0.0437833, 0.0622174, 0.0990419, 0.163394", \
-            "0.023522, 0.0275531, 0.0362784, 0.0504114, 0.068934, 0.105921, 0.170209", \
-            "0.0332176, 0.0385554, 0.047599, 0.0617691, 0.0804039, 0.117299, 0.18164", \
-            "0.0463881, 0.0546913, 0.0685027, 0.0849422, 0.103508, 0.140548, 0.204972", \
-            "0.0639718, 0.0767301, 0.0981224, 0.123592, 0.148696, 0.187206, 0.251723", \
-            "0.0910713, 0.111545, 0.146623, 0.188963, 0.230791, 0.292148, 0.369215", \
-            "0.126237, 0.157254, 0.211737, 0.279361, 0.347483, 0.449055, 0.575576" \
+            "0.016334, 0.0200754, 0.0280166, 0.0408924, 0.0578136, 0.0916786, 0.150777", \
+            "0.0228528, 0.0265378, 0.0345601, 0.0475137, 0.0645949, 0.0984737, 0.157393", \
+            "0.032192, 0.0373367, 0.0459085, 0.0588998, 0.0760197, 0.110017, 0.169144", \
+            "0.0447901, 0.0527719, 0.0660728, 0.0820136, 0.0990603, 0.133109, 0.192314", \
+            "0.0613733, 0.0735833, 0.0943661, 0.118943, 0.14329, 0.179723, 0.238674", \
+            "0.0861922, 0.105881, 0.13971, 0.180676, 0.221279, 0.28097, 0.355389", \
+            "0.117067, 0.146897, 0.199468, 0.264984, 0.331043, 0.42977, 0.552303" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0100248, 0.0149689, 0.0260749, 0.0446233, 0.0693096, 0.118825, 0.205372", \
-            "0.0106712, 0.015004, 0.0260938, 0.044598, 0.0693232, 0.118673, 0.205141", \
-            "0.0163936, 0.0191825, 0.0277262, 0.0446823, 0.0693251, 0.118772, 0.205252", \
-            "0.0269439, 0.0311929, 0.038451, 0.0507412, 0.0714215, 0.118773, 0.205359", \
-            "0.0440603, 0.0506843, 0.0616532, 0.0748407, 0.0895659, 0.126905, 0.206234", \
-            "0.0770771, 0.0887569, 0.107612, 0.129291, 0.150533, 0.182484, 0.238636", \
-            "0.132117, 0.151666, 0.184158, 0.221532, 0.256964, 0.308316, 0.373269" \
+            "0.00940007, 0.01393, 0.0241181, 0.0411108, 0.0637961, 0.109138, 0.188434", \
+            "0.0101934, 0.0140785, 0.0241463, 0.0411123, 0.0637158, 0.109156, 0.188369", \
+            "0.0160773, 0.018686, 0.0261276, 0.0413704, 0.0637888, 0.109116, 0.188474", \
+            "0.026411, 0.0304464, 0.037383, 0.048257, 0.0665995, 0.109113, 0.188495", \
+            "0.043394, 0.0497983, 0.060232, 0.0727005, 0.0861536, 0.118861, 0.190028", \
+            "0.075963, 0.0872681, 0.105394, 0.126063, 0.146358, 0.176936, 0.226648", \
+            "0.130888, 0.149683, 0.180825, 0.216813, 0.251343, 0.300679, 0.363136" \
           );
         }
       }
@@ -125,24 +125,24 @@ library (driverslice_ss) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.0122684, 0.0125336, 0.0127996, 0.0129568, 0.0130208, 0.0130724, 0.0131134", \
-            "0.0118866, 0.0121079, 0.0124214, 0.0126747, 0.0128293, 0.0129665, 0.0130367", \
-            "0.011714, 0.0118541, 0.0121008, 0.0123732, 0.0125705, 0.0127678, 0.0128823", \
-            "0.0117287, 0.0117884, 0.0119007, 0.0120797, 0.0122626, 0.0125053, 0.0126813", \
-            "0.0120525, 0.0120096, 0.0120012, 0.0120179, 0.0120668, 0.0122125, 0.0123961", \
-            "0.013304, 0.0130978, 0.0128242, 0.012609, 0.0124865, 0.0122771, 0.0121832", \
-            "0.0166925, 0.0162178, 0.0155324, 0.0148536, 0.0143231, 0.0137757, 0.0131882" \
+            "0.0125368, 0.0128025, 0.013098, 0.013274, 0.0133584, 0.0134328, 0.0134209", \
+            "0.0121379, 0.012364, 0.0126964, 0.0129688, 0.0131405, 0.0132762, 0.0133593", \
+            "0.0119691, 0.0121068, 0.0123585, 0.0126381, 0.0128623, 0.0130634, 0.0132005", \
+            "0.0119915, 0.0120491, 0.0121556, 0.0123375, 0.0125279, 0.0127717, 0.012991", \
+            "0.0123396, 0.0122955, 0.0122778, 0.0122856, 0.012327, 0.0124757, 0.0126744", \
+            "0.0136617, 0.0134515, 0.0131636, 0.0129337, 0.0128036, 0.0125932, 0.012469", \
+            "0.0172342, 0.0167472, 0.0160374, 0.0153327, 0.0147707, 0.0141705, 0.0135841" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00284362, -0.00258433, -0.00233458, -0.00219237, -0.00212046, -0.00206643, -0.00203502", \
-            "-0.00327913, -0.00302284, -0.00268602, -0.00243246, -0.00228458, -0.00216858, -0.00209651", \
-            "-0.00350567, -0.00332624, -0.00301938, -0.0027163, -0.00250569, -0.00231667, -0.00218912", \
-            "-0.00352308, -0.00344629, -0.00326886, -0.00301843, -0.00278972, -0.00253405, -0.00233884", \
-            "-0.00317981, -0.00321136, -0.00321359, -0.00313007, -0.00299272, -0.00276627, -0.00253003", \
-            "-0.0018711, -0.00206032, -0.00232015, -0.00252977, -0.00264261, -0.00267083, -0.00259848", \
-            "0.00163988, 0.00121054, 0.000558321, -9.60251e-05, -0.000615674, -0.00119987, -0.00163904" \
+            "-0.00285799, -0.00259763, -0.00234392, -0.00219799, -0.00212424, -0.00206913, -0.00203692", \
+            "-0.00330197, -0.00304293, -0.00270178, -0.00244513, -0.00229359, -0.0021738, -0.00209934", \
+            "-0.00353188, -0.00335075, -0.00304066, -0.00273297, -0.0025188, -0.00232357, -0.00219427", \
+            "-0.00354389, -0.0034652, -0.00329022, -0.00303712, -0.00280581, -0.00254515, -0.0023472", \
+            "-0.0031756, -0.00321405, -0.00322009, -0.00313874, -0.00300233, -0.00277495, -0.00252675", \
+            "-0.00178495, -0.00198479, -0.00225847, -0.0024859, -0.00260372, -0.0026507, -0.00258617", \
+            "0.00192556, 0.00148332, 0.00080124, 0.000112464, -0.000439919, -0.00105737, -0.00153807" \
           );
         }
       }
@@ -151,37 +151,37 @@ library (driverslice_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00118291;
-      fall_capacitance : 0.00118398;
-      capacitance : 0.00118398;
+      rise_capacitance : 0.00118389;
+      fall_capacitance : 0.00118418;
+      capacitance : 0.00118418;
     }
     pin (p2c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00126531;
-      fall_capacitance : 0.00126545;
-      capacitance : 0.00126545;
+      rise_capacitance : 0.00126559;
+      fall_capacitance : 0.00126559;
+      capacitance : 0.00126559;
     }
   }
   cell (slice_nand2_x2) {
     area : 638.4;
-    cell_leakage_power : 1899.39;
+    cell_leakage_power : 1705.87;
     leakage_power () {
       when : "!A&!B";
-      value : 81.6301;
+      value : 101.201;
     }
     leakage_power () {
       when : "!A&B";
-      value : 262.024;
+      value : 359.928;
     }
     leakage_power () {
       when : "A&!B";
-      value : 230.228;
+      value : 315.178;
     }
     leakage_power () {
       when : "A&B";
-      value : 1899.39;
+      value : 1705.87;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -195,17 +195,17 @@ library (driverslice_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00682958;
-      fall_capacitance : 0.00682668;
-      capacitance : 0.00682958;
+      rise_capacitance : 0.00718888;
+      fall_capacitance : 0.00718743;
+      capacitance : 0.00718888;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00758;
-      fall_capacitance : 0.00755491;
-      capacitance : 0.00758;
+      rise_capacitance : 0.00791024;
+      fall_capacitance : 0.00788091;
+      capacitance : 0.00791024;
     }
     pin (Y) {
       direction : output;
@@ -219,46 +219,46 @@ library (driverslice_ss) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0259263, 0.035022, 0.0548194, 0.0874086, 0.130631, 0.217342, 0.36897", \
-            "0.0321301, 0.0413302, 0.0613681, 0.0941085, 0.137384, 0.224206, 0.375817", \
-            "0.0431259, 0.0522504, 0.0723805, 0.10524, 0.148835, 0.235404, 0.386536", \
-            "0.0605038, 0.0734481, 0.0947247, 0.127705, 0.171331, 0.25797, 0.409162", \
-            "0.0832216, 0.103231, 0.135498, 0.173054, 0.216662, 0.303604, 0.455274", \
-            "0.116631, 0.149235, 0.202734, 0.265069, 0.325935, 0.417629, 0.569276", \
-            "0.154496, 0.20531, 0.290125, 0.392274, 0.492589, 0.639055, 0.821044" \
+            "0.0290521, 0.039334, 0.0616386, 0.0980932, 0.146571, 0.243042, 0.412042", \
+            "0.0350193, 0.0454333, 0.0680028, 0.104744, 0.153176, 0.249954, 0.41914", \
+            "0.0459011, 0.0561485, 0.0787605, 0.11569, 0.164367, 0.261472, 0.430445", \
+            "0.0648207, 0.0781116, 0.100965, 0.137859, 0.186598, 0.28401, 0.453134", \
+            "0.0902094, 0.110581, 0.143764, 0.183201, 0.23192, 0.329178, 0.498145", \
+            "0.129723, 0.162704, 0.217324, 0.28147, 0.344445, 0.443241, 0.612432", \
+            "0.181651, 0.232073, 0.317893, 0.421771, 0.524883, 0.675981, 0.865671" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0217241, 0.0341262, 0.0619001, 0.108432, 0.170652, 0.294416, 0.511537", \
-            "0.0216607, 0.0340983, 0.0619553, 0.10866, 0.170321, 0.294753, 0.512282", \
-            "0.02459, 0.0349756, 0.0620288, 0.10836, 0.170711, 0.294581, 0.51078", \
-            "0.0372627, 0.0446515, 0.0660284, 0.108675, 0.17055, 0.29462, 0.511735", \
-            "0.0589996, 0.0698302, 0.0880264, 0.120983, 0.174642, 0.294389, 0.512358", \
-            "0.100983, 0.118757, 0.148215, 0.182819, 0.220976, 0.316325, 0.514826", \
-            "0.169327, 0.199412, 0.248268, 0.304646, 0.35949, 0.44111, 0.590841" \
+            "0.0246351, 0.0384725, 0.069593, 0.121609, 0.191043, 0.329393, 0.571816", \
+            "0.0245793, 0.0384175, 0.0695898, 0.121696, 0.191051, 0.329379, 0.571309", \
+            "0.0267307, 0.0388542, 0.069666, 0.121435, 0.190904, 0.329629, 0.571818", \
+            "0.0388339, 0.0472404, 0.0725118, 0.121608, 0.191064, 0.329456, 0.572426", \
+            "0.0611413, 0.0726122, 0.0922469, 0.131143, 0.193229, 0.329567, 0.571967", \
+            "0.102874, 0.122257, 0.153117, 0.189678, 0.234435, 0.345675, 0.572619", \
+            "0.170526, 0.201797, 0.252946, 0.313389, 0.371189, 0.460696, 0.636796" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0392957, 0.0538364, 0.0857228, 0.138249, 0.208056, 0.347504, 0.59141", \
-            "0.0441028, 0.0588623, 0.0910466, 0.143807, 0.213741, 0.353294, 0.597213", \
-            "0.0535041, 0.0681469, 0.100456, 0.153448, 0.223503, 0.363104, 0.607266", \
-            "0.0724151, 0.0882057, 0.120173, 0.173186, 0.243354, 0.383186, 0.627552", \
-            "0.0989546, 0.122021, 0.161051, 0.213742, 0.283821, 0.423548, 0.667651", \
-            "0.14191, 0.177761, 0.238052, 0.311904, 0.387476, 0.526218, 0.769843", \
-            "0.200816, 0.254302, 0.34704, 0.460619, 0.576155, 0.75228, 0.998103" \
+            "0.0315189, 0.0425214, 0.0666712, 0.106496, 0.159424, 0.265109, 0.449962", \
+            "0.0366625, 0.0478308, 0.0721899, 0.112179, 0.16521, 0.271008, 0.456036", \
+            "0.0463451, 0.0573888, 0.081833, 0.121978, 0.175031, 0.280926, 0.466013", \
+            "0.0629792, 0.077028, 0.10178, 0.141829, 0.195034, 0.300947, 0.486017", \
+            "0.0847949, 0.105419, 0.139924, 0.182626, 0.235481, 0.341366, 0.526501", \
+            "0.117749, 0.149802, 0.20408, 0.269796, 0.336563, 0.443883, 0.628246", \
+            "0.156959, 0.205654, 0.289014, 0.39112, 0.495053, 0.651797, 0.85617" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0323643, 0.0508681, 0.0924109, 0.161683, 0.253988, 0.438832, 0.762543", \
-            "0.0323562, 0.0508158, 0.0924971, 0.161776, 0.254254, 0.43912, 0.762254", \
-            "0.0330323, 0.0508505, 0.0924036, 0.161834, 0.254069, 0.439193, 0.762502", \
-            "0.0425323, 0.0563003, 0.0932596, 0.161621, 0.254097, 0.438885, 0.761764", \
-            "0.0645646, 0.0791487, 0.107773, 0.166358, 0.253979, 0.439048, 0.762557", \
-            "0.106564, 0.128601, 0.165508, 0.212816, 0.282083, 0.444493, 0.762386", \
-            "0.174442, 0.20957, 0.266952, 0.33498, 0.406556, 0.531123, 0.796927" \
+            "0.0248852, 0.0389295, 0.0704328, 0.122868, 0.192881, 0.332522, 0.577167", \
+            "0.0248863, 0.0388754, 0.0704536, 0.122882, 0.192724, 0.332596, 0.577591", \
+            "0.026881, 0.0392136, 0.0704414, 0.12293, 0.192916, 0.332705, 0.577498", \
+            "0.0385498, 0.0476213, 0.0731058, 0.122901, 0.192874, 0.332855, 0.577151", \
+            "0.0588856, 0.0710856, 0.0928622, 0.132754, 0.195225, 0.332833, 0.577529", \
+            "0.099237, 0.117905, 0.14944, 0.189003, 0.235713, 0.348042, 0.578087", \
+            "0.165939, 0.196357, 0.246166, 0.305543, 0.365797, 0.46131, 0.640908" \
           );
         }
       }
@@ -268,46 +268,46 @@ library (driverslice_ss) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.029502, 0.038609, 0.0585682, 0.0913229, 0.134676, 0.221282, 0.372437", \
-            "0.0358691, 0.0450775, 0.0651436, 0.0979691, 0.141375, 0.228003, 0.379212", \
-            "0.0469187, 0.0561606, 0.0762803, 0.109189, 0.152692, 0.239308, 0.390584", \
-            "0.0669648, 0.078373, 0.0988822, 0.131822, 0.175357, 0.262042, 0.413306", \
-            "0.0944001, 0.111901, 0.141465, 0.177423, 0.220977, 0.307643, 0.458924", \
-            "0.136355, 0.16501, 0.213898, 0.272902, 0.331675, 0.422254, 0.573316", \
-            "0.186944, 0.231713, 0.310064, 0.406464, 0.503157, 0.64615, 0.825853" \
+            "0.0343827, 0.0446108, 0.0669443, 0.10357, 0.152066, 0.248733, 0.417568", \
+            "0.0405707, 0.0509079, 0.0734007, 0.110108, 0.158696, 0.255394, 0.424255", \
+            "0.0515088, 0.061865, 0.0844388, 0.121277, 0.16992, 0.266711, 0.435605", \
+            "0.0729811, 0.084438, 0.10696, 0.143823, 0.19253, 0.289418, 0.458436", \
+            "0.103997, 0.121468, 0.151405, 0.189508, 0.23813, 0.335012, 0.504045", \
+            "0.153824, 0.182228, 0.231291, 0.291388, 0.351845, 0.449875, 0.618697", \
+            "0.220267, 0.264141, 0.342116, 0.439571, 0.538239, 0.685287, 0.872303" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0258753, 0.038278, 0.0663023, 0.112807, 0.174627, 0.298633, 0.515425", \
-            "0.0258353, 0.0382829, 0.0662603, 0.112826, 0.174664, 0.298682, 0.515174", \
-            "0.0274419, 0.0387629, 0.0663172, 0.112816, 0.174859, 0.298748, 0.515444", \
-            "0.0380986, 0.0466006, 0.0694055, 0.113027, 0.174864, 0.298786, 0.515416", \
-            "0.0598921, 0.0706291, 0.0894776, 0.123899, 0.17818, 0.298706, 0.515252", \
-            "0.102541, 0.119935, 0.148948, 0.183464, 0.222997, 0.318867, 0.51749", \
-            "0.170575, 0.201326, 0.249415, 0.305685, 0.360027, 0.442044, 0.591602" \
+            "0.0300741, 0.0439933, 0.0753009, 0.127203, 0.196372, 0.334483, 0.576799", \
+            "0.0300649, 0.0440068, 0.0752043, 0.127268, 0.196509, 0.334457, 0.576657", \
+            "0.0308676, 0.0440258, 0.0752742, 0.127174, 0.196522, 0.33467, 0.576698", \
+            "0.039868, 0.0501757, 0.0770771, 0.127173, 0.196538, 0.334779, 0.576042", \
+            "0.0622914, 0.0736082, 0.0944173, 0.135609, 0.198339, 0.334879, 0.57677", \
+            "0.105481, 0.123694, 0.153873, 0.190505, 0.237024, 0.349674, 0.577392", \
+            "0.173715, 0.204849, 0.256257, 0.314978, 0.373058, 0.462383, 0.637823" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0448591, 0.0591041, 0.0907414, 0.143141, 0.212889, 0.352291, 0.596339", \
-            "0.0511838, 0.0656039, 0.0974683, 0.150026, 0.219854, 0.359313, 0.603291", \
-            "0.0616177, 0.0760864, 0.108127, 0.160849, 0.230823, 0.37035, 0.614595", \
-            "0.0811062, 0.0958041, 0.127859, 0.180734, 0.250946, 0.390595, 0.634985", \
-            "0.110517, 0.130243, 0.166684, 0.219769, 0.290052, 0.430073, 0.674704", \
-            "0.158948, 0.190066, 0.243605, 0.312108, 0.387465, 0.527893, 0.772936", \
-            "0.221385, 0.272159, 0.357562, 0.461384, 0.568021, 0.738087, 0.98824" \
+            "0.0366762, 0.0474302, 0.0713923, 0.111087, 0.16395, 0.269629, 0.454566", \
+            "0.0432203, 0.0541051, 0.0782063, 0.117995, 0.170879, 0.276583, 0.46137", \
+            "0.053709, 0.0646411, 0.0888651, 0.128805, 0.181804, 0.287591, 0.472606", \
+            "0.0719446, 0.0841993, 0.108576, 0.148632, 0.201795, 0.307673, 0.492591", \
+            "0.0979353, 0.11479, 0.145416, 0.187338, 0.24063, 0.346853, 0.532077", \
+            "0.137772, 0.165405, 0.212519, 0.27156, 0.335022, 0.443728, 0.629641", \
+            "0.181762, 0.22795, 0.305346, 0.398325, 0.492419, 0.63858, 0.842557" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0323497, 0.0508689, 0.0925268, 0.161829, 0.254103, 0.438653, 0.761741", \
-            "0.0323167, 0.0508796, 0.0925069, 0.16175, 0.254077, 0.439088, 0.761915", \
-            "0.0323706, 0.0508678, 0.0923999, 0.161833, 0.254238, 0.438698, 0.76298", \
-            "0.0361103, 0.052644, 0.0925589, 0.161863, 0.254235, 0.438765, 0.762974", \
-            "0.0503216, 0.0663331, 0.100505, 0.163816, 0.254048, 0.43915, 0.762919", \
-            "0.084726, 0.104452, 0.141308, 0.19481, 0.271781, 0.442737, 0.761929", \
-            "0.151605, 0.178633, 0.226589, 0.289718, 0.363952, 0.504828, 0.785616" \
+            "0.0249057, 0.0389181, 0.0704883, 0.122842, 0.192708, 0.332678, 0.577428", \
+            "0.0249027, 0.0389054, 0.0704107, 0.12291, 0.192823, 0.332629, 0.577341", \
+            "0.0250685, 0.038938, 0.0703673, 0.122919, 0.192844, 0.332771, 0.577581", \
+            "0.0303087, 0.0421981, 0.0713042, 0.122886, 0.19287, 0.332738, 0.577159", \
+            "0.0439518, 0.0568962, 0.082536, 0.128027, 0.193904, 0.332818, 0.577761", \
+            "0.0770701, 0.0937015, 0.123841, 0.166865, 0.220812, 0.342791, 0.578049", \
+            "0.142283, 0.165659, 0.206561, 0.258485, 0.318085, 0.423989, 0.621991" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (driverslice_ss) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.00827568, 0.0083972, 0.00847669, 0.00851222, 0.0085268, 0.00852183, 0.00855747", \
-            "0.00806019, 0.00822526, 0.00837872, 0.00847096, 0.00848683, 0.00851534, 0.00852938", \
-            "0.0078806, 0.00803441, 0.00823054, 0.00835809, 0.00843379, 0.00847429, 0.00845593", \
-            "0.00777826, 0.0078725, 0.00804065, 0.00819963, 0.00830417, 0.00837815, 0.00841595", \
-            "0.00783036, 0.00785669, 0.00792213, 0.00802938, 0.00813813, 0.00825931, 0.00836191", \
-            "0.00828689, 0.008193, 0.00811319, 0.00808327, 0.00805076, 0.00807452, 0.0081512", \
-            "0.00969742, 0.00942796, 0.00907815, 0.00878569, 0.00859906, 0.00835725, 0.00815961" \
+            "0.00847946, 0.0086406, 0.00875994, 0.00881869, 0.00885271, 0.00883662, 0.00881934", \
+            "0.00821422, 0.00840688, 0.00861327, 0.00874125, 0.00880119, 0.00881609, 0.00883553", \
+            "0.00801591, 0.00818276, 0.00841809, 0.00858992, 0.00869187, 0.00878151, 0.00880203", \
+            "0.0079205, 0.00800767, 0.00818813, 0.00838383, 0.00853654, 0.00865837, 0.00877393", \
+            "0.00800334, 0.00801873, 0.00807111, 0.0081803, 0.00830418, 0.00847579, 0.00857731", \
+            "0.00852122, 0.00841797, 0.00832174, 0.00825694, 0.00822206, 0.00825424, 0.00837088", \
+            "0.0100814, 0.00980048, 0.00942475, 0.00910658, 0.00889328, 0.00858332, 0.00838676" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.000770181, -0.000669737, -0.000589787, -0.000547831, -0.000527884, -0.000513259, -0.000505118", \
-            "-0.000995578, -0.000852649, -0.000709504, -0.000622646, -0.000577889, -0.000543838, -0.000523691", \
-            "-0.00116963, -0.00103068, -0.000853178, -0.000723506, -0.00064867, -0.000587573, -0.000550138", \
-            "-0.00126573, -0.00117567, -0.0010182, -0.000863156, -0.000758032, -0.000661265, -0.000596346", \
-            "-0.00119586, -0.00117886, -0.00111077, -0.000995278, -0.000884724, -0.000763919, -0.000667769", \
-            "-0.00070797, -0.00079395, -0.000883563, -0.000925146, -0.000903666, -0.000833348, -0.000746491", \
-            "0.000743778, 0.00050024, 0.000171397, -0.000118431, -0.000310095, -0.000492707, -0.000578197" \
+            "-0.000748656, -0.000653131, -0.000577833, -0.00053883, -0.000520349, -0.000506789, -0.000499116", \
+            "-0.000963737, -0.000824735, -0.00068862, -0.000607326, -0.000565659, -0.000534044, -0.000515536", \
+            "-0.00113384, -0.000995874, -0.00082325, -0.000700107, -0.000630498, -0.000574028, -0.000539516", \
+            "-0.00122685, -0.00113538, -0.000978844, -0.000828355, -0.000729363, -0.000640134, -0.000580585", \
+            "-0.00114133, -0.00112813, -0.00105746, -0.000945047, -0.00084052, -0.000727424, -0.000641048", \
+            "-0.000590861, -0.000692054, -0.000795533, -0.000837218, -0.000828547, -0.000767661, -0.000694267", \
+            "0.0010555, 0.000777654, 0.000408412, 7.24847e-05, -0.000153065, -0.000335637, -0.000455517" \
           );
         }
       }
@@ -340,24 +340,24 @@ library (driverslice_ss) {
         related_pin : "B";
         rise_power (energy_7x7) {
           values ( \
-            "0.0112085, 0.0112389, 0.0112494, 0.01123, 0.0111862, 0.0111255, 0.0109945", \
-            "0.0110536, 0.0111135, 0.0111543, 0.0111657, 0.0111364, 0.011082, 0.0109575", \
-            "0.0109124, 0.010983, 0.0110575, 0.0110914, 0.0110884, 0.0110426, 0.0109365", \
-            "0.0108146, 0.0108635, 0.0109382, 0.0109922, 0.0110061, 0.0109768, 0.010889", \
-            "0.0108502, 0.0108619, 0.0108764, 0.0108998, 0.0109112, 0.0108927, 0.0108146", \
-            "0.0112471, 0.0111721, 0.0110882, 0.0110168, 0.010925, 0.0108425, 0.0107112", \
-            "0.0125288, 0.0123284, 0.0120253, 0.0117382, 0.0115313, 0.0111913, 0.0108497" \
+            "0.0118301, 0.0118561, 0.0118788, 0.0118681, 0.0118318, 0.0117567, 0.0116316", \
+            "0.0116356, 0.0116978, 0.0117602, 0.011776, 0.0117641, 0.0117013, 0.011587", \
+            "0.0114726, 0.0115463, 0.0116315, 0.011684, 0.0116933, 0.0116391, 0.0115529", \
+            "0.0113705, 0.011415, 0.0114939, 0.0115591, 0.0115902, 0.0115623, 0.011489", \
+            "0.0114197, 0.0114236, 0.0114266, 0.0114549, 0.0114737, 0.0114669, 0.0114033", \
+            "0.011864, 0.011785, 0.0116899, 0.0115768, 0.01149, 0.0114015, 0.0112924", \
+            "0.0132689, 0.0130637, 0.0127543, 0.0124446, 0.0122002, 0.011801, 0.0114415" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00167674, -0.00162263, -0.00157782, -0.00155356, -0.00154181, -0.0015332, -0.00152825", \
-            "-0.0018246, -0.00173798, -0.00165208, -0.00159914, -0.00157249, -0.00155171, -0.00153939", \
-            "-0.00195746, -0.00186359, -0.00174856, -0.00166555, -0.00161809, -0.00158029, -0.00155619", \
-            "-0.00206669, -0.00199112, -0.00187423, -0.00176656, -0.00169451, -0.00163047, -0.00158758", \
-            "-0.00211685, -0.00207201, -0.00199011, -0.00188855, -0.00180229, -0.00171135, -0.00164246", \
-            "-0.0020007, -0.00200667, -0.00199424, -0.0019565, -0.00190187, -0.00181556, -0.00172939", \
-            "-0.00120405, -0.00133844, -0.00149628, -0.00161476, -0.00168095, -0.00171947, -0.00171165" \
+            "-0.00164034, -0.00159466, -0.00155694, -0.00153668, -0.00152666, -0.00151954, -0.00151549", \
+            "-0.00176995, -0.00169403, -0.00162017, -0.00157583, -0.00155284, -0.00153521, -0.00152508", \
+            "-0.00189059, -0.00180513, -0.00170316, -0.00163109, -0.00159107, -0.00155882, -0.00153917", \
+            "-0.00198974, -0.00192069, -0.0018135, -0.00171822, -0.0016561, -0.00160147, -0.00156538", \
+            "-0.00202628, -0.00198869, -0.00191462, -0.00182273, -0.00174666, -0.00166776, -0.00160993", \
+            "-0.00187103, -0.00188849, -0.0018902, -0.00186181, -0.00181703, -0.00174562, -0.00167428", \
+            "-0.000977358, -0.00112751, -0.00131121, -0.00145213, -0.00153569, -0.00159282, -0.00160701" \
           );
         }
       }
@@ -366,9 +366,9 @@ library (driverslice_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.0012653;
-      fall_capacitance : 0.00126547;
-      capacitance : 0.00126547;
+      rise_capacitance : 0.00126553;
+      fall_capacitance : 0.00126563;
+      capacitance : 0.00126563;
     }
   }
   cell (slice_tap) {

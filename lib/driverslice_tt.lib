@@ -41,14 +41,14 @@ library (driverslice_tt) {
   }
   cell (slice_inv_x4) {
     area : 638.4;
-    cell_leakage_power : 314.057;
+    cell_leakage_power : 323.96;
     leakage_power () {
       when : "!A";
-      value : 149.925;
+      value : 158.021;
     }
     leakage_power () {
       when : "A";
-      value : 314.057;
+      value : 323.96;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -62,9 +62,9 @@ library (driverslice_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.0126525;
-      fall_capacitance : 0.0126516;
-      capacitance : 0.0126525;
+      rise_capacitance : 0.0130679;
+      fall_capacitance : 0.0130689;
+      capacitance : 0.0130689;
     }
     pin (Y) {
       direction : output;
@@ -78,46 +78,46 @@ library (driverslice_tt) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0129879, 0.0160401, 0.0226355, 0.033271, 0.0471997, 0.0748905, 0.123313", \
-            "0.0190102, 0.0222563, 0.0287635, 0.0394299, 0.0534835, 0.0812958, 0.129745", \
-            "0.025508, 0.0306142, 0.0392112, 0.0500243, 0.0640542, 0.0918367, 0.140459", \
-            "0.0336376, 0.0412983, 0.0542787, 0.0699353, 0.0856345, 0.113463, 0.161933", \
-            "0.0434715, 0.0545115, 0.0737334, 0.0972599, 0.120985, 0.156368, 0.205433", \
-            "0.0567762, 0.073101, 0.102135, 0.13898, 0.176655, 0.23386, 0.306375", \
-            "0.0703366, 0.0938179, 0.135967, 0.190581, 0.247892, 0.337018, 0.452481" \
+            "0.0131736, 0.0162354, 0.0228544, 0.0334829, 0.0474728, 0.0752468, 0.123497", \
+            "0.0192454, 0.0224437, 0.028953, 0.0396043, 0.0536821, 0.0815301, 0.129963", \
+            "0.0258564, 0.030896, 0.0394253, 0.050232, 0.0642072, 0.0920871, 0.140713", \
+            "0.0342285, 0.0417594, 0.0546043, 0.0701974, 0.0858352, 0.11363, 0.162202", \
+            "0.0444987, 0.0553526, 0.0742911, 0.0977134, 0.121292, 0.156616, 0.205639", \
+            "0.0592212, 0.0751498, 0.103751, 0.140116, 0.177524, 0.234372, 0.306741", \
+            "0.0758999, 0.0988538, 0.140139, 0.19378, 0.250319, 0.338643, 0.453752" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.00808886, 0.0120927, 0.0211544, 0.0362187, 0.0562426, 0.0964716, 0.166755", \
-            "0.0106244, 0.0135174, 0.0214183, 0.0362781, 0.0563857, 0.096612, 0.166907", \
-            "0.0168016, 0.0199149, 0.0257755, 0.0378663, 0.0565913, 0.0963327, 0.167118", \
-            "0.0258206, 0.0304992, 0.0384247, 0.0485156, 0.0632327, 0.0982852, 0.166981", \
-            "0.0394679, 0.04656, 0.0585415, 0.0728771, 0.0876549, 0.115069, 0.173098", \
-            "0.0653005, 0.0763801, 0.0955293, 0.118682, 0.142227, 0.177, 0.224614", \
-            "0.109414, 0.126062, 0.155108, 0.191601, 0.229542, 0.285546, 0.356809" \
+            "0.00826323, 0.0122717, 0.0213127, 0.0363037, 0.0564201, 0.096818, 0.166916", \
+            "0.0106916, 0.0135887, 0.0215658, 0.0363819, 0.0565532, 0.0966085, 0.167021", \
+            "0.0169045, 0.0200482, 0.0258622, 0.0380395, 0.0565411, 0.096552, 0.167234", \
+            "0.0259483, 0.0305638, 0.038511, 0.0486202, 0.0633045, 0.0982807, 0.166969", \
+            "0.0395089, 0.0465715, 0.0584137, 0.0728746, 0.0876778, 0.115135, 0.173352", \
+            "0.0649407, 0.0760232, 0.0951713, 0.118375, 0.141767, 0.17719, 0.224251", \
+            "0.109099, 0.125336, 0.153987, 0.190037, 0.22826, 0.284463, 0.355786" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0118965, 0.0143548, 0.0195989, 0.0280053, 0.0391218, 0.0611795, 0.0996042", \
-            "0.017924, 0.0208662, 0.026073, 0.0345837, 0.0456886, 0.0677948, 0.106336", \
-            "0.0246543, 0.0291337, 0.0366454, 0.0457334, 0.0568911, 0.0790309, 0.117701", \
-            "0.0335864, 0.0403674, 0.0518661, 0.065641, 0.0793316, 0.101696, 0.140271", \
-            "0.0451283, 0.055184, 0.0724439, 0.0934361, 0.11437, 0.145379, 0.185747", \
-            "0.0628704, 0.0781709, 0.10502, 0.138452, 0.172549, 0.2231, 0.287015", \
-            "0.0860046, 0.108467, 0.148319, 0.19913, 0.252032, 0.332607, 0.436003" \
+            "0.0114982, 0.0137632, 0.0185854, 0.0263048, 0.0365322, 0.0567619, 0.0920889", \
+            "0.0173935, 0.0202102, 0.0250888, 0.032888, 0.0431443, 0.0634847, 0.0989379", \
+            "0.0238433, 0.0281499, 0.0353799, 0.0440708, 0.0543363, 0.0746874, 0.110116", \
+            "0.0323012, 0.038837, 0.0499174, 0.0632163, 0.0764536, 0.0972892, 0.13263", \
+            "0.0430612, 0.0526885, 0.0693895, 0.0897056, 0.109917, 0.139932, 0.178265", \
+            "0.0588765, 0.0737295, 0.0995305, 0.131877, 0.164678, 0.213917, 0.275842", \
+            "0.0781125, 0.0996608, 0.138297, 0.18756, 0.238631, 0.316831, 0.417059" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.00599992, 0.00897896, 0.0156998, 0.0268722, 0.0417949, 0.0715768, 0.123708", \
-            "0.00865086, 0.0105667, 0.0161409, 0.0268685, 0.0417847, 0.0715433, 0.123686", \
-            "0.0140825, 0.0165249, 0.0207568, 0.0291186, 0.0423753, 0.0716204, 0.123874", \
-            "0.0226252, 0.026322, 0.0325225, 0.0401245, 0.0497794, 0.074253, 0.123754", \
-            "0.03598, 0.0418053, 0.051339, 0.0626883, 0.0741865, 0.092843, 0.132678", \
-            "0.0614635, 0.0711455, 0.087242, 0.10615, 0.124952, 0.152186, 0.187575", \
-            "0.106179, 0.121019, 0.14647, 0.177863, 0.208836, 0.253875, 0.310165" \
+            "0.00564377, 0.00837948, 0.0145418, 0.0248071, 0.0385009, 0.0658195, 0.113712", \
+            "0.00850623, 0.0101702, 0.0151136, 0.0248094, 0.0385015, 0.0658997, 0.113807", \
+            "0.0137608, 0.0161158, 0.0201116, 0.0274596, 0.0392384, 0.0658392, 0.113698", \
+            "0.0222198, 0.0257714, 0.0316364, 0.038945, 0.0475563, 0.0693513, 0.114063", \
+            "0.0354175, 0.0410143, 0.050178, 0.0610563, 0.0720301, 0.0891678, 0.124407", \
+            "0.0608443, 0.0699552, 0.0855244, 0.103771, 0.121539, 0.147912, 0.181788", \
+            "0.105475, 0.119627, 0.144232, 0.17439, 0.204207, 0.247339, 0.30158" \
           );
         }
       }
@@ -125,24 +125,24 @@ library (driverslice_tt) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.0151525, 0.0154925, 0.0159052, 0.0162064, 0.0163634, 0.0164667, 0.0165483", \
-            "0.0147987, 0.015005, 0.0153595, 0.0157258, 0.0159797, 0.0162231, 0.0163743", \
-            "0.0148133, 0.0148971, 0.0150665, 0.0153375, 0.0155924, 0.0158907, 0.0161007", \
-            "0.0152115, 0.0151665, 0.0151763, 0.0152028, 0.0153124, 0.0155427, 0.0157743", \
-            "0.0164231, 0.0162094, 0.015939, 0.015756, 0.0156286, 0.0154839, 0.0155295", \
-            "0.0201329, 0.0196143, 0.0188768, 0.0181459, 0.0175946, 0.0170126, 0.0163226", \
-            "0.0292565, 0.0283318, 0.0268408, 0.0252317, 0.0238484, 0.0221401, 0.0205297" \
+            "0.0154661, 0.0158114, 0.0162528, 0.01657, 0.0167594, 0.0168674, 0.016943", \
+            "0.0151156, 0.0153127, 0.0156721, 0.016059, 0.016333, 0.016589, 0.0167582", \
+            "0.0151358, 0.0152138, 0.0153796, 0.0156559, 0.015925, 0.0162506, 0.0164774", \
+            "0.0155651, 0.0155135, 0.015513, 0.0155347, 0.0156359, 0.0158606, 0.0161138", \
+            "0.0168375, 0.0166196, 0.0163387, 0.016146, 0.0159966, 0.015839, 0.0158606", \
+            "0.0207286, 0.0202038, 0.0194427, 0.0186954, 0.0181111, 0.0175213, 0.0167677", \
+            "0.0303065, 0.0293628, 0.0278328, 0.0261756, 0.0247451, 0.02298, 0.021306" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00421337, -0.00385234, -0.00344681, -0.00318263, -0.00304341, -0.00293663, -0.00287274", \
-            "-0.00468222, -0.00441449, -0.00398612, -0.0036011, -0.00335175, -0.00313472, -0.0029943", \
-            "-0.00476963, -0.00463845, -0.00435477, -0.00399718, -0.00369705, -0.00338511, -0.00315928", \
-            "-0.00442992, -0.00444425, -0.00439241, -0.00422503, -0.00400195, -0.00368296, -0.00339512", \
-            "-0.00327413, -0.00346904, -0.00370349, -0.00384398, -0.00386309, -0.00375799, -0.00355012", \
-            "0.000377608, -0.000128866, -0.000863929, -0.00155803, -0.00206762, -0.00259359, -0.00291341", \
-            "0.00947882, 0.00854938, 0.00704215, 0.00541007, 0.00403712, 0.00239771, 0.000831661" \
+            "-0.00423701, -0.003873, -0.00346218, -0.003194, -0.00305136, -0.0029416, -0.00287603", \
+            "-0.00471353, -0.00444401, -0.00401117, -0.00362101, -0.00336612, -0.00314483, -0.00300041", \
+            "-0.00479917, -0.00466738, -0.00437959, -0.00401997, -0.00371203, -0.00340027, -0.00317019", \
+            "-0.00443561, -0.0044554, -0.00440518, -0.00423875, -0.0040158, -0.00369625, -0.00340597", \
+            "-0.00320458, -0.0034143, -0.0036673, -0.00381811, -0.00385001, -0.00375251, -0.00354775", \
+            "0.000641675, 0.000122801, -0.000651703, -0.00138681, -0.00192855, -0.0024886, -0.00283083", \
+            "0.0102142, 0.00926491, 0.00771236, 0.00600791, 0.0045551, 0.00284141, 0.00117409" \
           );
         }
       }
@@ -151,37 +151,37 @@ library (driverslice_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00118307;
-      fall_capacitance : 0.00118412;
-      capacitance : 0.00118412;
+      rise_capacitance : 0.00118306;
+      fall_capacitance : 0.00118408;
+      capacitance : 0.00118408;
     }
     pin (p2c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00126561;
-      fall_capacitance : 0.00126553;
-      capacitance : 0.00126561;
+      rise_capacitance : 0.00126545;
+      fall_capacitance : 0.00126533;
+      capacitance : 0.00126545;
     }
   }
   cell (slice_nand2_x2) {
     area : 638.4;
-    cell_leakage_power : 310.763;
+    cell_leakage_power : 324.843;
     leakage_power () {
       when : "!A&!B";
-      value : 81.9623;
+      value : 76.2037;
     }
     leakage_power () {
       when : "!A&B";
-      value : 119.446;
+      value : 145.398;
     }
     leakage_power () {
       when : "A&!B";
-      value : 69.371;
+      value : 77.1796;
     }
     leakage_power () {
       when : "A&B";
-      value : 310.763;
+      value : 324.843;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -195,17 +195,17 @@ library (driverslice_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.0070626;
-      fall_capacitance : 0.00706288;
-      capacitance : 0.00706288;
+      rise_capacitance : 0.00743687;
+      fall_capacitance : 0.00743965;
+      capacitance : 0.00743965;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00781844;
-      fall_capacitance : 0.00779834;
-      capacitance : 0.00781844;
+      rise_capacitance : 0.00816622;
+      fall_capacitance : 0.00814249;
+      capacitance : 0.00816622;
     }
     pin (Y) {
       direction : output;
@@ -219,46 +219,46 @@ library (driverslice_tt) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0177539, 0.0236688, 0.0364408, 0.0573073, 0.0849947, 0.140138, 0.236954", \
-            "0.0238557, 0.0297269, 0.042581, 0.0636274, 0.091364, 0.146683, 0.243449", \
-            "0.0328138, 0.0401954, 0.0531281, 0.0742142, 0.102109, 0.157433, 0.25424", \
-            "0.044297, 0.0554395, 0.0736113, 0.0956504, 0.123523, 0.179019, 0.27556", \
-            "0.0584353, 0.0749711, 0.102387, 0.134786, 0.166906, 0.22226, 0.31932", \
-            "0.0776304, 0.102991, 0.146165, 0.198286, 0.250114, 0.326999, 0.42801", \
-            "0.0966099, 0.13405, 0.198788, 0.279029, 0.361396, 0.484473, 0.640423" \
+            "0.0196908, 0.0263669, 0.0407777, 0.0642148, 0.0952217, 0.156875, 0.265174", \
+            "0.0256509, 0.0322807, 0.0467871, 0.0703385, 0.101504, 0.163531, 0.271703", \
+            "0.0352852, 0.04282, 0.0571862, 0.0808258, 0.112075, 0.173991, 0.28248", \
+            "0.0481588, 0.059547, 0.0783058, 0.102193, 0.133458, 0.195478, 0.303845", \
+            "0.0648135, 0.0816759, 0.10975, 0.143232, 0.176789, 0.238817, 0.347286", \
+            "0.0905518, 0.115937, 0.159598, 0.213106, 0.266658, 0.346505, 0.456229", \
+            "0.124618, 0.161509, 0.226043, 0.307259, 0.391468, 0.518148, 0.679704" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0138656, 0.0218949, 0.0399817, 0.0700776, 0.110236, 0.190255, 0.331241", \
-            "0.0147036, 0.0219462, 0.0399058, 0.0701085, 0.110065, 0.190121, 0.330742", \
-            "0.0207797, 0.025921, 0.0411064, 0.070032, 0.110239, 0.190407, 0.330693", \
-            "0.0321064, 0.0387927, 0.0507313, 0.0742959, 0.110994, 0.190617, 0.331027", \
-            "0.0495125, 0.059405, 0.0757196, 0.0959722, 0.125214, 0.194041, 0.33121", \
-            "0.0819651, 0.0981606, 0.124523, 0.155821, 0.187477, 0.240397, 0.351224", \
-            "0.136253, 0.16072, 0.202635, 0.252854, 0.30293, 0.377084, 0.473027" \
+            "0.0156997, 0.0246565, 0.0448905, 0.0785235, 0.12341, 0.212668, 0.370126", \
+            "0.0162045, 0.0246956, 0.0448957, 0.0784202, 0.123321, 0.21311, 0.370235", \
+            "0.0217003, 0.0279716, 0.0455194, 0.0785271, 0.123399, 0.212837, 0.370099", \
+            "0.0334972, 0.0405003, 0.0538246, 0.0812965, 0.123573, 0.21289, 0.37007", \
+            "0.0510212, 0.0614986, 0.0789862, 0.101311, 0.135456, 0.215145, 0.37025", \
+            "0.0830009, 0.0998263, 0.127739, 0.161313, 0.195101, 0.255522, 0.38489", \
+            "0.135686, 0.161383, 0.204993, 0.258269, 0.311799, 0.391438, 0.496789" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0248734, 0.0337524, 0.0530568, 0.0847396, 0.126807, 0.210737, 0.357499", \
-            "0.0300569, 0.0389476, 0.0584171, 0.0903198, 0.132477, 0.216478, 0.363277", \
-            "0.0395629, 0.0484806, 0.06786, 0.0997831, 0.142059, 0.22608, 0.373015", \
-            "0.0532334, 0.0659878, 0.0876275, 0.119358, 0.161586, 0.245781, 0.392706", \
-            "0.0715853, 0.0899115, 0.121055, 0.159348, 0.201561, 0.285402, 0.432211", \
-            "0.101397, 0.128545, 0.175583, 0.234171, 0.294112, 0.386699, 0.532648", \
-            "0.143571, 0.182652, 0.25165, 0.338788, 0.42939, 0.569587, 0.752979" \
+            "0.0204221, 0.0271805, 0.041889, 0.0660344, 0.0980998, 0.16206, 0.27392", \
+            "0.0258415, 0.032598, 0.0474141, 0.0716949, 0.103824, 0.167882, 0.279806", \
+            "0.034525, 0.042321, 0.0570196, 0.081329, 0.11355, 0.177644, 0.289641", \
+            "0.0459492, 0.0572634, 0.0763874, 0.101038, 0.133157, 0.197315, 0.309307", \
+            "0.060444, 0.0768719, 0.104564, 0.138458, 0.173281, 0.237045, 0.348981", \
+            "0.0815078, 0.106178, 0.148438, 0.200913, 0.254343, 0.335959, 0.449419", \
+            "0.105651, 0.141509, 0.204292, 0.283147, 0.364641, 0.490131, 0.65327" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0194246, 0.0306573, 0.0558393, 0.0979012, 0.15383, 0.26574, 0.461603", \
-            "0.019409, 0.0306281, 0.0558798, 0.097828, 0.153811, 0.265902, 0.461927", \
-            "0.0234911, 0.0323859, 0.0558509, 0.0979031, 0.153879, 0.265865, 0.46153", \
-            "0.0347428, 0.0431639, 0.0615603, 0.0989112, 0.153821, 0.265733, 0.461994", \
-            "0.0519044, 0.0635385, 0.0840905, 0.113355, 0.160324, 0.265818, 0.461949", \
-            "0.0838555, 0.101977, 0.132415, 0.16982, 0.209302, 0.293146, 0.467743", \
-            "0.137292, 0.164145, 0.210392, 0.267448, 0.325018, 0.415533, 0.551479" \
+            "0.0150679, 0.0236113, 0.0428413, 0.0748418, 0.11747, 0.202772, 0.352005", \
+            "0.0155094, 0.0235885, 0.0428298, 0.0748434, 0.117487, 0.202815, 0.352008", \
+            "0.0208248, 0.0268441, 0.0434251, 0.0748182, 0.117408, 0.202808, 0.352073", \
+            "0.0313334, 0.0384461, 0.051697, 0.0779829, 0.117746, 0.202779, 0.352072", \
+            "0.0477441, 0.0577419, 0.074906, 0.0972826, 0.129417, 0.205102, 0.352087", \
+            "0.0788607, 0.0945583, 0.120702, 0.152757, 0.185948, 0.245116, 0.366787", \
+            "0.132217, 0.155999, 0.196106, 0.244544, 0.294767, 0.371916, 0.47592" \
           );
         }
       }
@@ -268,46 +268,46 @@ library (driverslice_tt) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0202221, 0.0260903, 0.0388589, 0.0597896, 0.0874968, 0.142713, 0.239243", \
-            "0.0263948, 0.0323066, 0.0451452, 0.0661348, 0.0939011, 0.149168, 0.245707", \
-            "0.0364836, 0.0429673, 0.0558448, 0.076863, 0.10463, 0.159968, 0.256514", \
-            "0.0505318, 0.0602932, 0.0769747, 0.0985172, 0.126276, 0.181627, 0.278162", \
-            "0.0685093, 0.0830309, 0.108087, 0.13878, 0.169817, 0.225164, 0.321692", \
-            "0.0942068, 0.116611, 0.156207, 0.20552, 0.255597, 0.330768, 0.430971", \
-            "0.122965, 0.156091, 0.215676, 0.291893, 0.371049, 0.491366, 0.64509" \
+            "0.023355, 0.0299418, 0.0442706, 0.0676883, 0.0986815, 0.160455, 0.268345", \
+            "0.0294121, 0.0360388, 0.0504611, 0.0739963, 0.105033, 0.166858, 0.274822", \
+            "0.0399767, 0.046673, 0.0610865, 0.0846447, 0.11576, 0.177632, 0.285567", \
+            "0.0559358, 0.0657212, 0.0827083, 0.106281, 0.137366, 0.199252, 0.307252", \
+            "0.0772413, 0.0916878, 0.117006, 0.148462, 0.181067, 0.242882, 0.350828", \
+            "0.110496, 0.132577, 0.172196, 0.222289, 0.273658, 0.351404, 0.460405", \
+            "0.155336, 0.187518, 0.246415, 0.323016, 0.403454, 0.52683, 0.685717" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0167994, 0.0248716, 0.0429357, 0.0729818, 0.113137, 0.193208, 0.33346", \
-            "0.0171809, 0.0248777, 0.0428966, 0.0730104, 0.11314, 0.193008, 0.333457", \
-            "0.0218598, 0.0279273, 0.0437432, 0.0730295, 0.113153, 0.193269, 0.333471", \
-            "0.0333284, 0.0398993, 0.0523042, 0.0767561, 0.113752, 0.193288, 0.33335", \
-            "0.0513108, 0.0609951, 0.076836, 0.0973716, 0.12718, 0.196794, 0.333436", \
-            "0.0842276, 0.0999753, 0.12617, 0.157127, 0.18832, 0.241395, 0.353446", \
-            "0.136768, 0.162163, 0.204554, 0.255057, 0.304059, 0.378254, 0.474699" \
+            "0.0195807, 0.0285714, 0.0488448, 0.0824871, 0.127262, 0.21671, 0.37321", \
+            "0.0196723, 0.0286256, 0.0487843, 0.0824235, 0.127259, 0.216708, 0.373123", \
+            "0.023395, 0.0307206, 0.0491366, 0.0824156, 0.127218, 0.216753, 0.373271", \
+            "0.0349157, 0.0416833, 0.0561919, 0.0849881, 0.127349, 0.216781, 0.373221", \
+            "0.0531879, 0.063172, 0.0803495, 0.103143, 0.138315, 0.218553, 0.373192", \
+            "0.086061, 0.102628, 0.130181, 0.162669, 0.196143, 0.257773, 0.387781", \
+            "0.137591, 0.163706, 0.207749, 0.260455, 0.313659, 0.392361, 0.498185" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0286964, 0.0373474, 0.0564683, 0.0880516, 0.130017, 0.21387, 0.360472", \
-            "0.0347183, 0.0434539, 0.0627018, 0.0944375, 0.136475, 0.220389, 0.367096", \
-            "0.0440724, 0.052799, 0.0721108, 0.103918, 0.146065, 0.230182, 0.377005", \
-            "0.0585505, 0.0695769, 0.0903048, 0.122197, 0.164454, 0.248679, 0.395701", \
-            "0.0783464, 0.0939061, 0.121463, 0.158219, 0.200988, 0.285311, 0.432389", \
-            "0.107982, 0.132854, 0.175295, 0.228199, 0.284183, 0.376781, 0.524269", \
-            "0.148639, 0.186203, 0.251015, 0.331394, 0.414191, 0.543141, 0.720972" \
+            "0.0239674, 0.0305364, 0.0450684, 0.0691341, 0.101132, 0.165065, 0.276893", \
+            "0.030109, 0.0367487, 0.0513963, 0.0755367, 0.107635, 0.171622, 0.283523", \
+            "0.0391398, 0.0460889, 0.060804, 0.0850412, 0.117136, 0.181197, 0.293147", \
+            "0.0520289, 0.0612964, 0.0785978, 0.103264, 0.135481, 0.199628, 0.311677", \
+            "0.0687391, 0.0822962, 0.10608, 0.137084, 0.171682, 0.236074, 0.348281", \
+            "0.0906629, 0.113041, 0.150987, 0.197585, 0.24605, 0.32414, 0.439261", \
+            "0.113298, 0.148156, 0.207793, 0.280857, 0.355102, 0.468578, 0.621048" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0194323, 0.0306382, 0.0558334, 0.0978717, 0.153713, 0.265593, 0.461707", \
-            "0.0194352, 0.0306197, 0.0558447, 0.0979112, 0.15374, 0.265637, 0.461653", \
-            "0.0207435, 0.0310838, 0.0558541, 0.0978737, 0.153865, 0.265777, 0.461737", \
-            "0.0275306, 0.0370507, 0.0587179, 0.0983697, 0.153874, 0.265699, 0.461566", \
-            "0.0409711, 0.0521206, 0.0738043, 0.107744, 0.157998, 0.265854, 0.461837", \
-            "0.0717447, 0.0861473, 0.11264, 0.14947, 0.193675, 0.285263, 0.465915", \
-            "0.126168, 0.146785, 0.183531, 0.23114, 0.284325, 0.377305, 0.528789" \
+            "0.0150773, 0.0236222, 0.0428224, 0.0748533, 0.117497, 0.202782, 0.352006", \
+            "0.015113, 0.023615, 0.0428082, 0.0748411, 0.117548, 0.202647, 0.351791", \
+            "0.0171128, 0.0247102, 0.0429476, 0.0747823, 0.117485, 0.202801, 0.35206", \
+            "0.0236888, 0.03149, 0.0474597, 0.0764339, 0.117587, 0.20266, 0.351756", \
+            "0.0366169, 0.0458184, 0.0633894, 0.0889347, 0.125081, 0.20445, 0.352093", \
+            "0.0663558, 0.0787605, 0.100886, 0.130647, 0.165956, 0.232691, 0.363224", \
+            "0.121741, 0.13907, 0.170405, 0.210468, 0.254001, 0.327716, 0.444111" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (driverslice_tt) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.0102746, 0.0104727, 0.0106457, 0.0107252, 0.0107606, 0.010772, 0.0107204", \
-            "0.00996652, 0.0101793, 0.0104361, 0.0105942, 0.010675, 0.0107132, 0.010706", \
-            "0.00981687, 0.00996351, 0.0101986, 0.0104061, 0.0105347, 0.0106304, 0.010652", \
-            "0.00986775, 0.00991527, 0.0100312, 0.0101811, 0.0103167, 0.0104455, 0.0105055", \
-            "0.0102861, 0.0102046, 0.0101626, 0.010164, 0.0101969, 0.0102799, 0.0103531", \
-            "0.0117971, 0.0115094, 0.0111461, 0.010872, 0.0107031, 0.0104599, 0.0103003", \
-            "0.0157758, 0.0151774, 0.0143094, 0.0134712, 0.0128246, 0.0121446, 0.0113742" \
+            "0.0104696, 0.0107246, 0.0109536, 0.0110822, 0.0111294, 0.0111499, 0.0111451", \
+            "0.0101141, 0.0103482, 0.0106591, 0.0108812, 0.0109998, 0.0110755, 0.0111031", \
+            "0.00996825, 0.0101076, 0.0103659, 0.0106327, 0.0107942, 0.0109411, 0.0110119", \
+            "0.0100521, 0.0100882, 0.0101805, 0.0103633, 0.010531, 0.0107275, 0.0108235", \
+            "0.0105277, 0.0104408, 0.0103741, 0.0103311, 0.0103816, 0.0104983, 0.0106327", \
+            "0.0121871, 0.0118919, 0.0115062, 0.0111989, 0.0109634, 0.0106938, 0.0105462", \
+            "0.0165352, 0.0159093, 0.015012, 0.0141411, 0.0134474, 0.012681, 0.0117894" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00137146, -0.00120121, -0.00105188, -0.000969642, -0.000929354, -0.000899334, -0.000881808", \
-            "-0.00167969, -0.00148854, -0.00126381, -0.00110966, -0.00102492, -0.000958017, -0.000917255", \
-            "-0.00183578, -0.00169676, -0.00147531, -0.00127838, -0.0011513, -0.0010402, -0.00096789", \
-            "-0.0017978, -0.00175172, -0.00162854, -0.0014575, -0.00131197, -0.00116093, -0.00104852", \
-            "-0.00139996, -0.00147121, -0.00151643, -0.00147962, -0.00140444, -0.00127231, -0.00114342", \
-            "4.17752e-05, -0.000219812, -0.000549727, -0.000825793, -0.000974701, -0.00108169, -0.0010848", \
-            "0.00391271, 0.00332675, 0.00249822, 0.00171479, 0.00112356, 0.000442971, -7.93329e-05" \
+            "-0.00130807, -0.00114542, -0.00100502, -0.000928253, -0.000890803, -0.00086328, -0.000847195", \
+            "-0.00160523, -0.00141711, -0.00120097, -0.00105642, -0.000977843, -0.000916167, -0.000878919", \
+            "-0.00175986, -0.00161743, -0.00139846, -0.00121167, -0.00109234, -0.000990311, -0.000924332", \
+            "-0.0017086, -0.00166569, -0.00154072, -0.00137143, -0.00123387, -0.00109428, -0.000993176", \
+            "-0.00126323, -0.00134376, -0.00140001, -0.00137519, -0.00129678, -0.00117813, -0.00106486", \
+            "0.000362453, 5.99953e-05, -0.000318526, -0.000611442, -0.000801871, -0.000920156, -0.000947642", \
+            "0.0046917, 0.00405726, 0.00312323, 0.00221601, 0.00153229, 0.000814389, 0.000213394" \
           );
         }
       }
@@ -340,24 +340,24 @@ library (driverslice_tt) {
         related_pin : "B";
         rise_power (energy_7x7) {
           values ( \
-            "0.0140052, 0.0140603, 0.0141013, 0.0141071, 0.0140759, 0.0139869, 0.0138261", \
-            "0.0137734, 0.0138639, 0.0139516, 0.0139921, 0.0139872, 0.0139183, 0.0137814", \
-            "0.0136368, 0.0137088, 0.0138136, 0.0138779, 0.0138989, 0.013865, 0.0137341", \
-            "0.0136684, 0.0136886, 0.0137172, 0.0137688, 0.0137896, 0.0137681, 0.0136636", \
-            "0.0140412, 0.0139684, 0.0139, 0.0138175, 0.0137706, 0.0137027, 0.0135754", \
-            "0.0154501, 0.0152201, 0.0148918, 0.0145899, 0.0143522, 0.0139874, 0.0137017", \
-            "0.0191831, 0.0187441, 0.0180161, 0.0172187, 0.0165643, 0.01579, 0.0148198" \
+            "0.0147368, 0.014807, 0.0148634, 0.0148774, 0.0148479, 0.0147623, 0.0145979", \
+            "0.0144647, 0.0145572, 0.0146679, 0.0147334, 0.0147375, 0.0146828, 0.0145628", \
+            "0.0143183, 0.014386, 0.0144975, 0.0145843, 0.014623, 0.014597, 0.0144974", \
+            "0.0143667, 0.0143693, 0.0143974, 0.014449, 0.0144854, 0.0144843, 0.0143871", \
+            "0.0147791, 0.0147052, 0.0146131, 0.0145155, 0.0144692, 0.0143982, 0.0142853", \
+            "0.0163098, 0.01608, 0.0157396, 0.0154119, 0.0151178, 0.0147503, 0.0144178", \
+            "0.0203598, 0.0199144, 0.0191797, 0.0183599, 0.0176589, 0.0167878, 0.0157426" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00243063, -0.00233205, -0.00224421, -0.00219477, -0.0021701, -0.00215157, -0.00214073", \
-            "-0.00265722, -0.00252933, -0.00238401, -0.00228594, -0.00223207, -0.00218947, -0.00216333", \
-            "-0.00281468, -0.00270364, -0.00254212, -0.00240543, -0.00231937, -0.00224534, -0.00219777", \
-            "-0.00290236, -0.00283337, -0.0027071, -0.00256354, -0.00245101, -0.00233953, -0.00225894", \
-            "-0.00284582, -0.0028276, -0.00277447, -0.00268632, -0.00258743, -0.00246032, -0.00234938", \
-            "-0.00212289, -0.00224795, -0.00237896, -0.00245687, -0.00248264, -0.00246033, -0.00239702", \
-            "0.00093625, 0.000439853, -0.000218527, -0.00077733, -0.00116803, -0.00155231, -0.0018307" \
+            "-0.00234307, -0.00225875, -0.00218491, -0.00214348, -0.00212274, -0.00210715, -0.00209797", \
+            "-0.00254601, -0.00243117, -0.00230412, -0.00222045, -0.00217479, -0.00213884, -0.00211716", \
+            "-0.00269009, -0.00258779, -0.00244188, -0.00232225, -0.00224859, -0.00218596, -0.00214591", \
+            "-0.00276135, -0.0026999, -0.00258597, -0.00245725, -0.00235891, -0.00226385, -0.00219628", \
+            "-0.00267136, -0.00266695, -0.00262881, -0.00255245, -0.00246623, -0.00235857, -0.00226636", \
+            "-0.00185557, -0.00200141, -0.00216121, -0.002263, -0.00230257, -0.00230224, -0.00226433", \
+            "0.00147411, 0.000952133, 0.000236707, -0.000387106, -0.000824008, -0.00125567, -0.00157501" \
           );
         }
       }
@@ -366,9 +366,9 @@ library (driverslice_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00126555;
-      fall_capacitance : 0.0012658;
-      capacitance : 0.0012658;
+      rise_capacitance : 0.00126568;
+      fall_capacitance : 0.00126567;
+      capacitance : 0.00126568;
     }
   }
   cell (slice_tap) {

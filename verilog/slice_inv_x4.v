@@ -9,6 +9,6 @@ module slice_inv_x4 (A, Y, c2p_en, p2c);
   not (Y, A);
 
   specify
-    (A => Y) = (0.070, 0.066);
+    (A => Y) = (0.070, 0.063);
   endspecify
 endmodule

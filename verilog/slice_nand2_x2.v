@@ -9,7 +9,7 @@ module slice_nand2_x2 (A, B, Y, p2c);
   nand (Y, A, B);
 
   specify
-    (A => Y) = (0.096, 0.119);
-    (B => Y) = (0.099, 0.122);
+    (A => Y) = (0.102, 0.101);
+    (B => Y) = (0.106, 0.103);
   endspecify
 endmodule

@@ -16,7 +16,7 @@ class InverterSize:
 
 
 INVERTERS = {
-    "slice_inv_x4": InverterSize(4, 0.74, 1.12),
+    "slice_inv_x4": InverterSize(4, 0.80, 1.12),
 }
 
 FEEDTHROUGHS = ("c2p_en", "p2c")
@@ -28,7 +28,7 @@ def draw_inverter(drawing, template, size):
     y = t.y
     draw_template(drawing, t, FEEDTHROUGHS)
 
-    if size.nmos_width > t.nmos_row or size.pmos_width > t.pmos_row:
+    if size.nmos_width > t.widest("sg13_lv_nmos") or size.pmos_width > t.widest("sg13_lv_pmos"):
         raise SliceError("finger width exceeds the template's device row")
 
     # Place the stacks left of the c2p column, clear of its gate contact

@@ -14,9 +14,11 @@ class NandSize:
     length: float = 0.13
 
 
-# Two fingers a input, ordered B A A B in both stacks
+# Two fingers an input, ordered B A A B in both stacks. The nmos fingers fill
+# their row and the pmos fingers are narrower than the kit's, so that the
+# series pair pulls down about as fast as one pmos finger pulls up.
 NANDS = {
-    "slice_nand2_x2": NandSize(0.72, 1.12),
+    "slice_nand2_x2": NandSize(0.92, 1.0),
 }
 
 FEEDTHROUGHS = ("p2c",)
@@ -26,6 +28,7 @@ def draw_nand2(drawing, template, size):
     """NAND2 with the A fingers inside and the B fingers outside.
 
     nmos strips, left to right: VSS, n1, Y, n1, VSS; pmos strips: VDD, Y, VDD, Y, VDD.
+    The two n1 strips are joined by a Metal2 bar below the output bar.
     The A gates share a bar between the rows and the B gates a bar above the pmos
     stack, so neither bar crosses the other.
     """
@@ -35,7 +38,7 @@ def draw_nand2(drawing, template, size):
     draw_template(drawing, t, FEEDTHROUGHS)
     pin_column(drawing, t, "c2p_en", "B", 0, t.height)
 
-    if size.nmos_width > t.nmos_row or size.pmos_width > t.pmos_row:
+    if size.nmos_width > t.widest("sg13_lv_nmos") or size.pmos_width > t.widest("sg13_lv_pmos"):
         raise SliceError("finger width exceeds the template's device row")
 
     # Place the stacks left of the c2p column
@@ -98,18 +101,14 @@ def draw_nand2(drawing, template, size):
     for x in (strips[0], strips[2], strips[4]):
         drawing.box("metal1", snap(x - half), pmos.strip_bottom, snap(x + half), vdd_bottom)
 
-    # Series node n1 joined under the nmos stack
-    # The strap runs beside the wide rail for over 1 um, so M1.e applies there.
-    strap_bottom = snap(vss_top + r["M1.e"])
-    strap_top = snap(nmos.strip_bottom - r["M1.b"])
-    if strap_top - strap_bottom < r["M1.a"]:
-        raise SliceError("no room for the n1 strap under the nmos stack")
-    drawing.box("metal1", snap(strips[1] - half), strap_bottom, snap(strips[3] + half), strap_top)
+    # Series node n1 joined on Metal2 low in the nmos row
+    y_n1 = snap(vss_top + t.keepout + r["V1.a"] / 2)
     for x in (strips[1], strips[3]):
-        drawing.box("metal1", snap(x - half), strap_bottom, snap(x + half), nmos.strip_bottom)
+        via1_pad(drawing, r, x, y_n1)
+    drawing.box("metal2", snap(strips[1] - pad), snap(y_n1 - pad), snap(strips[3] + pad), snap(y_n1 + pad))
 
     # Output: nmos Y strip and pmos Y strips on Metal2, out to the c2p column
-    y_out = snap(max((nmos.bottom + nmos.top) / 2, vss_top + t.keepout + r["V1.a"] / 2))
+    y_out = snap(max((nmos.bottom + nmos.top) / 2, y_n1 + 2 * pad + r["M2.b"]))
     y_pmos = snap((pmos.bottom + pmos.top) / 2)
     via1_pad(drawing, r, strips[2], y_out, metal2=False)
     for x in (strips[1], strips[3]):
