@@ -82,8 +82,12 @@ demo: $(SETUP)
 
 # Picture of the demonstrator for the README
 picture: demo
-	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment.png --size 1200x600
-	$(PYTHON) demo/render.py $(BUILD)/demo/ring_segment.gds doc/ring_segment_junction.png --box 0,170,80,196 --size 1200x390
+	$(PYTHON) -m driverslice.views.picture $(BUILD)/demo/ring_segment.gds doc/ring_segment.png --size 1200x600
+	$(PYTHON) -m driverslice.views.picture $(BUILD)/demo/ring_segment.gds doc/ring_segment_junction.png --box 0,170,80,196 --size 1200x390
+
+# Datasheets from the last sign-off run, with pictures of the layouts
+datasheets: $(SETUP)
+	$(PYTHON) -m driverslice.views.datasheet --signoff build/signoff/driverslice --gds $(BUILD)/gds --out doc/datasheets slice_inv_x4 slice_nand2_x2
 
 # Run both sign-off configurations, and fail when either fails
 signoff: gds lef lib verilog demo
@@ -97,4 +101,4 @@ check-ring:
 
 check: test checks signoff check-ring
 
-.PHONY: all setup gds cdl lef verilog extract lib corners views test check-rails check-lef check-repro checks demo picture signoff check-ring check
+.PHONY: all setup gds cdl lef verilog extract lib corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check

@@ -22,11 +22,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
      - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. The whole pad is simulated only under ``make corners``.
-     - Each timing bench in ``signoff run`` at tt and ss. Not built yet.
+     - ``timing_inv_x4`` and ``timing_nand2_x2`` in ``signoff run`` at tt and ss, each well under a minute.
    * - A plain bench deck that includes the pad stops with "no .subckt sg13g2_IOPadInOut4mA", because ``signoff`` removes every ``sg13g2_`` subcircuit from such a deck and supplies only the standard cells.
      - high
      - Timing benches are command benches. Their script writes the deck with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, the extracted netlist of the kit cell and the pad subcircuits. The first bench is run with ``signoff sim`` before the others are written.
-     - ``signoff sim`` of the first bench, then ``signoff run``. Not built yet.
+     - ``signoff sim`` of ``timing_inv_x4`` at tt, then ``signoff run`` with both timing benches.
    * - A merged GDS that holds whole kit pads cannot pass. A bare ``sg13g2_IOPadInOut4mA`` gives M1.d (2), M1.e (6), LU.d (2) and LU.d1 (2) in the kit's DRC. In LVS, Magic extracts none of its 8 ``sg13_hv_nmos``, its diodes or its ``rppd``, and finds ``iovdd`` and ``iovss`` open.
      - high
      - The demonstrator has a separate sign-off configuration (kind analog). The markers and LVS gaps of the pads stand as pending rows with the measured reason. The project's pad-junction check gates instead. It allows no marker outside the pads or within 2 um of a slice, and requires every slice pin and spine to connect to its pad pin or supply.
@@ -34,7 +34,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A signed figure passes or fails by its sign. At tt the delay falls by 0.063 ps per mV of VDD, so a signed ``dvdd_ps_per_mv`` meets a lone maximum only by being negative, which ``signoff`` fails. A signed mismatch ratio can change sign and pass any maximum.
      - medium
      - Every figure is a magnitude, and the worst edge is the one with the larger magnitude.
-     - Tests of the worst-edge picker with unequal values in both orders. Not built yet, because the benches are not written.
+     - ``tests/test_timing_bench.py``, with the worst-edge picker and the kit ratio in both orders, a negative slope, and one ``dvdd_ps_per_mv`` against a hand calculation.
    * - A via stack deleted in the template goes unnoticed when the rail-via check takes its expected count from the template, because the expected and the drawn count fall together.
      - medium
      - The expected counts come from a committed table in ``tests/cases/``, never from the generator. The check counts Via1, Via2 and Via3.
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - The data-to-enable skew, measured against the enable path of ``slice_oen`` in a separate bench, describes a column that cannot be built. ``slice_oen`` also buffers the ``c2p`` column, so a data slice above it is in series with its data path.
      - medium
      - The skew is measured from the core pins to the pad's ``c2p`` and ``c2p_en`` through the real stack, with the data slice above ``slice_oen``. The kit reference is built the same way, with ``sg13g2_buf_4`` in both paths.
-     - Not built yet. Described under ``unbuilt:bench:timing_inv_x4`` in ``signoff/pending``.
+     - Not built yet, because ``slice_oen`` is not drawn. Until it is, the timing benches take the skew against an ``sg13g2_buf_4`` enable path that is the same for the slice and the kit cell, and the datasheets say so. Listed under ``unbuilt:slice:slice_oen`` in ``signoff/pending``.
    * - A prefixed build gives views whose cell names disagree. The GDS cells carry the prefix, but the hand-written CDL, the Liberty and the Verilog do not.
      - medium
      - The prefix is applied to the cell names of every delivered view, including a renamed copy of the CDL. A test builds with ``acme_`` and compares the names across the views.

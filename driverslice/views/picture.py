@@ -1,7 +1,8 @@
-# Layout picture
+# Layout pictures
 import argparse
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 from driverslice import kit
@@ -21,8 +22,7 @@ def render(gds_path, png_path, width=1600, height=800, box=None):
 
 
 def main(argv=None):
-    import klayout.db as db
-    parser = argparse.ArgumentParser(prog="render")
+    parser = argparse.ArgumentParser(prog="python3 -m driverslice.views.picture")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--box", help="x1,y1,x2,y2 in um; the whole cell when left out")

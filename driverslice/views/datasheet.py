@@ -1,0 +1,269 @@
+# Datasheet writer
+import argparse
+import csv
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import klayout.db as db
+
+from driverslice.rules import load_rules
+from driverslice.slices import PORT_COLUMNS, PORT_EDGES
+from driverslice.template import build_template
+from driverslice.views import verilog
+from driverslice.views.cdl import CdlError, read_pininfo
+from driverslice.views.liberty import LibertyError, find_cell, read_liberty
+from driverslice.views.picture import render
+
+CORNERS = ("tt", "ss")
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+# What the datasheet says of each slice, and the kit cell of its bench
+SLICES = {
+    "slice_inv_x4": {
+        "kit": "sg13g2_inv_4",
+        "bench": "timing_inv_x4",
+        "rows": "inv_x4_",
+        "function": "Y = !A",
+        "role": "drives the pad's `c2p` pin with the inverse of `A`",
+    },
+    "slice_nand2_x2": {
+        "kit": "sg13g2_nand2_2",
+        "bench": "timing_nand2_x2",
+        "rows": "nand2_x2_",
+        "function": "Y = !(A & B)",
+        "role": "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin",
+    },
+}
+
+# Printed bench figures shown beside the kit cell's, with their labels
+BENCH_FIGURES = (
+    ("rise_ps", "Rise delay (ps)"),
+    ("fall_ps", "Fall delay (ps)"),
+    ("mismatch_pct", "Rise and fall mismatch (%)"),
+    ("dvdd_ps_per_mv", "Delay change, larger edge (ps/mV)"),
+    ("skew_ps", "Skew to the enable path (ps)"),
+)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_figures(path):
+    """Figures that a command bench printed as name = value."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"bench output {path} not found; run signoff first")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
+    if not figures:
+        raise DatasheetError(f"{path} holds no figure")
+    return figures
+
+
+def read_values(path):
+    """Row values of the last spec run, by row and corner."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"spec values {path} not found; run signoff first")
+    values = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                values[(row["row"], row["where"])] = float(row["value"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}: a row does not parse: {row}") from None
+    return values
+
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            return {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read limits {path}: {error}") from None
+
+
+def status(value, row):
+    """Met or missed against the row's bounds; a stretch row only informs."""
+    met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+    word = "met" if met else "missed"
+    return f"{word} (stretch)" if row.get("stretch") else word
+
+
+def number(value, digits=3):
+    return f"{value:.{digits}g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def ports_table(cell, cdl_path):
+    ports, directions = read_pininfo(cdl_path, cell)
+    lines = ["| Port | Direction | Column | Edge |", "|---|---|---|---|"]
+    for port in ports:
+        if port in ("VDD", "VSS"):
+            lines.append(f"| {port} | supply | Metal3 strap and Metal4 spine | left to right, bottom to top |")
+            continue
+        edge = {"upper": "core", "lower": "pad"}.get(PORT_EDGES.get(cell, {}).get(port), "pad to core")
+        lines.append(f"| {port} | {DIRECTIONS[directions[port]]} | `{PORT_COLUMNS[cell][port]}` | {edge} |")
+    return lines
+
+
+def liberty_table(cell, libraries, load):
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    columns = {}
+    for corner, (path, library) in libraries.items():
+        found = find_cell(library, cell, path)
+        figures = {}
+        for pin in found.children("pin"):
+            if "capacitance" in pin.attributes:
+                figures[f"{pin.names[0]} capacitance (fF)"] = float(pin.attributes["capacitance"]) * 1000
+        for source, output, rise, fall in verilog.delays(library, cell, path, load):
+            figures[f"{source} to {output} rise delay (ps)"] = rise * 1000
+            figures[f"{source} to {output} fall delay (ps)"] = fall * 1000
+        figures["Leakage, largest state (pW)"] = float(found.attributes["cell_leakage_power"])
+        columns[corner] = figures
+    for name in columns[CORNERS[0]]:
+        lines.append(f"| {name} | " + " | ".join(number(columns[corner][name]) for corner in CORNERS) + " |")
+    return lines
+
+
+def check_current(report):
+    """Stop when a file that the run read has changed since."""
+    for path, digest in report.get("inputs", {}).items():
+        if not os.path.isfile(path):
+            continue
+        with open(path, "rb") as handle:
+            if hashlib.sha256(handle.read()).hexdigest() != digest:
+                raise DatasheetError(f"{path} has changed since the sign-off run; run signoff again")
+
+
+def run_name(report_path):
+    """Which run made the figures: the sign-off version and the commit of the sources."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"cannot name the commit: {error}") from None
+    try:
+        with open(report_path) as handle:
+            report = json.load(handle)
+        version = report["version"]
+    except (OSError, ValueError, KeyError) as error:
+        raise DatasheetError(f"cannot read the sign-off report {report_path}: {error}") from None
+    check_current(report)
+    changes = ", with uncommitted changes" if dirty else ""
+    return f"`signoff run signoff/driverslice.toml` (signoff {version}) on commit {commit}{changes}"
+
+
+def datasheet(cell, signoff_dir, libraries, limits, load, height, tracks, run):
+    facts = SLICES[cell]
+    kit = facts["kit"]
+    values = read_values(os.path.join(signoff_dir, "spec", "values.csv"))
+    printed = {corner: read_figures(os.path.join(signoff_dir, "spec", facts["bench"], corner, "command.log"))
+               for corner in CORNERS}
+
+    lines = [f"# {cell}", "",
+             f"`{cell}` {facts['role']} (`{facts['function']}`). It is one pad pitch wide and abuts the "
+             f"core-side edge of `sg13g2_IOPadInOut4mA`, the other slices of its column and the slices of "
+             f"the neighbouring pads. Its kit counterpart in the timing bench is `{kit}`.", "",
+             f"![Layout of {cell}]({cell}.png)", "",
+             f"![Devices of {cell}, between x = 14 and 23 um]({cell}_devices.png)", "",
+             "## Ports", ""]
+    lines += ports_table(cell, os.path.join("cells", f"{cell}.cdl"))
+    lines += ["", "## Size", "",
+              "| Width (um) | Height (um) | Tracks of 0.42 um | Area (um2) |", "|---|---|---|---|",
+              f"| 80.000 | {height:.3f} | {tracks} | {80 * height:.1f} |", "",
+              "## Liberty", "",
+              f"The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load "
+              f"nearest the pad's `c2p` pin ({load * 1000:.1f} fF), as in the Verilog model.", ""]
+    lines += liberty_table(cell, libraries, load)
+
+    # Bench figures beside the kit cell's
+    lines += ["", f"## Against {kit}", "",
+              f"The bench `{facts['bench']}` drives `{cell}` and `{kit}` from one `sg13g2_buf_2` and loads each "
+              f"with the pad's own `sg13g2_GateDecode`. Delays run from the cell's input to the pad pin. The "
+              f"skew is taken against an `sg13g2_buf_4` enable path, the same for both cells, because "
+              f"`slice_oen` is not built yet. The delay change per mV comes from runs at VDD and 10 mV above.", "",
+              "| Figure | " + " | ".join(f"{cell} {corner} | {kit} {corner}" for corner in CORNERS) + " |",
+              "|---|" + "---|---|" * len(CORNERS)]
+    for key, label in BENCH_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            for side in ("slice", "kit"):
+                name = f"{side}_{key}"
+                if name not in printed[corner]:
+                    raise DatasheetError(f"{facts['bench']} at {corner} printed no {name}")
+                cells.append(number(printed[corner][name]))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+
+    # Rows of the specification
+    lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    misses = []
+    for name, row in limits.items():
+        if not name.startswith(facts["rows"]) or not row["figure"].startswith(facts["bench"] + "."):
+            continue
+        found = []
+        for corner in CORNERS:
+            if (name, corner) not in values:
+                raise DatasheetError(f"row {name} has no value at {corner} in the spec values")
+            found.append(values[(name, corner)])
+        verdicts = {status(value, row) for value in found}
+        verdict = "missed" if any(word.startswith("missed") for word in verdicts) else "met"
+        verdict += " (stretch)" if row.get("stretch") else ""
+        bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        lines.append(f"| `{name}` | {bound} | " + " | ".join(number(value, 4) for value in found) + f" | {verdict} |")
+        if verdict.startswith("missed"):
+            misses.append(f"`{name}` ({row['about']})")
+    lines += ["", "Misses: " + ("; ".join(misses) if misses else "none") + ".", "",
+              f"Every figure on this page comes from {run}. This page was written by `driverslice.views.datasheet`."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m driverslice.views.datasheet")
+    parser.add_argument("--signoff", default="build/signoff/driverslice", help="folder of the last signoff run")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", default="doc/datasheets")
+    parser.add_argument("cells", nargs="+", choices=list(SLICES))
+    args = parser.parse_args(argv)
+    try:
+        template = build_template(load_rules())
+        load = verilog.pad_load()
+        libraries = {}
+        for corner in CORNERS:
+            path = os.path.join("lib", f"driverslice_{corner}.lib")
+            libraries[corner] = (path, read_liberty(path))
+        limits = read_limits("signoff/driverslice.limits.toml")
+        run = run_name(os.path.join(args.signoff, "report.json"))
+        pages = {cell: datasheet(cell, args.signoff, libraries, limits, load, template.height, template.tracks, run)
+                 for cell in args.cells}
+    except (DatasheetError, LibertyError, CdlError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Write the pages and their pictures
+    os.makedirs(args.out, exist_ok=True)
+    for cell, text in pages.items():
+        path = os.path.join(args.out, f"{cell}.md")
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"datasheet: {path}")
+        gds = os.path.join(args.gds, f"{cell}.gds")
+        render(gds, os.path.join(args.out, f"{cell}.png"), 1200, 180)
+        render(gds, os.path.join(args.out, f"{cell}_devices.png"), 900, 800, db.DBox(14, 0, 23, 8))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -82,4 +82,17 @@ The Verilog models carry `specify` delays taken from the typical Liberty. Each i
 
 A feedthrough is one wire from edge to edge. Its views declare it an input, so that the logic check drives it rather than waiting for a level from it.
 
+## Timing benches and datasheets
+
+`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x4` and `timing_nand2_x2`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_4`, `sg13g2_nand2_2`). Both cells are driven by one `sg13g2_buf_2`, and each drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage. The bench runs at VDD and 10 mV above it and prints every figure as a magnitude. The skew is taken against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists.
+
+| Figure | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_nand2_x2 tt | sg13g2_nand2_2 tt |
+|---|---|---|---|---|
+| Rise delay (ps) | 50.4 | 50.4 | 71.0 | 64.1 |
+| Fall delay (ps) | 51.3 | 54.1 | 75.4 | 92.0 |
+| Rise and fall mismatch (%) | 1.74 | 7.00 | 5.98 | 35.7 |
+| Delay change, larger edge (ps/mV) | 0.093 | 0.097 | 0.126 | 0.154 |
+
+These figures come from the `signoff run signoff/driverslice.toml` of commit 07f4ad9. The slices take the kit cells' structure with other widths. `slice_inv_x4` has 0.80 um nmos fingers where `sg13g2_inv_4` has 0.74 um, and `slice_nand2_x2` has 0.92 um nmos and 1.00 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced. `make datasheets` writes `doc/datasheets/SLICE.md` from the last sign-off run, with every bench figure beside the kit cell's, the specification rows with their status and pictures of the layout.
+
 The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode from the taps, so these benches see only a device or short between the supplies.
