@@ -147,7 +147,7 @@ def check_current(report):
 
 
 def run_name(report_path):
-    """Which run made the figures: the sign-off version and the commit of the sources."""
+    """Which run made the figures: the sign-off version and the commit whose files it read."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -163,7 +163,8 @@ def run_name(report_path):
         raise DatasheetError(f"cannot read the sign-off report {report_path}: {error}") from None
     check_current(report)
     changes = ", with uncommitted changes" if dirty else ""
-    return f"`signoff run signoff/driverslice.toml` (signoff {version}) on commit {commit}{changes}"
+    return (f"the run of `signoff run signoff/driverslice.toml` (signoff {version}) whose inputs equal the files "
+            f"of commit {commit}{changes}")
 
 
 def datasheet(cell, signoff_dir, libraries, limits, load, height, tracks, run):
