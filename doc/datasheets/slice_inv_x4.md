@@ -58,4 +58,4 @@ The bench `timing_inv_x4` drives `slice_inv_x4` and `sg13g2_inv_4` from one `sg1
 
 Misses: `inv_x4_skew_kit` (data-to-enable skew magnitude of slice_inv_x4 over that of its kit counterpart paired with sg13g2_buf_4 as the enable path).
 
-Every figure on this page comes from `signoff run signoff/driverslice.toml` (signoff 1.6c) on commit 07f4ad9, with uncommitted changes. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 0519dd3. This page was written by `driverslice.views.datasheet`.

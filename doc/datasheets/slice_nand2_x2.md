@@ -60,4 +60,4 @@ The bench `timing_nand2_x2` drives `slice_nand2_x2` and `sg13g2_nand2_2` from on
 
 Misses: `nand2_x2_skew_kit` (data-to-enable skew magnitude of slice_nand2_x2 over that of its kit counterpart paired with sg13g2_buf_4 as the enable path).
 
-Every figure on this page comes from `signoff run signoff/driverslice.toml` (signoff 1.6c) on commit 07f4ad9, with uncommitted changes. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 0519dd3. This page was written by `driverslice.views.datasheet`.
