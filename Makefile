@@ -3,6 +3,7 @@ PYTHON ?= python3
 CELLS := slice_inv_x4 slice_nand2_x2 slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
+KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_2 sg13g2_buf_4
 LIB_CORNERS := tt ss
 EXTRA_CORNERS := ff sf fs
 MAX_RUNS := 400
@@ -37,8 +38,9 @@ verilog: cdl
 	$(PYTHON) -m driverslice.views.verilog --cdl $(BUILD)/cdl --lib lib/driverslice_tt.lib --lib-prefix "" \
 	  --out $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
 
+# The slices and the kit cells that the timing benches compare them with
 extract: gds
-	signoff extract signoff/driverslice.toml $(CELLS)
+	signoff extract signoff/driverslice.toml $(CELLS) $(KIT_CELLS)
 
 # Own characterisation at the corners that CI signs off, on the netlists of signoff extract
 lib: extract

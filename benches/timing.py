@@ -61,6 +61,9 @@ def deck(slice_cell, kit_cell, header, slice_netlist, kit_root, supply, iovdd):
              f".include {slice_netlist}"]
     for cell in (kit_cell,) + KIT_CELLS:
         lines.append(f".include build/extracted/{cell}.spice")
+    missing = [cell for cell in (kit_cell,) + KIT_CELLS if not os.path.isfile(f"build/extracted/{cell}.spice")]
+    if missing:
+        raise BenchError(f"no extracted netlist of {', '.join(missing)}; run make extract")
     lines += [f".include {os.path.join(kit_root, *IO_SPICE)}",
               f".param supply={supply:.4f}",
               "Vdd vdd 0 {supply}",
