@@ -88,6 +88,15 @@ def edited_ring(built, tmp_path, edits):
             words = line.split("#")[0].split()
             if not words:
                 continue
+            if words[0] == "cut":
+                # Cut a box out of one layer of a subcell, in the subcell's own coordinates
+                cell = layout.cell(words[1])
+                shapes = cell.shapes(layout.layer(*layers[words[2]]))
+                print(f"ring test: cutting {' '.join(words[3:])} out of {words[2]} of {words[1]}")
+                kept = db.Region(shapes) - db.Region(db.DBox(*map(float, words[3:7])).to_itype(layout.dbu))
+                shapes.clear()
+                shapes.insert(kept)
+                continue
             shapes = top.shapes(layout.layer(*layers[words[1]]))
             if words[0] == "delete":
                 print(f"ring test: deleting {shapes.size()} shapes on {words[1]} of the top cell")
@@ -205,3 +214,13 @@ def test_short_fails(built, tmp_path):
     assert ("short: sg13g2_IOPadInOut4mA c2p in column 0 and sg13g2_IOPadInOut4mA c2p_en in column 0 on one net") in text
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL, 1 finding" in text
     assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
+
+
+def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_pin_open.txt"))
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures > 0
+    assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL" in text
+    assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
+    assert "open: Y of slice_inv_x4" in text and "apart from sg13g2_IOPadInOut4mA c2p in column 0" in text
