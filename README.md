@@ -13,7 +13,7 @@ make check    # runs the tests and the whole sign-off
 
 The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run` on `signoff/driverslice.toml` (the library) and on `signoff/ring_segment.toml` (the demonstrator), on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
 
-`make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), and `make lef verilog PREFIX=acme_` writes the CDL, LEF and Verilog under the same names. A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
+`make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), the array's subcells included, and `make lef verilog lib PREFIX=acme_` writes the CDL, LEF, Verilog and Liberty under the same names. A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
 
 ## Cells
 
@@ -26,7 +26,7 @@ The first command also installs the package and pytest into the Python that `pyt
 
 Every slice has a VSS rail at the pad edge and a VDD rail at the core edge, each under a Metal3 strap that is the LEF power pin, and a VSS and a VDD Metal4 spine at x = 10 um and x = 70 um from edge to edge. The slice height is 19 tracks of 0.42 um (7.98 um). `doc/pad_edges.rst` gives the pad band that sets it, and `doc/design_review.rst` the review of the plan.
 
-`slice_nand2_x2` has the device sizes of `sg13g2_nand2_2` (two fingers an input, 0.72 um nmos and 1.12 um pmos). Its A fingers sit inside the B fingers, so the A gates share a poly bar between the device rows and the B gates a bar above the pmos stack. The two pieces of its series node are joined by a Metal1 strap under the nmos stack.
+`slice_nand2_x2` has two fingers an input, like `sg13g2_nand2_2`, with 0.92 um nmos and 1.00 um pmos fingers. Its A fingers sit inside the B fingers, so the A gates share a poly bar between the device rows and the B gates a bar above the pmos stack. The two pieces of its series node are joined by a Metal2 bar low in the nmos row. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
 
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
