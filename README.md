@@ -13,7 +13,7 @@ make check    # runs the tests and the whole sign-off
 
 The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run` on `signoff/driverslice.toml` (the library) and on `signoff/ring_segment.toml` (the demonstrator), on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
 
-`make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), the array's subcells included, and `make lef verilog lib PREFIX=acme_` writes the CDL, LEF, Verilog and Liberty under the same names. A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
+`make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), the array's subcells included, and, after a plain `make`, `make lef verilog lib PREFIX=acme_` writes the CDL, LEF, Verilog and Liberty under the same names (the Liberty from the netlists of the plain build). A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
 
 ## Cells
 
