@@ -84,3 +84,15 @@ def write_gds(layout, cell, path):
     options.select_cell(cell.cell_index())
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path, options)
+
+
+def read_layout(path, error):
+    """A GDS file read whole; a missing or unreadable file raises the caller's error."""
+    if not os.path.isfile(path):
+        raise error(f"GDS {path} not found")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as problem:
+        raise error(f"cannot read GDS {path}: {problem}") from None
+    return layout

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 from driverslice import kit
-from driverslice.geometry import DBU, GRID_DBU
+from driverslice.geometry import DBU, GRID_DBU, read_layout
 
 COLUMNS = ("cell", "kind", "net", "x1", "y1", "x2", "y2", "via1", "via2", "via3", "cont")
 COUNTS = ("via1", "via2", "via3", "cont")
@@ -83,13 +83,7 @@ def read_table(path):
 
 
 def read_top(path):
-    if not os.path.isfile(path):
-        raise RailViaError(f"GDS {path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RailViaError(f"cannot read GDS {path}: {error}")
+    layout = read_layout(path, RailViaError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RailViaError(f"GDS {path} holds {len(tops)} top cells, not one")

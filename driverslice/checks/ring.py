@@ -15,6 +15,7 @@ import klayout.db as db
 
 from driverslice import kit
 from driverslice.array import nets
+from driverslice.geometry import read_layout
 from driverslice.pads import PadError, pad_macros, parse_lef, pin_columns
 from driverslice.rules import RuleError, load_rules
 from driverslice.slices import PORT_COLUMNS, PORT_EDGES
@@ -79,13 +80,7 @@ def box_text(box):
 
 
 def read_gds(path, name):
-    if not os.path.isfile(path):
-        raise RingError(f"GDS {path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RingError(f"cannot read GDS {path}: {error}")
+    layout = read_layout(path, RingError)
     top = layout.cell(name)
     if top is None or not top.is_top() or top.bbox().empty():
         raise RingError(f"GDS {path} has no top cell {name} with shapes")
