@@ -5,28 +5,50 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 STEP_MV = 10.0
+
+# Source edges, 0 to 100% in ps. Behind the drivers below they give 20 to 80%
+# transitions of about 30 to 120 ps at the cells' inputs at tt and ss, the
+# range that a core cell gives a pad-side input. A transition outside
+# TRANSITION_PS stops the bench, so a figure never comes from another range.
+SOURCE_EDGES_PS = (170.0, 400.0, 650.0)
+TRANSITION_PS = (25.0, 135.0)
 
 # The pads' own supply at each process corner, as the kit's sg13g2_io Liberty files name it
 IOVDD = {"tt": 3.3, "ss": 3.0, "ff": 3.6, "sf": 3.3, "fs": 3.3}
 IO_SPICE = ("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
-# How each cell sits in the bench: its port order with the bench's nets.
-# The enable input of a slice (c2p_en, or B of the NAND2) is held high, so the
-# pad decoder passes the data, and the NAND2 gate is open. The p2c feedthrough
-# is held low, as the pad would drive it.
+# Port order of each cell with the bench's nets: {a} the data input, {b} the
+# enable input of a NAND2, {y} the pad pin that the cell drives. The c2p_en
+# feedthrough of an inverter slice is held high and its p2c held low, as the
+# pad would drive it.
 WIRING = {
-    "slice_inv_x4": "drive {out} vdd vss vdd vss",
-    "slice_nand2_x2": "drive vdd {out} vss vdd vss",
-    "sg13g2_inv_4": "{out} drive vdd vss",
-    "sg13g2_nand2_2": "{out} drive vdd vdd vss",
+    "slice_inv_x4": "{a} {y} vdd vss vdd vss",
+    "slice_nand2_x2": "{a} {b} {y} vss vdd vss",
+    "sg13g2_inv_4": "{y} {a} vdd vss",
+    "sg13g2_nand2_2": "{y} {a} {b} vdd vss",
 }
-KIT_CELLS = ("sg13g2_buf_2", "sg13g2_buf_4")
+
+# Each data input has its own sg13g2_inv_2. A NAND2's B input also carries
+# the pad's c2p_en input (about 34 fF), so its driver is an sg13g2_inv_8 to
+# keep its edge in the same range as A's.
+DATA_DRIVER = "sg13g2_inv_2"
+ENABLE_DRIVER = "sg13g2_inv_8"
+ENABLE_PATH = "sg13g2_buf_4"
+TAGS = ("slice", "kit")
+
+# Source timing in ns: the data source pulses first, then the enable source of a NAND2
+DATA_START, ENABLE_START, HALF_PERIOD, PHASE = 0.5, 5.0, 2.0, 4.5
 
 
 class BenchError(Exception):
     pass
+
+
+def has_enable_input(cell):
+    return "{b}" in WIRING[cell]
 
 
 def mismatch_pct(rise, fall):
@@ -42,6 +64,13 @@ def larger(first, second):
     return max(abs(first), abs(second))
 
 
+def worst(values):
+    """The largest magnitude over the sweep."""
+    if not values:
+        raise BenchError("no value to take the worst of")
+    return max(abs(value) for value in values)
+
+
 def slope_ps_per_mv(low, high, step_mv=STEP_MV):
     """Delay change per mV between two supplies, signed: negative when the higher supply is faster."""
     return (high - low) / step_mv
@@ -54,54 +83,110 @@ def ratio(own, kit):
     return abs(own) / abs(kit)
 
 
-def deck(slice_cell, kit_cell, header, slice_netlist, kit_root, supply, iovdd):
-    """The bench deck at one supply: slice and kit cell, each driven by one sg13g2_buf_2 and loaded by a pad decoder."""
-    lines = [f"* timing bench: {slice_cell} and {kit_cell} at {supply:.4f} V",
-             f".include {header}",
-             f".include {slice_netlist}"]
-    for cell in (kit_cell,) + KIT_CELLS:
-        lines.append(f".include build/extracted/{cell}.spice")
-    missing = [cell for cell in (kit_cell,) + KIT_CELLS if not os.path.isfile(f"build/extracted/{cell}.spice")]
+def check_transitions(values, where):
+    """Stop when a measured input transition lies outside TRANSITION_PS."""
+    low, high = TRANSITION_PS
+    for name, value in values.items():
+        if "_in_" in name and not low <= value <= high:
+            raise BenchError(f"{where}: the input transition {name} is {value:.1f} ps,"
+                             f" outside {low:g} to {high:g} ps")
+
+
+def measures(enable_input):
+    """Names of every measure of one deck."""
+    names = []
+    for tag in TAGS:
+        names += [f"{tag}_{kind}_{edge}" for kind in ("in", "delay", "source") for edge in ("rise", "fall")]
+        if enable_input:
+            names += [f"{tag}_{kind}_{edge}" for kind in ("b_in", "b_delay") for edge in ("rise", "fall")]
+    if not enable_input:
+        names += [f"enable_{kind}_{edge}" for kind in ("in", "source") for edge in ("rise", "fall")]
+    return names
+
+
+def transition_measure(name, node, vdd, after):
+    low, high = f"{0.2 * vdd:.5g}", f"{0.8 * vdd:.5g}"
+    return [f".meas tran {name}_rise trig v({node}) val={low} td={after}n rise=1"
+            f" targ v({node}) val={high} td={after}n rise=1",
+            f".meas tran {name}_fall trig v({node}) val={high} td={after}n fall=1"
+            f" targ v({node}) val={low} td={after}n fall=1"]
+
+
+def delay_measure(name, start, node, vdd, after, inverting):
+    """Delay to each output edge of node from the 50% point of start."""
+    half = f"{vdd / 2:.5g}"
+    lines = []
+    for out, other in (("rise", "fall"), ("fall", "rise")):
+        edge = other if inverting else out
+        lines.append(f".meas tran {name}_{out} trig v({start}) val={half} td={after}n {edge}=1"
+                     f" targ v({node}) val={half} td={after}n {out}=1")
+    return lines
+
+
+def kit_netlists(slice_cell, kit_cell):
+    """Extracted netlists of the kit cells in the deck: the counterpart, the drivers and the enable path."""
+    cells = {kit_cell, DATA_DRIVER, ENABLE_DRIVER if has_enable_input(slice_cell) else ENABLE_PATH}
+    paths = [os.path.abspath(f"build/extracted/{cell}.spice") for cell in sorted(cells)]
+    missing = [path for path in paths if not os.path.isfile(path)]
     if missing:
-        raise BenchError(f"no extracted netlist of {', '.join(missing)}; run make extract")
+        raise BenchError(f"no extracted netlist {', '.join(missing)}; run make extract")
+    return paths
+
+
+def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_ps):
+    """The bench deck at one supply and one source edge; netlists holds the slice's and the kit cells'."""
+    enable_input = has_enable_input(slice_cell)
+    ramp = f"{edge_ps:g}p"
+    stop = ENABLE_START + PHASE if enable_input else PHASE
+    lines = [f"* timing bench: {slice_cell} and {kit_cell} at {supply:.4f} V, source edge {edge_ps:g} ps",
+             f".include {os.path.abspath(header)}"]
+    lines += [f".include {os.path.abspath(path)}" for path in netlists]
     lines += [f".include {os.path.join(kit_root, *IO_SPICE)}",
-              f".param supply={supply:.4f}",
-              "Vdd vdd 0 {supply}",
+              f"Vdd vdd 0 {supply:.4f}",
               "Vss vss 0 0",
               f"Viovdd iovdd 0 {iovdd}",
-              "Vin in 0 pulse(0 {supply} 0.5n 50p 50p 2n 4n)",
-              "",
-              "* Driver and the two cells",
-              "Xdriver drive in vdd vss sg13g2_buf_2",
-              f"Xslice {WIRING[slice_cell].format(out='c2p_slice')} {slice_cell}",
-              f"Xkit {WIRING[kit_cell].format(out='c2p_kit')} {kit_cell}",
-              "",
-              "* Pad decoders as the loads, enabled",
-              "Xdecode_slice vdd vss iovdd c2p_slice vdd ngate_slice pgate_slice sg13g2_GateDecode",
-              "Xdecode_kit vdd vss iovdd c2p_kit vdd ngate_kit pgate_kit sg13g2_GateDecode",
-              "",
-              "* Enable path, the same for both until slice_oen exists",
-              "Xenable c2p_en drive vdd vss sg13g2_buf_4",
-              "Xdecode_enable vdd vss iovdd vss c2p_en ngate_enable pgate_enable sg13g2_GateDecode",
-              "",
-              ".tran 1p 4.5n"]
-    half = f"{supply / 2:.4f}"
-    for node, tag in (("c2p_slice", "slice"), ("c2p_kit", "kit")):
-        lines.append(f".meas tran {tag}_fall trig v(drive) val={half} rise=1 targ v({node}) val={half} fall=1")
-        lines.append(f".meas tran {tag}_rise trig v(drive) val={half} fall=1 targ v({node}) val={half} rise=1")
-    lines.append(f".meas tran enable_rise trig v(drive) val={half} rise=1 targ v(c2p_en) val={half} rise=1")
-    lines.append(f".meas tran enable_fall trig v(drive) val={half} fall=1 targ v(c2p_en) val={half} fall=1")
+              f"Vdata source 0 pulse(0 {supply:.4f} {DATA_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)"]
+    if enable_input:
+        lines.append(f"Venable source_b 0 pulse(0 {supply:.4f} {ENABLE_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)")
+
+    # Each cell behind its own driver, loaded by a pad decoder
+    for tag, cell in zip(TAGS, (slice_cell, kit_cell)):
+        a, b, y = f"a_{tag}", f"b_{tag}", f"c2p_{tag}"
+        lines += ["", f"* {cell}",
+                  f"Xdrive_{tag} {a} source vdd vss {DATA_DRIVER}",
+                  f"X{tag} {WIRING[cell].format(a=a, b=b, y=y)} {cell}"]
+        if enable_input:
+            lines += [f"Xdrive_b_{tag} {b} source_b vdd vss {ENABLE_DRIVER}",
+                      f"Xdecode_{tag} vdd vss iovdd {y} {b} ngate_{tag} pgate_{tag} sg13g2_GateDecode"]
+        else:
+            lines.append(f"Xdecode_{tag} vdd vss iovdd {y} vdd ngate_{tag} pgate_{tag} sg13g2_GateDecode")
+    if not enable_input:
+        lines += ["", "* Enable path, the same for both cells",
+                  f"Xdrive_enable a_enable source vdd vss {DATA_DRIVER}",
+                  f"Xenable c2p_en a_enable vdd vss {ENABLE_PATH}",
+                  "Xdecode_enable vdd vss iovdd vss c2p_en ngate_enable pgate_enable sg13g2_GateDecode"]
+
+    # Measure input transitions, delays from each cell's input and from the source
+    lines += ["", f".tran 1p {stop}n"]
+    for tag in TAGS:
+        lines += transition_measure(f"{tag}_in", f"a_{tag}", supply, 0)
+        lines += delay_measure(f"{tag}_delay", f"a_{tag}", f"c2p_{tag}", supply, 0, True)
+        lines += delay_measure(f"{tag}_source", "source", f"c2p_{tag}", supply, 0, False)
+        if enable_input:
+            after = ENABLE_START - 0.1
+            lines += transition_measure(f"{tag}_b_in", f"b_{tag}", supply, after)
+            lines += delay_measure(f"{tag}_b_delay", f"b_{tag}", f"c2p_{tag}", supply, after, True)
+    if not enable_input:
+        lines += transition_measure("enable_in", "a_enable", supply, 0)
+        lines += delay_measure("enable_source", "source", "c2p_en", supply, 0, True)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-MEASURES = ("slice_rise", "slice_fall", "kit_rise", "kit_fall", "enable_rise", "enable_fall")
-
-
-def parse(text):
-    """Measured delays in ps; a missing or failed measure stops the bench."""
+def parse(text, names):
+    """Measured values in ps; a missing or failed measure stops the bench."""
     found = {}
-    for name in MEASURES:
+    for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
         if match is None:
             raise BenchError(f"measure {name} is missing from the ngspice output")
@@ -112,41 +197,70 @@ def parse(text):
     return found
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, names):
+    """One ngspice run with one thread in a folder of its own."""
+    folder = os.path.join(folder, name)
+    os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path], cwd=os.getcwd(), capture_output=True, text=True, env=environment)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, env=environment)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {path}")
-    return parse(result.stdout)
+    print(f"timing: {name} done", file=sys.stderr)
+    return parse(result.stdout, names)
 
 
-def figures(low, high):
-    """Every printed figure from the delays at the supply and 10 mV above it."""
+def edge_figures(low, high, enable_input):
+    """Figures of both cells at one source edge, from the runs at the supply and 10 mV above it."""
     result = {}
-    for tag in ("slice", "kit"):
-        rise, fall = low[f"{tag}_rise"], low[f"{tag}_fall"]
+    for tag in TAGS:
+        rise, fall = low[f"{tag}_delay_rise"], low[f"{tag}_delay_fall"]
         result[f"{tag}_rise_ps"] = rise
         result[f"{tag}_fall_ps"] = fall
         result[f"{tag}_mismatch_pct"] = mismatch_pct(rise, fall)
-        result[f"{tag}_dvdd_ps_per_mv"] = larger(slope_ps_per_mv(rise, high[f"{tag}_rise"]),
-                                                 slope_ps_per_mv(fall, high[f"{tag}_fall"]))
-        # Skew against the enable path, for the input's rising and falling edge
-        result[f"{tag}_skew_ps"] = larger(fall - low["enable_rise"], rise - low["enable_fall"])
-        result[f"{tag}_rise_raised_ps"] = high[f"{tag}_rise"]
-        result[f"{tag}_fall_raised_ps"] = high[f"{tag}_fall"]
-    result["enable_rise_ps"] = low["enable_rise"]
-    result["enable_fall_ps"] = low["enable_fall"]
+        result[f"{tag}_dvdd_ps_per_mv"] = larger(slope_ps_per_mv(rise, high[f"{tag}_delay_rise"]),
+                                                 slope_ps_per_mv(fall, high[f"{tag}_delay_fall"]))
+        result[f"{tag}_delay_ps"] = (low[f"{tag}_source_rise"] + low[f"{tag}_source_fall"]) / 2
+        for edge in ("rise", "fall"):
+            result[f"{tag}_input_{edge}_ps"] = low[f"{tag}_in_{edge}"]
+
+        # In a NAND2 column the enable is B, so the skew is the B to Y delay
+        if enable_input:
+            result[f"{tag}_skew_ps"] = larger(low[f"{tag}_b_delay_rise"], low[f"{tag}_b_delay_fall"])
+            for edge in ("rise", "fall"):
+                result[f"{tag}_b_input_{edge}_ps"] = low[f"{tag}_b_in_{edge}"]
+        else:
+            # A source rise makes the output rise and the enable fall
+            result[f"{tag}_skew_ps"] = larger(low[f"{tag}_source_rise"] - low["enable_source_fall"],
+                                              low[f"{tag}_source_fall"] - low["enable_source_rise"])
+    if not enable_input:
+        for edge in ("rise", "fall"):
+            result[f"enable_input_{edge}_ps"] = low[f"enable_in_{edge}"]
+    return result
+
+
+SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps")
+
+
+def figures(edges):
+    """Every printed figure from the figures of each source edge: the worst of each cell over the sweep, and the ratios."""
+    result = {}
+    for index, edge in enumerate(edges, 1):
+        result.update({f"e{index}_{name}": value for name, value in edge.items()})
+    for tag in TAGS:
+        for name in SWEPT:
+            result[f"{tag}_{name}"] = worst([edge[f"{tag}_{name}"] for edge in edges])
     result["mismatch_pct"] = result["slice_mismatch_pct"]
     result["mismatch_kit_ratio"] = ratio(result["slice_mismatch_pct"], result["kit_mismatch_pct"])
     result["dvdd_ps_per_mv"] = result["slice_dvdd_ps_per_mv"]
     result["dvdd_kit_ratio"] = ratio(result["slice_dvdd_ps_per_mv"], result["kit_dvdd_ps_per_mv"])
+    result["skew_abs_ps"] = result["slice_skew_ps"]
     result["skew_kit_ratio"] = ratio(result["slice_skew_ps"], result["kit_skew_ps"])
-    result["delay_kit_ratio"] = ratio(low["slice_rise"] + low["slice_fall"], low["kit_rise"] + low["kit_fall"])
+    result["delay_kit_ratio"] = ratio(result["slice_delay_ps"], result["kit_delay_ps"])
     return result
 
 
@@ -154,7 +268,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/timing.py")
     parser.add_argument("slice_cell", choices=[cell for cell in WIRING if cell.startswith("slice_")])
     parser.add_argument("kit_cell", choices=[cell for cell in WIRING if cell.startswith("sg13g2_")])
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at a time (default: the cores of this process)")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
     try:
         folder = os.environ["SIGNOFF_DIR"]
         supply = float(os.environ["SIGNOFF_VDD"])
@@ -165,14 +283,28 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"error: the bench needs the sign-off's environment: {error}", file=sys.stderr)
         return 1
+    if has_enable_input(args.slice_cell) != has_enable_input(args.kit_cell):
+        print(f"error: {args.slice_cell} and {args.kit_cell} do not have the same inputs", file=sys.stderr)
+        return 1
+    names = measures(has_enable_input(args.slice_cell))
 
-    # Run at the supply and 10 mV above it
+    # Run each source edge at the supply and 10 mV above it
+    supplies = {"nominal": supply, "raised": supply + STEP_MV / 1000}
     try:
-        low = simulate(folder, "nominal", deck(args.slice_cell, args.kit_cell, header, netlist, kit_root,
-                                               supply, iovdd))
-        high = simulate(folder, "raised", deck(args.slice_cell, args.kit_cell, header, netlist, kit_root,
-                                               supply + STEP_MV / 1000, iovdd))
-        result = figures(low, high)
+        netlists = [netlist] + kit_netlists(args.slice_cell, args.kit_cell)
+        decks = {f"e{index}_{name}": deck(args.slice_cell, args.kit_cell, header, netlists, kit_root, level, iovdd, edge)
+                 for index, edge in enumerate(SOURCE_EDGES_PS, 1) for name, level in supplies.items()}
+        with ThreadPoolExecutor(max_workers=min(args.workers, len(decks))) as pool:
+            futures = {name: pool.submit(simulate, folder, name, text, names) for name, text in decks.items()}
+            runs = {name: future.result() for name, future in futures.items()}
+
+        # Take each cell's figures at every edge, then the worst over the sweep
+        edges = []
+        for index, edge in enumerate(SOURCE_EDGES_PS, 1):
+            check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
+            edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"],
+                                      has_enable_input(args.slice_cell)))
+        result = figures(edges)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

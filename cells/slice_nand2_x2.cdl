@@ -6,8 +6,8 @@ MN0 n1 B VSS VSS sg13_lv_nmos m=1 w=0.92u l=0.13u ng=1
 MN1 Y A n1 VSS sg13_lv_nmos m=1 w=0.92u l=0.13u ng=1
 MN2 Y A n1 VSS sg13_lv_nmos m=1 w=0.92u l=0.13u ng=1
 MN3 n1 B VSS VSS sg13_lv_nmos m=1 w=0.92u l=0.13u ng=1
-MP0 Y B VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
-MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
-MP2 Y A VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
-MP3 Y B VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+MP0 Y B VDD VDD sg13_lv_pmos m=1 w=0.9u l=0.13u ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.9u l=0.13u ng=1
+MP2 Y A VDD VDD sg13_lv_pmos m=1 w=0.9u l=0.13u ng=1
+MP3 Y B VDD VDD sg13_lv_pmos m=1 w=0.9u l=0.13u ng=1
 .ENDS

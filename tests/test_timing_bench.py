@@ -21,6 +21,16 @@ def test_larger_edge_is_picked_by_magnitude(first, second):
     assert timing.larger(first, second) == 3.0
 
 
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, -3.0], [-3.0, 2.0, 1.0]])
+def test_worst_over_the_sweep_in_any_order(values):
+    assert timing.worst(values) == 3.0
+
+
+def test_worst_of_nothing_stops():
+    with pytest.raises(timing.BenchError, match="no value"):
+        timing.worst([])
+
+
 def test_slope_keeps_its_sign_and_the_figure_does_not():
     # Faster at the higher supply: 50 ps falls to 49 ps over 10 mV
     slope = timing.slope_ps_per_mv(50.0, 49.0)
@@ -38,34 +48,122 @@ def test_zero_kit_figure_stops():
         timing.ratio(1.0, 0.0)
 
 
-def test_figures_against_a_hand_calculation():
-    low = {"slice_rise": 49.921, "slice_fall": 53.218, "kit_rise": 50.214, "kit_fall": 53.501,
-           "enable_rise": 117.07, "enable_fall": 91.16}
-    high = {"slice_rise": 49.0, "slice_fall": 52.718, "kit_rise": 49.714, "kit_fall": 52.0,
-            "enable_rise": 117.0, "enable_fall": 91.0}
-    result = timing.figures(low, high)
-    print("timing test:", result)
-
-    # Slope of the larger edge: the rise moves 0.921 ps and the fall 0.5 ps over 10 mV
-    assert result["dvdd_ps_per_mv"] == pytest.approx(0.0921)
-    # Kit: rise 0.5 ps and fall 1.501 ps over 10 mV
-    assert result["dvdd_kit_ratio"] == pytest.approx(0.0921 / 0.1501)
-    # Mismatch 3.297 ps over a mean of 51.5695 ps
-    assert result["mismatch_pct"] == pytest.approx(3.297 / 51.5695 * 100)
-    # Skew: the output falls 117.07 - 53.218 ps before the enable rises, and rises 91.16 - 49.921 ps before it falls
-    assert result["slice_skew_ps"] == pytest.approx(117.07 - 53.218)
-    assert result["delay_kit_ratio"] == pytest.approx((49.921 + 53.218) / (50.214 + 53.501))
+def edge(slice_mismatch, kit_mismatch, slice_delay=60.0, kit_delay=60.0):
+    """Figures of one source edge with the given mismatches and mean delays."""
+    figures = {}
+    for tag, mismatch, delay in (("slice", slice_mismatch, slice_delay), ("kit", kit_mismatch, kit_delay)):
+        figures.update({f"{tag}_mismatch_pct": mismatch, f"{tag}_dvdd_ps_per_mv": 0.1,
+                        f"{tag}_delay_ps": delay, f"{tag}_skew_ps": 10.0})
+    return figures
 
 
-def test_missing_measure_stops():
-    with pytest.raises(timing.BenchError, match="enable_fall is missing"):
-        timing.parse("slice_rise = 5e-11\nslice_fall = 5e-11\nkit_rise = 5e-11\nkit_fall = 5e-11\n"
-                     "enable_rise = 1e-10\n")
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_kit_ratio_is_worst_over_worst_in_both_orders(order):
+    # The slice is worst at one edge (6%) and the kit at another (4%), so the
+    # ratio is 6 / 4, never an edge-by-edge ratio (6 / 1 or 1 / 4)
+    edges = [edge(6.0, 1.0), edge(2.0, 2.0), edge(1.0, 4.0)]
+    result = timing.figures([edges[index] for index in order])
+    assert result["mismatch_pct"] == 6.0
+    assert result["kit_mismatch_pct"] == 4.0
+    assert result["mismatch_kit_ratio"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_delay_ratio_takes_the_slowest_edge_of_each_cell(order):
+    edges = [edge(1.0, 1.0, slice_delay=50.0, kit_delay=80.0), edge(1.0, 1.0, slice_delay=90.0, kit_delay=60.0)]
+    result = timing.figures([edges[index] for index in order])
+    assert result["delay_kit_ratio"] == pytest.approx(90.0 / 80.0)
+
+
+@pytest.mark.parametrize("value", [timing.TRANSITION_PS[0] + 0.1, timing.TRANSITION_PS[1] - 0.1])
+def test_transition_just_inside_the_range_passes(value):
+    timing.check_transitions({"slice_in_rise": value, "kit_b_in_fall": value, "slice_delay_rise": 500.0}, "test")
+
+
+@pytest.mark.parametrize("value", [timing.TRANSITION_PS[0] - 0.1, timing.TRANSITION_PS[1] + 0.1])
+def test_transition_just_outside_the_range_stops(value):
+    with pytest.raises(timing.BenchError, match="slice_in_fall"):
+        timing.check_transitions({"slice_in_rise": 60.0, "slice_in_fall": value}, "test")
+
+
+def test_missing_transition_measure_stops():
+    names = timing.measures(enable_input=False)
+    text = "".join(f"{name} = 5e-11\n" for name in names if name != "kit_in_rise")
+    with pytest.raises(timing.BenchError, match="kit_in_rise is missing"):
+        timing.parse(text, names)
 
 
 def test_failed_measure_stops():
     with pytest.raises(timing.BenchError, match="not a number"):
-        timing.parse("slice_rise = failed\n")
+        timing.parse("slice_in_rise = failed\n", ["slice_in_rise"])
+
+
+def inverter_runs():
+    low = {"slice_in_rise": 40.0, "slice_in_fall": 35.0, "kit_in_rise": 38.0, "kit_in_fall": 33.0,
+           "slice_delay_rise": 49.921, "slice_delay_fall": 53.218, "kit_delay_rise": 50.214, "kit_delay_fall": 53.501,
+           "slice_source_rise": 80.0, "slice_source_fall": 84.0, "kit_source_rise": 81.0, "kit_source_fall": 86.0,
+           "enable_in_rise": 30.0, "enable_in_fall": 28.0, "enable_source_rise": 117.07, "enable_source_fall": 91.16}
+    high = dict(low, slice_delay_rise=49.0, slice_delay_fall=52.718, kit_delay_rise=49.714, kit_delay_fall=52.0)
+    return low, high
+
+
+def test_inverter_edge_against_a_hand_calculation():
+    low, high = inverter_runs()
+    result = timing.edge_figures(low, high, enable_input=False)
+    print("timing test:", result)
+
+    # Mismatch 3.297 ps over a mean of 51.5695 ps
+    assert result["slice_mismatch_pct"] == pytest.approx(3.297 / 51.5695 * 100)
+    # Slope of the larger edge: the rise moves 0.921 ps and the fall 0.5 ps over 10 mV
+    assert result["slice_dvdd_ps_per_mv"] == pytest.approx(0.0921)
+    assert result["kit_dvdd_ps_per_mv"] == pytest.approx(0.1501)
+    # Mean delay from the source
+    assert result["slice_delay_ps"] == pytest.approx(82.0)
+    # A source rise makes the output rise 80 ps and the enable fall 91.16 ps after it
+    assert result["slice_skew_ps"] == pytest.approx(larger_of(80.0 - 91.16, 84.0 - 117.07))
+    assert result["enable_input_fall_ps"] == 28.0
+
+
+def larger_of(first, second):
+    return max(abs(first), abs(second))
+
+
+def test_nand2_skew_is_its_b_to_y_delay():
+    low, high = inverter_runs()
+    for tag in timing.TAGS:
+        low.update({f"{tag}_b_in_rise": 45.0, f"{tag}_b_in_fall": 40.0,
+                    f"{tag}_b_delay_rise": 98.0, f"{tag}_b_delay_fall": 111.0})
+    low["kit_b_delay_fall"] = 121.0
+    result = timing.edge_figures(low, high, enable_input=True)
+    assert result["slice_skew_ps"] == pytest.approx(111.0)
+    assert result["kit_skew_ps"] == pytest.approx(121.0)
+    assert result["slice_b_input_rise_ps"] == 45.0
+
+
+def test_nand2_deck_holds_b_high_while_a_switches():
+    text = timing.deck("slice_nand2_x2", "sg13g2_nand2_2", "header.spice", ["netlist.spice"], "/kit", 1.2, 3.3,
+                       timing.SOURCE_EDGES_PS[-1])
+    print(text)
+    # The data pulse ends, edges included, before the enable source leaves 0 V (B high)
+    last_data_edge = timing.DATA_START + 2 * timing.SOURCE_EDGES_PS[-1] / 1000 + timing.HALF_PERIOD
+    assert last_data_edge + 0.5 < timing.ENABLE_START
+    assert f"Xdrive_b_slice b_slice source_b vdd vss {timing.ENABLE_DRIVER}" in text
+    assert "Xdecode_slice vdd vss iovdd c2p_slice b_slice" in text
+
+
+def test_missing_kit_netlist_stops(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(timing.BenchError, match="sg13g2_inv_2.spice"):
+        timing.kit_netlists("slice_inv_x4", "sg13g2_inv_4")
+
+
+def test_mismatched_cells_stop():
+    environment = dict(os.environ, SIGNOFF_DIR="/nonexistent", SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
+                       SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="netlist.spice")
+    result = subprocess.run([sys.executable, "benches/timing.py", "slice_nand2_x2", "sg13g2_inv_4"], cwd=ROOT,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert "not have the same inputs" in result.stderr
 
 
 def test_failing_ngspice_run_exits_non_zero(tmp_path):
@@ -73,8 +171,8 @@ def test_failing_ngspice_run_exits_non_zero(tmp_path):
     header.write_text(".garbage line that ngspice refuses\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
                        SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(tmp_path / "missing.spice"))
-    result = subprocess.run([sys.executable, "benches/timing.py", "slice_inv_x4", "sg13g2_inv_4"], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
+    result = subprocess.run([sys.executable, "benches/timing.py", "slice_inv_x4", "sg13g2_inv_4", "--workers", "2"],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
     print(result.stdout + result.stderr)
     assert result.returncode != 0
     assert "error:" in result.stderr

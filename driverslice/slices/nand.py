@@ -18,7 +18,7 @@ class NandSize:
 # their row and the pmos fingers are narrower than the kit's, so that the
 # series pair pulls down about as fast as one pmos finger pulls up.
 NANDS = {
-    "slice_nand2_x2": NandSize(0.92, 1.0),
+    "slice_nand2_x2": NandSize(0.92, 0.9),
 }
 
 FEEDTHROUGHS = ("p2c",)
