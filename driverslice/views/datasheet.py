@@ -11,6 +11,7 @@ import tomllib
 
 import klayout.db as db
 
+from driverslice.kit import KitError, kit_file
 from driverslice.rules import load_rules
 from driverslice.slices import PORT_COLUMNS, PORT_EDGES
 from driverslice.template import build_template
@@ -21,6 +22,13 @@ from driverslice.views.picture import render
 
 CORNERS = ("tt", "ss")
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+EDGES = 3
+
+# The kit's standard-cell Liberty at each corner, for the input capacitance of the kit cell
+KIT_LIBERTY = {
+    "tt": ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    "ss": ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_slow_1p08V_125C.lib"),
+}
 
 # What the datasheet says of each slice, and the kit cell of its bench
 SLICES = {
@@ -30,6 +38,8 @@ SLICES = {
         "rows": "inv_x4_",
         "function": "Y = !A",
         "role": "drives the pad's `c2p` pin with the inverse of `A`",
+        "skew": "The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own "
+                "`sg13g2_inv_2`, the same for both cells, because `slice_oen` is not built yet.",
     },
     "slice_nand2_x2": {
         "kit": "sg13g2_nand2_2",
@@ -37,17 +47,30 @@ SLICES = {
         "rows": "nand2_x2_",
         "function": "Y = !(A & B)",
         "role": "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin",
+        "skew": "In a NAND2 column the enable is `B` itself, so the skew row holds the `B` to `Y` delay, the "
+                "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it is "
+                "driven by an `sg13g2_inv_8`, which gives its edge the range of `A`'s. The runs for mismatch "
+                "and delay change hold `B` high.",
     },
 }
 
-# Printed bench figures shown beside the kit cell's, with their labels
+# Printed bench figures shown beside the kit cell's, with their labels. Only
+# the figures that the bench takes the worst of have a worst column.
 BENCH_FIGURES = (
-    ("rise_ps", "Rise delay (ps)"),
-    ("fall_ps", "Fall delay (ps)"),
+    ("input_rise_ps", "Input transition, rise (ps)"),
+    ("input_fall_ps", "Input transition, fall (ps)"),
+    ("rise_ps", "Rise delay from the input (ps)"),
+    ("fall_ps", "Fall delay from the input (ps)"),
     ("mismatch_pct", "Rise and fall mismatch (%)"),
     ("dvdd_ps_per_mv", "Delay change, larger edge (ps/mV)"),
+    ("delay_ps", "Mean delay from the source (ps)"),
     ("skew_ps", "Skew to the enable path (ps)"),
 )
+NAND_FIGURES = (
+    ("b_input_rise_ps", "B input transition, rise (ps)"),
+    ("b_input_fall_ps", "B input transition, fall (ps)"),
+)
+SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps")
 
 
 class DatasheetError(Exception):
@@ -129,10 +152,58 @@ def liberty_table(cell, libraries, load):
         for source, output, rise, fall in verilog.delays(library, cell, path, load):
             figures[f"{source} to {output} rise delay (ps)"] = rise * 1000
             figures[f"{source} to {output} fall delay (ps)"] = fall * 1000
-        figures["Leakage, largest state (pW)"] = float(found.attributes["cell_leakage_power"])
+        figures["Leakage, mean over the input states (pW)"] = float(found.attributes["cell_leakage_power"])
         columns[corner] = figures
     for name in columns[CORNERS[0]]:
         lines.append(f"| {name} | " + " | ".join(number(columns[corner][name]) for corner in CORNERS) + " |")
+    return lines
+
+
+def capacitance_table(cell, kit, libraries, kit_libraries):
+    """Input capacitance of each logic input of the slice beside the same pin of the kit cell."""
+    lines = ["| Pin | " + " | ".join(f"{cell} {corner} | {kit} {corner}" for corner in CORNERS) + " |",
+             "|---|" + "---|---|" * len(CORNERS)]
+    kit_pins = {}
+    for corner in CORNERS:
+        path, library = kit_libraries[corner]
+        kit_pins[corner] = {pin.names[0]: pin for pin in find_cell(library, kit, path).children("pin")}
+    pins = [name for name in kit_pins[CORNERS[0]] if "capacitance" in kit_pins[CORNERS[0]][name].attributes]
+    if not pins:
+        raise DatasheetError(f"{kit} has no input pin with a capacitance in the kit's Liberty")
+    for name in pins:
+        cells = []
+        for corner in CORNERS:
+            path, library = libraries[corner]
+            pin = find_cell(library, cell, path).child("pin", name)
+            if pin is None or "capacitance" not in pin.attributes:
+                raise DatasheetError(f"{path}: {cell} has no capacitance on pin {name}")
+            if "capacitance" not in kit_pins[corner][name].attributes:
+                raise DatasheetError(f"{kit_libraries[corner][0]}: {kit} has no capacitance on pin {name}")
+            cells += [number(float(pin.attributes["capacitance"]) * 1000),
+                      number(float(kit_pins[corner][name].attributes["capacitance"]) * 1000)]
+        lines.append(f"| {name} (fF) | " + " | ".join(cells) + " |")
+    return lines
+
+
+def bench_tables(cell, kit, bench, printed):
+    """For each corner, every bench figure at each source edge and the worst over them, slice beside kit."""
+    figures = BENCH_FIGURES + (NAND_FIGURES if f"e1_slice_{NAND_FIGURES[0][0]}" in printed[CORNERS[0]] else ())
+    lines = []
+    for corner in CORNERS:
+        header = [f"edge {index} {side}" for index in range(1, EDGES + 1) for side in ("slice", "kit")]
+        lines += ["", f"At {corner}:", "",
+                  "| Figure | " + " | ".join(header) + " | worst slice | worst kit |",
+                  "|---|" + "---|" * (len(header) + 2)]
+        for key, label in figures:
+            names = [f"e{index}_{side}_{key}" for index in range(1, EDGES + 1) for side in ("slice", "kit")]
+            names += [f"{side}_{key}" for side in ("slice", "kit")] if key in SWEPT else []
+            cells = []
+            for name in names:
+                if name not in printed[corner]:
+                    raise DatasheetError(f"{bench} at {corner} printed no {name}")
+                cells.append(number(printed[corner][name]))
+            cells += [""] * (len(header) + 2 - len(cells))
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -167,7 +238,7 @@ def run_name(report_path):
             f"of commit {commit}{changes}")
 
 
-def datasheet(cell, signoff_dir, libraries, limits, load, height, tracks, run):
+def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height, tracks, run):
     facts = SLICES[cell]
     kit = facts["kit"]
     values = read_values(os.path.join(signoff_dir, "spec", "values.csv"))
@@ -192,21 +263,19 @@ def datasheet(cell, signoff_dir, libraries, limits, load, height, tracks, run):
 
     # Bench figures beside the kit cell's
     lines += ["", f"## Against {kit}", "",
-              f"The bench `{facts['bench']}` drives `{cell}` and `{kit}` from one `sg13g2_buf_2` and loads each "
-              f"with the pad's own `sg13g2_GateDecode`. Delays run from the cell's input to the pad pin. The "
-              f"skew is taken against an `sg13g2_buf_4` enable path, the same for both cells, because "
-              f"`slice_oen` is not built yet. The delay change per mV comes from runs at VDD and 10 mV above.", "",
-              "| Figure | " + " | ".join(f"{cell} {corner} | {kit} {corner}" for corner in CORNERS) + " |",
-              "|---|" + "---|---|" * len(CORNERS)]
-    for key, label in BENCH_FIGURES:
-        cells = []
-        for corner in CORNERS:
-            for side in ("slice", "kit"):
-                name = f"{side}_{key}"
-                if name not in printed[corner]:
-                    raise DatasheetError(f"{facts['bench']} at {corner} printed no {name}")
-                cells.append(number(printed[corner][name]))
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+              f"The bench `{facts['bench']}` drives `{cell}` and `{kit}` each from its own `sg13g2_inv_2`, both "
+              f"from one source whose edge is swept over three values (edges 1 to 3), and loads each with the "
+              f"pad's own `sg13g2_GateDecode`. The input transitions are measured at the cells' inputs from 20 "
+              f"to 80%. Mismatch and delay change per mV run from the cell's input to the pad pin. The mean delay "
+              f"runs from the source, so that a cell with more input capacitance pays for it through its driver. "
+              f"The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes "
+              f"the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit "
+              f"cell's worst.", "",
+              facts["skew"], ""]
+    lines += capacitance_table(cell, kit, libraries, kit_libraries)
+    lines += ["", "The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and the kit cell's from "
+              "the kit's `sg13g2_stdcell` Liberty at the same corner."]
+    lines += bench_tables(cell, kit, facts["bench"], printed)
 
     # Rows of the specification
     lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -245,11 +314,16 @@ def main(argv=None):
         for corner in CORNERS:
             path = os.path.join("lib", f"driverslice_{corner}.lib")
             libraries[corner] = (path, read_liberty(path))
+        kit_libraries = {}
+        for corner in CORNERS:
+            path = kit_file(*KIT_LIBERTY[corner])
+            kit_libraries[corner] = (path, read_liberty(path))
         limits = read_limits("signoff/driverslice.limits.toml")
         run = run_name(os.path.join(args.signoff, "report.json"))
-        pages = {cell: datasheet(cell, args.signoff, libraries, limits, load, template.height, template.tracks, run)
+        pages = {cell: datasheet(cell, args.signoff, libraries, kit_libraries, limits, load, template.height,
+                                 template.tracks, run)
                  for cell in args.cells}
-    except (DatasheetError, LibertyError, CdlError) as error:
+    except (DatasheetError, LibertyError, CdlError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
