@@ -60,7 +60,7 @@ views: lef lib verilog
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/cdl/slice_array.cdl cells/
 
-test: $(SETUP)
+test: $(SETUP) extract
 	$(PYTHON) -m pytest -v tests
 
 # Own layout checks on the build. The merged ring is read from 2 um below

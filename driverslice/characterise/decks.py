@@ -58,7 +58,8 @@ def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
     sources = {pin: f"{side.get(pin, 0) * vdd:g}" for pin in cell.inputs}
     sources[arc.related] = pwl(0, [(first[0], ramps["rise"]), (second[0], ramps["fall"])], vdd)
     lines = circuit(cell, corner, f"{cell.name} {arc.name} at transition {transition * 1e9:g} ns", sources)
-    lines += [f"c{pin} {pin} VSS {loads[0]:.6g}" for pin in cell.outputs]
+    # Return the loads to ground rather than VSS, so that a falling output's charge passes through vVSS
+    lines += [f"c{pin} {pin} 0 {loads[0]:.6g}" for pin in cell.outputs]
     step = (max(ramps.values()) + settle) / 50
     lines += [f".option {OPTIONS}", ".control", "set num_threads=1"]
 
@@ -72,15 +73,17 @@ def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
             upper = thresholds[f"slew_upper_threshold_pct_{out}"] / 100 * vdd
             trigger = thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
             start, finish = (lower, upper) if out == "rise" else (upper, lower)
-            names = [f"{kind}_{out}_{index}" for kind in ("delay", "slew", "charge", "current", "level")]
+            kinds = ("delay", "slew", "level", "vdd_charge", "vdd_current", "vss_charge", "vss_current")
+            names = [f"{kind}_{out}_{index}" for kind in kinds]
             lines += [
                 f"meas tran {names[0]} trig v({arc.related}) val={trigger:.6g} {edge}=1"
                 f" targ v({arc.pin}) val={middle:.6g} {out}=1",
                 f"meas tran {names[1]} trig v({arc.pin}) val={start:.6g} {out}=1 targ v({arc.pin}) val={finish:.6g} {out}=1",
-                f"meas tran {names[2]} integ i(vVDD) from={begin:.9g} to={end:.9g}",
-                f"meas tran {names[3]} find i(vVDD) at={end:.9g}",
-                f"meas tran {names[4]} find v({arc.pin}) at={end:.9g}",
+                f"meas tran {names[2]} find v({arc.pin}) at={end:.9g}",
             ]
+            for rail, charge, current in (("VDD", names[3], names[4]), ("VSS", names[5], names[6])):
+                lines += [f"meas tran {charge} integ i(v{rail}) from={begin:.9g} to={end:.9g}",
+                          f"meas tran {current} find i(v{rail}) at={end:.9g}"]
             measures.update(dict.fromkeys(names, f"load {load * 1e12:g} pF, output {out}"))
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]

@@ -53,7 +53,10 @@ def cell_figures(cell, corner, thresholds, transitions, loads, runs, results):
     states = leakage_states(cell)
     powers = [values[f"power_{index}"] for index in range(len(states))]
     whens = ["&".join(pin if level else f"!{pin}" for pin, level in state.items()) for state in states]
-    figures = {"cell_leakage": leakage(powers), "leakage": [(when, watts) for when, watts in zip(whens, powers) if when]}
+    written = [(when, watts) for when, watts in zip(whens, powers) if when]
+
+    # Give a cell without logic inputs its one state and no leakage group, as the kit's tie and decap cells have
+    figures = {"cell_leakage": leakage([watts for _, watts in written] or powers), "leakage": written}
 
     # Take input capacitance
     run = by_name[f"{cell.name}.pins"]

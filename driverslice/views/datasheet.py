@@ -129,7 +129,7 @@ def liberty_table(cell, libraries, load):
         for source, output, rise, fall in verilog.delays(library, cell, path, load):
             figures[f"{source} to {output} rise delay (ps)"] = rise * 1000
             figures[f"{source} to {output} fall delay (ps)"] = fall * 1000
-        figures["Leakage, largest state (pW)"] = float(found.attributes["cell_leakage_power"])
+        figures["Leakage, mean of the states (pW)"] = float(found.attributes["cell_leakage_power"])
         columns[corner] = figures
     for name in columns[CORNERS[0]]:
         lines.append(f"| {name} | " + " | ".join(number(columns[corner][name]) for corner in CORNERS) + " |")
