@@ -30,8 +30,8 @@ MACRO slice_nand2_x2
       LAYER Metal2 ;
         RECT 18.330 0.000 18.620 1.850 ;
         RECT 16.495 1.850 18.620 2.140 ;
-        RECT 16.495 2.140 16.785 3.425 ;
-        RECT 15.985 3.425 17.295 3.715 ;
+        RECT 16.495 2.140 16.785 3.375 ;
+        RECT 15.985 3.375 17.295 3.665 ;
     END
   END Y
   PIN p2c

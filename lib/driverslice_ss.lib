@@ -41,7 +41,7 @@ library (driverslice_ss) {
   }
   cell (slice_inv_x4) {
     area : 638.4;
-    cell_leakage_power : 1901.62;
+    cell_leakage_power : 1242.73;
     leakage_power () {
       when : "!A";
       value : 583.838;
@@ -78,46 +78,46 @@ library (driverslice_ss) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0187041, 0.0235256, 0.0337945, 0.0503358, 0.0721633, 0.115553, 0.191292", \
-            "0.0250403, 0.0297195, 0.0400321, 0.0567296, 0.0786948, 0.12213, 0.197836", \
-            "0.0349795, 0.0408019, 0.0510171, 0.0676621, 0.0896591, 0.133286, 0.209021", \
-            "0.0480209, 0.057035, 0.0720935, 0.09018, 0.112036, 0.155773, 0.231807", \
-            "0.0645865, 0.0783862, 0.101706, 0.129493, 0.157064, 0.201096, 0.276995", \
-            "0.0885407, 0.110222, 0.147839, 0.193715, 0.23944, 0.306755, 0.391508", \
-            "0.116949, 0.149125, 0.206403, 0.278195, 0.351868, 0.46253, 0.600758" \
+            "0.0187048, 0.0235328, 0.0337895, 0.0503744, 0.0721019, 0.115536, 0.191279", \
+            "0.0250407, 0.0297383, 0.0399985, 0.0567048, 0.078696, 0.122224, 0.197942", \
+            "0.0349797, 0.0408008, 0.0510155, 0.0676859, 0.0896787, 0.13326, 0.2092", \
+            "0.0480248, 0.0570321, 0.072099, 0.090186, 0.112118, 0.15562, 0.231587", \
+            "0.0645844, 0.0783768, 0.101687, 0.129476, 0.15707, 0.201079, 0.276988", \
+            "0.0885616, 0.110216, 0.147808, 0.193617, 0.239381, 0.306714, 0.391553", \
+            "0.116948, 0.149238, 0.206208, 0.278287, 0.351719, 0.462139, 0.600845" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0128813, 0.019063, 0.0331095, 0.056396, 0.087369, 0.149654, 0.25809", \
-            "0.013323, 0.0190915, 0.033114, 0.0563347, 0.0875028, 0.14936, 0.258067", \
-            "0.0190172, 0.0229533, 0.0342919, 0.0562804, 0.0875008, 0.149623, 0.258179", \
-            "0.0305728, 0.035657, 0.0443889, 0.0615202, 0.0889321, 0.149674, 0.258234", \
-            "0.0484243, 0.0560339, 0.0691944, 0.0850242, 0.105102, 0.155755, 0.258228", \
-            "0.0816149, 0.0945185, 0.116427, 0.142507, 0.168327, 0.207858, 0.28645", \
-            "0.136035, 0.157135, 0.193366, 0.236834, 0.279344, 0.34117, 0.419688" \
+            "0.0128785, 0.0191044, 0.0330942, 0.0563774, 0.0873354, 0.149627, 0.258378", \
+            "0.0133231, 0.0190854, 0.0330684, 0.0563884, 0.0875028, 0.149567, 0.258377", \
+            "0.0190143, 0.022961, 0.0343095, 0.0564267, 0.0875231, 0.149613, 0.258257", \
+            "0.0305635, 0.0356059, 0.0444579, 0.0615853, 0.0889517, 0.149493, 0.257998", \
+            "0.0484247, 0.0561964, 0.0691306, 0.08495, 0.105097, 0.155914, 0.258004", \
+            "0.081602, 0.0947189, 0.116504, 0.142305, 0.167844, 0.207458, 0.286265", \
+            "0.136035, 0.156922, 0.193005, 0.236775, 0.279298, 0.340878, 0.419306" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.016334, 0.0200754, 0.0280166, 0.0408924, 0.0578136, 0.0916786, 0.150777", \
-            "0.0228528, 0.0265378, 0.0345601, 0.0475137, 0.0645949, 0.0984737, 0.157393", \
-            "0.032192, 0.0373367, 0.0459085, 0.0588998, 0.0760197, 0.110017, 0.169144", \
-            "0.0447901, 0.0527719, 0.0660728, 0.0820136, 0.0990603, 0.133109, 0.192314", \
-            "0.0613733, 0.0735833, 0.0943661, 0.118943, 0.14329, 0.179723, 0.238674", \
-            "0.0861922, 0.105881, 0.13971, 0.180676, 0.221279, 0.28097, 0.355389", \
-            "0.117067, 0.146897, 0.199468, 0.264984, 0.331043, 0.42977, 0.552303" \
+            "0.016334, 0.0200754, 0.0280117, 0.0408911, 0.0578142, 0.0916799, 0.150805", \
+            "0.0228528, 0.0265431, 0.0345629, 0.0475135, 0.0645949, 0.0984737, 0.157393", \
+            "0.032192, 0.0373354, 0.0459047, 0.0589062, 0.0760201, 0.110008, 0.169144", \
+            "0.044815, 0.0527708, 0.0660728, 0.0820226, 0.0990655, 0.133067, 0.192307", \
+            "0.0613733, 0.0735803, 0.0943536, 0.118943, 0.14329, 0.179723, 0.238753", \
+            "0.0861922, 0.10601, 0.139696, 0.180676, 0.221279, 0.28097, 0.355392", \
+            "0.117067, 0.146897, 0.199467, 0.264982, 0.331043, 0.42977, 0.552303" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.00940007, 0.01393, 0.0241181, 0.0411108, 0.0637961, 0.109138, 0.188434", \
-            "0.0101934, 0.0140785, 0.0241463, 0.0411123, 0.0637158, 0.109156, 0.188369", \
-            "0.0160773, 0.018686, 0.0261276, 0.0413704, 0.0637888, 0.109116, 0.188474", \
-            "0.026411, 0.0304464, 0.037383, 0.048257, 0.0665995, 0.109113, 0.188495", \
-            "0.043394, 0.0497983, 0.060232, 0.0727005, 0.0861536, 0.118861, 0.190028", \
-            "0.075963, 0.0872681, 0.105394, 0.126063, 0.146358, 0.176936, 0.226648", \
-            "0.130888, 0.149683, 0.180825, 0.216813, 0.251343, 0.300679, 0.363136" \
+            "0.00940007, 0.01393, 0.0241204, 0.0411108, 0.0637969, 0.109136, 0.188333", \
+            "0.0101934, 0.0140771, 0.0241444, 0.0411122, 0.0637158, 0.109156, 0.188369", \
+            "0.0160773, 0.0186866, 0.0261394, 0.0413628, 0.0637871, 0.109074, 0.188474", \
+            "0.0264221, 0.0304648, 0.037383, 0.0482866, 0.0666121, 0.109153, 0.188422", \
+            "0.043394, 0.0497868, 0.0602423, 0.0727005, 0.0861536, 0.118861, 0.190092", \
+            "0.075963, 0.0872855, 0.105398, 0.126063, 0.146358, 0.176936, 0.22638", \
+            "0.130888, 0.149683, 0.180827, 0.216809, 0.251343, 0.300679, 0.363134" \
           );
         }
       }
@@ -125,24 +125,24 @@ library (driverslice_ss) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.0125368, 0.0128025, 0.013098, 0.013274, 0.0133584, 0.0134328, 0.0134209", \
-            "0.0121379, 0.012364, 0.0126964, 0.0129688, 0.0131405, 0.0132762, 0.0133593", \
-            "0.0119691, 0.0121068, 0.0123585, 0.0126381, 0.0128623, 0.0130634, 0.0132005", \
-            "0.0119915, 0.0120491, 0.0121556, 0.0123375, 0.0125279, 0.0127717, 0.012991", \
-            "0.0123396, 0.0122955, 0.0122778, 0.0122856, 0.012327, 0.0124757, 0.0126744", \
-            "0.0136617, 0.0134515, 0.0131636, 0.0129337, 0.0128036, 0.0125932, 0.012469", \
-            "0.0172342, 0.0167472, 0.0160374, 0.0153327, 0.0147707, 0.0141705, 0.0135841" \
+            "0.00523665, 0.00551, 0.00580381, 0.00598589, 0.00607392, 0.00615238, 0.00619148", \
+            "0.00483804, 0.0050667, 0.00539806, 0.00568101, 0.005858, 0.00600255, 0.00609284", \
+            "0.00466631, 0.00480836, 0.00506771, 0.00535833, 0.00558423, 0.0058028, 0.00597193", \
+            "0.0046878, 0.00474416, 0.00486713, 0.00505655, 0.00526229, 0.00551718, 0.00573438", \
+            "0.00503657, 0.00499181, 0.00497551, 0.00500379, 0.00507428, 0.00524324, 0.00545281", \
+            "0.00635899, 0.0061474, 0.00586773, 0.00564169, 0.00550764, 0.00535689, 0.00532398", \
+            "0.00993086, 0.00944748, 0.00873731, 0.00804196, 0.00749325, 0.00689509, 0.00636224" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00285799, -0.00259763, -0.00234392, -0.00219799, -0.00212424, -0.00206913, -0.00203692", \
-            "-0.00330197, -0.00304293, -0.00270178, -0.00244513, -0.00229359, -0.0021738, -0.00209934", \
-            "-0.00353188, -0.00335075, -0.00304066, -0.00273297, -0.0025188, -0.00232357, -0.00219427", \
-            "-0.00354389, -0.0034652, -0.00329022, -0.00303712, -0.00280581, -0.00254515, -0.0023472", \
-            "-0.0031756, -0.00321405, -0.00322009, -0.00313874, -0.00300233, -0.00277495, -0.00252675", \
-            "-0.00178495, -0.00198479, -0.00225847, -0.0024859, -0.00260372, -0.0026507, -0.00258617", \
-            "0.00192556, 0.00148332, 0.00080124, 0.000112464, -0.000439919, -0.00105737, -0.00153807" \
+            "0.00444756, 0.00470928, 0.00496867, 0.00512269, 0.00521247, 0.00529935, 0.00539539", \
+            "0.00400333, 0.00426284, 0.00460911, 0.00486692, 0.00503089, 0.00517999, 0.00530471", \
+            "0.00377224, 0.00395386, 0.00426224, 0.00457412, 0.00479332, 0.00501757, 0.00518484", \
+            "0.00376017, 0.00383965, 0.00400931, 0.00425822, 0.00448613, 0.00476636, 0.00500519", \
+            "0.00412781, 0.00408945, 0.00408143, 0.00416151, 0.00428529, 0.0044952, 0.00477749", \
+            "0.00551865, 0.0053152, 0.00504128, 0.00480955, 0.00468288, 0.00461039, 0.00464904", \
+            "0.00922716, 0.00878567, 0.00810052, 0.00740412, 0.0068419, 0.00619999, 0.00569717" \
           );
         }
       }
@@ -166,22 +166,22 @@ library (driverslice_ss) {
   }
   cell (slice_nand2_x2) {
     area : 638.4;
-    cell_leakage_power : 1705.87;
+    cell_leakage_power : 577.57;
     leakage_power () {
       when : "!A&!B";
-      value : 101.201;
+      value : 99.129;
     }
     leakage_power () {
       when : "!A&B";
-      value : 359.928;
+      value : 358.892;
     }
     leakage_power () {
       when : "A&!B";
-      value : 315.178;
+      value : 314.141;
     }
     leakage_power () {
       when : "A&B";
-      value : 1705.87;
+      value : 1538.12;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -195,17 +195,17 @@ library (driverslice_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00718888;
-      fall_capacitance : 0.00718743;
-      capacitance : 0.00718888;
+      rise_capacitance : 0.00690997;
+      fall_capacitance : 0.00690946;
+      capacitance : 0.00690997;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00791024;
-      fall_capacitance : 0.00788091;
-      capacitance : 0.00791024;
+      rise_capacitance : 0.00766418;
+      fall_capacitance : 0.00763412;
+      capacitance : 0.00766418;
     }
     pin (Y) {
       direction : output;
@@ -219,46 +219,46 @@ library (driverslice_ss) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0290521, 0.039334, 0.0616386, 0.0980932, 0.146571, 0.243042, 0.412042", \
-            "0.0350193, 0.0454333, 0.0680028, 0.104744, 0.153176, 0.249954, 0.41914", \
-            "0.0459011, 0.0561485, 0.0787605, 0.11569, 0.164367, 0.261472, 0.430445", \
-            "0.0648207, 0.0781116, 0.100965, 0.137859, 0.186598, 0.28401, 0.453134", \
-            "0.0902094, 0.110581, 0.143764, 0.183201, 0.23192, 0.329178, 0.498145", \
-            "0.129723, 0.162704, 0.217324, 0.28147, 0.344445, 0.443241, 0.612432", \
-            "0.181651, 0.232073, 0.317893, 0.421771, 0.524883, 0.675981, 0.865671" \
+            "0.0303689, 0.0417813, 0.0665107, 0.106958, 0.160662, 0.267791, 0.454861", \
+            "0.036242, 0.0477746, 0.0727595, 0.113467, 0.167376, 0.274665, 0.46168", \
+            "0.0471038, 0.0584709, 0.0835326, 0.124493, 0.17856, 0.285766, 0.473288", \
+            "0.0666231, 0.0807693, 0.105726, 0.146719, 0.200868, 0.308374, 0.496234", \
+            "0.0930658, 0.114751, 0.149699, 0.192002, 0.246127, 0.353842, 0.541494", \
+            "0.13495, 0.169987, 0.227438, 0.294518, 0.360309, 0.468289, 0.656086", \
+            "0.191523, 0.244967, 0.33545, 0.444259, 0.55156, 0.708884, 0.909487" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0246351, 0.0384725, 0.069593, 0.121609, 0.191043, 0.329393, 0.571816", \
-            "0.0245793, 0.0384175, 0.0695898, 0.121696, 0.191051, 0.329379, 0.571309", \
-            "0.0267307, 0.0388542, 0.069666, 0.121435, 0.190904, 0.329629, 0.571818", \
-            "0.0388339, 0.0472404, 0.0725118, 0.121608, 0.191064, 0.329456, 0.572426", \
-            "0.0611413, 0.0726122, 0.0922469, 0.131143, 0.193229, 0.329567, 0.571967", \
-            "0.102874, 0.122257, 0.153117, 0.189678, 0.234435, 0.345675, 0.572619", \
-            "0.170526, 0.201797, 0.252946, 0.313389, 0.371189, 0.460696, 0.636796" \
+            "0.0258242, 0.0411916, 0.0755829, 0.133381, 0.209847, 0.362834, 0.632443", \
+            "0.0258461, 0.0411974, 0.0757831, 0.133362, 0.209744, 0.363106, 0.632794", \
+            "0.0275351, 0.0413776, 0.0757615, 0.133039, 0.210037, 0.363798, 0.63207", \
+            "0.0393252, 0.0490618, 0.0776979, 0.133092, 0.209751, 0.36354, 0.631138", \
+            "0.0620369, 0.0743146, 0.0961984, 0.140714, 0.211569, 0.363356, 0.632467", \
+            "0.104424, 0.124703, 0.157498, 0.196057, 0.247841, 0.375556, 0.633103", \
+            "0.171848, 0.205332, 0.260482, 0.32251, 0.384597, 0.482694, 0.684814" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0315189, 0.0425214, 0.0666712, 0.106496, 0.159424, 0.265109, 0.449962", \
-            "0.0366625, 0.0478308, 0.0721899, 0.112179, 0.16521, 0.271008, 0.456036", \
-            "0.0463451, 0.0573888, 0.081833, 0.121978, 0.175031, 0.280926, 0.466013", \
-            "0.0629792, 0.077028, 0.10178, 0.141829, 0.195034, 0.300947, 0.486017", \
-            "0.0847949, 0.105419, 0.139924, 0.182626, 0.235481, 0.341366, 0.526501", \
-            "0.117749, 0.149802, 0.20408, 0.269796, 0.336563, 0.443883, 0.628246", \
-            "0.156959, 0.205654, 0.289014, 0.39112, 0.495053, 0.651797, 0.85617" \
+            "0.0301493, 0.0411388, 0.0652615, 0.10505, 0.157941, 0.263655, 0.448685", \
+            "0.0353713, 0.0465141, 0.0708539, 0.110822, 0.163739, 0.26955, 0.454476", \
+            "0.0451077, 0.0561426, 0.0805248, 0.120596, 0.173663, 0.27947, 0.464535", \
+            "0.0612099, 0.0756013, 0.10052, 0.140506, 0.193697, 0.29961, 0.484697", \
+            "0.0821659, 0.103387, 0.138398, 0.181322, 0.2342, 0.340001, 0.52515", \
+            "0.112921, 0.14606, 0.201518, 0.267994, 0.335003, 0.442642, 0.626771", \
+            "0.147723, 0.198279, 0.283902, 0.38734, 0.492455, 0.649583, 0.854605" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0248852, 0.0389295, 0.0704328, 0.122868, 0.192881, 0.332522, 0.577167", \
-            "0.0248863, 0.0388754, 0.0704536, 0.122882, 0.192724, 0.332596, 0.577591", \
-            "0.026881, 0.0392136, 0.0704414, 0.12293, 0.192916, 0.332705, 0.577498", \
-            "0.0385498, 0.0476213, 0.0731058, 0.122901, 0.192874, 0.332855, 0.577151", \
-            "0.0588856, 0.0710856, 0.0928622, 0.132754, 0.195225, 0.332833, 0.577529", \
-            "0.099237, 0.117905, 0.14944, 0.189003, 0.235713, 0.348042, 0.578087", \
-            "0.165939, 0.196357, 0.246166, 0.305543, 0.365797, 0.46131, 0.640908" \
+            "0.0236066, 0.03767, 0.0691867, 0.121636, 0.19156, 0.331515, 0.576262", \
+            "0.0236233, 0.0376191, 0.0691609, 0.121602, 0.191564, 0.331275, 0.575932", \
+            "0.0258429, 0.0381354, 0.0691731, 0.121662, 0.191664, 0.331565, 0.576318", \
+            "0.0375745, 0.0468957, 0.0721093, 0.121634, 0.191619, 0.33156, 0.576294", \
+            "0.0579471, 0.070322, 0.0918084, 0.131989, 0.194053, 0.331256, 0.576334", \
+            "0.098108, 0.117138, 0.148853, 0.187869, 0.234796, 0.347417, 0.577175", \
+            "0.164643, 0.195984, 0.246266, 0.305498, 0.365644, 0.460043, 0.638839" \
           );
         }
       }
@@ -268,46 +268,46 @@ library (driverslice_ss) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0343827, 0.0446108, 0.0669443, 0.10357, 0.152066, 0.248733, 0.417568", \
-            "0.0405707, 0.0509079, 0.0734007, 0.110108, 0.158696, 0.255394, 0.424255", \
-            "0.0515088, 0.061865, 0.0844388, 0.121277, 0.16992, 0.266711, 0.435605", \
-            "0.0729811, 0.084438, 0.10696, 0.143823, 0.19253, 0.289418, 0.458436", \
-            "0.103997, 0.121468, 0.151405, 0.189508, 0.23813, 0.335012, 0.504045", \
-            "0.153824, 0.182228, 0.231291, 0.291388, 0.351845, 0.449875, 0.618697", \
-            "0.220267, 0.264141, 0.342116, 0.439571, 0.538239, 0.685287, 0.872303" \
+            "0.0364003, 0.0477324, 0.0724739, 0.113066, 0.166816, 0.273952, 0.461123", \
+            "0.0425403, 0.0540035, 0.0789166, 0.119604, 0.173417, 0.280632, 0.46778", \
+            "0.0534553, 0.0649394, 0.0899434, 0.130765, 0.184664, 0.291927, 0.479242", \
+            "0.0753879, 0.0875332, 0.11249, 0.153335, 0.207315, 0.314711, 0.50198", \
+            "0.107844, 0.126304, 0.157766, 0.199098, 0.25299, 0.360345, 0.547765", \
+            "0.160674, 0.190634, 0.242191, 0.304983, 0.368029, 0.475466, 0.662561", \
+            "0.232523, 0.27896, 0.360991, 0.462812, 0.565599, 0.71869, 0.917048" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0300741, 0.0439933, 0.0753009, 0.127203, 0.196372, 0.334483, 0.576799", \
-            "0.0300649, 0.0440068, 0.0752043, 0.127268, 0.196509, 0.334457, 0.576657", \
-            "0.0308676, 0.0440258, 0.0752742, 0.127174, 0.196522, 0.33467, 0.576698", \
-            "0.039868, 0.0501757, 0.0770771, 0.127173, 0.196538, 0.334779, 0.576042", \
-            "0.0622914, 0.0736082, 0.0944173, 0.135609, 0.198339, 0.334879, 0.57677", \
-            "0.105481, 0.123694, 0.153873, 0.190505, 0.237024, 0.349674, 0.577392", \
-            "0.173715, 0.204849, 0.256257, 0.314978, 0.373058, 0.462383, 0.637823" \
+            "0.0318781, 0.0473341, 0.0820364, 0.139499, 0.216326, 0.369297, 0.637394", \
+            "0.0318771, 0.0473342, 0.0820084, 0.139506, 0.216335, 0.369309, 0.637655", \
+            "0.0323823, 0.0473291, 0.0820296, 0.139571, 0.216265, 0.369451, 0.637051", \
+            "0.0407213, 0.052567, 0.0832675, 0.139479, 0.216372, 0.369646, 0.637726", \
+            "0.0631418, 0.0753319, 0.0987636, 0.145907, 0.217325, 0.369313, 0.637662", \
+            "0.106486, 0.126743, 0.158491, 0.197235, 0.251516, 0.380155, 0.637397", \
+            "0.175284, 0.208601, 0.262989, 0.324027, 0.385866, 0.483778, 0.688171" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0366762, 0.0474302, 0.0713923, 0.111087, 0.16395, 0.269629, 0.454566", \
-            "0.0432203, 0.0541051, 0.0782063, 0.117995, 0.170879, 0.276583, 0.46137", \
-            "0.053709, 0.0646411, 0.0888651, 0.128805, 0.181804, 0.287591, 0.472606", \
-            "0.0719446, 0.0841993, 0.108576, 0.148632, 0.201795, 0.307673, 0.492591", \
-            "0.0979353, 0.11479, 0.145416, 0.187338, 0.24063, 0.346853, 0.532077", \
-            "0.137772, 0.165405, 0.212519, 0.27156, 0.335022, 0.443728, 0.629641", \
-            "0.181762, 0.22795, 0.305346, 0.398325, 0.492419, 0.63858, 0.842557" \
+            "0.0353198, 0.0460507, 0.0699706, 0.109668, 0.162526, 0.268209, 0.453174", \
+            "0.0419099, 0.0527684, 0.0768473, 0.116621, 0.169493, 0.27513, 0.459961", \
+            "0.0524551, 0.0633759, 0.0875309, 0.127439, 0.180405, 0.286197, 0.471161", \
+            "0.0704819, 0.0829069, 0.107298, 0.147314, 0.200425, 0.306313, 0.49128", \
+            "0.0959631, 0.113121, 0.144039, 0.186093, 0.239341, 0.345511, 0.530752", \
+            "0.134336, 0.162667, 0.210505, 0.26999, 0.333649, 0.44252, 0.628173", \
+            "0.174674, 0.222406, 0.301428, 0.395563, 0.490265, 0.636927, 0.841125" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0249057, 0.0389181, 0.0704883, 0.122842, 0.192708, 0.332678, 0.577428", \
-            "0.0249027, 0.0389054, 0.0704107, 0.12291, 0.192823, 0.332629, 0.577341", \
-            "0.0250685, 0.038938, 0.0703673, 0.122919, 0.192844, 0.332771, 0.577581", \
-            "0.0303087, 0.0421981, 0.0713042, 0.122886, 0.19287, 0.332738, 0.577159", \
-            "0.0439518, 0.0568962, 0.082536, 0.128027, 0.193904, 0.332818, 0.577761", \
-            "0.0770701, 0.0937015, 0.123841, 0.166865, 0.220812, 0.342791, 0.578049", \
-            "0.142283, 0.165659, 0.206561, 0.258485, 0.318085, 0.423989, 0.621991" \
+            "0.0236075, 0.0376683, 0.0691095, 0.121586, 0.191447, 0.33151, 0.576306", \
+            "0.0236509, 0.0376634, 0.0691339, 0.121618, 0.191536, 0.331423, 0.576114", \
+            "0.0238592, 0.0376897, 0.0691713, 0.121694, 0.191665, 0.331554, 0.576415", \
+            "0.0293304, 0.0411244, 0.0700784, 0.121623, 0.191638, 0.331577, 0.575911", \
+            "0.0427916, 0.0558355, 0.0815263, 0.126917, 0.192706, 0.331399, 0.576308", \
+            "0.0755424, 0.0925007, 0.12288, 0.165489, 0.219703, 0.341768, 0.576852", \
+            "0.140491, 0.164719, 0.20585, 0.258081, 0.316933, 0.423685, 0.621049" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (driverslice_ss) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.00847946, 0.0086406, 0.00875994, 0.00881869, 0.00885271, 0.00883662, 0.00881934", \
-            "0.00821422, 0.00840688, 0.00861327, 0.00874125, 0.00880119, 0.00881609, 0.00883553", \
-            "0.00801591, 0.00818276, 0.00841809, 0.00858992, 0.00869187, 0.00878151, 0.00880203", \
-            "0.0079205, 0.00800767, 0.00818813, 0.00838383, 0.00853654, 0.00865837, 0.00877393", \
-            "0.00800334, 0.00801873, 0.00807111, 0.0081803, 0.00830418, 0.00847579, 0.00857731", \
-            "0.00852122, 0.00841797, 0.00832174, 0.00825694, 0.00822206, 0.00825424, 0.00837088", \
-            "0.0100814, 0.00980048, 0.00942475, 0.00910658, 0.00889328, 0.00858332, 0.00838676" \
+            "0.00382204, 0.00398675, 0.00411205, 0.00417917, 0.00419776, 0.00420347, 0.00420345", \
+            "0.00355706, 0.00375853, 0.00396976, 0.00409387, 0.0041555, 0.00419297, 0.0042126", \
+            "0.00336538, 0.00353677, 0.00377527, 0.00395496, 0.00407123, 0.00414036, 0.00416849", \
+            "0.00327239, 0.00336755, 0.00355279, 0.00375216, 0.00389723, 0.00401821, 0.00411054", \
+            "0.00334862, 0.00336656, 0.00342811, 0.00355608, 0.00369589, 0.00385872, 0.00398304", \
+            "0.00383433, 0.00373676, 0.00364842, 0.00359789, 0.00359757, 0.0036707, 0.00381105", \
+            "0.00529385, 0.00502212, 0.00467056, 0.00437415, 0.00417482, 0.00394789, 0.00382171" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.000748656, -0.000653131, -0.000577833, -0.00053883, -0.000520349, -0.000506789, -0.000499116", \
-            "-0.000963737, -0.000824735, -0.00068862, -0.000607326, -0.000565659, -0.000534044, -0.000515536", \
-            "-0.00113384, -0.000995874, -0.00082325, -0.000700107, -0.000630498, -0.000574028, -0.000539516", \
-            "-0.00122685, -0.00113538, -0.000978844, -0.000828355, -0.000729363, -0.000640134, -0.000580585", \
-            "-0.00114133, -0.00112813, -0.00105746, -0.000945047, -0.00084052, -0.000727424, -0.000641048", \
-            "-0.000590861, -0.000692054, -0.000795533, -0.000837218, -0.000828547, -0.000767661, -0.000694267", \
-            "0.0010555, 0.000777654, 0.000408412, 7.24847e-05, -0.000153065, -0.000335637, -0.000455517" \
+            "0.00340188, 0.00349343, 0.00356588, 0.00360555, 0.00362975, 0.00365915, 0.00369592", \
+            "0.0032036, 0.00333737, 0.00346461, 0.00354471, 0.00358715, 0.00363051, 0.00367681", \
+            "0.00304329, 0.00317828, 0.00334053, 0.00345514, 0.00352318, 0.00358867, 0.00364612", \
+            "0.00295193, 0.00304525, 0.00319336, 0.0033305, 0.00342756, 0.00351908, 0.00360852", \
+            "0.00302878, 0.0030449, 0.00310929, 0.00321881, 0.00331357, 0.0034224, 0.00352363", \
+            "0.00354551, 0.00344551, 0.0033482, 0.00330345, 0.00330892, 0.00335625, 0.00341877", \
+            "0.00509177, 0.00482027, 0.00445466, 0.00413492, 0.0039244, 0.00368249, 0.00357323" \
           );
         }
       }
@@ -340,24 +340,24 @@ library (driverslice_ss) {
         related_pin : "B";
         rise_power (energy_7x7) {
           values ( \
-            "0.0118301, 0.0118561, 0.0118788, 0.0118681, 0.0118318, 0.0117567, 0.0116316", \
-            "0.0116356, 0.0116978, 0.0117602, 0.011776, 0.0117641, 0.0117013, 0.011587", \
-            "0.0114726, 0.0115463, 0.0116315, 0.011684, 0.0116933, 0.0116391, 0.0115529", \
-            "0.0113705, 0.011415, 0.0114939, 0.0115591, 0.0115902, 0.0115623, 0.011489", \
-            "0.0114197, 0.0114236, 0.0114266, 0.0114549, 0.0114737, 0.0114669, 0.0114033", \
-            "0.011864, 0.011785, 0.0116899, 0.0115768, 0.01149, 0.0114015, 0.0112924", \
-            "0.0132689, 0.0130637, 0.0127543, 0.0124446, 0.0122002, 0.011801, 0.0114415" \
+            "0.00560322, 0.00563716, 0.00566126, 0.00566397, 0.00564726, 0.0056075, 0.00553672", \
+            "0.00541123, 0.00547788, 0.00554385, 0.00557768, 0.0055762, 0.00555601, 0.00548569", \
+            "0.00525321, 0.00532829, 0.00542205, 0.00548476, 0.00551121, 0.00550013, 0.00544936", \
+            "0.00515378, 0.00520221, 0.00528803, 0.00536892, 0.00541317, 0.0054323, 0.00540459", \
+            "0.00519788, 0.00520103, 0.00522127, 0.00526622, 0.00530613, 0.00534561, 0.00532777", \
+            "0.00561056, 0.00553786, 0.00545039, 0.00536503, 0.00531672, 0.00528908, 0.00524494", \
+            "0.00692155, 0.00672676, 0.00643724, 0.00615688, 0.00593427, 0.00563722, 0.00540257" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00164034, -0.00159466, -0.00155694, -0.00153668, -0.00152666, -0.00151954, -0.00151549", \
-            "-0.00176995, -0.00169403, -0.00162017, -0.00157583, -0.00155284, -0.00153521, -0.00152508", \
-            "-0.00189059, -0.00180513, -0.00170316, -0.00163109, -0.00159107, -0.00155882, -0.00153917", \
-            "-0.00198974, -0.00192069, -0.0018135, -0.00171822, -0.0016561, -0.00160147, -0.00156538", \
-            "-0.00202628, -0.00198869, -0.00191462, -0.00182273, -0.00174666, -0.00166776, -0.00160993", \
-            "-0.00187103, -0.00188849, -0.0018902, -0.00186181, -0.00181703, -0.00174562, -0.00167428", \
-            "-0.000977358, -0.00112751, -0.00131121, -0.00145213, -0.00153569, -0.00159282, -0.00160701" \
+            "0.00425174, 0.00429451, 0.00433021, 0.00435442, 0.0043709, 0.00439234, 0.00442642", \
+            "0.00413679, 0.00420932, 0.00427762, 0.00432222, 0.00434883, 0.00438093, 0.00441918", \
+            "0.00402982, 0.00411244, 0.00420694, 0.00427579, 0.00431864, 0.00436196, 0.00440573", \
+            "0.00393939, 0.00400869, 0.00411209, 0.00420152, 0.00426481, 0.00433016, 0.00438892", \
+            "0.00390668, 0.00394911, 0.00402324, 0.00411907, 0.00419359, 0.0042821, 0.00436713", \
+            "0.00404947, 0.00403396, 0.00404159, 0.00408707, 0.004132, 0.00422018, 0.00432295", \
+            "0.00487395, 0.00473049, 0.00455708, 0.00443134, 0.00437168, 0.00433311, 0.00436205" \
           );
         }
       }
@@ -366,9 +366,9 @@ library (driverslice_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00126553;
-      fall_capacitance : 0.00126563;
-      capacitance : 0.00126563;
+      rise_capacitance : 0.0012654;
+      fall_capacitance : 0.00126572;
+      capacitance : 0.00126572;
     }
   }
   cell (slice_tap) {

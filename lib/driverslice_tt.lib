@@ -41,7 +41,7 @@ library (driverslice_tt) {
   }
   cell (slice_inv_x4) {
     area : 638.4;
-    cell_leakage_power : 323.96;
+    cell_leakage_power : 240.991;
     leakage_power () {
       when : "!A";
       value : 158.021;
@@ -78,46 +78,46 @@ library (driverslice_tt) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0131736, 0.0162354, 0.0228544, 0.0334829, 0.0474728, 0.0752468, 0.123497", \
-            "0.0192454, 0.0224437, 0.028953, 0.0396043, 0.0536821, 0.0815301, 0.129963", \
-            "0.0258564, 0.030896, 0.0394253, 0.050232, 0.0642072, 0.0920871, 0.140713", \
-            "0.0342285, 0.0417594, 0.0546043, 0.0701974, 0.0858352, 0.11363, 0.162202", \
-            "0.0444987, 0.0553526, 0.0742911, 0.0977134, 0.121292, 0.156616, 0.205639", \
-            "0.0592212, 0.0751498, 0.103751, 0.140116, 0.177524, 0.234372, 0.306741", \
-            "0.0758999, 0.0988538, 0.140139, 0.19378, 0.250319, 0.338643, 0.453752" \
+            "0.013174, 0.016233, 0.0228571, 0.0334953, 0.0474579, 0.075174, 0.123499", \
+            "0.0192456, 0.0224477, 0.0289359, 0.0396048, 0.0536872, 0.0815428, 0.130017", \
+            "0.0258565, 0.0308949, 0.0394264, 0.0502336, 0.0642623, 0.0920679, 0.140715", \
+            "0.0342371, 0.0417594, 0.0546046, 0.0701879, 0.0858395, 0.113669, 0.162093", \
+            "0.044514, 0.0553534, 0.0743555, 0.0977346, 0.121304, 0.156608, 0.205676", \
+            "0.0592147, 0.0751525, 0.103684, 0.140145, 0.177642, 0.234423, 0.306736", \
+            "0.0758999, 0.0988021, 0.140139, 0.19388, 0.250339, 0.338614, 0.453727" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.00826323, 0.0122717, 0.0213127, 0.0363037, 0.0564201, 0.096818, 0.166916", \
-            "0.0106916, 0.0135887, 0.0215658, 0.0363819, 0.0565532, 0.0966085, 0.167021", \
-            "0.0169045, 0.0200482, 0.0258622, 0.0380395, 0.0565411, 0.096552, 0.167234", \
-            "0.0259483, 0.0305638, 0.038511, 0.0486202, 0.0633045, 0.0982807, 0.166969", \
-            "0.0395089, 0.0465715, 0.0584137, 0.0728746, 0.0876778, 0.115135, 0.173352", \
-            "0.0649407, 0.0760232, 0.0951713, 0.118375, 0.141767, 0.17719, 0.224251", \
-            "0.109099, 0.125336, 0.153987, 0.190037, 0.22826, 0.284463, 0.355786" \
+            "0.0082641, 0.0122735, 0.0213134, 0.0363486, 0.0563584, 0.0965262, 0.166674", \
+            "0.0106701, 0.0135815, 0.0214823, 0.0363188, 0.0565606, 0.0967665, 0.167129", \
+            "0.0169057, 0.0200467, 0.0258622, 0.0381028, 0.0567073, 0.0964944, 0.167283", \
+            "0.0259291, 0.0305632, 0.0385144, 0.0485073, 0.063273, 0.0984084, 0.16668", \
+            "0.0396048, 0.0464741, 0.0584938, 0.0729187, 0.0875997, 0.115219, 0.173457", \
+            "0.0651012, 0.0758145, 0.095081, 0.118437, 0.14189, 0.176866, 0.224312", \
+            "0.109099, 0.125367, 0.153982, 0.190746, 0.228202, 0.284474, 0.35548" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0114982, 0.0137632, 0.0185854, 0.0263048, 0.0365322, 0.0567619, 0.0920889", \
-            "0.0173935, 0.0202102, 0.0250888, 0.032888, 0.0431443, 0.0634847, 0.0989379", \
-            "0.0238433, 0.0281499, 0.0353799, 0.0440708, 0.0543363, 0.0746874, 0.110116", \
-            "0.0323012, 0.038837, 0.0499174, 0.0632163, 0.0764536, 0.0972892, 0.13263", \
-            "0.0430612, 0.0526885, 0.0693895, 0.0897056, 0.109917, 0.139932, 0.178265", \
-            "0.0588765, 0.0737295, 0.0995305, 0.131877, 0.164678, 0.213917, 0.275842", \
-            "0.0781125, 0.0996608, 0.138297, 0.18756, 0.238631, 0.316831, 0.417059" \
+            "0.0114977, 0.0137632, 0.0185852, 0.0263048, 0.0365322, 0.0567619, 0.0920889", \
+            "0.0173926, 0.0202097, 0.0250881, 0.0328936, 0.0431424, 0.0634848, 0.0988262", \
+            "0.0238416, 0.02815, 0.0353777, 0.0440658, 0.0543154, 0.0746874, 0.110109", \
+            "0.0322926, 0.0388253, 0.0499174, 0.0632163, 0.0764525, 0.0972844, 0.132618", \
+            "0.043011, 0.0527369, 0.0693799, 0.0897056, 0.109917, 0.139932, 0.178265", \
+            "0.0588838, 0.0736366, 0.0995413, 0.131834, 0.164664, 0.213918, 0.275842", \
+            "0.0781125, 0.0996608, 0.138295, 0.187485, 0.238628, 0.316823, 0.417067" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.00564377, 0.00837948, 0.0145418, 0.0248071, 0.0385009, 0.0658195, 0.113712", \
-            "0.00850623, 0.0101702, 0.0151136, 0.0248094, 0.0385015, 0.0658997, 0.113807", \
-            "0.0137608, 0.0161158, 0.0201116, 0.0274596, 0.0392384, 0.0658392, 0.113698", \
-            "0.0222198, 0.0257714, 0.0316364, 0.038945, 0.0475563, 0.0693513, 0.114063", \
-            "0.0354175, 0.0410143, 0.050178, 0.0610563, 0.0720301, 0.0891678, 0.124407", \
-            "0.0608443, 0.0699552, 0.0855244, 0.103771, 0.121539, 0.147912, 0.181788", \
-            "0.105475, 0.119627, 0.144232, 0.17439, 0.204207, 0.247339, 0.30158" \
+            "0.00564378, 0.00837948, 0.0145379, 0.0248071, 0.0385009, 0.0658195, 0.113712", \
+            "0.00850375, 0.0101674, 0.015103, 0.0248034, 0.0385021, 0.0658993, 0.113792", \
+            "0.013759, 0.0161154, 0.0201368, 0.0274654, 0.0392936, 0.0658392, 0.113693", \
+            "0.0221924, 0.0257687, 0.0316364, 0.038945, 0.047548, 0.0693497, 0.114058", \
+            "0.0354594, 0.0410129, 0.0501676, 0.0610563, 0.0720301, 0.0891678, 0.124407", \
+            "0.0608323, 0.0700407, 0.0855031, 0.103771, 0.121599, 0.147914, 0.181788", \
+            "0.105475, 0.119627, 0.144228, 0.174238, 0.204209, 0.247322, 0.30159" \
           );
         }
       }
@@ -125,24 +125,24 @@ library (driverslice_tt) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.0154661, 0.0158114, 0.0162528, 0.01657, 0.0167594, 0.0168674, 0.016943", \
-            "0.0151156, 0.0153127, 0.0156721, 0.016059, 0.016333, 0.016589, 0.0167582", \
-            "0.0151358, 0.0152138, 0.0153796, 0.0156559, 0.015925, 0.0162506, 0.0164774", \
-            "0.0155651, 0.0155135, 0.015513, 0.0155347, 0.0156359, 0.0158606, 0.0161138", \
-            "0.0168375, 0.0166196, 0.0163387, 0.016146, 0.0159966, 0.015839, 0.0158606", \
-            "0.0207286, 0.0202038, 0.0194427, 0.0186954, 0.0181111, 0.0175213, 0.0167677", \
-            "0.0303065, 0.0293628, 0.0278328, 0.0261756, 0.0247451, 0.02298, 0.021306" \
+            "0.00610383, 0.00644882, 0.00689366, 0.00722201, 0.00740897, 0.00755768, 0.00763608", \
+            "0.00574579, 0.00595203, 0.00632001, 0.00670914, 0.00699462, 0.00727226, 0.00745399", \
+            "0.00576284, 0.00584355, 0.00602562, 0.00630902, 0.00658855, 0.00692907, 0.00718821", \
+            "0.00619211, 0.00614312, 0.0061383, 0.00619011, 0.0063156, 0.0065736, 0.00686307", \
+            "0.00746755, 0.00724857, 0.00697, 0.00677029, 0.00664812, 0.0065573, 0.006642", \
+            "0.0113589, 0.0108347, 0.0100722, 0.00933011, 0.00874851, 0.00813325, 0.00753602", \
+            "0.0209369, 0.019996, 0.0184662, 0.0168102, 0.0153888, 0.0136306, 0.0119285" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00423701, -0.003873, -0.00346218, -0.003194, -0.00305136, -0.0029416, -0.00287603", \
-            "-0.00471353, -0.00444401, -0.00401117, -0.00362101, -0.00336612, -0.00314483, -0.00300041", \
-            "-0.00479917, -0.00466738, -0.00437959, -0.00401997, -0.00371203, -0.00340027, -0.00317019", \
-            "-0.00443561, -0.0044554, -0.00440518, -0.00423875, -0.0040158, -0.00369625, -0.00340597", \
-            "-0.00320458, -0.0034143, -0.0036673, -0.00381811, -0.00385001, -0.00375251, -0.00354775", \
-            "0.000641675, 0.000122801, -0.000651703, -0.00138681, -0.00192855, -0.0024886, -0.00283083", \
-            "0.0102142, 0.00926491, 0.00771236, 0.00600791, 0.0045551, 0.00284141, 0.00117409" \
+            "0.00513669, 0.00550354, 0.00592174, 0.00620035, 0.00636226, 0.00651183, 0.00664781", \
+            "0.00465854, 0.00492923, 0.00536521, 0.00576262, 0.00602699, 0.00629145, 0.00650336", \
+            "0.00457425, 0.00470953, 0.00499195, 0.00535037, 0.00565986, 0.00600168, 0.00628832", \
+            "0.00493456, 0.00491734, 0.00496828, 0.00513297, 0.00534298, 0.00565624, 0.00598674", \
+            "0.00616033, 0.00595999, 0.00570332, 0.00554735, 0.00552207, 0.00560112, 0.0057755", \
+            "0.0100115, 0.00949311, 0.00871926, 0.00797737, 0.00742961, 0.00686553, 0.00650529", \
+            "0.0195814, 0.0186316, 0.0170757, 0.0153743, 0.0139074, 0.0121736, 0.0104775" \
           );
         }
       }
@@ -166,22 +166,22 @@ library (driverslice_tt) {
   }
   cell (slice_nand2_x2) {
     area : 638.4;
-    cell_leakage_power : 324.843;
+    cell_leakage_power : 148.266;
     leakage_power () {
       when : "!A&!B";
-      value : 76.2037;
+      value : 68.9995;
     }
     leakage_power () {
       when : "!A&B";
-      value : 145.398;
+      value : 141.795;
     }
     leakage_power () {
       when : "A&!B";
-      value : 77.1796;
+      value : 73.5774;
     }
     leakage_power () {
       when : "A&B";
-      value : 324.843;
+      value : 308.69;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -195,17 +195,17 @@ library (driverslice_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00743687;
-      fall_capacitance : 0.00743965;
-      capacitance : 0.00743965;
+      rise_capacitance : 0.00714866;
+      fall_capacitance : 0.00715115;
+      capacitance : 0.00715115;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00816622;
-      fall_capacitance : 0.00814249;
-      capacitance : 0.00816622;
+      rise_capacitance : 0.00790909;
+      fall_capacitance : 0.0078854;
+      capacitance : 0.00790909;
     }
     pin (Y) {
       direction : output;
@@ -219,46 +219,46 @@ library (driverslice_tt) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.0196908, 0.0263669, 0.0407777, 0.0642148, 0.0952217, 0.156875, 0.265174", \
-            "0.0256509, 0.0322807, 0.0467871, 0.0703385, 0.101504, 0.163531, 0.271703", \
-            "0.0352852, 0.04282, 0.0571862, 0.0808258, 0.112075, 0.173991, 0.28248", \
-            "0.0481588, 0.059547, 0.0783058, 0.102193, 0.133458, 0.195478, 0.303845", \
-            "0.0648135, 0.0816759, 0.10975, 0.143232, 0.176789, 0.238817, 0.347286", \
-            "0.0905518, 0.115937, 0.159598, 0.213106, 0.266658, 0.346505, 0.456229", \
-            "0.124618, 0.161509, 0.226043, 0.307259, 0.391468, 0.518148, 0.679704" \
+            "0.020498, 0.0279364, 0.0439131, 0.069849, 0.104328, 0.172849, 0.292751", \
+            "0.0264235, 0.0337854, 0.049865, 0.0760335, 0.110616, 0.179177, 0.299274", \
+            "0.0363065, 0.0443042, 0.060251, 0.0864444, 0.121109, 0.189832, 0.309692", \
+            "0.0497322, 0.0618736, 0.0817001, 0.107882, 0.142454, 0.211378, 0.331448", \
+            "0.0673437, 0.0853429, 0.11495, 0.150076, 0.185901, 0.254721, 0.374975", \
+            "0.0952525, 0.122323, 0.168389, 0.224538, 0.280534, 0.363967, 0.484102", \
+            "0.134029, 0.173217, 0.241205, 0.32649, 0.414676, 0.546902, 0.715332" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0156997, 0.0246565, 0.0448905, 0.0785235, 0.12341, 0.212668, 0.370126", \
-            "0.0162045, 0.0246956, 0.0448957, 0.0784202, 0.123321, 0.21311, 0.370235", \
-            "0.0217003, 0.0279716, 0.0455194, 0.0785271, 0.123399, 0.212837, 0.370099", \
-            "0.0334972, 0.0405003, 0.0538246, 0.0812965, 0.123573, 0.21289, 0.37007", \
-            "0.0510212, 0.0614986, 0.0789862, 0.101311, 0.135456, 0.215145, 0.37025", \
-            "0.0830009, 0.0998263, 0.127739, 0.161313, 0.195101, 0.255522, 0.38489", \
-            "0.135686, 0.161383, 0.204993, 0.258269, 0.311799, 0.391438, 0.496789" \
+            "0.0165211, 0.0264668, 0.0488495, 0.0861566, 0.135658, 0.23483, 0.409186", \
+            "0.0168945, 0.0264242, 0.0488261, 0.0861282, 0.135584, 0.234934, 0.409159", \
+            "0.0220933, 0.0292971, 0.0491142, 0.0859717, 0.135577, 0.235337, 0.409186", \
+            "0.0340304, 0.0416425, 0.056703, 0.0881002, 0.135573, 0.235364, 0.408418", \
+            "0.0517494, 0.0630849, 0.0814572, 0.106208, 0.145749, 0.236655, 0.409219", \
+            "0.0837816, 0.101659, 0.131572, 0.167058, 0.202507, 0.272027, 0.420226", \
+            "0.136578, 0.163479, 0.210309, 0.266668, 0.323105, 0.406756, 0.523404" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0204221, 0.0271805, 0.041889, 0.0660344, 0.0980998, 0.16206, 0.27392", \
-            "0.0258415, 0.032598, 0.0474141, 0.0716949, 0.103824, 0.167882, 0.279806", \
-            "0.034525, 0.042321, 0.0570196, 0.081329, 0.11355, 0.177644, 0.289641", \
-            "0.0459492, 0.0572634, 0.0763874, 0.101038, 0.133157, 0.197315, 0.309307", \
-            "0.060444, 0.0768719, 0.104564, 0.138458, 0.173281, 0.237045, 0.348981", \
-            "0.0815078, 0.106178, 0.148438, 0.200913, 0.254343, 0.335959, 0.449419", \
-            "0.105651, 0.141509, 0.204292, 0.283147, 0.364641, 0.490131, 0.65327" \
+            "0.019622, 0.0263598, 0.0410438, 0.0651798, 0.0972137, 0.161178, 0.273032", \
+            "0.0250878, 0.0318292, 0.0466166, 0.0708701, 0.102979, 0.167022, 0.27894", \
+            "0.0335518, 0.0415672, 0.056258, 0.0805341, 0.112708, 0.176789, 0.28879", \
+            "0.0444984, 0.0561274, 0.0755162, 0.100279, 0.13238, 0.196508, 0.308506", \
+            "0.0581348, 0.0750616, 0.103295, 0.137531, 0.172495, 0.236319, 0.348162", \
+            "0.0771852, 0.102612, 0.146046, 0.199054, 0.252974, 0.334914, 0.448522", \
+            "0.096835, 0.134231, 0.198532, 0.278961, 0.361508, 0.487511, 0.651551" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0150679, 0.0236113, 0.0428413, 0.0748418, 0.11747, 0.202772, 0.352005", \
-            "0.0155094, 0.0235885, 0.0428298, 0.0748434, 0.117487, 0.202815, 0.352008", \
-            "0.0208248, 0.0268441, 0.0434251, 0.0748182, 0.117408, 0.202808, 0.352073", \
-            "0.0313334, 0.0384461, 0.051697, 0.0779829, 0.117746, 0.202779, 0.352072", \
-            "0.0477441, 0.0577419, 0.074906, 0.0972826, 0.129417, 0.205102, 0.352087", \
-            "0.0788607, 0.0945583, 0.120702, 0.152757, 0.185948, 0.245116, 0.366787", \
-            "0.132217, 0.155999, 0.196106, 0.244544, 0.294767, 0.371916, 0.47592" \
+            "0.0143164, 0.0228801, 0.0420902, 0.0740718, 0.116736, 0.202036, 0.351273", \
+            "0.0148892, 0.0228522, 0.0420697, 0.074055, 0.116692, 0.202082, 0.351268", \
+            "0.0203806, 0.0263292, 0.0428095, 0.0740603, 0.116723, 0.201847, 0.351149", \
+            "0.0307292, 0.0379276, 0.0512952, 0.0773444, 0.117017, 0.201946, 0.351392", \
+            "0.0470662, 0.0572445, 0.0744522, 0.096724, 0.128959, 0.204547, 0.351146", \
+            "0.0783288, 0.0942889, 0.120379, 0.152389, 0.18571, 0.244276, 0.36698", \
+            "0.13148, 0.156226, 0.196837, 0.245994, 0.295787, 0.371649, 0.47721" \
           );
         }
       }
@@ -268,46 +268,46 @@ library (driverslice_tt) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           values ( \
-            "0.023355, 0.0299418, 0.0442706, 0.0676883, 0.0986815, 0.160455, 0.268345", \
-            "0.0294121, 0.0360388, 0.0504611, 0.0739963, 0.105033, 0.166858, 0.274822", \
-            "0.0399767, 0.046673, 0.0610865, 0.0846447, 0.11576, 0.177632, 0.285567", \
-            "0.0559358, 0.0657212, 0.0827083, 0.106281, 0.137366, 0.199252, 0.307252", \
-            "0.0772413, 0.0916878, 0.117006, 0.148462, 0.181067, 0.242882, 0.350828", \
-            "0.110496, 0.132577, 0.172196, 0.222289, 0.273658, 0.351404, 0.460405", \
-            "0.155336, 0.187518, 0.246415, 0.323016, 0.403454, 0.52683, 0.685717" \
+            "0.0246619, 0.0319647, 0.0478497, 0.0738309, 0.108183, 0.176696, 0.296364", \
+            "0.0306886, 0.0380368, 0.0540186, 0.0801084, 0.114523, 0.183085, 0.302801", \
+            "0.0413641, 0.0486716, 0.0646414, 0.0907648, 0.125248, 0.193894, 0.313642", \
+            "0.0580924, 0.0684437, 0.0863426, 0.112421, 0.146884, 0.215514, 0.33537", \
+            "0.0806408, 0.0959654, 0.122621, 0.155586, 0.190719, 0.259224, 0.378974", \
+            "0.116539, 0.139931, 0.181655, 0.234186, 0.287877, 0.369083, 0.488811", \
+            "0.16647, 0.200521, 0.262564, 0.342994, 0.427194, 0.556033, 0.721665" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0195807, 0.0285714, 0.0488448, 0.0824871, 0.127262, 0.21671, 0.37321", \
-            "0.0196723, 0.0286256, 0.0487843, 0.0824235, 0.127259, 0.216708, 0.373123", \
-            "0.023395, 0.0307206, 0.0491366, 0.0824156, 0.127218, 0.216753, 0.373271", \
-            "0.0349157, 0.0416833, 0.0561919, 0.0849881, 0.127349, 0.216781, 0.373221", \
-            "0.0531879, 0.063172, 0.0803495, 0.103143, 0.138315, 0.218553, 0.373192", \
-            "0.086061, 0.102628, 0.130181, 0.162669, 0.196143, 0.257773, 0.387781", \
-            "0.137591, 0.163706, 0.207749, 0.260455, 0.313659, 0.392361, 0.498185" \
+            "0.0207691, 0.0307947, 0.0531995, 0.0905139, 0.140085, 0.239221, 0.412686", \
+            "0.0207872, 0.0308015, 0.0531879, 0.0905232, 0.140118, 0.23919, 0.412448", \
+            "0.0241678, 0.0324782, 0.0533556, 0.0905233, 0.140153, 0.239286, 0.412541", \
+            "0.0355481, 0.042895, 0.0595065, 0.0922541, 0.140156, 0.23927, 0.412712", \
+            "0.0541012, 0.0648032, 0.0830877, 0.108747, 0.149097, 0.240035, 0.412736", \
+            "0.0874037, 0.105063, 0.13387, 0.168683, 0.203893, 0.274636, 0.422834", \
+            "0.138935, 0.166735, 0.212668, 0.26941, 0.324819, 0.40709, 0.524279" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.0239674, 0.0305364, 0.0450684, 0.0691341, 0.101132, 0.165065, 0.276893", \
-            "0.030109, 0.0367487, 0.0513963, 0.0755367, 0.107635, 0.171622, 0.283523", \
-            "0.0391398, 0.0460889, 0.060804, 0.0850412, 0.117136, 0.181197, 0.293147", \
-            "0.0520289, 0.0612964, 0.0785978, 0.103264, 0.135481, 0.199628, 0.311677", \
-            "0.0687391, 0.0822962, 0.10608, 0.137084, 0.171682, 0.236074, 0.348281", \
-            "0.0906629, 0.113041, 0.150987, 0.197585, 0.24605, 0.32414, 0.439261", \
-            "0.113298, 0.148156, 0.207793, 0.280857, 0.355102, 0.468578, 0.621048" \
+            "0.023163, 0.0297089, 0.0442315, 0.0682634, 0.100289, 0.164167, 0.275982", \
+            "0.0293493, 0.0359695, 0.0505944, 0.0747072, 0.106775, 0.170768, 0.282652", \
+            "0.0383082, 0.0453424, 0.0600372, 0.0842429, 0.116333, 0.180373, 0.292279", \
+            "0.0509594, 0.0603808, 0.0778027, 0.102503, 0.134721, 0.198832, 0.310836", \
+            "0.0671313, 0.0810001, 0.105052, 0.136246, 0.170918, 0.235258, 0.347426", \
+            "0.0874934, 0.110539, 0.149204, 0.196278, 0.244989, 0.323248, 0.438548", \
+            "0.105749, 0.142094, 0.203451, 0.277799, 0.352895, 0.467018, 0.619787" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0150773, 0.0236222, 0.0428224, 0.0748533, 0.117497, 0.202782, 0.352006", \
-            "0.015113, 0.023615, 0.0428082, 0.0748411, 0.117548, 0.202647, 0.351791", \
-            "0.0171128, 0.0247102, 0.0429476, 0.0747823, 0.117485, 0.202801, 0.35206", \
-            "0.0236888, 0.03149, 0.0474597, 0.0764339, 0.117587, 0.20266, 0.351756", \
-            "0.0366169, 0.0458184, 0.0633894, 0.0889347, 0.125081, 0.20445, 0.352093", \
-            "0.0663558, 0.0787605, 0.100886, 0.130647, 0.165956, 0.232691, 0.363224", \
-            "0.121741, 0.13907, 0.170405, 0.210468, 0.254001, 0.327716, 0.444111" \
+            "0.0143311, 0.0228815, 0.0420677, 0.0740944, 0.116768, 0.20203, 0.351228", \
+            "0.0143674, 0.0228828, 0.0420687, 0.0740822, 0.116717, 0.202047, 0.351217", \
+            "0.0164786, 0.0240567, 0.0421969, 0.0740873, 0.11677, 0.20205, 0.351323", \
+            "0.0229873, 0.0308291, 0.0468496, 0.0757747, 0.116915, 0.201865, 0.350976", \
+            "0.035777, 0.0451033, 0.0627777, 0.0883673, 0.124462, 0.203716, 0.351112", \
+            "0.0654118, 0.0781172, 0.100307, 0.130136, 0.16551, 0.232413, 0.362642", \
+            "0.121286, 0.139035, 0.170261, 0.21042, 0.253861, 0.327367, 0.4437" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (driverslice_tt) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.0104696, 0.0107246, 0.0109536, 0.0110822, 0.0111294, 0.0111499, 0.0111451", \
-            "0.0101141, 0.0103482, 0.0106591, 0.0108812, 0.0109998, 0.0110755, 0.0111031", \
-            "0.00996825, 0.0101076, 0.0103659, 0.0106327, 0.0107942, 0.0109411, 0.0110119", \
-            "0.0100521, 0.0100882, 0.0101805, 0.0103633, 0.010531, 0.0107275, 0.0108235", \
-            "0.0105277, 0.0104408, 0.0103741, 0.0103311, 0.0103816, 0.0104983, 0.0106327", \
-            "0.0121871, 0.0118919, 0.0115062, 0.0111989, 0.0109634, 0.0106938, 0.0105462", \
-            "0.0165352, 0.0159093, 0.015012, 0.0141411, 0.0134474, 0.012681, 0.0117894" \
+            "0.00451905, 0.0047838, 0.00502094, 0.0051529, 0.00520415, 0.00523885, 0.00521939", \
+            "0.00417536, 0.00441617, 0.00473426, 0.00496084, 0.00508509, 0.00517049, 0.00519045", \
+            "0.00403123, 0.00417748, 0.00444415, 0.00471251, 0.00489074, 0.00505073, 0.0051336", \
+            "0.00410892, 0.00414425, 0.00425506, 0.00445248, 0.00463777, 0.00484325, 0.00498501", \
+            "0.0045562, 0.0044712, 0.00440877, 0.00440328, 0.00448081, 0.00462785, 0.00477592", \
+            "0.00610954, 0.00582435, 0.00546285, 0.00517404, 0.00495461, 0.00476153, 0.00473368", \
+            "0.0101839, 0.00957273, 0.00871258, 0.00789116, 0.00723956, 0.00652891, 0.00575887" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00130807, -0.00114542, -0.00100502, -0.000928253, -0.000890803, -0.00086328, -0.000847195", \
-            "-0.00160523, -0.00141711, -0.00120097, -0.00105642, -0.000977843, -0.000916167, -0.000878919", \
-            "-0.00175986, -0.00161743, -0.00139846, -0.00121167, -0.00109234, -0.000990311, -0.000924332", \
-            "-0.0017086, -0.00166569, -0.00154072, -0.00137143, -0.00123387, -0.00109428, -0.000993176", \
-            "-0.00126323, -0.00134376, -0.00140001, -0.00137519, -0.00129678, -0.00117813, -0.00106486", \
-            "0.000362453, 5.99953e-05, -0.000318526, -0.000611442, -0.000801871, -0.000920156, -0.000947642", \
-            "0.0046917, 0.00405726, 0.00312323, 0.00221601, 0.00153229, 0.000814389, 0.000213394" \
+            "0.00403031, 0.00418601, 0.00431833, 0.00439278, 0.00443368, 0.00447654, 0.00452424", \
+            "0.00375511, 0.00393643, 0.0041398, 0.00427557, 0.00435304, 0.00442804, 0.00448724", \
+            "0.0036056, 0.00374697, 0.00395556, 0.00413114, 0.00424698, 0.00434817, 0.0044409", \
+            "0.00365003, 0.00369748, 0.00381632, 0.00397505, 0.00410168, 0.00424203, 0.00436885", \
+            "0.00406525, 0.00398544, 0.0039409, 0.00395614, 0.00402627, 0.00414224, 0.00426477", \
+            "0.00560205, 0.00530069, 0.00493092, 0.00464291, 0.00448559, 0.00432388, 0.00431076", \
+            "0.00968204, 0.00904838, 0.00813066, 0.00726387, 0.00660821, 0.00591078, 0.0052819" \
           );
         }
       }
@@ -340,24 +340,24 @@ library (driverslice_tt) {
         related_pin : "B";
         rise_power (energy_7x7) {
           values ( \
-            "0.0147368, 0.014807, 0.0148634, 0.0148774, 0.0148479, 0.0147623, 0.0145979", \
-            "0.0144647, 0.0145572, 0.0146679, 0.0147334, 0.0147375, 0.0146828, 0.0145628", \
-            "0.0143183, 0.014386, 0.0144975, 0.0145843, 0.014623, 0.014597, 0.0144974", \
-            "0.0143667, 0.0143693, 0.0143974, 0.014449, 0.0144854, 0.0144843, 0.0143871", \
-            "0.0147791, 0.0147052, 0.0146131, 0.0145155, 0.0144692, 0.0143982, 0.0142853", \
-            "0.0163098, 0.01608, 0.0157396, 0.0154119, 0.0151178, 0.0147503, 0.0144178", \
-            "0.0203598, 0.0199144, 0.0191797, 0.0183599, 0.0176589, 0.0167878, 0.0157426" \
+            "0.00676289, 0.00683488, 0.00689694, 0.00692236, 0.00691601, 0.00687828, 0.00679372", \
+            "0.00649395, 0.00659129, 0.00670917, 0.0067854, 0.00681177, 0.00680081, 0.00673577", \
+            "0.00634935, 0.00642161, 0.00654047, 0.00664354, 0.00670086, 0.00672269, 0.00668236", \
+            "0.00638862, 0.00639594, 0.0064399, 0.00651315, 0.00657093, 0.00661336, 0.00659824", \
+            "0.00677267, 0.00670314, 0.00661964, 0.00656094, 0.00654802, 0.00654026, 0.0065162", \
+            "0.0082008, 0.00798273, 0.00766338, 0.00736153, 0.00710428, 0.00684429, 0.00663478", \
+            "0.0119869, 0.0115588, 0.0108579, 0.0100925, 0.0094431, 0.00865645, 0.00782769" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "-0.00234307, -0.00225875, -0.00218491, -0.00214348, -0.00212274, -0.00210715, -0.00209797", \
-            "-0.00254601, -0.00243117, -0.00230412, -0.00222045, -0.00217479, -0.00213884, -0.00211716", \
-            "-0.00269009, -0.00258779, -0.00244188, -0.00232225, -0.00224859, -0.00218596, -0.00214591", \
-            "-0.00276135, -0.0026999, -0.00258597, -0.00245725, -0.00235891, -0.00226385, -0.00219628", \
-            "-0.00267136, -0.00266695, -0.00262881, -0.00255245, -0.00246623, -0.00235857, -0.00226636", \
-            "-0.00185557, -0.00200141, -0.00216121, -0.002263, -0.00230257, -0.00230224, -0.00226433", \
-            "0.00147411, 0.000952133, 0.000236707, -0.000387106, -0.000824008, -0.00125567, -0.00157501" \
+            "0.00525181, 0.00533, 0.00539784, 0.00544148, 0.00546853, 0.00550078, 0.00553807", \
+            "0.00507283, 0.00518157, 0.00529838, 0.00537602, 0.00542584, 0.00547614, 0.00552538", \
+            "0.00494204, 0.00504218, 0.00518017, 0.00529123, 0.00536346, 0.00543504, 0.00550752", \
+            "0.00487707, 0.00494327, 0.00505622, 0.00518246, 0.00528336, 0.00537363, 0.00546325", \
+            "0.00495976, 0.00496777, 0.0050188, 0.00509977, 0.00518952, 0.00531261, 0.00542049", \
+            "0.00571494, 0.00557559, 0.00542718, 0.00534752, 0.00534611, 0.0053579, 0.00542631", \
+            "0.00880222, 0.00829966, 0.00761763, 0.00703079, 0.00662766, 0.00626867, 0.00600861" \
           );
         }
       }
@@ -366,9 +366,9 @@ library (driverslice_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      rise_capacitance : 0.00126568;
-      fall_capacitance : 0.00126567;
-      capacitance : 0.00126568;
+      rise_capacitance : 0.00126548;
+      fall_capacitance : 0.00126519;
+      capacitance : 0.00126548;
     }
   }
   cell (slice_tap) {

@@ -9,7 +9,7 @@ module slice_nand2_x2 (A, B, Y, p2c);
   nand (Y, A, B);
 
   specify
-    (A => Y) = (0.102, 0.101);
-    (B => Y) = (0.106, 0.103);
+    (A => Y) = (0.108, 0.100);
+    (B => Y) = (0.112, 0.103);
   endspecify
 endmodule
