@@ -21,8 +21,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - ``signoff`` ``drc`` and ``lvs`` on ``slice_array``, which holds every ordered pair of the built slices side by side and stacked.
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
-     - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. The whole pad is simulated only under ``make corners``.
-     - ``timing_inv_x4`` and ``timing_nand2_x2`` in ``signoff run`` at tt and ss, each well under a minute.
+     - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. A run with the whole pad as the load is planned under ``make corners`` and is not written yet (``unbuilt:bench:whole_pad`` in ``signoff/pending``), so the whole pad is not simulated anywhere today.
+     - ``timing_inv_x4`` and ``timing_nand2_x2`` in ``signoff run`` at tt and ss, each with six ngspice runs of 15 to 40 s.
    * - A plain bench deck that includes the pad stops with "no .subckt sg13g2_IOPadInOut4mA", because ``signoff`` removes every ``sg13g2_`` subcircuit from such a deck and supplies only the standard cells.
      - high
      - Timing benches are command benches. Their script writes the deck with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, the extracted netlist of the kit cell and the pad subcircuits. The first bench is run with ``signoff sim`` before the others are written.

@@ -20,9 +20,8 @@ FUNCTIONS = {
 
 # Each delay is the table entry at the grid point nearest to 0.1 ns input
 # transition and to the pad's c2p capacitance, which the slice's Y drives.
-# 0.1 ns is taken for a core buffer driving a route to the pad ring, because
-# sg13g2_buf_2 (the benches' driver) gives 0.104 ns rise and 0.082 ns fall
-# into 47 fF in the kit's typical Liberty. The entry is never interpolated,
+# 0.1 ns lies in the 0.03 to 0.12 ns that a core cell gives a pad-side input,
+# the range that the timing benches sweep. The entry is never interpolated,
 # so each delay equals one entry and lies within its table's range.
 TRANSITION_NS = 0.1
 PAD = "sg13g2_IOPadInOut4mA"
