@@ -12,7 +12,7 @@ from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice
 from driverslice.template import SPINE_CENTRES, build_template
 
 # Pads edge to edge, each with its column of slices from the pad edge up.
-# Only the InOut pad has pins where the slices have theirs, so the other
+# Only the InOut pads have pins where the slices have theirs, so the other
 # columns hold slices without logic.
 RING = (
     ("sg13g2_IOPadInOut4mA", ("slice_inv_x4", "slice_tap")),
@@ -20,6 +20,7 @@ RING = (
     ("sg13g2_IOPadAnalog", ("slice_rail",)),
     ("sg13g2_IOPadVdd", ("slice_tap",)),
     ("sg13g2_IOPadVss", ("slice_rail",)),
+    ("sg13g2_IOPadInOut16mA", ("slice_nand2_x2", "slice_tap")),
 )
 
 # Pad supply bands at the core edge, in pad coordinates
@@ -39,6 +40,7 @@ PAD_LABELS = {
     "sg13g2_IOPadInOut4mA": (("pad", 47.775, 2.06),),
     "sg13g2_IOPadIn": (("pad", 36.475, 1.765), ("pad_p2c", 39.955, 169.59)),
     "sg13g2_IOPadAnalog": (("pad", 40.0, 1.5), ("padres", 57.605, 163.59)),
+    "sg13g2_IOPadInOut16mA": (("pad", 40.0, 1.5),),
 }
 
 
