@@ -1,7 +1,10 @@
-* ring_dc: the InOut pad's c2p net with A of slice_inv_x4 held at 0 V and at VDD
-* Every supply reaches the slices only through the pads' pins. The pad's
-* output driver is enabled (c2p_en high), because with it disabled the
+* ring_dc: the pads' c2p nets of every logic column with their slice inputs held at 0 V and at VDD
+* Every supply reaches the slices only through the pads' pins. The pads'
+* output drivers are enabled (c2p_en high), because with them disabled the
 * operating point of the extracted pad does not converge at ss.
+* One source drives A of both logic columns. B of slice_nand2_x2 is its
+* column's c2p_en, so holding it high opens the NAND2 gate as well, and both
+* outputs are high at the first point of the sweep and low at the second.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Viovdd iovdd 0 3.3
@@ -9,7 +12,7 @@ Va a 0 0
 Ven en 0 {vdd}
 Xdut a en inout_p2c inout_pad in_c2p in_en in_p2c in_pad in_pad_p2c
 + analog_c2p analog_en analog_p2c analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
-+ vss_c2p vss_en vss_p2c iovdd vdd vss ring_segment
++ vss_c2p vss_en vss_p2c a en inout16_p2c inout16_pad iovdd vdd vss ring_segment
 
 * Give every open pin a DC path, because the feedthroughs of the columns
 * without logic touch no device and leave the operating point singular
@@ -31,12 +34,23 @@ Rp15 vdd_p2c 0 1G
 Rp16 vss_c2p 0 1G
 Rp17 vss_en 0 1G
 Rp18 vss_p2c 0 1G
+Rp19 inout16_p2c 0 1G
+Rp20 inout16_pad 0 1G
 .dc Va 0 {vdd} {vdd}
 
+* The y_ pair is the slice_inv_x4 column, under the names that the rows
+* data_high and data_low read, and the nand2_ pair the slice_nand2_x2 column.
+* The post script ring_dc_post.py prints the least high and the greatest low
+* fraction over the pairs that it is given, and fails when one is missing. The
+* picking is done in Python rather than in ngspice, so that it has unit tests.
+* A probe of a net that the extracted segment lacks is an ngspice error, which
+* voids the run.
 .control
 run
-let y_high_frac = abs(v(xdut.c2p)[0] / v(vdd)[0])
-let y_low_frac = abs(v(xdut.c2p)[1] / v(vdd)[1])
-print y_high_frac y_low_frac
+let y_high_frac = abs(v(xdut.inout4ma_y)[0] / v(vdd)[0])
+let y_low_frac = abs(v(xdut.inout4ma_y)[1] / v(vdd)[1])
+let nand2_high_frac = abs(v(xdut.inout16ma_y)[0] / v(vdd)[0])
+let nand2_low_frac = abs(v(xdut.inout16ma_y)[1] / v(vdd)[1])
+print y_high_frac y_low_frac nand2_high_frac nand2_low_frac
 .endc
 .end

@@ -1,0 +1,80 @@
+# Ring bench post script tests
+import os
+import subprocess
+import sys
+
+import pytest
+
+from benches import ring_dc_post
+from conftest import case
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def run_post(arguments, env=None):
+    command = [sys.executable, os.path.join("benches", "ring_dc_post.py"), *arguments]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+    print(result.stdout + result.stderr)
+    return result
+
+
+@pytest.mark.parametrize("first, second", [("y", "nand2"), ("nand2", "y")])
+def test_worst_column_in_both_orders(first, second):
+    columns = {"y": (0.95, 0.02), "nand2": (0.93, 0.04)}
+    ordered = {first: columns[first], second: columns[second]}
+    assert ring_dc_post.pick(ordered) == ((0.93, "nand2"), (0.04, "nand2"))
+
+
+@pytest.mark.parametrize("first, second", [("y", "nand2"), ("nand2", "y")])
+def test_least_and_greatest_from_different_columns(first, second):
+    columns = {"y": (0.93, 0.04), "nand2": (0.95, 0.02)}
+    ordered = {first: columns[first], second: columns[second]}
+    assert ring_dc_post.pick(ordered) == ((0.93, "y"), (0.04, "y"))
+    columns = {"y": (0.93, 0.02), "nand2": (0.95, 0.04)}
+    ordered = {first: columns[first], second: columns[second]}
+    assert ring_dc_post.pick(ordered) == ((0.93, "y"), (0.04, "nand2"))
+
+
+def test_no_column_stops():
+    with pytest.raises(ring_dc_post.PostError, match="no column"):
+        ring_dc_post.pick({})
+
+
+def test_column_just_past_each_limit_is_the_one_printed():
+    # nand2 is 0.0001 under the 0.9 floor and 0.0001 over the 0.1 ceiling, y as far inside
+    result = run_post(["y", "nand2", "--log", case("ring_dc_run.txt")])
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert "ring_dc_post: least high from nand2, greatest low from nand2" in lines
+    assert "least_high_frac = 8.9990000000e-01" in lines
+    assert "greatest_low_frac = 1.0010000000e-01" in lines
+
+
+def test_figures_read_from_signoff_dir(tmp_path):
+    (tmp_path / "run.log").write_text(open(case("ring_dc_run.txt")).read())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run_post(["y"], env)
+    assert result.returncode == 0
+    assert "least_high_frac = 9.0010000000e-01" in result.stdout
+    assert "greatest_low_frac = 9.9900000000e-02" in result.stdout
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["y", "nand4", "--log", case("ring_dc_run.txt")], "prints nand4_high_frac 0 times, not once"),
+    (["y", "nand2", "--log", case("ring_dc_garbled.txt")], "nand2_high_frac = nan is not a number"),
+    (["y", "nand2", "--log", case("ring_dc_twice.txt")], "prints nand2_high_frac 2 times, not once"),
+    (["y", "nand2", "--log", case("no_such.txt")], "cannot read"),
+    (["y", "y", "--log", case("ring_dc_run.txt")], "a column is named twice"),
+])
+def test_bad_input_fails(arguments, message):
+    result = run_post(arguments)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "least_high_frac" not in result.stdout
+
+
+def test_missing_signoff_dir_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = run_post(["y", "nand2"], env)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
