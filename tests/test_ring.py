@@ -125,7 +125,8 @@ def test_clean_ring_passes(built, tmp_path):
     assert "ring: 0 markers in ring_segment and 0 in pad_row" in result.stdout
     assert "ring: trace PASS" in result.stdout
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in result.stdout
-    assert "c2p c2p_en p2c joined to the pad" in result.stdout
+    assert ("ring: column 5 sg13g2_IOPadInOut16mA (slice_nand2_x2, slice_tap) ok, 4 slice nets, "
+            "c2p c2p_en p2c joined to the pad") in result.stdout
     assert result.stdout.splitlines()[-1].startswith("ring: PASS")
     assert "FAIL" not in result.stdout
 
@@ -197,7 +198,7 @@ def test_open_ties_fail(built, tmp_path):
     assert failures > 0
     assert lines[-1].startswith("ring: trace FAIL")
     columns = [line for line in lines if line.startswith("ring: column ")]
-    assert len(columns) == 5
+    assert len(columns) == 6
     assert all(") FAIL, " in line for line in columns)
     assert "ring: supply vdd FAIL" in text
     assert "ring: supply vss FAIL" in text
@@ -224,3 +225,19 @@ def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path):
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL" in text
     assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
     assert "open: Y of slice_inv_x4" in text and "apart from sg13g2_IOPadInOut4mA c2p in column 0" in text
+
+
+@pytest.mark.parametrize("edits, pin, pad_pin", [
+    ("ring_nand2_b_open.txt", "B", "c2p_en"),
+    ("ring_nand2_y_open.txt", "Y", "c2p"),
+])
+def test_nand2_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, pin, pad_pin):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures > 0
+    assert lines[-1].startswith("ring: trace FAIL")
+    assert "ring: column 5 sg13g2_IOPadInOut16mA (slice_nand2_x2, slice_tap) FAIL" in text
+    assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in text
+    assert f"open: {pin} of slice_nand2_x2" in text
+    assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column 5" in text
