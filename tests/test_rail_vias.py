@@ -225,3 +225,17 @@ def test_above_clips_crossings_and_keeps_only_whole_taps(built, above, ptap_rows
     # The VSS rail's upper row of cuts spans y = 0.79 to 0.98 um, across both lines, so no cut counts
     assert rails.pop(("VDD", rail_vias.grid_steps(4.92))) == (78, 78)
     assert all(counts == (0, 0) for counts in rails.values())
+
+
+@pytest.mark.parametrize("above, window", [
+    (None, "# build of slice_inv_x4.\n"),
+    (0.855, "# build of slice_inv_x4, read only at and above y = 0.855 um (--above 0.855).\n"),
+])
+def test_written_table_names_its_window_and_reads_back(built, tmp_path, above, window):
+    table = str(tmp_path / "written.csv")
+    arguments = ["--table", table, "--write", built[INVERTER]] + ([] if above is None else ["--above", str(above)])
+    assert rail_vias.main(arguments) == 0
+    text = open(table).read()
+    print(text)
+    assert text.splitlines(keepends=True)[2] == window
+    assert rail_vias.main(["--table", table, built[INVERTER]] + ([] if above is None else ["--above", str(above)])) == 0

@@ -220,14 +220,15 @@ def compare(found, expected):
     return lines, failures
 
 
-def write_table(path, found, cells):
+def write_table(path, found, cells, above=None):
     folder = os.path.dirname(path)
     if folder:
         os.makedirs(folder, exist_ok=True)
+    window = "" if above is None else f", read only at and above y = {above:g} um (--above {above:g})"
     with open(path, "w", newline="") as handle:
         handle.write("# Rail via and tap contact counts that driverslice.checks.rail_vias expects.\n")
         handle.write("# Written by python3 -m driverslice.checks.rail_vias --write from a clean\n")
-        handle.write(f"# make gds build of {', '.join(cells)}.\n")
+        handle.write(f"# build of {', '.join(cells)}{window}.\n")
         handle.write("# Boxes are in um on the 0.005 um grid, counts are cuts inside the box.\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
@@ -258,7 +259,7 @@ def run(table_path, gds_paths, write=False, prefix="", above=None):
         found.update(counts)
 
     if write:
-        write_table(table_path, found, cells)
+        write_table(table_path, found, cells, above)
         print(f"rail vias: wrote {len(found)} rows for {len(cells)} cells to {table_path}")
         return 0
 
