@@ -36,7 +36,7 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 ## Demonstrator
 
-`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places five kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pad has pins on the slices' columns, so the other columns hold only slices without logic.
+`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places six kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
 
 | Pad | Column, from the pad edge up |
 |---|---|
@@ -45,6 +45,7 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 | `sg13g2_IOPadAnalog` | `slice_rail` |
 | `sg13g2_IOPadVdd` | `slice_tap` |
 | `sg13g2_IOPadVss` | `slice_rail` |
+| `sg13g2_IOPadInOut16mA` | `slice_nand2_x2` (its `Y` drives the pad's `c2p`, and its `B` is the pad's `c2p_en`), `slice_tap` |
 
 Each column is tied to the pads' supply bands in the 2 um below the pad edge. The VSS spine runs down onto the pad's Metal4 `vss` band, which ends at pad y = 178 um. The VDD spine stops M4.b short of that band and drops to the Metal3 `vdd` band through eight Via3 cuts. No other supply reaches the slices.
 
@@ -52,7 +53,15 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 
 ![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
 
-`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the InOut column's `slice_inv_x4` at 0 V and then at VDD, with every supply fed through the pads' pins, and prints the pad's `c2p` net over VDD. The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on three antenna diodes inside the kit's pads, whose areas differ between the kit's netlist and its layout. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of both logic columns at 0 V and then at VDD, with `B` of `slice_nand2_x2` at VDD, so that the NAND2 passes `A` and both pads' drivers are enabled. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
+
+| Figure | Column | Rows of `signoff/ring_segment.limits.toml` |
+|---|---|---|
+| `y_high_frac`, `y_low_frac` | `slice_inv_x4` | `data_high`, `data_low` |
+| `nand2_high_frac`, `nand2_low_frac` | `slice_nand2_x2` | none |
+| `least_high_frac`, `greatest_low_frac` | every logic column | `columns_high`, `columns_low` |
+
+The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on five antenna diodes inside the kit's pads, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
 
 ## Own checks
 
