@@ -1,0 +1,124 @@
+# Timing bench against a second simulation
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from benches import timing
+from driverslice.characterise.corners import CORNERS, header
+from driverslice.kit import KIT, kit_file
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
+CELLS = ("slice_inv_x4", "sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_inv_4")
+EDGE_PS = timing.SOURCE_EDGES_PS[0]
+
+
+def environment(folder):
+    """The kit's start-up file and name, as signoff gives them to a bench."""
+    shutil.copy(kit_file("libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
+    return dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+
+def crossing(time, volts, level, rising, after=0.0):
+    """First time after `after` that volts crosses level in the given sense, by linear interpolation."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        low, high = volts[index - 1], volts[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+def second_run(folder, supply):
+    """The slice behind an sg13g2_inv_2 into the pad's decoder, written apart from the bench, with its waveforms."""
+    models = os.path.join(folder, "header.spice")
+    with open(models, "w") as handle:
+        handle.write(header(CORNERS["tt"]))
+    waves = os.path.join(folder, f"waves_{supply * 1000:.0f}.txt")
+    io = kit_file("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
+    includes = "\n".join(f".include {os.path.join(EXTRACTED, cell)}.spice" for cell in CELLS)
+    deck = f"""* second run of the inverter bench at one edge
+.include {models}
+{includes}
+.include {io}
+Vdd vdd 0 {supply}
+Vss vss 0 0
+Viovdd iovdd 0 3.3
+Vsource source 0 pulse(0 {supply} 0.5n {EDGE_PS}p {EDGE_PS}p 2n 10n)
+Xdriver a source vdd vss sg13g2_inv_2
+Xslice a y vdd vss vdd vss slice_inv_x4
+Xdecode vdd vss iovdd y vdd ngate pgate sg13g2_GateDecode
+.control
+set wr_singlescale
+tran 1p 4.5n
+wrdata {waves} v(source) v(a) v(y)
+quit
+.endc
+.end
+"""
+    path = os.path.join(folder, f"second_{supply * 1000:.0f}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            env=environment(folder))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    time, source, a, y = numpy.loadtxt(waves, unpack=True)
+
+    # Take the source's rise (a falls, y rises) and then its fall
+    half = supply / 2
+    figures = {}
+    rise_start = crossing(time, source, half, True)
+    fall_start = crossing(time, source, half, False)
+    figures["rise"] = crossing(time, y, half, True) - crossing(time, a, half, False)
+    figures["fall"] = crossing(time, y, half, False, fall_start) - crossing(time, a, half, True, fall_start)
+    figures["delay"] = (crossing(time, y, half, True) - rise_start
+                        + crossing(time, y, half, False, fall_start) - fall_start) / 2
+    figures["input_fall"] = (crossing(time, a, 0.2 * supply, False) - crossing(time, a, 0.8 * supply, False))
+    figures["input_rise"] = (crossing(time, a, 0.8 * supply, True, fall_start)
+                             - crossing(time, a, 0.2 * supply, True, fall_start))
+    return {name: value * 1e12 for name, value in figures.items()}
+
+
+@pytest.mark.extracted
+def test_first_edge_of_the_inverter_bench_against_a_second_run(tmp_path):
+    missing = [cell for cell in CELLS if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
+    if missing:
+        pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
+
+    # Run the bench as signoff would at tt
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    with open(tmp_path / "header.spice", "w") as handle:
+        handle.write(header(CORNERS["tt"]))
+    env = environment(bench)
+    env.update(SIGNOFF_DIR=str(bench), SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=os.path.join(EXTRACTED, "slice_inv_x4.spice"))
+    result = subprocess.run([sys.executable, "benches/timing.py", "slice_inv_x4", "sg13g2_inv_4"], cwd=ROOT,
+                            capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    printed = {name: float(value) for name, value in printed.items()}
+
+    # Run the same circuit apart from the bench and measure its waveforms here
+    second = tmp_path / "second"
+    second.mkdir()
+    nominal = second_run(str(second), 1.2)
+    raised = second_run(str(second), 1.21)
+    print("second run:", nominal, raised)
+    slope = max(abs(raised["rise"] - nominal["rise"]), abs(raised["fall"] - nominal["fall"])) / 10
+
+    # Hold every figure of the first edge within 0.1 ps, less than the slice's
+    # 0.29 ps between rise and fall, so that swapped edges show; the slope within 10%
+    pairs = {"rise_ps": "rise", "fall_ps": "fall", "delay_ps": "delay",
+             "input_rise_ps": "input_rise", "input_fall_ps": "input_fall"}
+    for name, key in pairs.items():
+        print(f"timing second run: e1_slice_{name} bench {printed[f'e1_slice_{name}']:.2f} ps, second {nominal[key]:.2f} ps")
+        assert printed[f"e1_slice_{name}"] == pytest.approx(nominal[key], abs=0.1)
+    print(f"timing second run: e1_slice_dvdd_ps_per_mv bench {printed['e1_slice_dvdd_ps_per_mv']:.4f}, second {slope:.4f}")
+    assert printed["e1_slice_dvdd_ps_per_mv"] == pytest.approx(slope, rel=0.1)

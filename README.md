@@ -26,7 +26,7 @@ The first command also installs the package and pytest into the Python that `pyt
 
 Every slice has a VSS rail at the pad edge and a VDD rail at the core edge, each under a Metal3 strap that is the LEF power pin, and a VSS and a VDD Metal4 spine at x = 10 um and x = 70 um from edge to edge. The slice height is 19 tracks of 0.42 um (7.98 um). `doc/pad_edges.rst` gives the pad band that sets it, and `doc/design_review.rst` the review of the plan.
 
-`slice_nand2_x2` has two fingers an input, like `sg13g2_nand2_2`, with 0.92 um nmos and 1.00 um pmos fingers. Its A fingers sit inside the B fingers, so the A gates share a poly bar between the device rows and the B gates a bar above the pmos stack. The two pieces of its series node are joined by a Metal2 bar low in the nmos row. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
+`slice_nand2_x2` has two fingers an input, like `sg13g2_nand2_2`, with 0.92 um nmos and 0.90 um pmos fingers. Its A fingers sit inside the B fingers, so the A gates share a poly bar between the device rows and the B gates a bar above the pmos stack. The two pieces of its series node are joined by a Metal2 bar low in the nmos row. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
 
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
@@ -95,15 +95,21 @@ A feedthrough is one wire from edge to edge. Its views declare it an input, so t
 
 ## Timing benches and datasheets
 
-`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x4` and `timing_nand2_x2`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_4`, `sg13g2_nand2_2`). Both cells are driven by one `sg13g2_buf_2`, and each drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage. The bench runs at VDD and 10 mV above it and prints every figure as a magnitude. The skew is taken against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists.
+`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x4` and `timing_nand2_x2`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_4`, `sg13g2_nand2_2`). Each cell has its own `sg13g2_inv_2` as the driver, both drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
 
-| Figure | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_nand2_x2 tt | sg13g2_nand2_2 tt |
+The source edge is swept over 170, 400 and 650 ps (0 to 100%), which gives 20 to 80% transitions of 27 to 122 ps at the cells' inputs at tt and ss, the range that a core cell gives a pad-side input. The bench prints every input transition and stops when one lies outside 25 to 135 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
+
+The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_2`, the same for both cells, until `slice_oen` exists. In a NAND2 column the enable is `B` itself, so the skew of `slice_nand2_x2` is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), so it is driven by an `sg13g2_inv_8`, which gives its edge the range of `A`'s. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each, on a pool of workers that defaults to the core count (`--workers`).
+
+| Figure, worst of three edges | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_nand2_x2 tt | sg13g2_nand2_2 tt |
 |---|---|---|---|---|
-| Rise delay (ps) | 50.4 | 50.4 | 71.0 | 64.1 |
-| Fall delay (ps) | 51.3 | 54.1 | 75.4 | 92.0 |
-| Rise and fall mismatch (%) | 1.74 | 7.00 | 5.98 | 35.7 |
-| Delay change, larger edge (ps/mV) | 0.093 | 0.097 | 0.126 | 0.154 |
+| Rise and fall mismatch (%) | 0.72 | 3.90 | 1.53 | 37.1 |
+| Delay change, larger edge (ps/mV) | 0.089 | 0.091 | 0.127 | 0.151 |
+| Mean delay from the source (ps) | 167 | 163 | 170 | 165 |
+| Skew (ps), for the NAND2 its `B` to `Y` delay | 30.1 | 30.9 | 105 | 103 |
 
-These figures come from the `signoff run signoff/driverslice.toml` of commit 07f4ad9. The slices take the kit cells' structure with other widths. `slice_inv_x4` has 0.80 um nmos fingers where `sg13g2_inv_4` has 0.74 um, and `slice_nand2_x2` has 0.92 um nmos and 1.00 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced. `make datasheets` writes `doc/datasheets/SLICE.md` from the last sign-off run, with every bench figure beside the kit cell's, the specification rows with their status and pictures of the layout.
+These figures come from the `signoff run signoff/driverslice.toml` of commit 30dd136. Every binding row of both slices is met at tt and ss. The stretch rows `inv_x4_delay_kit` (1.024 at tt), `nand2_x2_delay_kit` (1.028) and `nand2_x2_skew_kit` (1.012) are missed, which the datasheets print. The slices take the kit cells' structure with other widths. `slice_inv_x4` has 0.80 um nmos fingers where `sg13g2_inv_4` has 0.74 um, and `slice_nand2_x2` has 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` from the last sign-off run, with every bench figure at each edge beside the kit cell's, the input capacitances, the specification rows with their status and pictures of the layout.
+
+`tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV.
 
 The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode from the taps, so these benches see only a device or short between the supplies.
