@@ -56,3 +56,43 @@ def test_a_changed_input_stops(tmp_path, monkeypatch):
     write(tmp_path / "bench.sp", "* bench, changed\n")
     with pytest.raises(datasheet.DatasheetError, match="has changed"):
         datasheet.check_current({"inputs": {"bench.sp": digest}})
+
+
+def libraries():
+    path = os.path.join(os.path.dirname(__file__), "cases", "datasheet_caps.lib")
+    library = datasheet.read_liberty(path)
+    return {corner: (path, library) for corner in datasheet.CORNERS}
+
+
+def test_input_capacitance_beside_the_kit_cell():
+    lines = datasheet.capacitance_table("slice_inv_x4", "sg13g2_inv_4", libraries(), libraries())
+    print("\n".join(lines))
+    assert lines[-1] == "| A (fF) | 10.5 | 8.6 | 10.5 | 8.6 |"
+
+
+def test_kit_cell_without_input_capacitance_stops():
+    with pytest.raises(datasheet.DatasheetError, match="no input pin with a capacitance"):
+        datasheet.capacitance_table("slice_inv_x4", "sg13g2_nand2_2", libraries(), libraries())
+
+
+def printed_edges(skip=None):
+    figures = {}
+    for key, _label in datasheet.BENCH_FIGURES:
+        for side in ("slice", "kit"):
+            figures.update({f"e{index}_{side}_{key}": float(index) for index in range(1, datasheet.EDGES + 1)})
+            figures[f"{side}_{key}"] = 9.0
+    figures.pop(skip, None)
+    return {corner: figures for corner in datasheet.CORNERS}
+
+
+def test_bench_tables_print_every_edge_and_the_worst():
+    lines = datasheet.bench_tables("slice_inv_x4", "sg13g2_inv_4", "timing_inv_x4", printed_edges())
+    row = next(line for line in lines if line.startswith("| Rise and fall mismatch"))
+    assert row == "| Rise and fall mismatch (%) | 1 | 1 | 2 | 2 | 3 | 3 | 9 | 9 |"
+    row = next(line for line in lines if line.startswith("| Rise delay"))
+    assert row.endswith("| 3 | 3 |  |  |")
+
+
+def test_bench_tables_stop_on_a_missing_edge():
+    with pytest.raises(datasheet.DatasheetError, match="printed no e2_kit_skew_ps"):
+        datasheet.bench_tables("slice_inv_x4", "sg13g2_inv_4", "timing_inv_x4", printed_edges("e2_kit_skew_ps"))
