@@ -12,9 +12,12 @@ STEP_MV = 10.0
 # Source edges, 0 to 100% in ps. Behind the drivers below they give 20 to 80%
 # transitions of about 30 to 120 ps at the cells' inputs at tt and ss, the
 # range that a core cell gives a pad-side input. A transition outside
-# TRANSITION_PS stops the bench, so a figure never comes from another range.
+# TRANSITION_PS stops the bench, and so does an input whose transitions do not
+# reach below SPAN_PS[0] and above SPAN_PS[1], so that a figure never comes
+# from another range or from one end of it.
 SOURCE_EDGES_PS = (170.0, 400.0, 650.0)
 TRANSITION_PS = (25.0, 135.0)
+SPAN_PS = (50.0, 85.0)
 
 # The pads' own supply at each process corner, as the kit's sg13g2_io Liberty files name it
 IOVDD = {"tt": 3.3, "ss": 3.0, "ff": 3.6, "sf": 3.3, "fs": 3.3}
@@ -31,12 +34,15 @@ WIRING = {
     "sg13g2_nand2_2": "{y} {a} {b} vdd vss",
 }
 
-# Each data input has its own sg13g2_inv_2. A NAND2's B input also carries
-# the pad's c2p_en input (about 34 fF), so its driver is an sg13g2_inv_8 to
-# keep its edge in the same range as A's.
-DATA_DRIVER = "sg13g2_inv_2"
-ENABLE_DRIVER = "sg13g2_inv_8"
+# Driver of each input of a slice and of its kit counterpart, one for each
+# cell, sized for the input's load so that the source edges give every input
+# the same range. B of a NAND2 also carries the pad's c2p_en input (about 34 fF).
+DRIVERS = {
+    "slice_inv_x4": {"a": "sg13g2_inv_2"},
+    "slice_nand2_x2": {"a": "sg13g2_inv_1", "b": "sg13g2_inv_8"},
+}
 ENABLE_PATH = "sg13g2_buf_4"
+ENABLE_DRIVER = "sg13g2_inv_1"
 TAGS = ("slice", "kit")
 
 # Source timing in ns: the data source pulses first, then the enable source of a NAND2
@@ -83,6 +89,11 @@ def ratio(own, kit):
     return abs(own) / abs(kit)
 
 
+def skew(data_rise, data_fall, enable_rise, enable_fall):
+    """Largest magnitude of a data arrival less an enable arrival, over the four pairs of edges."""
+    return max(abs(data - enable) for data in (data_rise, data_fall) for enable in (enable_rise, enable_fall))
+
+
 def check_transitions(values, where):
     """Stop when a measured input transition lies outside TRANSITION_PS."""
     low, high = TRANSITION_PS
@@ -92,13 +103,29 @@ def check_transitions(values, where):
                              f" outside {low:g} to {high:g} ps")
 
 
+def check_span(runs):
+    """Stop when an input's transitions over the sweep do not reach both ends of SPAN_PS."""
+    inputs = {}
+    for values in runs:
+        for name, value in values.items():
+            if "_in_" in name:
+                inputs.setdefault(name.rsplit("_in_", 1)[0], []).append(value)
+    if not inputs:
+        raise BenchError("no input transition was measured")
+    low, high = SPAN_PS
+    for name, values in inputs.items():
+        if min(values) > low or max(values) < high:
+            raise BenchError(f"the input transitions of {name} run from {min(values):.1f} to {max(values):.1f} ps"
+                             f" over the sweep, which does not reach below {low:g} and above {high:g} ps")
+
+
 def measures(enable_input):
     """Names of every measure of one deck."""
     names = []
     for tag in TAGS:
         names += [f"{tag}_{kind}_{edge}" for kind in ("in", "delay", "source") for edge in ("rise", "fall")]
         if enable_input:
-            names += [f"{tag}_{kind}_{edge}" for kind in ("b_in", "b_delay") for edge in ("rise", "fall")]
+            names += [f"{tag}_{kind}_{edge}" for kind in ("b_in", "b_delay", "b_source") for edge in ("rise", "fall")]
     if not enable_input:
         names += [f"enable_{kind}_{edge}" for kind in ("in", "source") for edge in ("rise", "fall")]
     return names
@@ -125,7 +152,9 @@ def delay_measure(name, start, node, vdd, after, inverting):
 
 def kit_netlists(slice_cell, kit_cell):
     """Extracted netlists of the kit cells in the deck: the counterpart, the drivers and the enable path."""
-    cells = {kit_cell, DATA_DRIVER, ENABLE_DRIVER if has_enable_input(slice_cell) else ENABLE_PATH}
+    cells = {kit_cell, *DRIVERS[slice_cell].values()}
+    if not has_enable_input(slice_cell):
+        cells |= {ENABLE_PATH, ENABLE_DRIVER}
     paths = [os.path.abspath(f"build/extracted/{cell}.spice") for cell in sorted(cells)]
     missing = [path for path in paths if not os.path.isfile(path)]
     if missing:
@@ -136,6 +165,7 @@ def kit_netlists(slice_cell, kit_cell):
 def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_ps):
     """The bench deck at one supply and one source edge; netlists holds the slice's and the kit cells'."""
     enable_input = has_enable_input(slice_cell)
+    drivers = DRIVERS[slice_cell]
     ramp = f"{edge_ps:g}p"
     stop = ENABLE_START + PHASE if enable_input else PHASE
     lines = [f"* timing bench: {slice_cell} and {kit_cell} at {supply:.4f} V, source edge {edge_ps:g} ps",
@@ -153,21 +183,21 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
     for tag, cell in zip(TAGS, (slice_cell, kit_cell)):
         a, b, y = f"a_{tag}", f"b_{tag}", f"c2p_{tag}"
         lines += ["", f"* {cell}",
-                  f"Xdrive_{tag} {a} source vdd vss {DATA_DRIVER}",
+                  f"Xdrive_{tag} {a} source vdd vss {drivers['a']}",
                   f"X{tag} {WIRING[cell].format(a=a, b=b, y=y)} {cell}"]
         if enable_input:
-            lines += [f"Xdrive_b_{tag} {b} source_b vdd vss {ENABLE_DRIVER}",
+            lines += [f"Xdrive_b_{tag} {b} source_b vdd vss {drivers['b']}",
                       f"Xdecode_{tag} vdd vss iovdd {y} {b} ngate_{tag} pgate_{tag} sg13g2_GateDecode"]
         else:
             lines.append(f"Xdecode_{tag} vdd vss iovdd {y} vdd ngate_{tag} pgate_{tag} sg13g2_GateDecode")
     if not enable_input:
         lines += ["", "* Enable path, the same for both cells",
-                  f"Xdrive_enable a_enable source vdd vss {DATA_DRIVER}",
+                  f"Xdrive_enable a_enable source vdd vss {ENABLE_DRIVER}",
                   f"Xenable c2p_en a_enable vdd vss {ENABLE_PATH}",
                   "Xdecode_enable vdd vss iovdd vss c2p_en ngate_enable pgate_enable sg13g2_GateDecode"]
 
     # Measure input transitions, delays from each cell's input and from the source
-    lines += ["", f".tran 1p {stop}n"]
+    lines += ["", f".tran 1p {stop}n", ".control", "set num_threads=1", "run", ".endc"]
     for tag in TAGS:
         lines += transition_measure(f"{tag}_in", f"a_{tag}", supply, 0)
         lines += delay_measure(f"{tag}_delay", f"a_{tag}", f"c2p_{tag}", supply, 0, True)
@@ -176,6 +206,7 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
             after = ENABLE_START - 0.1
             lines += transition_measure(f"{tag}_b_in", f"b_{tag}", supply, after)
             lines += delay_measure(f"{tag}_b_delay", f"b_{tag}", f"c2p_{tag}", supply, after, True)
+            lines += delay_measure(f"{tag}_b_source", "source_b", f"b_{tag}", supply, after, True)
     if not enable_input:
         lines += transition_measure("enable_in", "a_enable", supply, 0)
         lines += delay_measure("enable_source", "source", "c2p_en", supply, 0, True)
@@ -228,22 +259,23 @@ def edge_figures(low, high, enable_input):
         for edge in ("rise", "fall"):
             result[f"{tag}_input_{edge}_ps"] = low[f"{tag}_in_{edge}"]
 
-        # In a NAND2 column the enable is B, so the skew is the B to Y delay
+        # In a NAND2 column the enable is B, so the skew is the B to Y delay,
+        # and B arrives at the pad's c2p_en one driver after the source
         if enable_input:
             result[f"{tag}_skew_ps"] = larger(low[f"{tag}_b_delay_rise"], low[f"{tag}_b_delay_fall"])
+            result[f"{tag}_enable_arrival_ps"] = larger(low[f"{tag}_b_source_rise"], low[f"{tag}_b_source_fall"])
             for edge in ("rise", "fall"):
                 result[f"{tag}_b_input_{edge}_ps"] = low[f"{tag}_b_in_{edge}"]
         else:
-            # A source rise makes the output rise and the enable fall
-            result[f"{tag}_skew_ps"] = larger(low[f"{tag}_source_rise"] - low["enable_source_fall"],
-                                              low[f"{tag}_source_fall"] - low["enable_source_rise"])
+            result[f"{tag}_skew_ps"] = skew(low[f"{tag}_source_rise"], low[f"{tag}_source_fall"],
+                                            low["enable_source_rise"], low["enable_source_fall"])
     if not enable_input:
         for edge in ("rise", "fall"):
             result[f"enable_input_{edge}_ps"] = low[f"enable_in_{edge}"]
     return result
 
 
-SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps")
+SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps", "enable_arrival_ps")
 
 
 def figures(edges):
@@ -253,7 +285,8 @@ def figures(edges):
         result.update({f"e{index}_{name}": value for name, value in edge.items()})
     for tag in TAGS:
         for name in SWEPT:
-            result[f"{tag}_{name}"] = worst([edge[f"{tag}_{name}"] for edge in edges])
+            if f"{tag}_{name}" in edges[0]:
+                result[f"{tag}_{name}"] = worst([edge[f"{tag}_{name}"] for edge in edges])
     result["mismatch_pct"] = result["slice_mismatch_pct"]
     result["mismatch_kit_ratio"] = ratio(result["slice_mismatch_pct"], result["kit_mismatch_pct"])
     result["dvdd_ps_per_mv"] = result["slice_dvdd_ps_per_mv"]
@@ -300,6 +333,7 @@ def main(argv=None):
 
         # Take each cell's figures at every edge, then the worst over the sweep
         edges = []
+        check_span([runs[f"e{index}_nominal"] for index in range(1, len(SOURCE_EDGES_PS) + 1)])
         for index, edge in enumerate(SOURCE_EDGES_PS, 1):
             check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
             edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"],

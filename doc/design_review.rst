@@ -65,8 +65,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - ``make check-ring``, with the planted short of ``tests/test_ring.py``.
    * - The data-to-enable skew, measured against the enable path of ``slice_oen`` in a separate bench, describes a column that cannot be built. ``slice_oen`` also buffers the ``c2p`` column, so a data slice above it is in series with its data path.
      - medium
-     - The skew is measured from the core pins to the pad's ``c2p`` and ``c2p_en`` through the real stack, with the data slice above ``slice_oen``. The kit reference is built the same way, with ``sg13g2_buf_4`` in both paths.
-     - Not built yet, because ``slice_oen`` is not drawn. Until it is, the timing benches take the skew against an ``sg13g2_buf_4`` enable path that is the same for the slice and the kit cell, and the datasheets say so. Listed under ``unbuilt:slice:slice_oen`` in ``signoff/pending``.
+     - The skew is measured where it arises, from the core pins to the pad's ``c2p`` and ``c2p_en`` in one deck, through a column that can be built. ``slice_oen`` drives both pad pins, so it stands alone in its column, with ``Y`` into the ``core`` input and ``EN`` into the ``en`` input of one ``sg13g2_GateDecode``. The kit reference is two ``sg13g2_buf_4``, one in each path, with the same loads in the same deck.
+     - Not built yet, because ``slice_oen`` is not drawn. Until it is, an inverter slice's skew is taken against an ``sg13g2_buf_4`` enable path that is the same for the slice and the kit cell, and the datasheets say so. Listed under ``unbuilt:slice:slice_oen`` in ``signoff/pending``.
    * - A prefixed build gives views whose cell names disagree. The GDS cells carry the prefix, but the hand-written CDL, the Liberty and the Verilog do not.
      - medium
      - The prefix is applied to the cell names of every delivered view, including a renamed copy of the CDL. A test builds with ``acme_`` and compares the names across the views.
@@ -75,3 +75,15 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - The rail-via check also counts the contacts of every tap strip against the committed table.
      - The ``tap_contact_deleted`` fault, caught by ``make check-rails``, and the deleted-contact case in ``tests/test_rail_vias.py``.
+   * - The kit ratios of the timing benches held only at the one input edge of the bench. With one ``sg13g2_buf_2`` driving every cell, the bench gave ``slice_inv_x4`` a mismatch of 1.7% against 7.0% for ``sg13g2_inv_4``. A second simulation with each cell behind its own ``sg13g2_buf_2`` gave 4.6% against 0.6%, and the project's Liberty at 27.6 fF gives ``slice_inv_x4`` 24% at 0.01 ns input transition and 6% at 0.45 ns. The slices had been balanced at one edge.
+     - high
+     - Each cell has its own driver, the source edge is swept over three values, and each figure of a cell is the worst over the sweep. A kit ratio is the slice's worst over the kit cell's worst, never a ratio taken edge by edge.
+     - ``timing_inv_x4`` and ``timing_nand2_x2`` in ``signoff run`` at tt and ss. ``tests/test_timing_bench.py`` holds the worst picker and the kit ratio with the worsts at different edges, in both orders. ``tests/test_timing_second.py`` compares the first edge of ``timing_inv_x4`` with a second run of the same circuit measured apart from the bench. Swept, ``slice_nand2_x2`` with 1.00 um pmos fingers missed ``nand2_x2_mismatch`` at ss (9.99%), and its pmos fingers are now 0.90 um.
+   * - Delays taken from the source through an ``sg13g2_buf_2`` carry the buffer's own rise and fall difference. At a 2.5 ns source edge the buffer adds 34 ps between the edges, so the slice's path mismatch reads 6.4% where its own is 9 to 11%, and the delay change per mV is mostly the buffer's. A two-stage buffer also hands on an edge set by its load, 0.031 to 0.105 ns over the kit's whole source range, so a sweep of the source does not reach the cell.
+     - high
+     - A single-stage ``sg13g2_inv_2`` drives each cell. The source edge is swept over 170, 400 and 650 ps, which gives 27 to 122 ps from 20 to 80% at the cells' inputs at tt and ss, and the bench stops when a measured input transition lies outside 25 to 135 ps. Mismatch and delay change per mV run from the cell's own input, and only the delay ratio from the source.
+     - The swept benches, which print the transition at every cell input. ``tests/test_timing_bench.py`` has a transition just inside and just outside each end of the range and a missing transition measure, each of which must stop the bench.
+   * - In a NAND2 column the enable is ``B``. Switching the enable one buffer after ``A`` makes the skew the NAND2's ``B`` to ``Y`` fall delay (121 ps for ``sg13g2_nand2_2``), and a mismatch taken from that deck reads about 58% for the slice and the kit cell alike.
+     - medium
+     - The skew of a NAND2 slice is its ``B`` to ``Y`` delay with ``A`` high, the larger of the two edges, and the datasheet labels it so. The runs for mismatch and delay change hold ``B`` high. ``B`` also carries the pad's ``c2p_en`` input, so its driver is an ``sg13g2_inv_8``, which gives it the edge range of ``A``.
+     - ``timing_nand2_x2`` and its datasheet. ``tests/test_timing_bench.py`` holds the ``B`` to ``Y`` skew against a hand calculation and checks that the deck keeps ``B`` high while ``A`` switches.

@@ -119,24 +119,56 @@ def test_inverter_edge_against_a_hand_calculation():
     assert result["kit_dvdd_ps_per_mv"] == pytest.approx(0.1501)
     # Mean delay from the source
     assert result["slice_delay_ps"] == pytest.approx(82.0)
-    # A source rise makes the output rise 80 ps and the enable fall 91.16 ps after it
-    assert result["slice_skew_ps"] == pytest.approx(larger_of(80.0 - 91.16, 84.0 - 117.07))
+    # Data arrives at 80 and 84 ps, the enable at 117.07 and 91.16 ps: the worst pair is 80 against 117.07
+    assert result["slice_skew_ps"] == pytest.approx(37.07)
     assert result["enable_input_fall_ps"] == 28.0
 
 
-def larger_of(first, second):
-    return max(abs(first), abs(second))
+@pytest.mark.parametrize("data, enable", [((80.0, 84.0), (117.07, 91.16)), ((84.0, 80.0), (91.16, 117.07)),
+                                          ((117.07, 91.16), (80.0, 84.0))])
+def test_skew_is_the_worst_of_four_pairs_in_any_order(data, enable):
+    assert timing.skew(*data, *enable) == pytest.approx(37.07)
+
+
+def sweep(values):
+    """Nominal runs of the sweep, each with the given transition at slice_in_rise."""
+    return [{"slice_in_rise": value, "kit_in_rise": 60.0 + index, "slice_delay_rise": 500.0}
+            for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values", [(timing.SPAN_PS[0], 70.0, timing.SPAN_PS[1]),
+                                    (timing.SPAN_PS[1], 70.0, timing.SPAN_PS[0])])
+def test_span_just_reaching_both_ends_passes(values):
+    runs = sweep(values)
+    runs[0]["kit_in_rise"], runs[2]["kit_in_rise"] = 40.0, 100.0
+    timing.check_span(runs)
+
+
+@pytest.mark.parametrize("values", [(timing.SPAN_PS[0] + 0.1, 70.0, 100.0), (40.0, 70.0, timing.SPAN_PS[1] - 0.1)])
+def test_span_short_of_an_end_stops(values):
+    runs = sweep(values)
+    runs[0]["kit_in_rise"], runs[2]["kit_in_rise"] = 40.0, 100.0
+    with pytest.raises(timing.BenchError, match="slice"):
+        timing.check_span(runs)
+
+
+def test_span_without_transitions_stops():
+    with pytest.raises(timing.BenchError, match="no input transition"):
+        timing.check_span([{"slice_delay_rise": 50.0}])
 
 
 def test_nand2_skew_is_its_b_to_y_delay():
     low, high = inverter_runs()
     for tag in timing.TAGS:
-        low.update({f"{tag}_b_in_rise": 45.0, f"{tag}_b_in_fall": 40.0,
-                    f"{tag}_b_delay_rise": 98.0, f"{tag}_b_delay_fall": 111.0})
+        low.update({f"{tag}_b_in_rise": 45.0, f"{tag}_b_in_fall": 40.0, f"{tag}_b_delay_rise": 98.0,
+                    f"{tag}_b_delay_fall": 111.0, f"{tag}_b_source_rise": 30.0, f"{tag}_b_source_fall": 26.0})
     low["kit_b_delay_fall"] = 121.0
+    low["kit_b_source_fall"] = 33.0
     result = timing.edge_figures(low, high, enable_input=True)
     assert result["slice_skew_ps"] == pytest.approx(111.0)
     assert result["kit_skew_ps"] == pytest.approx(121.0)
+    assert result["slice_enable_arrival_ps"] == pytest.approx(30.0)
+    assert result["kit_enable_arrival_ps"] == pytest.approx(33.0)
     assert result["slice_b_input_rise_ps"] == 45.0
 
 
@@ -147,7 +179,7 @@ def test_nand2_deck_holds_b_high_while_a_switches():
     # The data pulse ends, edges included, before the enable source leaves 0 V (B high)
     last_data_edge = timing.DATA_START + 2 * timing.SOURCE_EDGES_PS[-1] / 1000 + timing.HALF_PERIOD
     assert last_data_edge + 0.5 < timing.ENABLE_START
-    assert f"Xdrive_b_slice b_slice source_b vdd vss {timing.ENABLE_DRIVER}" in text
+    assert f"Xdrive_b_slice b_slice source_b vdd vss {timing.DRIVERS['slice_nand2_x2']['b']}" in text
     assert "Xdecode_slice vdd vss iovdd c2p_slice b_slice" in text
 
 

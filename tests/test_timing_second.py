@@ -13,7 +13,7 @@ from driverslice.kit import KIT, kit_file
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
-CELLS = ("slice_inv_x4", "sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_inv_4")
+CELLS = ("slice_inv_x4", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_inv_4")
 EDGE_PS = timing.SOURCE_EDGES_PS[0]
 
 
@@ -54,6 +54,7 @@ Xdriver a source vdd vss sg13g2_inv_2
 Xslice a y vdd vss vdd vss slice_inv_x4
 Xdecode vdd vss iovdd y vdd ngate pgate sg13g2_GateDecode
 .control
+set num_threads=1
 set wr_singlescale
 tran 1p 4.5n
 wrdata {waves} v(source) v(a) v(y)

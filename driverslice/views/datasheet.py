@@ -38,8 +38,11 @@ SLICES = {
         "rows": "inv_x4_",
         "function": "Y = !A",
         "role": "drives the pad's `c2p` pin with the inverse of `A`",
+        "drivers": "an `sg13g2_inv_2`",
         "skew": "The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own "
-                "`sg13g2_inv_2`, the same for both cells, because `slice_oen` is not built yet.",
+                "`sg13g2_inv_1`, the same for both cells, because `slice_oen` is not built yet. It is the largest "
+                "difference between a data arrival and an enable arrival over the four pairs of edges. Because "
+                "the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay.",
     },
     "slice_nand2_x2": {
         "kit": "sg13g2_nand2_2",
@@ -47,10 +50,12 @@ SLICES = {
         "rows": "nand2_x2_",
         "function": "Y = !(A & B)",
         "role": "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin",
+        "drivers": "an `sg13g2_inv_1` on `A` and an `sg13g2_inv_8` on `B`",
         "skew": "In a NAND2 column the enable is `B` itself, so the skew row holds the `B` to `Y` delay, the "
-                "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it is "
-                "driven by an `sg13g2_inv_8`, which gives its edge the range of `A`'s. The runs for mismatch "
-                "and delay change hold `B` high.",
+                "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it has a "
+                "stronger driver than `A`. The time at which `B` reaches the pad's `c2p_en` is printed beside "
+                "the kit cell's, so that a cell whose `B` is quick to switch the output but slow to arrive shows "
+                "there. The runs for mismatch and delay change hold `B` high.",
     },
 }
 
@@ -69,8 +74,9 @@ BENCH_FIGURES = (
 NAND_FIGURES = (
     ("b_input_rise_ps", "B input transition, rise (ps)"),
     ("b_input_fall_ps", "B input transition, fall (ps)"),
+    ("enable_arrival_ps", "B at the pad's c2p_en from the source, larger edge (ps)"),
 )
-SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps")
+SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps", "enable_arrival_ps")
 
 
 class DatasheetError(Exception):
@@ -263,10 +269,10 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height,
 
     # Bench figures beside the kit cell's
     lines += ["", f"## Against {kit}", "",
-              f"The bench `{facts['bench']}` drives `{cell}` and `{kit}` each from its own `sg13g2_inv_2`, both "
-              f"from one source whose edge is swept over three values (edges 1 to 3), and loads each with the "
-              f"pad's own `sg13g2_GateDecode`. The input transitions are measured at the cells' inputs from 20 "
-              f"to 80%. Mismatch and delay change per mV run from the cell's input to the pad pin. The mean delay "
+              f"The bench `{facts['bench']}` drives each input of `{cell}` and of `{kit}` from a driver of its own "
+              f"({facts['drivers']}, the same for both cells), all from one source whose edge is swept over three "
+              f"values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`. The input "
+              f"transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run from the cell's input to the pad pin. The mean delay "
               f"runs from the source, so that a cell with more input capacitance pays for it through its driver. "
               f"The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes "
               f"the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit "
