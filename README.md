@@ -95,11 +95,20 @@ A feedthrough is one wire from edge to edge. Its views declare it an input, so t
 
 ## Timing benches and datasheets
 
-`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x4` and `timing_nand2_x2`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_4`, `sg13g2_nand2_2`). Each cell has its own `sg13g2_inv_2` as the driver, both drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
+`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x4` and `timing_nand2_x2`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_4`, `sg13g2_nand2_2`). Each input of each cell has a driver of its own, the same for the slice and its kit counterpart, all drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
 
-The source edge is swept over 170, 400 and 650 ps (0 to 100%), which gives 20 to 80% transitions of 27 to 122 ps at the cells' inputs at tt and ss, the range that a core cell gives a pad-side input. The bench prints every input transition and stops when one lies outside 25 to 135 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
+The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver is sized for the input that it drives, so that every input sees 20 to 80% transitions of about 30 to 120 ps at tt and ss, the range that a core cell gives a pad-side input. The table gives the least and greatest transition of each input over the sweep, in the `signoff sim` runs of both benches on commit 1ffd092.
 
-The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_2`, the same for both cells, until `slice_oen` exists. In a NAND2 column the enable is `B` itself, so the skew of `slice_nand2_x2` is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), so it is driven by an `sg13g2_inv_8`, which gives its edge the range of `A`'s. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each, on a pool of workers that defaults to the core count (`--workers`).
+| Input | Driver | Transitions at tt (ps) | Transitions at ss (ps) |
+|---|---|---|---|
+| `A` of `slice_inv_x4` and `sg13g2_inv_4` | `sg13g2_inv_2` | 35 to 108 | 40 to 122 |
+| `A` of `slice_nand2_x2` and `sg13g2_nand2_2` | `sg13g2_inv_1` | 36 to 103 | 41 to 120 |
+| `B` of `slice_nand2_x2` and `sg13g2_nand2_2`, with the pad's `c2p_en` | `sg13g2_inv_8` | 33 to 106 | 38 to 120 |
+| `A` of the enable path's `sg13g2_buf_4` | `sg13g2_inv_1` | 32 to 89 | 37 to 105 |
+
+The bench prints every input transition. It stops when one lies outside 25 to 135 ps, or when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
+
+The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of `slice_nand2_x2` is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each, on a pool of workers that defaults to the core count (`--workers`).
 
 | Figure, worst of three edges | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_nand2_x2 tt | sg13g2_nand2_2 tt |
 |---|---|---|---|---|
