@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases. The last case of the table was found by a random draw of layout changes, not by a review.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,27 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - medium
      - The skew of a NAND2 slice is its ``B`` to ``Y`` delay with ``A`` high, the larger of the two edges, and the datasheet labels it so. The runs for mismatch and delay change hold ``B`` high. ``B`` also carries the pad's ``c2p_en`` input, so its driver is an ``sg13g2_inv_8``, which gives it the edge range of ``A``.
      - ``timing_nand2_x2`` and its datasheet. ``tests/test_timing_bench.py`` holds the ``B`` to ``Y`` skew against a hand calculation and checks that the deck keeps ``B`` high while ``A`` switches.
+   * - A fixed ``sg13g2_inv_2`` driver does not fit every input. On the input of ``sg13g2_inv_8`` (about 22 fF), the counterpart of ``slice_inv_x8``, the 650 ps source edge gives 152.6 ps at tt and 167.1 ps at ss, so a correct bench fails the band. On the light inputs the sweep does not reach the top of the range (the NAND2's ``A`` 29 to 76 ps at tt, the enable path's input 26 to 71 ps).
+     - high
+     - Each input has a driver sized for its load, the same for the slice and its kit counterpart: ``sg13g2_inv_2`` on ``A`` of ``slice_inv_x4``, ``sg13g2_inv_1`` on ``A`` of ``slice_nand2_x2`` and on the enable path, ``sg13g2_inv_8`` on ``B``. ``slice_inv_x8`` will need a stronger driver than ``sg13g2_inv_2``.
+     - The swept benches, whose transitions at every input now run from about 33 to 108 ps at tt and 37 to 122 ps at ss (``signoff sim`` of both benches), and the band and span checks of ``benches/timing.py``, which stop a bench whose input leaves the range.
+   * - The band of 25 to 135 ps passes edges outside 30 to 120 ps (the enable path's input at 26.3 ps at tt) and fails a correct bench at ff (23.5 ps), and it says nothing of whether an input's edges cover the range.
+     - medium
+     - The bench also stops when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. The band stays a guard with its values stated. The timing benches run at tt and ss, the corners of the specification, and ff stands under ``unbuilt:corners``.
+     - ``tests/test_timing_bench.py``, with a span just reaching both ends, one short of each end in both orders, and a run with no transition, which must stop.
+   * - With the enable path fixed, a slower inverter slice shows less skew. An ``sg13g2_inv_2`` standing in for ``slice_inv_x4`` gives a skew ratio of 0.76 at tt.
+     - medium
+     - None in the bench, because the skew rows are the specification's and the enable path stands only until ``slice_oen`` exists. The datasheet prints the mean delay from the source beside the skew, with its own stretch row.
+     - ``timing_inv_x4`` and its datasheet. Listed under ``unbuilt:slice:slice_oen``.
+   * - The NAND2's ``B`` to ``Y`` skew can be bought with ``B`` input capacitance. A NAND2 with larger ``B`` devices (17.0 fF against 6.6 fF) has a skew ratio of 0.72, and its ``c2p_en`` arrives about 11 ps later, which no figure showed.
+     - medium
+     - The bench prints when ``B`` reaches the pad's ``c2p_en`` from the source, for the slice and the kit cell, and the datasheet prints it beside the skew with the input capacitance of ``B``.
+     - ``timing_nand2_x2`` and its datasheet, and ``tests/test_timing_bench.py``.
+   * - The plan said that the ``sg13g2_inv_8`` gives ``B`` the edge range of ``A``, which was false with ``A`` on an ``sg13g2_inv_2`` (``B`` 32 to 104 ps, ``A`` 29 to 76 ps at tt).
+     - low
+     - ``A`` now has an ``sg13g2_inv_1``, and the README gives the measured range of every input.
+     - ``signoff sim`` of ``timing_nand2_x2`` at tt and ss.
+   * - The inverter skew paired only the data and enable edges that one source edge makes, which go in opposite directions. The other pairs can be larger (``sg13g2_inv_4`` 47.8 ps against 49.5 ps at tt).
+     - low
+     - The skew is the largest difference over the four pairs of data and enable edges.
+     - ``tests/test_timing_bench.py``, with the four pairs in three orders.
