@@ -11,10 +11,10 @@ from driverslice.characterise import CharacteriseError
 from driverslice.characterise.__main__ import main
 from driverslice.characterise.cells import CELLS, Arc, Cell, load_cell
 from driverslice.characterise.corners import CORNERS
-from driverslice.characterise.decks import timing_deck
-from driverslice.characterise.figures import capacitance, edge_figures, leakage, max_capacitance, worst
+from driverslice.characterise.decks import held_levels, timing_deck
+from driverslice.characterise.figures import SETTLED, capacitance, edge_figures, leakage, max_capacitance, worst
 from driverslice.characterise.library import characterise
-from driverslice.characterise.plan import cell_figures, plan
+from driverslice.characterise.plan import cell_figures, plan, side_text
 from driverslice.characterise.runs import Run, read_measures, run_all
 from driverslice.characterise.thresholds import read_thresholds, stdcell_liberty
 from driverslice.kit import KIT, kit_file
@@ -26,6 +26,7 @@ LOADS = (0.005, 0.03)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_INVERTER = os.path.join(ROOT, "build", "extracted", "sg13g2_inv_4.spice")
+KIT_NAND2 = os.path.join(ROOT, "build", "extracted", "sg13g2_nand2_2.spice")
 
 
 def say(text):
@@ -58,7 +59,7 @@ def simulate(deck, folder):
     for name in (deck, "char_inverter.spice"):
         shutil.copy(case(name), folder)
     shutil.copy(kit_file("libs.tech", "ngspice", ".spiceinit"), folder)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=dict(os.environ, PDK=KIT),
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"),
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)}
@@ -161,6 +162,17 @@ def test_garbled_measure_stops(tmp_path, monkeypatch):
     assert not (tmp_path / "lib" / "driverslice_tt.lib").exists()
 
 
+def test_garbled_held_charge_stops(tmp_path, monkeypatch):
+    # Garble the charge of the held feedthrough p2c at the output fall into 30 fF
+    fake_ngspice(tmp_path / "bin", monkeypatch, r"s/^(held_charge_p2c_fall_1 *= +[-0-9.]+)e/\1#e/")
+
+    stop = r"slice_inv_x4 A->Y, transition 0.0?[12] ns, load 0.03 pF, output fall: measure held_charge_p2c_fall_1 reads"
+    with pytest.raises(CharacteriseError, match=stop) as error:
+        run_small(tmp_path)
+    say(f"stopped: {error.value}")
+    assert not (tmp_path / "lib" / "driverslice_tt.lib").exists()
+
+
 def test_missing_vss_measure_stops(tmp_path, monkeypatch):
     # Drop the VSS charge of the output fall into 30 fF from a real ngspice run
     fake_ngspice(tmp_path / "bin", monkeypatch, "/^vss_charge_fall_1 /d")
@@ -189,11 +201,17 @@ def test_leakage_and_energy_match_a_separate_simulation(library, timing, tmp_pat
         say(f"leakage {when}: library {value:.6g} pW, check deck {check * 1e12:.6g} pW")
         assert value == pytest.approx(check * 1e12, rel=0.02)
 
-    # Take the mean of VDD's and VSS's charge beyond leakage over each 5 ns window, less half the load's CV2
+    # Take the mean of the VDD and VSS sides beyond leakage over each 5 ns
+    # window, the held inputs (both at 0 V) on the VSS side, less half of 30 fF
+    # times 1.2 V times the output's swing
     def energy(edge):
-        drawn = -(timing[f"{edge}_vdd"] - timing[f"{edge}_vdd_current"] * 5e-9)
-        returned = timing[f"{edge}_vss"] - timing[f"{edge}_vss_current"] * 5e-9
-        return 1.2 * (drawn + returned) / 2 - 30e-15 * 1.2**2 / 2
+        def beyond(source):
+            return timing[f"{edge}_{source}"] - timing[f"{edge}_{source}_current"] * 5e-9
+
+        drawn = -beyond("vdd")
+        returned = beyond("vss") + beyond("en") + beyond("feed")
+        swing = abs(timing[f"{edge}_end"] - timing[f"{edge}_start"])
+        return 1.2 * (drawn + returned) / 2 - 30e-15 * 1.2 * swing / 2
 
     for group, check in (("rise_power", energy("rise")), ("fall_power", energy("fall"))):
         value = entry(library, group, 1, 1)
@@ -209,17 +227,24 @@ def test_cell_leakage_is_the_mean_of_the_written_states(library):
     assert cell == pytest.approx(sum(groups) / len(groups), rel=1e-5)
 
 
-# Made-up measures of slice_inv_x4 at transition 0.06 ns and load 40 fF
+# Made-up measures of slice_inv_x4 at transition 0.06 ns and load 40 fF.
+# Its feedthrough inputs c2p_en and p2c are held at 0 V.
 HAND = {
-    # Output rise: VDD delivers 60 fC with 0.2 uA standing, VSS delivers 3 fC with 0.1 uA standing into it
+    # Output rise: VDD delivers 60 fC with 0.2 uA standing, VSS delivers 3 fC with 0.1 uA standing into it,
+    # and 0.8 fC flows into c2p_en's source with 0.1 uA standing
     "vdd_charge_rise_0": -60e-15, "vdd_current_rise_0": -0.2e-6,
     "vss_charge_rise_0": -3e-15, "vss_current_rise_0": 0.1e-6,
-    "delay_rise_0": 50e-12, "slew_rise_0": 60e-12, "level_rise_0": 1.2,
+    "held_charge_c2p_en_rise_0": 0.8e-15, "held_current_c2p_en_rise_0": 0.1e-6,
+    "held_charge_p2c_rise_0": 0.0, "held_current_p2c_rise_0": 0.0,
+    "delay_rise_0": 50e-12, "slew_rise_0": 60e-12, "start_rise_0": 0.0, "level_rise_0": 1.2,
 
-    # Output fall: 4 fC flows back into VDD with 0.3 uA standing, VSS takes 66 fC with 0.3 uA standing
+    # Output fall: 4 fC flows back into VDD with 0.3 uA standing, VSS takes 66 fC with 0.3 uA standing,
+    # and p2c's source delivers 0.3 fC
     "vdd_charge_fall_0": 4e-15, "vdd_current_fall_0": -0.3e-6,
     "vss_charge_fall_0": 66e-15, "vss_current_fall_0": 0.3e-6,
-    "delay_fall_0": 45e-12, "slew_fall_0": 55e-12, "level_fall_0": 0.0,
+    "held_charge_c2p_en_fall_0": 0.0, "held_current_c2p_en_fall_0": 0.0,
+    "held_charge_p2c_fall_0": -0.3e-15, "held_current_p2c_fall_0": 0.0,
+    "delay_fall_0": 45e-12, "slew_fall_0": 55e-12, "start_fall_0": 1.2, "level_fall_0": 0.0,
 }
 
 
@@ -242,6 +267,13 @@ def hand_figures(changes=None, drop=(), powers=(150e-12, 330e-12)):
     return figures, timing
 
 
+def hand_energies(figures):
+    """Rise and fall energy of the one table point, in joules."""
+    output = next(pin for pin in figures["pins"] if pin["name"] == "Y")
+    tables = output["timing"][0]["tables"]
+    return tables["rise"]["energy"][0][0], tables["fall"]["energy"][0][0]
+
+
 def test_edge_energies_and_leakage_by_hand():
     figures, timing = hand_figures()
 
@@ -249,18 +281,19 @@ def test_edge_energies_and_leakage_by_hand():
     assert timing.windows["rise"] == pytest.approx(3.1e-9) and timing.windows["fall"] == pytest.approx(3.1e-9)
     assert "meas tran vss_charge_fall_0 integ i(vVSS)" in timing.deck
     assert "meas tran vdd_charge_rise_0 integ i(vVDD)" in timing.deck
+    assert "meas tran held_charge_c2p_en_fall_0 integ i(vc2p_en)" in timing.deck
+    assert "meas tran start_fall_0 find v(Y) at=1e-10" in timing.deck
     assert "\ncY Y 0 " in timing.deck
 
-    # Rise: VDD 60 - 0.2 uA * 3.1 ns = 59.38 fC, VSS -3 - 0.1 uA * 3.1 ns = -3.31 fC, mean 28.035 fC;
-    # 1.2 V * 28.035 fC = 33.642 fJ, less 40 fF * 1.2 V^2 / 2 = 28.8 fJ, is 4.842 fJ.
-    # Fall: VDD -(4 + 0.3 uA * 3.1 ns) = -4.93 fC, VSS 66 - 0.93 = 65.07 fC, mean 30.07 fC;
-    # 1.2 V * 30.07 fC = 36.084 fJ, less 28.8 fJ, is 7.284 fJ.
-    output = next(pin for pin in figures["pins"] if pin["name"] == "Y")
-    tables = output["timing"][0]["tables"]
-    rise, fall = tables["rise"]["energy"][0][0], tables["fall"]["energy"][0][0]
+    # Rise: VDD 60 - 0.2 uA * 3.1 ns = 59.38 fC; VSS -3 - 0.1 uA * 3.1 ns = -3.31 fC,
+    # and c2p_en 0.8 - 0.31 = 0.49 fC with it, -2.82 fC; mean 28.28 fC;
+    # 1.2 V * 28.28 fC = 33.936 fJ, less 40 fF * 1.2 V * 1.2 V / 2 = 28.8 fJ, is 5.136 fJ.
+    # Fall: VDD -(4 + 0.3 uA * 3.1 ns) = -4.93 fC; VSS 66 - 0.93 = 65.07 fC,
+    # and p2c -0.3 fC with it, 64.77 fC; mean 29.92 fC; 1.2 V * 29.92 fC = 35.904 fJ, less 28.8 fJ, is 7.104 fJ.
+    rise, fall = hand_energies(figures)
     say(f"rise {rise * 1e15:.6g} fJ, fall {fall * 1e15:.6g} fJ")
-    assert rise * 1e15 == pytest.approx(4.842, abs=1e-9)
-    assert fall * 1e15 == pytest.approx(7.284, abs=1e-9)
+    assert rise * 1e15 == pytest.approx(5.136, abs=1e-9)
+    assert fall * 1e15 == pytest.approx(7.104, abs=1e-9)
 
     # Leakage: (150 + 330) / 2 = 240 pW over the two states that get a group
     say(f"cell leakage {figures['cell_leakage'] * 1e12:.6g} pW")
@@ -283,10 +316,10 @@ def test_cell_without_logic_inputs_gets_its_one_state():
 # A negative edge stops the characteriser with a CharacteriseError that names
 # the cell, arc, point, edge and energy, and no table is written.
 @pytest.mark.parametrize("name, value, stop", [
-    # VSS 50 - 0.93 = 49.07 fC, mean with -4.93 fC 22.07 fC, 1.2 V * 22.07 fC = 26.484 fJ, less 28.8 fJ
-    ("vss_charge_fall_0", 50e-15, "output fall: internal energy -2.316 fJ is below zero"),
-    # VDD 50 - 0.62 = 49.38 fC, mean with -3.31 fC 23.035 fC, 1.2 V * 23.035 fC = 27.642 fJ, less 28.8 fJ
-    ("vdd_charge_rise_0", -50e-15, "output rise: internal energy -1.158 fJ is below zero"),
+    # VSS 50 - 0.93 - 0.3 = 48.77 fC, mean with -4.93 fC 21.92 fC, 1.2 V * 21.92 fC = 26.304 fJ, less 28.8 fJ
+    ("vss_charge_fall_0", 50e-15, "output fall: internal energy -2.496 fJ is below zero"),
+    # VDD 50 - 0.62 = 49.38 fC, mean with -2.82 fC 23.28 fC, 1.2 V * 23.28 fC = 27.936 fJ, less 28.8 fJ
+    ("vdd_charge_rise_0", -50e-15, "output rise: internal energy -0.864 fJ is below zero"),
 ])
 def test_negative_edge_energy_stops(name, value, stop):
     with pytest.raises(CharacteriseError, match=r"slice_inv_x4 A->Y, transition 0.06 ns, load 0.04 pF, " + stop) as error:
@@ -294,20 +327,102 @@ def test_negative_edge_energy_stops(name, value, stop):
     say(f"stopped: {error.value}")
 
 
-def test_missing_vss_value_stops_the_figures():
-    with pytest.raises(CharacteriseError, match="load 0.04 pF, output fall: no measure vss_charge_fall_0") as error:
-        hand_figures(drop=["vss_charge_fall_0"])
+@pytest.mark.parametrize("name", ["vss_charge_fall_0", "held_charge_p2c_fall_0", "start_fall_0"])
+def test_missing_value_stops_the_figures(name):
+    with pytest.raises(CharacteriseError, match=f"load 0.04 pF, output fall: no measure {name}") as error:
+        hand_figures(drop=[name])
     say(f"stopped: {error.value}")
 
 
-def kit_energies(transition, loads):
-    """The kit's internal energy of sg13g2_inv_4 at points of its grid, as {(edge, load): pJ}."""
+def test_swing_short_of_vdd_by_hand():
+    # Start and end 0.1 mV inside the rails, under the 0.12 mV limit: swing 1.1998 V
+    figures, _ = hand_figures({"start_rise_0": 1e-4, "level_rise_0": 1.2 - 1e-4,
+                               "start_fall_0": 1.2 - 1e-4, "level_fall_0": 1e-4})
+
+    # Load part 40 fF * 1.2 V * 1.1998 V / 2 = 28.7952 fJ in place of 28.8 fJ, so
+    # rise 33.936 - 28.7952 = 5.1408 fJ and fall 35.904 - 28.7952 = 7.1088 fJ
+    rise, fall = hand_energies(figures)
+    say(f"swing 1.1998 V: rise {rise * 1e15:.6g} fJ, fall {fall * 1e15:.6g} fJ")
+    assert rise * 1e15 == pytest.approx(5.1408, abs=1e-9)
+    assert fall * 1e15 == pytest.approx(7.1088, abs=1e-9)
+
+
+# The output must lie within SETTLED * 1.2 V = 0.12 mV of its rail at both ends of the window
+LIMIT = SETTLED * 1.2
+
+
+@pytest.mark.parametrize("name, value, stop", [
+    ("start_rise_0", LIMIT * 1.01, "output rise: the output starts at 0.0001212 V, off its rail"),
+    ("level_rise_0", 1.2 - LIMIT * 1.01, "output rise: the output ends at 1.2 V, short of its rail"),
+    ("start_fall_0", 1.2 - LIMIT * 1.01, "output fall: the output starts at 1.2 V, off its rail"),
+    ("level_fall_0", LIMIT * 1.01, "output fall: the output ends at 0.0001212 V, short of its rail"),
+])
+def test_output_just_off_its_rail_stops(name, value, stop):
+    with pytest.raises(CharacteriseError, match=stop) as error:
+        hand_figures({name: value})
+    say(f"stopped: {error.value}")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("start_rise_0", LIMIT * 0.99), ("level_rise_0", 1.2 - LIMIT * 0.99),
+    ("start_fall_0", 1.2 - LIMIT * 0.99), ("level_fall_0", LIMIT * 0.99),
+])
+def test_output_just_within_its_rail_passes(name, value):
+    rise, fall = hand_energies(hand_figures({name: value})[0])
+    say(f"{name} {value:.7g} V: rise {rise * 1e15:.6g} fJ, fall {fall * 1e15:.6g} fJ")
+    assert rise > 0 and fall > 0
+
+
+# Made-up output fall of slice_nand2_x2's B arc into 10 fF over a 2 ns window
+HELD = {
+    "start_fall_0": 1.2, "level_fall_0": 0.0, "delay_fall_0": 30e-12, "slew_fall_0": 40e-12,
+    "vdd_charge_fall_0": -2e-15, "vdd_current_fall_0": 0.0,
+    "vss_charge_fall_0": 14e-15, "vss_current_fall_0": 0.0,
+    "held_charge_a_fall_0": -1.5e-15, "held_current_a_fall_0": -0.05e-6,
+    "held_charge_p2c_fall_0": 0.25e-15, "held_current_p2c_fall_0": 0.0,
+}
+
+
+@pytest.mark.parametrize("held, expected", [
+    # A high: VDD side 2 + (1.5 - 0.05 uA * 2 ns) = 3.4 fC, VSS side 14 + 0.25 = 14.25 fC,
+    # mean 8.825 fC; 1.2 V * 8.825 fC = 10.59 fJ, less 10 fF * 1.2 V * 1.2 V / 2 = 7.2 fJ, is 3.39 fJ
+    ({"A": 1, "p2c": 0}, 3.39),
+    # A low and p2c high: VDD side 2 - 0.25 = 1.75 fC, VSS side 14 - 1.4 = 12.6 fC,
+    # mean 7.175 fC; 8.61 fJ less 7.2 fJ is 1.41 fJ
+    ({"A": 0, "p2c": 1}, 1.41),
+])
+def test_held_inputs_count_with_their_rails(held, expected):
+    energy = edge_figures(HELD, "fall", 0, 10e-15, 2e-9, 1.2, 1.0, held, "slice_nand2_x2 B->Y")["energy"]
+    say(f"held {held}: fall {energy * 1e15:.6g} fJ")
+    assert energy * 1e15 == pytest.approx(expected, abs=1e-9)
+
+
+def test_deck_integrates_every_held_input():
+    table = CELLS["slice_nand2_x2"]
+    cell = Cell("slice_nand2_x2", "slice_nand2_x2.spice", "slice_nand2_x2", ["A", "B", "Y", "p2c", "VDD", "VSS"],
+                table["functions"], table["arcs"])
+    arc = next(arc for arc in cell.arcs if arc.related == "B")
+    held = held_levels(cell, arc, arc.sides[0])
+    deck, measures, _ = timing_deck(cell, CORNERS["tt"], read_thresholds(), arc, arc.sides[0], 0.1e-9, [10e-15])
+    say(f"B->Y holds {held}")
+    assert held == {"A": 1, "p2c": 0}
+    assert "\nvA A 0 1.2\n" in deck and "\nvp2c p2c 0 0\n" in deck
+    for pin in ("a", "p2c"):
+        for edge in ("rise", "fall"):
+            assert {f"held_charge_{pin}_{edge}_0", f"held_current_{pin}_{edge}_0"} <= set(measures)
+    assert not any("_b_" in name for name in measures)
+
+
+def kit_energies(cell, related, transition, loads):
+    """The kit's internal energy of a cell's arc into Y at points of its grid, as {(edge, load): pJ}."""
     path = stdcell_liberty()
     library = read_liberty(path)
 
     # Energy is in voltage_unit times capacitive_load_unit, which read_liberty holds at 1 pF
     assert library.attributes["voltage_unit"] == "1V", f"{path}: voltage_unit is not 1V"
-    group = find_cell(library, "sg13g2_inv_4", path).child("pin", "Y").children("internal_power")[0]
+    groups = find_cell(library, cell, path).child("pin", "Y").children("internal_power")
+    group = next((group for group in groups if group.attributes.get("related_pin") == related), None)
+    assert group, f"{path}: {cell} has no internal_power group for {related}"
     energies = {}
     for edge in ("rise", "fall"):
         table = group.children(f"{edge}_power")[0]
@@ -319,35 +434,108 @@ def kit_energies(transition, loads):
     return energies
 
 
+def extracted(path):
+    if not os.path.exists(path):
+        pytest.fail(f"{path} is missing; run make extract first")
+
+
+def own_energies(cases, transition, loads, folder):
+    """Internal energy of each (tag, cell, arc) at one transition over the loads, as {(tag, edge, load): pJ}."""
+    corner, thresholds = CORNERS["tt"], read_thresholds()
+    runs, found = [], {}
+    for tag, cell, arc in cases:
+        deck, measures, windows = timing_deck(cell, corner, thresholds, arc, arc.sides[0], transition * 1e-9,
+                                              [load * 1e-12 for load in loads])
+        runs.append(Run(tag, cell.name, arc.name, f"transition {transition} ns, {tag}", deck, measures, windows))
+    results = run_all(runs, str(folder), min(len(runs), 3), say)
+    for run, (tag, cell, arc) in zip(runs, cases):
+        for position, load in enumerate(loads):
+            for edge in ("rise", "fall"):
+                where = f"{cell.name} {arc.name}, {tag}, transition {transition} ns, load {load} pF, output {edge}"
+                figures = edge_figures(results[tag], edge, position, load * 1e-12, run.windows[edge], corner.vdd,
+                                       thresholds["slew_derate_from_library"], held_levels(cell, arc, arc.sides[0]), where)
+                found[tag, edge, load] = figures["energy"] * 1e12
+    return found
+
+
+INVERTER = {"functions": {"Y": "!A"}, "arcs": [Arc("A", "Y", "negative_unate")]}
+NAND2 = {"functions": {"Y": "!(A & B)"},
+         "arcs": [Arc("A", "Y", "negative_unate", [{"B": 1}]), Arc("B", "Y", "negative_unate", [{"A": 1}])]}
+
+
 # At 0.0966 ns the kit gives rise and fall 5.55 and 4.54 fJ at 1 fF, 6.32 and
 # 5.86 fJ at 93.6 fF, and this run gave 5.29 and 5.48 fJ, 5.85 and 6.39 fJ.
 # With the load's rail alone (VDD on a rise, VSS on a fall, less CV2) the edges
 # came to 14.1 and 14.3 fJ at 1 fF, and with VDD alone on both edges to 14.1
 # and -3.3 fJ. The kit's two edges differ by less than the tolerance and change
 # order elsewhere in its table (at 0.0966 ns and 0.432 pF the fall is larger),
-# so the order is not checked. Swapped rails give a negative edge, which stops
-# the characteriser.
+# so the order is not checked here. test_inner_capacitance_lands_on_the_rise
+# catches a swapped edge.
 @pytest.mark.extracted
 def test_inverter_energy_against_the_kit(tmp_path, monkeypatch):
-    if not os.path.exists(KIT_INVERTER):
-        pytest.fail(f"{KIT_INVERTER} is missing; run make extract first")
-    monkeypatch.setitem(CELLS, "sg13g2_inv_4", {"functions": {"Y": "!A"}, "arcs": [Arc("A", "Y", "negative_unate")]})
+    extracted(KIT_INVERTER)
+    monkeypatch.setitem(CELLS, "sg13g2_inv_4", INVERTER)
     cell = load_cell("sg13g2_inv_4", KIT_INVERTER)
-    corner, thresholds = CORNERS["tt"], read_thresholds()
     transition, loads = 0.0966, (0.001, 0.0936)
 
     # Run both edges over both loads in one ngspice run
-    deck, measures, windows = timing_deck(cell, corner, thresholds, cell.arcs[0], {}, transition * 1e-9,
-                                          [load * 1e-12 for load in loads])
-    run = Run("sg13g2_inv_4.kit", cell.name, "A->Y", f"transition {transition} ns", deck, measures, windows)
-    values = run_all([run], str(tmp_path / "work"), 1, say)[run.name]
-
-    kits = kit_energies(transition, loads)
-    for position, load in enumerate(loads):
+    own = own_energies([("kit", cell, cell.arcs[0])], transition, loads, tmp_path / "work")
+    kits = kit_energies("sg13g2_inv_4", "A", transition, loads)
+    for load in loads:
         for edge in ("rise", "fall"):
-            where = f"sg13g2_inv_4 A->Y, transition {transition} ns, load {load} pF, output {edge}"
-            own = edge_figures(values, edge, position, load * 1e-12, windows[edge], corner.vdd,
-                               thresholds["slew_derate_from_library"], where)["energy"] * 1e12
-            kit = kits[edge, load]
-            say(f"{where}: characteriser {own * 1e3:.3f} fJ, kit {kit * 1e3:.3f} fJ ({own / kit - 1:+.1%})")
-            assert own == pytest.approx(kit, rel=0.35)
+            mine, kit = own["kit", edge, load], kits[edge, load]
+            say(f"sg13g2_inv_4 A->Y, {transition} ns, {load} pF, output {edge}:"
+                f" characteriser {mine * 1e3:.3f} fJ, kit {kit * 1e3:.3f} fJ ({mine / kit - 1:+.1%})")
+            assert mine == pytest.approx(kit, rel=0.35)
+
+
+# A 10 fF capacitor from Y to VSS inside the cell draws C V = 12 fC from VDD
+# on a rise and returns the same 12 fC into VSS, so the mean of the two sides
+# grows by 12 fC and the rise by 1.2 V * 12 fC = C V^2 = 14.4 fJ. On a fall
+# its charge circles from Y through the pull-down and back into its own VSS
+# plate, so neither side moves and the fall stays. At 0.0966 ns and 1 fF the
+# rise grew by 14.36 fJ and the fall by 0.03 fJ. A swapped rail puts the
+# 14.4 fJ on the fall.
+@pytest.mark.extracted
+def test_inner_capacitance_lands_on_the_rise(tmp_path, monkeypatch):
+    extracted(KIT_INVERTER)
+    monkeypatch.setitem(CELLS, "sg13g2_inv_4", INVERTER)
+    bare = load_cell("sg13g2_inv_4", KIT_INVERTER)
+    inner = load_cell("sg13g2_inv_4", case("char_inv_4_inner_cap.spice"))
+    assert inner.subckt == "sg13g2_inv_4_inner_cap"
+    transition, load = 0.0966, 0.001
+
+    own = own_energies([("bare", bare, bare.arcs[0]), ("inner", inner, inner.arcs[0])], transition, (load,),
+                       tmp_path / "work")
+    rise = (own["inner", "rise", load] - own["bare", "rise", load]) * 1e3
+    fall = (own["inner", "fall", load] - own["bare", "fall", load]) * 1e3
+    say(f"10 fF from Y to VSS inside sg13g2_inv_4: rise {own['bare', 'rise', load] * 1e3:.3f} to"
+        f" {own['inner', 'rise', load] * 1e3:.3f} fJ ({rise:+.3f}), fall {own['bare', 'fall', load] * 1e3:.3f} to"
+        f" {own['inner', 'fall', load] * 1e3:.3f} fJ ({fall:+.3f})")
+    assert rise == pytest.approx(14.4, rel=0.05), f"the rise grew by {rise:.3f} fJ, not C V^2 = 14.4 fJ"
+    assert abs(fall) < 1.0, f"the fall moved by {fall:.3f} fJ; a swapped rail moves it by 14.4 fJ"
+
+
+# At 0.0186 ns the kit gives rise and fall of the A arc 2.94 and 4.42 fJ at
+# 1 fF, 3.94 and 5.33 fJ at 46.8 fF, and this run gave 2.82 and 4.76 fJ, 3.65
+# and 5.53 fJ. The kit's B arc is 3.84 and 7.81 fJ, 4.17 and 8.42 fJ, and this
+# run gave 3.60 and 7.58 fJ, 3.88 and 8.09 fJ. Without the held input's
+# charge the B arc came to 5.39 and 5.68 fJ, 5.68 and 6.18 fJ, and its rise
+# missed the kit's by 40 and 36%.
+@pytest.mark.extracted
+def test_nand2_energy_against_the_kit(tmp_path, monkeypatch):
+    extracted(KIT_NAND2)
+    monkeypatch.setitem(CELLS, "sg13g2_nand2_2", NAND2)
+    cell = load_cell("sg13g2_nand2_2", KIT_NAND2)
+    transition, loads = 0.0186, (0.001, 0.0468)
+
+    # Run each arc over both loads in one ngspice run
+    own = own_energies([(arc.related, cell, arc) for arc in cell.arcs], transition, loads, tmp_path / "work")
+    for arc in cell.arcs:
+        kits = kit_energies("sg13g2_nand2_2", arc.related, transition, loads)
+        for load in loads:
+            for edge in ("rise", "fall"):
+                mine, kit = own[arc.related, edge, load], kits[edge, load]
+                say(f"sg13g2_nand2_2 {arc.name}{side_text(arc.sides[0])}, {transition} ns, {load} pF,"
+                    f" output {edge}: characteriser {mine * 1e3:.3f} fJ, kit {kit * 1e3:.3f} fJ ({mine / kit - 1:+.1%})")
+                assert mine == pytest.approx(kit, rel=0.35)

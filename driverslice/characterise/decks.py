@@ -41,6 +41,11 @@ def circuit(cell, corner, title, sources):
     return lines
 
 
+def held_levels(cell, arc, side):
+    """{input: level} of every input that stays put while the arc's related pin switches."""
+    return {pin: side.get(pin, 0) for pin in cell.inputs if pin != arc.related}
+
+
 def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
     """Both edges of one arc at one input transition, over every load.
 
@@ -55,7 +60,8 @@ def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
     outputs["fall"] = OTHER[outputs["rise"]]
 
     # Ramp the related pin up and down
-    sources = {pin: f"{side.get(pin, 0) * vdd:g}" for pin in cell.inputs}
+    held = held_levels(cell, arc, side)
+    sources = {pin: f"{level * vdd:g}" for pin, level in held.items()}
     sources[arc.related] = pwl(0, [(first[0], ramps["rise"]), (second[0], ramps["fall"])], vdd)
     lines = circuit(cell, corner, f"{cell.name} {arc.name} at transition {transition * 1e9:g} ns", sources)
     # Return the loads to ground rather than VSS, so that a falling output's charge passes through vVSS
@@ -73,22 +79,35 @@ def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
             upper = thresholds[f"slew_upper_threshold_pct_{out}"] / 100 * vdd
             trigger = thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
             start, finish = (lower, upper) if out == "rise" else (upper, lower)
-            kinds = ("delay", "slew", "level", "vdd_charge", "vdd_current", "vss_charge", "vss_current")
+            kinds = ("delay", "slew", "start", "level")
             names = [f"{kind}_{out}_{index}" for kind in kinds]
             lines += [
                 f"meas tran {names[0]} trig v({arc.related}) val={trigger:.6g} {edge}=1"
                 f" targ v({arc.pin}) val={middle:.6g} {out}=1",
                 f"meas tran {names[1]} trig v({arc.pin}) val={start:.6g} {out}=1 targ v({arc.pin}) val={finish:.6g} {out}=1",
-                f"meas tran {names[2]} find v({arc.pin}) at={end:.9g}",
+                f"meas tran {names[2]} find v({arc.pin}) at={begin:.9g}",
+                f"meas tran {names[3]} find v({arc.pin}) at={end:.9g}",
             ]
-            for rail, charge, current in (("VDD", names[3], names[4]), ("VSS", names[5], names[6])):
-                lines += [f"meas tran {charge} integ i(v{rail}) from={begin:.9g} to={end:.9g}",
-                          f"meas tran {current} find i(v{rail}) at={end:.9g}"]
+
+            # Integrate each rail and each held input over the window
+            for source, charge, current in charge_measures(held, out, index):
+                lines += [f"meas tran {charge} integ i(v{source}) from={begin:.9g} to={end:.9g}",
+                          f"meas tran {current} find i(v{source}) at={end:.9g}"]
+                names += [charge, current]
             measures.update(dict.fromkeys(names, f"load {load * 1e12:g} pF, output {out}"))
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     windows = {outputs[edge]: end - begin for edge, (begin, end) in zip(EDGES, (first, second))}
     return "\n".join(lines) + "\n", measures, windows
+
+
+def charge_measures(held, out, index):
+    """(source, charge measure, current measure) of the rails and the held inputs at one edge and load."""
+    found = [(rail, f"{rail.lower()}_charge_{out}_{index}", f"{rail.lower()}_current_{out}_{index}")
+             for rail in ("VDD", "VSS")]
+    found += [(pin, f"held_charge_{pin.lower()}_{out}_{index}", f"held_current_{pin.lower()}_{out}_{index}")
+              for pin in held]
+    return found
 
 
 def pins_deck(cell, corner, thresholds, transition, load):

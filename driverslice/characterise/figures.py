@@ -1,7 +1,11 @@
 # Liberty figures from measured values
 from driverslice.characterise import CharacteriseError
 
-SETTLED = 0.02
+# Hold the output within 0.01% of VDD of its rails at both ends of a window.
+# The standing current is read at the window's end, so a load still moving
+# there is taken for leakage over the whole window. An ss run of
+# sg13g2_nand2_2 into 0.36 pF that ended 0.08% of VDD short read 28% low.
+SETTLED = 1e-4
 
 
 def worst(records):
@@ -13,16 +17,22 @@ def worst(records):
     return chosen
 
 
-def edge_figures(values, out, index, load, window, vdd, derate, where):
-    """Delay, slew and internal energy of one output edge at one load, in seconds and joules."""
+def edge_figures(values, out, index, load, window, vdd, derate, held, where):
+    """Delay, slew and internal energy of one output edge at one load, in seconds and joules.
+
+    held is {input: level} of the inputs that stay put while the related pin switches.
+    """
     def measured(kind):
         name = f"{kind}_{out}_{index}"
         if name not in values:
             raise CharacteriseError(f"{where}: no measure {name}")
         return values[name]
 
-    level = measured("level")
+    # Check that the output leaves one rail and settles at the other
+    start, level = measured("start"), measured("level")
     final = vdd if out == "rise" else 0.0
+    if abs(start - (vdd - final)) > SETTLED * vdd:
+        raise CharacteriseError(f"{where}: the output starts at {start:.4g} V, off its rail; the window before is too short")
     if abs(level - final) > SETTLED * vdd:
         raise CharacteriseError(f"{where}: the output ends at {level:.4g} V, short of its rail; the window is too short")
 
@@ -31,17 +41,28 @@ def edge_figures(values, out, index, load, window, vdd, derate, where):
     drawn = -(measured("vdd_charge") - measured("vdd_current") * window)
     returned = measured("vss_charge") - measured("vss_current") * window
 
-    # Take the mean of the two rails, less half the load's CV2. By charge
-    # conservation this is V times the charge through the rail that carries the
-    # load's (VDD on a rise, VSS on a fall), less CV2, less half V times the
-    # charge that the input sources move. The inputs' charge also passes through
-    # the rails, and that rail alone would count it as internal energy.
-    energy = vdd * (drawn + returned) / 2 - load * vdd**2 / 2
+    # Count a held input's source with the rail at its level. Its charge
+    # crosses the gate capacitance while the output switches, and no power
+    # tool pays for it elsewhere, because the held net never toggles.
+    for pin, high in held.items():
+        moved = measured(f"held_charge_{pin.lower()}") - measured(f"held_current_{pin.lower()}") * window
+        if high:
+            drawn -= moved
+        else:
+            returned += moved
+
+    # Take the mean of the two sides, less the load's part. The load's charge
+    # C times its swing passes through VDD on a rise and VSS on a fall, so the
+    # mean holds half of it on either edge. The swing is measured, because a
+    # window that ends early holds only part of it.
+    swing = abs(level - start)
+    energy = vdd * (drawn + returned) / 2 - load * vdd * swing / 2
 
     # Refuse a negative edge, which points to a broken measure
     if energy < 0:
-        raise CharacteriseError(f"{where}: internal energy {energy * 1e15:.4g} fJ is below zero (VDD drew"
-                                f" {drawn * 1e15:.4g} fC, VSS took {returned * 1e15:.4g} fC, load {load * 1e15:.4g} fF)")
+        raise CharacteriseError(f"{where}: internal energy {energy * 1e15:.4g} fJ is below zero (VDD side drew"
+                                f" {drawn * 1e15:.4g} fC, VSS side took {returned * 1e15:.4g} fC, load {load * 1e15:.4g} fF"
+                                f" over {swing:.4g} V)")
     return {"delay": measured("delay"), "slew": measured("slew") / derate, "energy": energy}
 
 

@@ -1,5 +1,5 @@
 # Runs of a corner and the figures they give
-from driverslice.characterise.decks import leakage_deck, leakage_states, pins_deck, timing_deck
+from driverslice.characterise.decks import held_levels, leakage_deck, leakage_states, pins_deck, timing_deck
 from driverslice.characterise.figures import capacitance, edge_figures, leakage, max_capacitance, pin_charge, worst
 from driverslice.characterise.runs import Run
 
@@ -77,11 +77,11 @@ def cell_figures(cell, corner, thresholds, transitions, loads, runs, results):
             for position, load in enumerate(loads):
                 for edge in ("rise", "fall"):
                     records = []
-                    for side_index in range(len(arc.sides)):
+                    for side_index, side in enumerate(arc.sides):
                         run = by_name[timing_name(cell, arc, side_index, index)]
                         where = f"{cell.name} {arc.name}, {run.point}, load {load:g} pF, output {edge}"
-                        records.append(edge_figures(results[run.name], edge, position, load * 1e-12,
-                                                    run.windows[edge], vdd, derate, where))
+                        records.append(edge_figures(results[run.name], edge, position, load * 1e-12, run.windows[edge],
+                                                    vdd, derate, held_levels(cell, arc, side), where))
                     chosen = worst(records)
                     for kind in ("delay", "slew", "energy"):
                         tables[edge][kind][index][position] = chosen[kind]
