@@ -87,7 +87,9 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 
 `make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 58 runs for the four slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
 
-The power figures follow the kit's `sg13g2_stdcell` Liberty, so that a power report treats a slice and a kit cell alike. `cell_leakage_power` is the mean over the input states, and a cell without logic inputs gets its one operating point and no `leakage_power` group. The internal energy of an output edge is the supply voltage times the mean of the charge drawn from VDD and the charge that flows into VSS over the edge, each beyond its standing current, less half C V squared of the load. The load's charge C V passes through VDD on a rise and through VSS on a fall, so the mean holds C V / 2 of it on either edge. The mean also halves the charge that a switching input moves through its gate capacitance into either rail, and the charge that flows back into VDD through the gate to drain capacitance. Neither edge goes negative from these, and the two edges add up to the cycle's supply energy less C V squared. A negative edge stops the run, because it points to a broken measure. `tests/test_characterise.py` characterises the kit's `sg13g2_inv_4` at 0.0966 ns and 1 and 93.6 fF and holds each edge within 35% of the kit's table. It reads `build/extracted`, so `make test` runs `make extract` first.
+The power figures follow the kit's `sg13g2_stdcell` Liberty, so that a power report treats a slice and a kit cell alike. `cell_leakage_power` is the mean over the input states, and a cell without logic inputs gets its one operating point and no `leakage_power` group. The internal energy of an output edge is the supply voltage times the mean of the charge drawn from VDD and the charge that flows into VSS over the edge's window, each beyond its standing current, less half C V of the load times the output's swing. An input that is held during the arc counts with the rail at its level, so `A` on the `B` arc of `slice_nand2_x2` counts with VDD and a feedthrough held at 0 V counts with VSS. Its source moves charge through the gate capacitance while the output switches, and no power tool pays for that charge elsewhere, because the held net never toggles. The load's charge passes through VDD on a rise and through VSS on a fall, so the mean holds half of it on either edge, and the two edges add up to the cycle's supply energy less C V squared. The swing is measured at both ends of the window, and the output must lie within 0.01% of VDD of its rails there, because the standing current is read at the window's end. A stack node that charges by subthreshold current never settles, and it leaves the rise of the `B` arc of `slice_nand2_x2` at ss about 0.1 fJ (2.5%) below a run with a 30 ns window. A negative edge stops the run, because it points to a broken measure.
+
+`tests/test_characterise.py` characterises the kit's `sg13g2_inv_4` at 0.0966 ns and 1 and 93.6 fF, and both arcs of `sg13g2_nand2_2` at 0.0186 ns and 1 and 46.8 fF, and holds each edge within 35% of the kit's table. It also adds 10 fF from `Y` to VSS inside `sg13g2_inv_4`, which must raise the rise edge by C V squared (14.4 fJ, within 5%) and move the fall edge by less than 1 fJ, so that a swapped edge fails. These tests read `build/extracted`, so `make test` runs `make extract` first.
 
 The Verilog models carry `specify` delays taken from the typical Liberty. Each is the table entry at the input transition nearest 0.1 ns and the load nearest the `c2p` pin of `sg13g2_IOPadInOut4mA` in the kit's typical `sg13g2_io` Liberty (27.6 fF), because that pin is what a slice drives. The entry is never interpolated.
 
