@@ -87,6 +87,22 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - medium
      - The skew of a NAND2 slice is its ``B`` to ``Y`` delay with ``A`` high, the larger of the two edges, and the datasheet labels it so. The runs for mismatch and delay change hold ``B`` high. ``B`` also carries the pad's ``c2p_en`` input, so its driver is an ``sg13g2_inv_8``, which gives it the edge range of ``A``.
      - ``timing_nand2_x2`` and its datasheet. ``tests/test_timing_bench.py`` holds the ``B`` to ``Y`` skew against a hand calculation and checks that the deck keeps ``B`` high while ``A`` switches.
+   * - The first energy rule (rise: supply energy less C V squared; fall: supply energy) gives negative fall energies, because charge flows back into VDD as the input rises. For ``sg13g2_inv_4`` at 1 fF it gave 13.7 and -5.6 fJ against the kit's 5.18 and 4.50 fJ, while the sum still agreed, so ``signoff``'s check of the arcs, which takes the sum, did not see it.
+     - medium
+     - The plan's second rule took, on each edge, the charge through the rail that carries the load's charge, less C V squared. Characterised on the extracted ``sg13g2_inv_4`` at 0.0966 ns and 1 fF, it gave 14.09 and 14.27 fJ against the kit's 5.55 and 4.54 fJ, because it also counts the charge that the switching input moves through the cell's gate capacitance, which a power tool already charges to the net that drives the pin. The rule is now the mean of the charge drawn from VDD and the charge into VSS, less half C V times the measured swing of the load, which returns to the bench's ground. A held input's source counts with the rail it is held at. A negative edge stops the characteriser. This rule gives 5.29 and 5.48 fJ at that point.
+     - ``tests/test_characterise.py``: a hand calculation of both edges and of the mean leakage, negative edges that must stop, and the extracted ``sg13g2_inv_4`` and ``sg13g2_nand2_2`` (both arcs) against the kit's Liberty within 35% on each edge.
+   * - The comparison with the kit cannot catch a swapped edge, because the kit's two edges of ``sg13g2_inv_4`` lie within 22% of each other, and ``signoff`` re-simulates only the sum of the two.
+     - medium
+     - A hand calculation of the edges: 10 fF added from ``Y`` to VSS inside ``sg13g2_inv_4`` must raise the rise edge by C V squared (14.4 fJ at 1.2 V) and leave the fall edge.
+     - ``tests/test_characterise.py``, in which the rise grows by 14.36 fJ and the fall by 0.03 fJ. With the edges swapped on purpose the test failed.
+   * - On an arc with a held side input, the rule took the held input's Miller charge as an input's, although that net never toggles. On the B arc of ``sg13g2_nand2_2`` at 18.6 ps and 1 fF it gave 5.48 and 4.77 fJ against the kit's 3.84 and 7.81 fJ.
+     - low
+     - The charge through a held input's source counts with the rail that it is held at. The extracted ``sg13g2_nand2_2`` now gives 3.60 and 7.58 fJ there.
+     - The ``sg13g2_nand2_2`` arcs of the kit comparison in ``tests/test_characterise.py``, and the held-input hand calculation.
+   * - The end of the energy window was not defined well enough. At ss, on the B arc of ``sg13g2_nand2_2`` with 0.36 pF, a window ending 5.4 ns after the edge gave 3.47 fJ against 4.84 fJ settled, and at 0.6 pF -24 fJ.
+     - low
+     - The load term takes the measured swing of the output, and the output must lie within 0.01% of VDD of its rails at both ends of the window, or the characteriser stops. Over the tables of every corner the largest offset is 2.5e-5 of VDD. The rise of the NAND2's B arc at 160 fF and ss still reads about 2.5% low, because a stack node charges by subthreshold current and never settles. The README says so.
+     - ``tests/test_characterise.py``, with the output just off and just within its rail at each end of both edges, and a swing short of VDD.
    * - A fixed ``sg13g2_inv_2`` driver does not fit every input. On the input of ``sg13g2_inv_8`` (about 22 fF), the counterpart of ``slice_inv_x8``, the 650 ps source edge gives 152.6 ps at tt and 167.1 ps at ss, so a correct bench fails the band. On the light inputs the sweep does not reach the top of the range (the NAND2's ``A`` 29 to 76 ps at tt, the enable path's input 26 to 71 ps).
      - high
      - Each input has a driver sized for its load, the same for the slice and its kit counterpart: ``sg13g2_inv_2`` on ``A`` of ``slice_inv_x4``, ``sg13g2_inv_1`` on ``A`` of ``slice_nand2_x2`` and on the enable path, ``sg13g2_inv_8`` on ``B``. ``slice_inv_x8`` will need a stronger driver than ``sg13g2_inv_2``.
