@@ -125,24 +125,24 @@ library (driverslice_ss) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.00523665, 0.00551, 0.00580381, 0.00598589, 0.00607392, 0.00615238, 0.00619148", \
-            "0.00483804, 0.0050667, 0.00539806, 0.00568101, 0.005858, 0.00600255, 0.00609284", \
-            "0.00466631, 0.00480836, 0.00506771, 0.00535833, 0.00558423, 0.0058028, 0.00597193", \
-            "0.0046878, 0.00474416, 0.00486713, 0.00505655, 0.00526229, 0.00551718, 0.00573438", \
-            "0.00503657, 0.00499181, 0.00497551, 0.00500379, 0.00507428, 0.00524324, 0.00545281", \
-            "0.00635899, 0.0061474, 0.00586773, 0.00564169, 0.00550764, 0.00535689, 0.00532398", \
-            "0.00993086, 0.00944748, 0.00873731, 0.00804196, 0.00749325, 0.00689509, 0.00636224" \
+            "0.0052082, 0.00548162, 0.00577533, 0.00595742, 0.0060455, 0.00612396, 0.00616304", \
+            "0.00480957, 0.00503821, 0.00536959, 0.0056525, 0.00582955, 0.00597407, 0.00606443", \
+            "0.00463779, 0.00477985, 0.00503921, 0.00532983, 0.00555575, 0.00577433, 0.00594349", \
+            "0.00465931, 0.00471569, 0.00483862, 0.00502805, 0.0052338, 0.00548871, 0.00570593", \
+            "0.00500807, 0.00496331, 0.00494702, 0.00497529, 0.00504577, 0.00521476, 0.00542435", \
+            "0.00633051, 0.00611891, 0.00583925, 0.00561321, 0.00547916, 0.0053284, 0.00529552", \
+            "0.00990236, 0.00941899, 0.00870883, 0.00801347, 0.00746478, 0.00686662, 0.00633379" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.00444756, 0.00470928, 0.00496867, 0.00512269, 0.00521247, 0.00529935, 0.00539539", \
-            "0.00400333, 0.00426284, 0.00460911, 0.00486692, 0.00503089, 0.00517999, 0.00530471", \
-            "0.00377224, 0.00395386, 0.00426224, 0.00457412, 0.00479332, 0.00501757, 0.00518484", \
-            "0.00376017, 0.00383965, 0.00400931, 0.00425822, 0.00448613, 0.00476636, 0.00500519", \
-            "0.00412781, 0.00408945, 0.00408143, 0.00416151, 0.00428529, 0.0044952, 0.00477749", \
-            "0.00551865, 0.0053152, 0.00504128, 0.00480955, 0.00468288, 0.00461039, 0.00464904", \
-            "0.00922716, 0.00878567, 0.00810052, 0.00740412, 0.0068419, 0.00619999, 0.00569717" \
+            "0.00447601, 0.00473774, 0.00499713, 0.00515115, 0.00524093, 0.00532783, 0.00542389", \
+            "0.00403182, 0.00429132, 0.00463759, 0.00489541, 0.00505938, 0.00520849, 0.00533322", \
+            "0.00380073, 0.00398235, 0.00429074, 0.00460261, 0.00482181, 0.00504607, 0.00521337", \
+            "0.00378866, 0.00386814, 0.0040378, 0.00428672, 0.00451464, 0.00479487, 0.00503372", \
+            "0.0041563, 0.00411794, 0.00410992, 0.00419001, 0.0043138, 0.00452373, 0.00480603", \
+            "0.00554714, 0.0053437, 0.00506978, 0.00483805, 0.00471139, 0.00463892, 0.00467759", \
+            "0.00925566, 0.00881417, 0.00812902, 0.00743263, 0.00687041, 0.00622852, 0.00572572" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (driverslice_ss) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.00382204, 0.00398675, 0.00411205, 0.00417917, 0.00419776, 0.00420347, 0.00420345", \
-            "0.00355706, 0.00375853, 0.00396976, 0.00409387, 0.0041555, 0.00419297, 0.0042126", \
-            "0.00336538, 0.00353677, 0.00377527, 0.00395496, 0.00407123, 0.00414036, 0.00416849", \
-            "0.00327239, 0.00336755, 0.00355279, 0.00375216, 0.00389723, 0.00401821, 0.00411054", \
-            "0.00334862, 0.00336656, 0.00342811, 0.00355608, 0.00369589, 0.00385872, 0.00398304", \
-            "0.00383433, 0.00373676, 0.00364842, 0.00359789, 0.00359757, 0.0036707, 0.00381105", \
-            "0.00529385, 0.00502212, 0.00467056, 0.00437415, 0.00417482, 0.00394789, 0.00382171" \
+            "0.00359486, 0.00375956, 0.00388475, 0.00395168, 0.00397023, 0.00397614, 0.00397622", \
+            "0.00332991, 0.00353124, 0.00374233, 0.00386646, 0.00392809, 0.00396554, 0.00398525", \
+            "0.00313846, 0.00330971, 0.00354805, 0.00372772, 0.0038438, 0.00391309, 0.00394123", \
+            "0.00304529, 0.00314064, 0.00332577, 0.00352496, 0.00366999, 0.00379103, 0.00388325", \
+            "0.00312123, 0.00313917, 0.00320131, 0.00332914, 0.00346872, 0.0036315, 0.00375584", \
+            "0.00360709, 0.00350956, 0.00342102, 0.0033709, 0.0033707, 0.00344367, 0.0035838", \
+            "0.00506655, 0.00479483, 0.00444337, 0.00414688, 0.00394748, 0.00372097, 0.00359475" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.00340188, 0.00349343, 0.00356588, 0.00360555, 0.00362975, 0.00365915, 0.00369592", \
-            "0.0032036, 0.00333737, 0.00346461, 0.00354471, 0.00358715, 0.00363051, 0.00367681", \
-            "0.00304329, 0.00317828, 0.00334053, 0.00345514, 0.00352318, 0.00358867, 0.00364612", \
-            "0.00295193, 0.00304525, 0.00319336, 0.0033305, 0.00342756, 0.00351908, 0.00360852", \
-            "0.00302878, 0.0030449, 0.00310929, 0.00321881, 0.00331357, 0.0034224, 0.00352363", \
-            "0.00354551, 0.00344551, 0.0033482, 0.00330345, 0.00330892, 0.00335625, 0.00341877", \
-            "0.00509177, 0.00482027, 0.00445466, 0.00413492, 0.0039244, 0.00368249, 0.00357323" \
+            "0.0036308, 0.00372259, 0.00379518, 0.00383493, 0.00385911, 0.00388855, 0.00392544", \
+            "0.00343192, 0.00356597, 0.00369336, 0.00377361, 0.00381611, 0.00385958, 0.00390596", \
+            "0.00327122, 0.00340643, 0.00356893, 0.00368362, 0.00375175, 0.00381735, 0.00387503", \
+            "0.00317939, 0.00327333, 0.0034215, 0.0035587, 0.00365582, 0.00374756, 0.00383712", \
+            "0.00325631, 0.00327269, 0.00333687, 0.00344681, 0.00354168, 0.00365059, 0.00375198", \
+            "0.00377293, 0.00367314, 0.00357587, 0.00353074, 0.00353667, 0.00358417, 0.0036468", \
+            "0.00531911, 0.00504785, 0.0046823, 0.00436261, 0.00415206, 0.00390961, 0.0038012" \
           );
         }
       }
@@ -340,24 +340,24 @@ library (driverslice_ss) {
         related_pin : "B";
         rise_power (energy_7x7) {
           values ( \
-            "0.00560322, 0.00563716, 0.00566126, 0.00566397, 0.00564726, 0.0056075, 0.00553672", \
-            "0.00541123, 0.00547788, 0.00554385, 0.00557768, 0.0055762, 0.00555601, 0.00548569", \
-            "0.00525321, 0.00532829, 0.00542205, 0.00548476, 0.00551121, 0.00550013, 0.00544936", \
-            "0.00515378, 0.00520221, 0.00528803, 0.00536892, 0.00541317, 0.0054323, 0.00540459", \
-            "0.00519788, 0.00520103, 0.00522127, 0.00526622, 0.00530613, 0.00534561, 0.00532777", \
-            "0.00561056, 0.00553786, 0.00545039, 0.00536503, 0.00531672, 0.00528908, 0.00524494", \
-            "0.00692155, 0.00672676, 0.00643724, 0.00615688, 0.00593427, 0.00563722, 0.00540257" \
+            "0.00421243, 0.00424634, 0.00427039, 0.00427259, 0.00425642, 0.00421715, 0.00414863", \
+            "0.00402038, 0.00408693, 0.00415303, 0.00418672, 0.00418549, 0.00416614, 0.00409774", \
+            "0.00386284, 0.00393765, 0.00403167, 0.00409424, 0.00412061, 0.00411027, 0.0040615", \
+            "0.00376318, 0.0038119, 0.00389797, 0.00397878, 0.00402334, 0.00404273, 0.00401693", \
+            "0.00380624, 0.00380939, 0.00383058, 0.00387674, 0.00391695, 0.00395665, 0.00394059", \
+            "0.00422001, 0.00414677, 0.00405892, 0.00397504, 0.00392766, 0.0039016, 0.00385913", \
+            "0.00553276, 0.00533735, 0.0050476, 0.00476728, 0.00454508, 0.00425016, 0.0040182" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.00425174, 0.00429451, 0.00433021, 0.00435442, 0.0043709, 0.00439234, 0.00442642", \
-            "0.00413679, 0.00420932, 0.00427762, 0.00432222, 0.00434883, 0.00438093, 0.00441918", \
-            "0.00402982, 0.00411244, 0.00420694, 0.00427579, 0.00431864, 0.00436196, 0.00440573", \
-            "0.00393939, 0.00400869, 0.00411209, 0.00420152, 0.00426481, 0.00433016, 0.00438892", \
-            "0.00390668, 0.00394911, 0.00402324, 0.00411907, 0.00419359, 0.0042821, 0.00436713", \
-            "0.00404947, 0.00403396, 0.00404159, 0.00408707, 0.004132, 0.00422018, 0.00432295", \
-            "0.00487395, 0.00473049, 0.00455708, 0.00443134, 0.00437168, 0.00433311, 0.00436205" \
+            "0.00573332, 0.00577622, 0.00581186, 0.00583625, 0.00585269, 0.00587426, 0.00590816", \
+            "0.00561776, 0.00569076, 0.00575899, 0.00580341, 0.00583008, 0.0058624, 0.00590072", \
+            "0.00551165, 0.00559452, 0.00568893, 0.00575764, 0.00580051, 0.00584388, 0.0058877", \
+            "0.00542091, 0.00549075, 0.00559389, 0.00568312, 0.00574625, 0.00581177, 0.00587048", \
+            "0.00538879, 0.00543208, 0.00550534, 0.00560162, 0.00567582, 0.00576411, 0.00584904", \
+            "0.00553086, 0.00551559, 0.00552403, 0.00557004, 0.00561489, 0.00570329, 0.00580585", \
+            "0.00635549, 0.00621227, 0.00603836, 0.00591304, 0.00585408, 0.0058152, 0.00584516" \
           );
         }
       }

@@ -125,24 +125,24 @@ library (driverslice_tt) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.00610383, 0.00644882, 0.00689366, 0.00722201, 0.00740897, 0.00755768, 0.00763608", \
-            "0.00574579, 0.00595203, 0.00632001, 0.00670914, 0.00699462, 0.00727226, 0.00745399", \
-            "0.00576284, 0.00584355, 0.00602562, 0.00630902, 0.00658855, 0.00692907, 0.00718821", \
-            "0.00619211, 0.00614312, 0.0061383, 0.00619011, 0.0063156, 0.0065736, 0.00686307", \
-            "0.00746755, 0.00724857, 0.00697, 0.00677029, 0.00664812, 0.0065573, 0.006642", \
-            "0.0113589, 0.0108347, 0.0100722, 0.00933011, 0.00874851, 0.00813325, 0.00753602", \
-            "0.0209369, 0.019996, 0.0184662, 0.0168102, 0.0153888, 0.0136306, 0.0119285" \
+            "0.00606876, 0.00641371, 0.00685861, 0.00718694, 0.00737389, 0.00752262, 0.00760092", \
+            "0.00571061, 0.00591688, 0.00628481, 0.006674, 0.00695947, 0.00723709, 0.00741885", \
+            "0.00572768, 0.00580836, 0.00599041, 0.00627383, 0.00655336, 0.00689388, 0.00715303", \
+            "0.00615692, 0.00610795, 0.00610314, 0.00615493, 0.00628039, 0.00653842, 0.00682789", \
+            "0.00743236, 0.00721339, 0.00693483, 0.00673511, 0.00661294, 0.00652209, 0.0066068", \
+            "0.0113237, 0.0107995, 0.0100371, 0.00929493, 0.00871333, 0.00809807, 0.00750084", \
+            "0.0209017, 0.0199608, 0.018431, 0.016775, 0.0153536, 0.0135954, 0.0118933" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.00513669, 0.00550354, 0.00592174, 0.00620035, 0.00636226, 0.00651183, 0.00664781", \
-            "0.00465854, 0.00492923, 0.00536521, 0.00576262, 0.00602699, 0.00629145, 0.00650336", \
-            "0.00457425, 0.00470953, 0.00499195, 0.00535037, 0.00565986, 0.00600168, 0.00628832", \
-            "0.00493456, 0.00491734, 0.00496828, 0.00513297, 0.00534298, 0.00565624, 0.00598674", \
-            "0.00616033, 0.00595999, 0.00570332, 0.00554735, 0.00552207, 0.00560112, 0.0057755", \
-            "0.0100115, 0.00949311, 0.00871926, 0.00797737, 0.00742961, 0.00686553, 0.00650529", \
-            "0.0195814, 0.0186316, 0.0170757, 0.0153743, 0.0139074, 0.0121736, 0.0104775" \
+            "0.00517183, 0.00553868, 0.00595687, 0.00623548, 0.00639739, 0.00654695, 0.00668294", \
+            "0.00469371, 0.0049644, 0.00540037, 0.00579778, 0.00606215, 0.0063266, 0.00653851", \
+            "0.00460941, 0.00474469, 0.00502712, 0.00538554, 0.00569502, 0.00603685, 0.00632348", \
+            "0.00496974, 0.00495251, 0.00500345, 0.00516813, 0.00537816, 0.00569141, 0.00602191", \
+            "0.0061955, 0.00599516, 0.00573849, 0.00558252, 0.00555724, 0.0056363, 0.00581068", \
+            "0.0100466, 0.00952828, 0.00875443, 0.00801254, 0.00746478, 0.0069007, 0.00654047", \
+            "0.0196166, 0.0186668, 0.0171109, 0.0154095, 0.0139425, 0.0122088, 0.0105127" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (driverslice_tt) {
         related_pin : "A";
         rise_power (energy_7x7) {
           values ( \
-            "0.00451905, 0.0047838, 0.00502094, 0.0051529, 0.00520415, 0.00523885, 0.00521939", \
-            "0.00417536, 0.00441617, 0.00473426, 0.00496084, 0.00508509, 0.00517049, 0.00519045", \
-            "0.00403123, 0.00417748, 0.00444415, 0.00471251, 0.00489074, 0.00505073, 0.0051336", \
-            "0.00410892, 0.00414425, 0.00425506, 0.00445248, 0.00463777, 0.00484325, 0.00498501", \
-            "0.0045562, 0.0044712, 0.00440877, 0.00440328, 0.00448081, 0.00462785, 0.00477592", \
-            "0.00610954, 0.00582435, 0.00546285, 0.00517404, 0.00495461, 0.00476153, 0.00473368", \
-            "0.0101839, 0.00957273, 0.00871258, 0.00789116, 0.00723956, 0.00652891, 0.00575887" \
+            "0.0042321, 0.00449684, 0.00473403, 0.00486587, 0.00491673, 0.00495157, 0.00493195", \
+            "0.00388884, 0.00412938, 0.00444705, 0.00467356, 0.00479772, 0.00488331, 0.00490316", \
+            "0.00374457, 0.00389099, 0.00415751, 0.00442559, 0.00460372, 0.00476354, 0.00484646", \
+            "0.00382152, 0.00385701, 0.00396848, 0.0041657, 0.00435081, 0.0045562, 0.00469783", \
+            "0.00426906, 0.00418398, 0.00412159, 0.00411667, 0.00419406, 0.00434094, 0.00448893", \
+            "0.00582241, 0.00553718, 0.00517574, 0.00488663, 0.00466775, 0.00447493, 0.00444682", \
+            "0.00989692, 0.00928562, 0.00842532, 0.00760393, 0.00695243, 0.00624157, 0.00547222" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.00403031, 0.00418601, 0.00431833, 0.00439278, 0.00443368, 0.00447654, 0.00452424", \
-            "0.00375511, 0.00393643, 0.0041398, 0.00427557, 0.00435304, 0.00442804, 0.00448724", \
-            "0.0036056, 0.00374697, 0.00395556, 0.00413114, 0.00424698, 0.00434817, 0.0044409", \
-            "0.00365003, 0.00369748, 0.00381632, 0.00397505, 0.00410168, 0.00424203, 0.00436885", \
-            "0.00406525, 0.00398544, 0.0039409, 0.00395614, 0.00402627, 0.00414224, 0.00426477", \
-            "0.00560205, 0.00530069, 0.00493092, 0.00464291, 0.00448559, 0.00432388, 0.00431076", \
-            "0.00968204, 0.00904838, 0.00813066, 0.00726387, 0.00660821, 0.00591078, 0.0052819" \
+            "0.00431878, 0.00447481, 0.00460739, 0.0046818, 0.00472273, 0.00476564, 0.00481341", \
+            "0.00404311, 0.00422463, 0.00442825, 0.00456409, 0.00464163, 0.00471669, 0.00477592", \
+            "0.003893, 0.00403492, 0.0042437, 0.00441926, 0.00453512, 0.0046364, 0.00472919", \
+            "0.00393749, 0.00398524, 0.00410406, 0.00426304, 0.00438954, 0.00453002, 0.00465698", \
+            "0.00435251, 0.00427295, 0.00422859, 0.00424318, 0.00431404, 0.00442999, 0.00455256", \
+            "0.00588926, 0.0055881, 0.00521844, 0.00493053, 0.00477299, 0.00461118, 0.00459836", \
+            "0.00996904, 0.00933569, 0.00841807, 0.00755139, 0.00689567, 0.00619824, 0.00556856" \
           );
         }
       }
@@ -340,24 +340,24 @@ library (driverslice_tt) {
         related_pin : "B";
         rise_power (energy_7x7) {
           values ( \
-            "0.00676289, 0.00683488, 0.00689694, 0.00692236, 0.00691601, 0.00687828, 0.00679372", \
-            "0.00649395, 0.00659129, 0.00670917, 0.0067854, 0.00681177, 0.00680081, 0.00673577", \
-            "0.00634935, 0.00642161, 0.00654047, 0.00664354, 0.00670086, 0.00672269, 0.00668236", \
-            "0.00638862, 0.00639594, 0.0064399, 0.00651315, 0.00657093, 0.00661336, 0.00659824", \
-            "0.00677267, 0.00670314, 0.00661964, 0.00656094, 0.00654802, 0.00654026, 0.0065162", \
-            "0.0082008, 0.00798273, 0.00766338, 0.00736153, 0.00710428, 0.00684429, 0.00663478", \
-            "0.0119869, 0.0115588, 0.0108579, 0.0100925, 0.0094431, 0.00865645, 0.00782769" \
+            "0.00494582, 0.00501829, 0.0050798, 0.00510457, 0.00509837, 0.00506119, 0.00497689", \
+            "0.00467751, 0.00477513, 0.00489251, 0.00496827, 0.00499443, 0.00498364, 0.00491954", \
+            "0.00453331, 0.00460561, 0.00472443, 0.00482697, 0.00488405, 0.00490557, 0.00486611", \
+            "0.00457081, 0.00457862, 0.00462376, 0.00469726, 0.00475488, 0.00479704, 0.00478207", \
+            "0.00495531, 0.00488478, 0.00480174, 0.00474406, 0.0047324, 0.00472491, 0.00470093", \
+            "0.00638429, 0.00616572, 0.0058458, 0.00554373, 0.00528788, 0.00502924, 0.00482099", \
+            "0.010173, 0.00974385, 0.00904253, 0.00827684, 0.00762726, 0.00684121, 0.00601412" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.00525181, 0.00533, 0.00539784, 0.00544148, 0.00546853, 0.00550078, 0.00553807", \
-            "0.00507283, 0.00518157, 0.00529838, 0.00537602, 0.00542584, 0.00547614, 0.00552538", \
-            "0.00494204, 0.00504218, 0.00518017, 0.00529123, 0.00536346, 0.00543504, 0.00550752", \
-            "0.00487707, 0.00494327, 0.00505622, 0.00518246, 0.00528336, 0.00537363, 0.00546325", \
-            "0.00495976, 0.00496777, 0.0050188, 0.00509977, 0.00518952, 0.00531261, 0.00542049", \
-            "0.00571494, 0.00557559, 0.00542718, 0.00534752, 0.00534611, 0.0053579, 0.00542631", \
-            "0.00880222, 0.00829966, 0.00761763, 0.00703079, 0.00662766, 0.00626867, 0.00600861" \
+            "0.00718777, 0.00726585, 0.00733376, 0.00737749, 0.00740425, 0.00743647, 0.00747366", \
+            "0.00700977, 0.00711858, 0.00723549, 0.00731312, 0.00736282, 0.00741308, 0.00746232", \
+            "0.00687849, 0.00697897, 0.0071167, 0.00722739, 0.00729954, 0.00737107, 0.00744362", \
+            "0.00681397, 0.006881, 0.00699318, 0.00711911, 0.00721963, 0.00730943, 0.00739882", \
+            "0.00689579, 0.00690473, 0.00695681, 0.00703678, 0.00712728, 0.00724988, 0.00735741", \
+            "0.0076515, 0.00751215, 0.00736359, 0.00728462, 0.00728436, 0.00729556, 0.00736411", \
+            "0.0107379, 0.0102363, 0.00955352, 0.00896625, 0.00856335, 0.00820547, 0.00794534" \
           );
         }
       }
