@@ -151,33 +151,21 @@ def fake_ngspice(folder, monkeypatch, sed):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
-def test_garbled_measure_stops(tmp_path, monkeypatch):
-    # Garble one printed number of a real ngspice run
-    fake_ngspice(tmp_path / "bin", monkeypatch, r"s/^(power_1 += +[-0-9.]+)e/\1#e/")
-
-    stop = r"slice_inv_x4 leakage, operating points, state A=1: measure power_1 reads"
-    with pytest.raises(CharacteriseError, match=stop) as error:
-        run_small(tmp_path)
-    say(f"stopped: {error.value}")
-    assert not (tmp_path / "lib" / "driverslice_tt.lib").exists()
-
-
-def test_garbled_held_charge_stops(tmp_path, monkeypatch):
-    # Garble the charge of the held feedthrough p2c at the output fall into 30 fF
-    fake_ngspice(tmp_path / "bin", monkeypatch, r"s/^(held_charge_p2c_fall_1 *= +[-0-9.]+)e/\1#e/")
-
-    stop = r"slice_inv_x4 A->Y, transition 0.0?[12] ns, load 0.03 pF, output fall: measure held_charge_p2c_fall_1 reads"
-    with pytest.raises(CharacteriseError, match=stop) as error:
-        run_small(tmp_path)
-    say(f"stopped: {error.value}")
-    assert not (tmp_path / "lib" / "driverslice_tt.lib").exists()
+# A garbled printed number, a garbled charge of the held feedthrough p2c and a
+# dropped VSS charge, each edited into the output of a real ngspice run
+BROKEN_RUNS = [
+    (r"s/^(power_1 += +[-0-9.]+)e/\1#e/",
+     r"slice_inv_x4 leakage, operating points, state A=1: measure power_1 reads"),
+    (r"s/^(held_charge_p2c_fall_1 *= +[-0-9.]+)e/\1#e/",
+     r"slice_inv_x4 A->Y, transition 0.0?[12] ns, load 0.03 pF, output fall: measure held_charge_p2c_fall_1 reads"),
+    ("/^vss_charge_fall_1 /d",
+     r"slice_inv_x4 A->Y, transition 0.0?[12] ns, load 0.03 pF, output fall: measure vss_charge_fall_1 is missing"),
+]
 
 
-def test_missing_vss_measure_stops(tmp_path, monkeypatch):
-    # Drop the VSS charge of the output fall into 30 fF from a real ngspice run
-    fake_ngspice(tmp_path / "bin", monkeypatch, "/^vss_charge_fall_1 /d")
-
-    stop = r"slice_inv_x4 A->Y, transition 0.0?[12] ns, load 0.03 pF, output fall: measure vss_charge_fall_1 is missing"
+@pytest.mark.parametrize("sed, stop", BROKEN_RUNS)
+def test_broken_measure_stops(tmp_path, monkeypatch, sed, stop):
+    fake_ngspice(tmp_path / "bin", monkeypatch, sed)
     with pytest.raises(CharacteriseError, match=stop) as error:
         run_small(tmp_path)
     say(f"stopped: {error.value}")
