@@ -51,6 +51,7 @@ SLICES = {
         "function": "Y = !(A & B)",
         "role": "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin",
         "drivers": "an `sg13g2_inv_1` on `A` and an `sg13g2_inv_8` on `B`",
+        "labels": {"skew_ps": "Skew, the `B` to `Y` delay, larger edge (ps)"},
         "skew": "In a NAND2 column the enable is `B` itself, so the skew row holds the `B` to `Y` delay, the "
                 "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it has a "
                 "stronger driver than `A`. The time at which `B` reaches the pad's `c2p_en` is printed beside "
@@ -191,9 +192,10 @@ def capacitance_table(cell, kit, libraries, kit_libraries):
     return lines
 
 
-def bench_tables(cell, kit, bench, printed):
+def bench_tables(cell, kit, bench, printed, labels=None):
     """For each corner, every bench figure at each source edge and the worst over them, slice beside kit."""
     figures = BENCH_FIGURES + (NAND_FIGURES if f"e1_slice_{NAND_FIGURES[0][0]}" in printed[CORNERS[0]] else ())
+    figures = [(key, (labels or {}).get(key, label)) for key, label in figures]
     lines = []
     for corner in CORNERS:
         header = [f"edge {index} {side}" for index in range(1, EDGES + 1) for side in ("slice", "kit")]
@@ -281,7 +283,7 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height,
     lines += capacitance_table(cell, kit, libraries, kit_libraries)
     lines += ["", "The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and the kit cell's from "
               "the kit's `sg13g2_stdcell` Liberty at the same corner."]
-    lines += bench_tables(cell, kit, facts["bench"], printed)
+    lines += bench_tables(cell, kit, facts["bench"], printed, facts.get("labels"))
 
     # Rows of the specification
     lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]

@@ -34,28 +34,54 @@ The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input trans
 | p2c capacitance (fF) | 1.27 | 1.27 |
 | A to Y rise delay (ps) | 70 | 90 |
 | A to Y fall delay (ps) | 63 | 82 |
-| Leakage, largest state (pW) | 324 | 1902 |
+| Leakage, mean over the input states (pW) | 241 | 1243 |
 
 ## Against sg13g2_inv_4
 
-The bench `timing_inv_x4` drives `slice_inv_x4` and `sg13g2_inv_4` from one `sg13g2_buf_2` and loads each with the pad's own `sg13g2_GateDecode`. Delays run from the cell's input to the pad pin. The skew is taken against an `sg13g2_buf_4` enable path, the same for both cells, because `slice_oen` is not built yet. The delay change per mV comes from runs at VDD and 10 mV above.
+The bench `timing_inv_x4` drives each input of `slice_inv_x4` and of `sg13g2_inv_4` from a driver of its own (an `sg13g2_inv_2`, the same for both cells), all from one source whose edge is swept over three values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`. The input transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run from the cell's input to the pad pin. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit cell's worst.
 
-| Figure | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_inv_x4 ss | sg13g2_inv_4 ss |
+The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both cells, because `slice_oen` is not built yet. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay.
+
+| Pin | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_inv_x4 ss | sg13g2_inv_4 ss |
 |---|---|---|---|---|
-| Rise delay (ps) | 50.4 | 50.4 | 80.1 | 80.2 |
-| Fall delay (ps) | 51.3 | 54.1 | 80.7 | 85.3 |
-| Rise and fall mismatch (%) | 1.74 | 7 | 0.799 | 6.15 |
-| Delay change, larger edge (ps/mV) | 0.0926 | 0.0971 | 0.174 | 0.183 |
-| Skew to the enable path (ps) | 66.7 | 63.9 | 106 | 102 |
+| A (fF) | 13.1 | 11.2 | 12.6 | 10.6 |
+
+The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and the kit cell's from the kit's `sg13g2_stdcell` Liberty at the same corner.
+
+At tt:
+
+| Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
+|---|---|---|---|---|---|---|---|---|
+| Input transition, rise (ps) | 44.7 | 43 | 77.9 | 75.3 | 108 | 105 |  |  |
+| Input transition, fall (ps) | 36.3 | 35.3 | 65.3 | 63.8 | 91.8 | 90.1 |  |  |
+| Rise delay from the input (ps) | 40.3 | 40.1 | 50.5 | 50.3 | 59 | 58.9 |  |  |
+| Fall delay from the input (ps) | 40 | 41.5 | 50.6 | 52.3 | 59.1 | 61 |  |  |
+| Rise and fall mismatch (%) | 0.715 | 3.38 | 0.229 | 3.9 | 0.136 | 3.65 | 0.715 | 3.9 |
+| Delay change, larger edge (ps/mV) | 0.05 | 0.0514 | 0.0692 | 0.0709 | 0.0893 | 0.0909 | 0.0893 | 0.0909 |
+| Mean delay from the source (ps) | 98.3 | 96.6 | 138 | 135 | 167 | 163 | 167 | 163 |
+| Skew to the enable path (ps) | 48 | 50.4 | 42.4 | 46.3 | 38.9 | 42.2 | 48 | 50.4 |
+
+At ss:
+
+| Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
+|---|---|---|---|---|---|---|---|---|
+| Input transition, rise (ps) | 50.1 | 47.7 | 87 | 84.1 | 122 | 118 |  |  |
+| Input transition, fall (ps) | 41.6 | 40.2 | 75.6 | 73.7 | 107 | 105 |  |  |
+| Rise delay from the input (ps) | 57.8 | 57.3 | 70 | 69.8 | 81.7 | 81.5 |  |  |
+| Fall delay from the input (ps) | 57.8 | 59.9 | 69.8 | 72.4 | 81.4 | 84.2 |  |  |
+| Rise and fall mismatch (%) | 0.00683 | 4.33 | 0.249 | 3.68 | 0.338 | 3.3 | 0.338 | 4.33 |
+| Delay change, larger edge (ps/mV) | 0.102 | 0.102 | 0.102 | 0.106 | 0.124 | 0.128 | 0.124 | 0.128 |
+| Mean delay from the source (ps) | 133 | 131 | 187 | 183 | 230 | 225 | 230 | 225 |
+| Skew to the enable path (ps) | 79.8 | 83.1 | 74.3 | 79.2 | 68.5 | 74.9 | 79.8 | 83.1 |
 
 | Row | Limit | tt | ss | Status |
 |---|---|---|---|---|
-| `inv_x4_mismatch` | at most 8 | 1.743 | 0.7994 | met |
-| `inv_x4_mismatch_kit` | at most 1 | 0.249 | 0.13 | met |
-| `inv_x4_dvdd_kit` | at most 1 | 0.9538 | 0.9508 | met |
-| `inv_x4_skew_kit` | at most 1 | 1.044 | 1.045 | missed (stretch) |
-| `inv_x4_delay_kit` | at most 1 | 0.9726 | 0.972 | met (stretch) |
+| `inv_x4_mismatch` | at most 8 | 0.7154 | 0.3375 | met |
+| `inv_x4_mismatch_kit` | at most 1 | 0.1836 | 0.07799 | met |
+| `inv_x4_dvdd_kit` | at most 1 | 0.9827 | 0.9728 | met |
+| `inv_x4_skew_kit` | at most 1 | 0.9522 | 0.9614 | met (stretch) |
+| `inv_x4_delay_kit` | at most 1 | 1.024 | 1.022 | missed (stretch) |
 
-Misses: `inv_x4_skew_kit` (data-to-enable skew magnitude of slice_inv_x4 over that of its kit counterpart paired with sg13g2_buf_4 as the enable path).
+Misses: `inv_x4_delay_kit` (mean delay of slice_inv_x4 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 0519dd3. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit d4c5d1d, with uncommitted changes. This page was written by `driverslice.views.datasheet`.
