@@ -114,12 +114,12 @@ The skew of an inverter slice is taken from the source against an `sg13g2_buf_4`
 
 | Figure, worst of three edges | slice_inv_x4 tt | sg13g2_inv_4 tt | slice_nand2_x2 tt | sg13g2_nand2_2 tt |
 |---|---|---|---|---|
-| Rise and fall mismatch (%) | 0.72 | 3.90 | 1.53 | 37.1 |
-| Delay change, larger edge (ps/mV) | 0.089 | 0.091 | 0.127 | 0.151 |
-| Mean delay from the source (ps) | 167 | 163 | 170 | 165 |
-| Skew (ps), for the NAND2 its `B` to `Y` delay | 30.1 | 30.9 | 105 | 103 |
+| Rise and fall mismatch (%) | 0.72 | 3.90 | 0.38 | 36.5 |
+| Delay change, larger edge (ps/mV) | 0.089 | 0.091 | 0.135 | 0.158 |
+| Mean delay from the source (ps) | 167 | 163 | 208 | 200 |
+| Skew (ps), for the NAND2 its `B` to `Y` delay | 48.0 | 50.4 | 104 | 104 |
 
-These figures come from the `signoff run signoff/driverslice.toml` of commit 30dd136. Every binding row of both slices is met at tt and ss. The stretch rows `inv_x4_delay_kit` (1.024 at tt), `nand2_x2_delay_kit` (1.028) and `nand2_x2_skew_kit` (1.012) are missed, which the datasheets print. The slices take the kit cells' structure with other widths. `slice_inv_x4` has 0.80 um nmos fingers where `sg13g2_inv_4` has 0.74 um, and `slice_nand2_x2` has 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` from the last sign-off run, with every bench figure at each edge beside the kit cell's, the input capacitances, the specification rows with their status and pictures of the layout.
+These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit d4c5d1d, the run of the datasheets. Every binding row of both slices is met at tt and ss. The stretch rows `inv_x4_delay_kit` (1.025 at tt), `nand2_x2_delay_kit` (1.040) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. `slice_inv_x4` has 0.80 um nmos fingers where `sg13g2_inv_4` has 0.74 um, and `slice_nand2_x2` has 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` from the last sign-off run, with every bench figure at each edge beside the kit cell's, the input capacitances, the specification rows with their status and pictures of the layout.
 
 `tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV.
 
