@@ -65,16 +65,16 @@ def mismatch_pct(rise, fall):
     return abs(rise - fall) / mean * 100
 
 
-def larger(first, second):
-    """The larger of two figures by magnitude, as a magnitude."""
-    return max(abs(first), abs(second))
-
-
 def worst(values):
-    """The largest magnitude over the sweep."""
+    """The largest magnitude of the values, as a magnitude."""
     if not values:
         raise BenchError("no value to take the worst of")
     return max(abs(value) for value in values)
+
+
+def larger(first, second):
+    """The larger of two figures by magnitude, as a magnitude."""
+    return worst([first, second])
 
 
 def slope_ps_per_mv(low, high, step_mv=STEP_MV):
@@ -91,7 +91,7 @@ def ratio(own, kit):
 
 def skew(data_rise, data_fall, enable_rise, enable_fall):
     """Largest magnitude of a data arrival less an enable arrival, over the four pairs of edges."""
-    return max(abs(data - enable) for data in (data_rise, data_fall) for enable in (enable_rise, enable_fall))
+    return worst([data - enable for data in (data_rise, data_fall) for enable in (enable_rise, enable_fall)])
 
 
 def check_transitions(values, where):
