@@ -1,6 +1,6 @@
 # driverslice build
 PYTHON ?= python3
-CELLS := slice_inv_x4 slice_nand2_x2 slice_tap slice_rail
+CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4 slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
 KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4

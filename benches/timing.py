@@ -28,18 +28,30 @@ IO_SPICE = ("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 # feedthrough of an inverter slice is held high and its p2c held low, as the
 # pad would drive it.
 WIRING = {
+    "slice_inv_x2": "{a} {y} vdd vss vdd vss",
     "slice_inv_x4": "{a} {y} vdd vss vdd vss",
+    "slice_inv_x8": "{a} {y} vdd vss vdd vss",
     "slice_nand2_x2": "{a} {b} {y} vss vdd vss",
+    "slice_nand2_x4": "{a} {b} {y} vss vdd vss",
+    "sg13g2_inv_2": "{y} {a} vdd vss",
     "sg13g2_inv_4": "{y} {a} vdd vss",
+    "sg13g2_inv_8": "{y} {a} vdd vss",
     "sg13g2_nand2_2": "{y} {a} {b} vdd vss",
 }
+
+# Copies of the kit counterpart in parallel, on the same nets, where the kit
+# has no cell of the slice's drive: it has no NAND2 stronger than sg13g2_nand2_2.
+KIT_COPIES = {"slice_nand2_x4": 2}
 
 # Driver of each input of a slice and of its kit counterpart, one for each
 # cell, sized for the input's load so that the source edges give every input
 # the same range. B of a NAND2 also carries the pad's c2p_en input (about 34 fF).
 DRIVERS = {
+    "slice_inv_x2": {"a": "sg13g2_inv_1"},
     "slice_inv_x4": {"a": "sg13g2_inv_2"},
+    "slice_inv_x8": {"a": "sg13g2_inv_4"},
     "slice_nand2_x2": {"a": "sg13g2_inv_1", "b": "sg13g2_inv_8"},
+    "slice_nand2_x4": {"a": "sg13g2_inv_2", "b": "sg13g2_inv_8"},
 }
 ENABLE_PATH = "sg13g2_buf_4"
 ENABLE_DRIVER = "sg13g2_inv_1"
@@ -166,10 +178,13 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
     """The bench deck at one supply and one source edge; netlists holds the slice's and the kit cells'."""
     enable_input = has_enable_input(slice_cell)
     drivers = DRIVERS[slice_cell]
+    copies = KIT_COPIES.get(slice_cell, 1)
     ramp = f"{edge_ps:g}p"
     stop = ENABLE_START + PHASE if enable_input else PHASE
-    lines = [f"* timing bench: {slice_cell} and {kit_cell} at {supply:.4f} V, source edge {edge_ps:g} ps",
-             f".include {os.path.abspath(header)}"]
+    lines = [f"* timing bench: {slice_cell} and {kit_cell} at {supply:.4f} V, source edge {edge_ps:g} ps"]
+    if copies > 1:
+        lines.append(f"* The kit has no cell of {slice_cell}'s drive, so its counterpart is {copies} {kit_cell} in parallel")
+    lines.append(f".include {os.path.abspath(header)}")
     lines += [f".include {os.path.abspath(path)}" for path in netlists]
     lines += [f".include {os.path.join(kit_root, *IO_SPICE)}",
               f"Vdd vdd 0 {supply:.4f}",
@@ -180,11 +195,12 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
         lines.append(f"Venable source_b 0 pulse(0 {supply:.4f} {ENABLE_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)")
 
     # Each cell behind its own driver, loaded by a pad decoder
-    for tag, cell in zip(TAGS, (slice_cell, kit_cell)):
+    for tag, cell, count in zip(TAGS, (slice_cell, kit_cell), (1, copies)):
         a, b, y = f"a_{tag}", f"b_{tag}", f"c2p_{tag}"
-        lines += ["", f"* {cell}",
-                  f"Xdrive_{tag} {a} source vdd vss {drivers['a']}",
-                  f"X{tag} {WIRING[cell].format(a=a, b=b, y=y)} {cell}"]
+        lines += ["", f"* {cell}" if count == 1 else f"* {count} {cell} in parallel",
+                  f"Xdrive_{tag} {a} source vdd vss {drivers['a']}"]
+        ports = WIRING[cell].format(a=a, b=b, y=y)
+        lines += [f"X{tag}{'' if copy == 0 else copy} {ports} {cell}" for copy in range(count)]
         if enable_input:
             lines += [f"Xdrive_b_{tag} {b} source_b vdd vss {drivers['b']}",
                       f"Xdecode_{tag} vdd vss iovdd {y} {b} ngate_{tag} pgate_{tag} sg13g2_GateDecode"]
@@ -342,6 +358,11 @@ def main(argv=None):
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    copies = KIT_COPIES.get(args.slice_cell, 1)
+    if copies > 1:
+        print(f"timing: the kit counterpart of {args.slice_cell} is {copies} {args.kit_cell} in parallel,"
+              " because the kit has no cell of that drive", file=sys.stderr)
+    result["kit_copies"] = copies
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

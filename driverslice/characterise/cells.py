@@ -22,18 +22,23 @@ class Arc:
 
 # A side state holds the other logic inputs where the related pin switches
 # the output. Inputs that no side state names, feedthroughs among them, stay at 0.
+INVERTER = {
+    "functions": {"Y": "!A"},
+    "arcs": [Arc("A", "Y", "negative_unate")],
+}
+NAND2 = {
+    "functions": {"Y": "!(A & B)"},
+    "arcs": [
+        Arc("A", "Y", "negative_unate", [{"B": 1}]),
+        Arc("B", "Y", "negative_unate", [{"A": 1}]),
+    ],
+}
 CELLS = {
-    "slice_inv_x4": {
-        "functions": {"Y": "!A"},
-        "arcs": [Arc("A", "Y", "negative_unate")],
-    },
-    "slice_nand2_x2": {
-        "functions": {"Y": "!(A & B)"},
-        "arcs": [
-            Arc("A", "Y", "negative_unate", [{"B": 1}]),
-            Arc("B", "Y", "negative_unate", [{"A": 1}]),
-        ],
-    },
+    "slice_inv_x2": INVERTER,
+    "slice_inv_x4": INVERTER,
+    "slice_inv_x8": INVERTER,
+    "slice_nand2_x2": NAND2,
+    "slice_nand2_x4": NAND2,
     "slice_tap": {"functions": {}, "arcs": []},
     "slice_rail": {"functions": {}, "arcs": []},
 }

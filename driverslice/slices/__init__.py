@@ -4,26 +4,32 @@ from driverslice.geometry import Drawing, new_layout
 from driverslice.slices import inverter, nand, supply
 from driverslice.slices.common import SliceError
 
+
+def _inverter(name):
+    return lambda drawing, template: inverter.draw_inverter(drawing, template, inverter.INVERTERS[name])
+
+
+def _nand2(name):
+    return lambda drawing, template: nand.draw_nand2(drawing, template, nand.NANDS[name])
+
+
 SLICES = {
-    "slice_inv_x4": lambda drawing, template: inverter.draw_inverter(drawing, template, inverter.INVERTERS["slice_inv_x4"]),
-    "slice_nand2_x2": lambda drawing, template: nand.draw_nand2(drawing, template, nand.NANDS["slice_nand2_x2"]),
+    **{name: _inverter(name) for name in inverter.INVERTERS},
+    **{name: _nand2(name) for name in nand.NANDS},
     "slice_tap": supply.draw_tap,
     "slice_rail": supply.draw_rail,
 }
 
 # Pin column of every signal port, as the LEF and the pad see it
 PORT_COLUMNS = {
-    "slice_inv_x4": {"A": "c2p", "Y": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
-    "slice_nand2_x2": {"A": "c2p", "B": "c2p_en", "Y": "c2p", "p2c": "p2c"},
+    **{name: {"A": "c2p", "Y": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"} for name in inverter.INVERTERS},
+    **{name: {"A": "c2p", "B": "c2p_en", "Y": "c2p", "p2c": "p2c"} for name in nand.NANDS},
     "slice_tap": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
     "slice_rail": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
 }
 
 # Ports that reach only one edge; every other port runs from edge to edge
-PORT_EDGES = {
-    "slice_inv_x4": {"A": "upper", "Y": "lower"},
-    "slice_nand2_x2": {"A": "upper", "Y": "lower"},
-}
+PORT_EDGES = {name: {"A": "upper", "Y": "lower"} for name in (*inverter.INVERTERS, *nand.NANDS)}
 
 
 def build_slice(name, template, cell_name=None, layout=None):

@@ -15,8 +15,12 @@ class InverterSize:
     length: float = 0.13
 
 
+# Fingers of the same widths at every drive, so that the drives keep one
+# ratio of pmos to nmos and one rise to fall balance.
 INVERTERS = {
+    "slice_inv_x2": InverterSize(2, 0.80, 1.12),
     "slice_inv_x4": InverterSize(4, 0.80, 1.12),
+    "slice_inv_x8": InverterSize(8, 0.80, 1.12),
 }
 
 FEEDTHROUGHS = ("c2p_en", "p2c")

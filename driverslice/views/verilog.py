@@ -12,8 +12,11 @@ DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
 # Function of each logic slice, as gate primitives on its port names
 FUNCTIONS = {
+    "slice_inv_x2": ["not (Y, A);"],
     "slice_inv_x4": ["not (Y, A);"],
+    "slice_inv_x8": ["not (Y, A);"],
     "slice_nand2_x2": ["nand (Y, A, B);"],
+    "slice_nand2_x4": ["nand (Y, A, B);"],
     "slice_tap": [],
     "slice_rail": [],
 }
