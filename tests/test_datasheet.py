@@ -70,6 +70,17 @@ def test_input_capacitance_beside_the_kit_cell():
     assert lines[-1] == "| A (fF) | 10.5 | 8.6 | 10.5 | 8.6 |"
 
 
+def test_input_capacitance_of_kit_cells_in_parallel_adds_up():
+    lines = datasheet.capacitance_table("slice_inv_x4", "sg13g2_inv_4", libraries(), libraries(), copies=2)
+    assert "| 2 sg13g2_inv_4 tt |" in lines[0]
+    assert lines[-1] == "| A (fF) | 10.5 | 17.2 | 10.5 | 17.2 |"
+
+
+def test_counterpart_names_the_kit_cells_in_parallel():
+    assert datasheet.counterpart(datasheet.SLICES["slice_nand2_x4"]) == "2 `sg13g2_nand2_2` in parallel"
+    assert datasheet.counterpart(datasheet.SLICES["slice_nand2_x2"]) == "`sg13g2_nand2_2`"
+
+
 def test_kit_cell_without_input_capacitance_stops():
     with pytest.raises(datasheet.DatasheetError, match="no input pin with a capacitance"):
         datasheet.capacitance_table("slice_inv_x4", "sg13g2_nand2_2", libraries(), libraries())

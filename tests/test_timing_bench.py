@@ -183,6 +183,22 @@ def test_nand2_deck_holds_b_high_while_a_switches():
     assert "Xdecode_slice vdd vss iovdd c2p_slice b_slice" in text
 
 
+def test_nand2_x4_deck_puts_two_kit_cells_on_the_same_nets():
+    text = timing.deck("slice_nand2_x4", "sg13g2_nand2_2", "header.spice", ["netlist.spice"], "/kit", 1.2, 3.3,
+                       timing.SOURCE_EDGES_PS[0])
+    assert "counterpart is 2 sg13g2_nand2_2 in parallel" in text
+    kit = [line for line in text.splitlines() if line.endswith(" sg13g2_nand2_2") and line.startswith("Xkit")]
+    assert kit == ["Xkit c2p_kit a_kit b_kit vdd vss sg13g2_nand2_2", "Xkit1 c2p_kit a_kit b_kit vdd vss sg13g2_nand2_2"]
+    assert len([line for line in text.splitlines() if line.startswith("X") and line.endswith(" slice_nand2_x4")]) == 1
+
+
+def test_single_kit_cell_elsewhere():
+    text = timing.deck("slice_inv_x8", "sg13g2_inv_8", "header.spice", ["netlist.spice"], "/kit", 1.2, 3.3,
+                       timing.SOURCE_EDGES_PS[0])
+    assert "in parallel" not in text
+    assert [line for line in text.splitlines() if line.startswith("Xkit")] == ["Xkit c2p_kit a_kit vdd vss sg13g2_inv_8"]
+
+
 def test_missing_kit_netlist_stops(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(timing.BenchError, match="sg13g2_inv_2.spice"):

@@ -15,10 +15,12 @@ class InverterSize:
     length: float = 0.13
 
 
-# Fingers of the same widths at every drive, so that the drives keep one
-# ratio of pmos to nmos and one rise to fall balance.
+# The nmos fingers are 0.80 um at every drive. The pmos fingers are sized on
+# the timing bench's sweep of input edges at tt and ss, so that rise and fall
+# balance there: the output wire to the c2p column is the same at every drive,
+# so the weakest drive needs relatively wider pmos fingers.
 INVERTERS = {
-    "slice_inv_x2": InverterSize(2, 0.80, 1.12),
+    "slice_inv_x2": InverterSize(2, 0.80, 1.20),
     "slice_inv_x4": InverterSize(4, 0.80, 1.12),
     "slice_inv_x8": InverterSize(8, 0.80, 1.12),
 }

@@ -31,34 +31,49 @@ KIT_LIBERTY = {
 }
 
 # What the datasheet says of each slice, and the kit cell of its bench
+INVERTER_SKEW = ("The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own "
+                 "`sg13g2_inv_1`, the same for both cells, because `slice_oen` is not built yet. It is the largest "
+                 "difference between a data arrival and an enable arrival over the four pairs of edges. Because "
+                 "the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay.")
+NAND_SKEW = ("In a NAND2 column the enable is `B` itself, so the skew row holds the `B` to `Y` delay, the "
+             "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it has a "
+             "stronger driver than `A`. The time at which `B` reaches the pad's `c2p_en` is printed beside "
+             "the kit cell's, so that a cell whose `B` is quick to switch the output but slow to arrive shows "
+             "there. The runs for mismatch and delay change hold `B` high.")
+NAND_LABELS = {"skew_ps": "Skew, the `B` to `Y` delay, larger edge (ps)"}
+INVERTER_ROLE = "drives the pad's `c2p` pin with the inverse of `A`"
+NAND_ROLE = "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin"
+
+
+def inverter(drive, kit, driver, devices=(14, 23)):
+    return {"kit": kit, "bench": f"timing_inv_x{drive}", "rows": f"inv_x{drive}_", "function": "Y = !A",
+            "role": INVERTER_ROLE, "drivers": f"an `{driver}`", "skew": INVERTER_SKEW, "devices": devices}
+
+
+def nand2(drive, a_driver, b_driver, copies=1, devices=(14, 23)):
+    return {"kit": "sg13g2_nand2_2", "copies": copies, "bench": f"timing_nand2_x{drive}", "rows": f"nand2_x{drive}_",
+            "function": "Y = !(A & B)", "role": NAND_ROLE,
+            "drivers": f"an `{a_driver}` on `A` and an `{b_driver}` on `B`", "labels": NAND_LABELS,
+            "skew": NAND_SKEW, "devices": devices}
+
+
+# copies: kit cells in parallel on the same nets, where the kit has no cell of the slice's drive.
+# devices: the x range in um of the picture of the devices.
 SLICES = {
-    "slice_inv_x4": {
-        "kit": "sg13g2_inv_4",
-        "bench": "timing_inv_x4",
-        "rows": "inv_x4_",
-        "function": "Y = !A",
-        "role": "drives the pad's `c2p` pin with the inverse of `A`",
-        "drivers": "an `sg13g2_inv_2`",
-        "skew": "The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own "
-                "`sg13g2_inv_1`, the same for both cells, because `slice_oen` is not built yet. It is the largest "
-                "difference between a data arrival and an enable arrival over the four pairs of edges. Because "
-                "the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay.",
-    },
-    "slice_nand2_x2": {
-        "kit": "sg13g2_nand2_2",
-        "bench": "timing_nand2_x2",
-        "rows": "nand2_x2_",
-        "function": "Y = !(A & B)",
-        "role": "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin",
-        "drivers": "an `sg13g2_inv_1` on `A` and an `sg13g2_inv_8` on `B`",
-        "labels": {"skew_ps": "Skew, the `B` to `Y` delay, larger edge (ps)"},
-        "skew": "In a NAND2 column the enable is `B` itself, so the skew row holds the `B` to `Y` delay, the "
-                "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it has a "
-                "stronger driver than `A`. The time at which `B` reaches the pad's `c2p_en` is printed beside "
-                "the kit cell's, so that a cell whose `B` is quick to switch the output but slow to arrive shows "
-                "there. The runs for mismatch and delay change hold `B` high.",
-    },
+    "slice_inv_x2": inverter(2, "sg13g2_inv_2", "sg13g2_inv_1"),
+    "slice_inv_x4": inverter(4, "sg13g2_inv_4", "sg13g2_inv_2"),
+    "slice_inv_x8": inverter(8, "sg13g2_inv_8", "sg13g2_inv_4", devices=(11, 23)),
+    "slice_nand2_x2": nand2(2, "sg13g2_inv_1", "sg13g2_inv_8"),
+    "slice_nand2_x4": nand2(4, "sg13g2_inv_2", "sg13g2_inv_8", copies=2, devices=(11, 23)),
 }
+
+
+def counterpart(facts):
+    """The kit counterpart as the datasheet names it."""
+    if facts.get("copies", 1) == 1:
+        return f"`{facts['kit']}`"
+    return f"{facts['copies']} `{facts['kit']}` in parallel"
+
 
 # Printed bench figures shown beside the kit cell's, with their labels. Only
 # the figures that the bench takes the worst of have a worst column.
@@ -166,9 +181,13 @@ def liberty_table(cell, libraries, load):
     return lines
 
 
-def capacitance_table(cell, kit, libraries, kit_libraries):
-    """Input capacitance of each logic input of the slice beside the same pin of the kit cell."""
-    lines = ["| Pin | " + " | ".join(f"{cell} {corner} | {kit} {corner}" for corner in CORNERS) + " |",
+def capacitance_table(cell, kit, libraries, kit_libraries, copies=1):
+    """Input capacitance of each logic input of the slice beside the same pin of the kit counterpart.
+
+    A counterpart of several kit cells in parallel has the sum of their capacitances.
+    """
+    name = kit if copies == 1 else f"{copies} {kit}"
+    lines = ["| Pin | " + " | ".join(f"{cell} {corner} | {name} {corner}" for corner in CORNERS) + " |",
              "|---|" + "---|---|" * len(CORNERS)]
     kit_pins = {}
     for corner in CORNERS:
@@ -187,7 +206,7 @@ def capacitance_table(cell, kit, libraries, kit_libraries):
             if "capacitance" not in kit_pins[corner][name].attributes:
                 raise DatasheetError(f"{kit_libraries[corner][0]}: {kit} has no capacitance on pin {name}")
             cells += [number(float(pin.attributes["capacitance"]) * 1000),
-                      number(float(kit_pins[corner][name].attributes["capacitance"]) * 1000)]
+                      number(copies * float(kit_pins[corner][name].attributes["capacitance"]) * 1000)]
         lines.append(f"| {name} (fF) | " + " | ".join(cells) + " |")
     return lines
 
@@ -249,6 +268,8 @@ def run_name(report_path):
 def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height, tracks, run):
     facts = SLICES[cell]
     kit = facts["kit"]
+    named = counterpart(facts)
+    left, right = facts["devices"]
     values = read_values(os.path.join(signoff_dir, "spec", "values.csv"))
     printed = {corner: read_figures(os.path.join(signoff_dir, "spec", facts["bench"], corner, "command.log"))
                for corner in CORNERS}
@@ -256,9 +277,11 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height,
     lines = [f"# {cell}", "",
              f"`{cell}` {facts['role']} (`{facts['function']}`). It is one pad pitch wide and abuts the "
              f"core-side edge of `sg13g2_IOPadInOut4mA`, the other slices of its column and the slices of "
-             f"the neighbouring pads. Its kit counterpart in the timing bench is `{kit}`.", "",
-             f"![Layout of {cell}]({cell}.png)", "",
-             f"![Devices of {cell}, between x = 14 and 23 um]({cell}_devices.png)", "",
+             f"the neighbouring pads. Its kit counterpart in the timing bench is {named}."]
+    if facts.get("copies", 1) > 1:
+        lines[-1] += " The kit has no cell of this drive, so the bench puts the kit cells on the same nets."
+    lines += ["", f"![Layout of {cell}]({cell}.png)", "",
+              f"![Devices of {cell}, between x = {left} and {right} um]({cell}_devices.png)", "",
              "## Ports", ""]
     lines += ports_table(cell, os.path.join("cells", f"{cell}.cdl"))
     lines += ["", "## Size", "",
@@ -271,17 +294,19 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height,
 
     # Bench figures beside the kit cell's
     lines += ["", f"## Against {kit}", "",
-              f"The bench `{facts['bench']}` drives each input of `{cell}` and of `{kit}` from a driver of its own "
+              f"The bench `{facts['bench']}` drives each input of `{cell}` and of {named} from a driver of its own "
               f"({facts['drivers']}, the same for both cells), all from one source whose edge is swept over three "
               f"values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`. The input "
-              f"transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run from the cell's input to the pad pin. The mean delay "
+              f"transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run "
+              f"from the cell's input to the pad pin. The mean delay "
               f"runs from the source, so that a cell with more input capacitance pays for it through its driver. "
               f"The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes "
               f"the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit "
               f"cell's worst.", "",
               facts["skew"], ""]
-    lines += capacitance_table(cell, kit, libraries, kit_libraries)
-    lines += ["", "The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and the kit cell's from "
+    lines += capacitance_table(cell, kit, libraries, kit_libraries, facts.get("copies", 1))
+    source = "the kit cell's" if facts.get("copies", 1) == 1 else f"the kit cells', {facts['copies']} times one cell's pin,"
+    lines += ["", f"The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and {source} from "
               "the kit's `sg13g2_stdcell` Liberty at the same corner."]
     lines += bench_tables(cell, kit, facts["bench"], printed, facts.get("labels"))
 
@@ -344,7 +369,9 @@ def main(argv=None):
         print(f"datasheet: {path}")
         gds = os.path.join(args.gds, f"{cell}.gds")
         render(gds, os.path.join(args.out, f"{cell}.png"), 1200, 180)
-        render(gds, os.path.join(args.out, f"{cell}_devices.png"), 900, 800, db.DBox(14, 0, 23, 8))
+        left, right = SLICES[cell]["devices"]
+        render(gds, os.path.join(args.out, f"{cell}_devices.png"), round(100 * (right - left)), 800,
+               db.DBox(left, 0, right, 8))
     return 0
 
 
