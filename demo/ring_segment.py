@@ -21,6 +21,9 @@ RING = (
     ("sg13g2_IOPadVdd", ("slice_tap",)),
     ("sg13g2_IOPadVss", ("slice_rail",)),
     ("sg13g2_IOPadInOut16mA", ("slice_nand2_x2", "slice_tap")),
+    ("sg13g2_IOPadInOut16mA", ("slice_inv_x2", "slice_tap")),
+    ("sg13g2_IOPadInOut30mA", ("slice_inv_x8", "slice_tap")),
+    ("sg13g2_IOPadInOut30mA", ("slice_nand2_x4", "slice_tap")),
 )
 
 # Pad supply bands at the core edge, in pad coordinates
@@ -41,6 +44,7 @@ PAD_LABELS = {
     "sg13g2_IOPadIn": (("pad", 36.475, 1.765), ("pad_p2c", 39.955, 169.59)),
     "sg13g2_IOPadAnalog": (("pad", 40.0, 1.5), ("padres", 57.605, 163.59)),
     "sg13g2_IOPadInOut16mA": (("pad", 40.0, 1.5),),
+    "sg13g2_IOPadInOut30mA": (("pad", 40.0, 1.5),),
 }
 
 
@@ -49,7 +53,9 @@ def load_pads(layout, names):
     source = db.Layout()
     source.read(kit.io_gds())
     cells = {}
-    for name in names:
+
+    # Copy a repeated pad once, because a second copy would be named PAD$1
+    for name in dict.fromkeys(names):
         pad = source.cell(name)
         if pad is None:
             raise kit.KitError(f"pad {name} is not in {kit.io_gds()}")
@@ -89,12 +95,13 @@ def build(with_slices=True):
     top = layout.create_cell("ring_segment" if with_slices else "pad_row")
     drawing = Drawing(layout, top, kit.layers())
     slices = {}
+    labels = column_labels()
 
     for index, (pad, column) in enumerate(RING):
         x0 = index * pitch
         top.insert(db.DCellInstArray(pads[pad].cell_index(), db.DTrans(db.DVector(x0, 0))))
         for pin, x, y in PAD_LABELS.get(pad, ()):
-            drawing.label("metal2_text", f"{pad_label(pad)}_{pin}", snap(x0 + x), y)
+            drawing.label("metal2_text", f"{labels[index]}_{pin}", snap(x0 + x), y)
         if not with_slices:
             continue
         for row, name in enumerate(column):
@@ -111,15 +118,21 @@ def build(with_slices=True):
             if PORT_EDGES.get(cell, {}).get(pin) == "lower":
                 continue
             centre = snap(x0 + sum(template.column_box(pin_column)) / 2)
-            drawing.label("metal2_text", f"{pad_label(pad)}_{pin_column}", centre, y_top)
+            drawing.label("metal2_text", f"{labels[index]}_{pin_column}", centre, y_top)
 
     for net, layer, x, y in SUPPLY_LABELS:
         drawing.label(layer, net, x, y)
     return layout, top
 
 
-def pad_label(pad):
-    return pad.replace("sg13g2_IOPad", "").lower()
+def column_labels(ring=RING):
+    """Net prefix of each column, from its pad, with _2, _3 on the repeats of a pad."""
+    labels, seen = [], {}
+    for pad, _column in ring:
+        seen[pad] = seen.get(pad, 0) + 1
+        name = pad.replace("sg13g2_IOPad", "").lower()
+        labels.append(name if seen[pad] == 1 else f"{name}_{seen[pad]}")
+    return labels
 
 
 def main(argv=None):
