@@ -2,9 +2,9 @@
 * Every supply reaches the slices only through the pads' pins. The pads'
 * output drivers are enabled (c2p_en high), because with them disabled the
 * operating point of the extracted pad does not converge at ss.
-* One source drives A of both logic columns. B of slice_nand2_x2 is its
-* column's c2p_en, so holding it high opens the NAND2 gate as well, and both
-* outputs are high at the first point of the sweep and low at the second.
+* One source drives A of every logic column. B of each NAND2 slice is its
+* column's c2p_en, so holding it high opens the NAND2 gate as well, and every
+* output is high at the first point of the sweep and low at the second.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Viovdd iovdd 0 3.3
@@ -12,7 +12,8 @@ Va a 0 0
 Ven en 0 {vdd}
 Xdut a en inout_p2c inout_pad in_c2p in_en in_p2c in_pad in_pad_p2c
 + analog_c2p analog_en analog_p2c analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
-+ vss_c2p vss_en vss_p2c a en inout16_p2c inout16_pad iovdd vdd vss ring_segment
++ vss_c2p vss_en vss_p2c a en inout16_p2c inout16_pad a en inout16_2_p2c inout16_2_pad
++ a en inout30_p2c inout30_pad a en inout30_2_p2c inout30_2_pad iovdd vdd vss ring_segment
 
 * Give every open pin a DC path, because the feedthroughs of the columns
 * without logic touch no device and leave the operating point singular
@@ -36,10 +37,17 @@ Rp17 vss_en 0 1G
 Rp18 vss_p2c 0 1G
 Rp19 inout16_p2c 0 1G
 Rp20 inout16_pad 0 1G
+Rp21 inout16_2_p2c 0 1G
+Rp22 inout16_2_pad 0 1G
+Rp23 inout30_p2c 0 1G
+Rp24 inout30_pad 0 1G
+Rp25 inout30_2_p2c 0 1G
+Rp26 inout30_2_pad 0 1G
 .dc Va 0 {vdd} {vdd}
 
 * The y_ pair is the slice_inv_x4 column, under the names that the rows
-* data_high and data_low read, and the nand2_ pair the slice_nand2_x2 column.
+* data_high and data_low read. Every other pair is named after its column's
+* logic slice, and nand2_ is the slice_nand2_x2 column.
 * The post script ring_dc_post.py prints the least high and the greatest low
 * fraction over the pairs that it is given, and fails when one is missing. The
 * picking is done in Python rather than in ngspice, so that it has unit tests.
@@ -51,6 +59,14 @@ let y_high_frac = abs(v(xdut.inout4ma_y)[0] / v(vdd)[0])
 let y_low_frac = abs(v(xdut.inout4ma_y)[1] / v(vdd)[1])
 let nand2_high_frac = abs(v(xdut.inout16ma_y)[0] / v(vdd)[0])
 let nand2_low_frac = abs(v(xdut.inout16ma_y)[1] / v(vdd)[1])
+let inv_x2_high_frac = abs(v(xdut.inout16ma_2_y)[0] / v(vdd)[0])
+let inv_x2_low_frac = abs(v(xdut.inout16ma_2_y)[1] / v(vdd)[1])
+let inv_x8_high_frac = abs(v(xdut.inout30ma_y)[0] / v(vdd)[0])
+let inv_x8_low_frac = abs(v(xdut.inout30ma_y)[1] / v(vdd)[1])
+let nand2_x4_high_frac = abs(v(xdut.inout30ma_2_y)[0] / v(vdd)[0])
+let nand2_x4_low_frac = abs(v(xdut.inout30ma_2_y)[1] / v(vdd)[1])
 print y_high_frac y_low_frac nand2_high_frac nand2_low_frac
+print inv_x2_high_frac inv_x2_low_frac inv_x8_high_frac inv_x8_low_frac
+print nand2_x4_high_frac nand2_x4_low_frac
 .endc
 .end

@@ -1,5 +1,8 @@
 # Ring bench post script tests
+import importlib.util
 import os
+import re
+import shlex
 import subprocess
 import sys
 
@@ -7,6 +10,7 @@ import pytest
 
 from benches import ring_dc_post
 from conftest import case
+from driverslice.slices import PORT_EDGES
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -78,3 +82,30 @@ def test_missing_signoff_dir_fails():
     result = run_post(["y", "nand2"], env)
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_post_command_names_every_logic_column():
+    with open(os.path.join(ROOT, "signoff", "ring_segment.toml")) as handle:
+        posts = re.findall(r'^post = "(.*)"$', handle.read(), re.M)
+    assert len(posts) == 1
+    words = shlex.split(posts[0])
+    assert words[:2] == ["python3", "benches/ring_dc_post.py"]
+    prefixes = words[2:]
+    print("post test: prefixes", prefixes)
+
+    # Count the logic columns of the demonstrator
+    spec = importlib.util.spec_from_file_location("ring_segment", os.path.join(ROOT, "demo", "ring_segment.py"))
+    demo = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(demo)
+    logic = [column for _pad, column in demo.RING if any(cell in PORT_EDGES for cell in column)]
+    assert len(prefixes) == len(logic) == 5
+    assert prefixes[0] == "y"
+
+    # Require the deck to print each pair once
+    with open(os.path.join(ROOT, "benches", "ring_dc.sp")) as handle:
+        deck = handle.read()
+    for prefix in prefixes:
+        for state in ring_dc_post.STATES:
+            name = f"{prefix}_{state}_frac"
+            assert len(re.findall(rf"^let {name} = ", deck, re.M)) == 1, name
+            assert re.search(rf"^print .*\b{name}\b", deck, re.M), name
