@@ -127,6 +127,13 @@ def test_clean_ring_passes(built, tmp_path):
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in result.stdout
     assert ("ring: column 5 sg13g2_IOPadInOut16mA (slice_nand2_x2, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
+    assert ("ring: column 6 sg13g2_IOPadInOut16mA (slice_inv_x2, slice_tap) ok, 4 slice nets, "
+            "c2p c2p_en p2c joined to the pad") in result.stdout
+    assert ("ring: column 7 sg13g2_IOPadInOut30mA (slice_inv_x8, slice_tap) ok, 4 slice nets, "
+            "c2p c2p_en p2c joined to the pad") in result.stdout
+    assert ("ring: column 8 sg13g2_IOPadInOut30mA (slice_nand2_x4, slice_tap) ok, 4 slice nets, "
+            "c2p c2p_en p2c joined to the pad") in result.stdout
+    assert "ring: trace PASS, 9 columns and 4 supplies" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("ring: PASS")
     assert "FAIL" not in result.stdout
 
@@ -198,7 +205,7 @@ def test_open_ties_fail(built, tmp_path):
     assert failures > 0
     assert lines[-1].startswith("ring: trace FAIL")
     columns = [line for line in lines if line.startswith("ring: column ")]
-    assert len(columns) == 6
+    assert len(columns) == 9
     assert all(") FAIL, " in line for line in columns)
     assert "ring: supply vdd FAIL" in text
     assert "ring: supply vss FAIL" in text
@@ -241,3 +248,13 @@ def test_nand2_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, pin, pa
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in text
     assert f"open: {pin} of slice_nand2_x2" in text
     assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column 5" in text
+
+
+def test_repeated_pads_get_their_own_nets():
+    demo = load_demo()
+    labels = demo.column_labels()
+    print("ring test: column labels", labels)
+    assert len(labels) == len(demo.RING) == 9
+    assert len(set(labels)) == len(labels)
+    assert labels[:6] == ["inout4ma", "in", "analog", "vdd", "vss", "inout16ma"]
+    assert labels[6:] == ["inout16ma_2", "inout30ma", "inout30ma_2"]
