@@ -36,7 +36,7 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 ## Demonstrator
 
-`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places six kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
+`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places nine kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
 
 | Pad | Column, from the pad edge up |
 |---|---|
@@ -46,6 +46,11 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 | `sg13g2_IOPadVdd` | `slice_tap` |
 | `sg13g2_IOPadVss` | `slice_rail` |
 | `sg13g2_IOPadInOut16mA` | `slice_nand2_x2` (its `Y` drives the pad's `c2p`, and its `B` is the pad's `c2p_en`), `slice_tap` |
+| `sg13g2_IOPadInOut16mA` | `slice_inv_x2`, `slice_tap` |
+| `sg13g2_IOPadInOut30mA` | `slice_inv_x8`, `slice_tap` |
+| `sg13g2_IOPadInOut30mA` | `slice_nand2_x4` (its `B` is the pad's `c2p_en`), `slice_tap` |
+
+Every InOut pad of the kit loads `c2p` and `c2p_en` with the same `sg13g2_GateDecode`, so the slices see the same load on each, and the stronger slices stand on the stronger pads. The nets of a column are named after its pad (`inout16ma_pad`), and a pad that appears again adds its count (`inout16ma_2_pad`, `inout30ma_2_c2p`).
 
 Each column is tied to the pads' supply bands in the 2 um below the pad edge. The VSS spine runs down onto the pad's Metal4 `vss` band, which ends at pad y = 178 um. The VDD spine stops M4.b short of that band and drops to the Metal3 `vdd` band through eight Via3 cuts. No other supply reaches the slices.
 
@@ -53,15 +58,20 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 
 ![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
 
-`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of both logic columns at 0 V and then at VDD, with `B` of `slice_nand2_x2` at VDD, so that the NAND2 passes `A` and both pads' drivers are enabled. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the five logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD, so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
 
 | Figure | Column | Rows of `signoff/ring_segment.limits.toml` |
 |---|---|---|
 | `y_high_frac`, `y_low_frac` | `slice_inv_x4` | `data_high`, `data_low` |
 | `nand2_high_frac`, `nand2_low_frac` | `slice_nand2_x2` | none |
+| `inv_x2_high_frac`, `inv_x2_low_frac` | `slice_inv_x2` | none |
+| `inv_x8_high_frac`, `inv_x8_low_frac` | `slice_inv_x8` | none |
+| `nand2_x4_high_frac`, `nand2_x4_low_frac` | `slice_nand2_x4` | none |
 | `least_high_frac`, `greatest_low_frac` | every logic column | `columns_high`, `columns_low` |
 
-The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on five antenna diodes inside the kit's pads, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
+The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on eleven antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
+
+The kit's `sg13g2_IOPadInOut30mA` holds three Metal1 pin boxes off the 5 nm grid inside its clamps, so DRC reports 12 `metal1_pin_Offgrid` markers on each of these pads, in `pad_row` as in `ring_segment`. They lie between pad y = 13.8 and 84.2 um, far below the slices, and `make check-ring` finds each with its twin in `pad_row`.
 
 ## Own checks
 
