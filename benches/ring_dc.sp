@@ -61,10 +61,10 @@ let nand2_high_frac = abs(v(xdut.inout16ma_y)[0] / v(vdd)[0])
 let nand2_low_frac = abs(v(xdut.inout16ma_y)[1] / v(vdd)[1])
 let inv_x2_high_frac = abs(v(xdut.inout16ma_2_y)[0] / v(vdd)[0])
 let inv_x2_low_frac = abs(v(xdut.inout16ma_2_y)[1] / v(vdd)[1])
-let inv_x8_high_frac = abs(v(xdut.inout30ma_y)[0] / v(vdd)[0])
-let inv_x8_low_frac = abs(v(xdut.inout30ma_y)[1] / v(vdd)[1])
-let nand2_x4_high_frac = abs(v(xdut.inout30ma_2_y)[0] / v(vdd)[0])
-let nand2_x4_low_frac = abs(v(xdut.inout30ma_2_y)[1] / v(vdd)[1])
+let inv_x8_high_frac = abs(v(xdut.inout16ma_3_y)[0] / v(vdd)[0])
+let inv_x8_low_frac = abs(v(xdut.inout16ma_3_y)[1] / v(vdd)[1])
+let nand2_x4_high_frac = abs(v(xdut.inout16ma_4_y)[0] / v(vdd)[0])
+let nand2_x4_low_frac = abs(v(xdut.inout16ma_4_y)[1] / v(vdd)[1])
 print y_high_frac y_low_frac nand2_high_frac nand2_low_frac
 print inv_x2_high_frac inv_x2_low_frac inv_x8_high_frac inv_x8_low_frac
 print nand2_x4_high_frac nand2_x4_low_frac

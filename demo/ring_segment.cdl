@@ -16,8 +16,8 @@
 .SUBCKT ring_segment inout4ma_c2p inout4ma_c2p_en inout4ma_p2c inout4ma_pad in_c2p in_c2p_en in_p2c
 + in_pad in_pad_p2c analog_c2p analog_c2p_en analog_p2c analog_pad analog_padres vdd_c2p vdd_c2p_en vdd_p2c
 + vss_c2p vss_c2p_en vss_p2c inout16ma_c2p inout16ma_c2p_en inout16ma_p2c inout16ma_pad
-+ inout16ma_2_c2p inout16ma_2_c2p_en inout16ma_2_p2c inout16ma_2_pad inout30ma_c2p inout30ma_c2p_en inout30ma_p2c
-+ inout30ma_pad inout30ma_2_c2p inout30ma_2_c2p_en inout30ma_2_p2c inout30ma_2_pad iovdd vdd vss
++ inout16ma_2_c2p inout16ma_2_c2p_en inout16ma_2_p2c inout16ma_2_pad inout16ma_3_c2p inout16ma_3_c2p_en inout16ma_3_p2c
++ inout16ma_3_pad inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c inout16ma_4_pad iovdd vdd vss
 XP0 vss vdd vss iovdd inout4ma_p2c inout4ma_y inout4ma_c2p_en inout4ma_pad sg13g2_IOPadInOut4mA
 XS00 inout4ma_c2p inout4ma_y inout4ma_c2p_en inout4ma_p2c vdd vss slice_inv_x4
 XS01 inout4ma_c2p inout4ma_c2p_en inout4ma_p2c vdd vss slice_tap
@@ -36,10 +36,10 @@ XS51 inout16ma_c2p inout16ma_c2p_en inout16ma_p2c vdd vss slice_tap
 XP6 vss vdd vss iovdd inout16ma_2_p2c inout16ma_2_y inout16ma_2_c2p_en inout16ma_2_pad sg13g2_IOPadInOut16mA
 XS60 inout16ma_2_c2p inout16ma_2_y inout16ma_2_c2p_en inout16ma_2_p2c vdd vss slice_inv_x2
 XS61 inout16ma_2_c2p inout16ma_2_c2p_en inout16ma_2_p2c vdd vss slice_tap
-XP7 vss vdd vss iovdd inout30ma_p2c inout30ma_y inout30ma_c2p_en inout30ma_pad sg13g2_IOPadInOut30mA
-XS70 inout30ma_c2p inout30ma_y inout30ma_c2p_en inout30ma_p2c vdd vss slice_inv_x8
-XS71 inout30ma_c2p inout30ma_c2p_en inout30ma_p2c vdd vss slice_tap
-XP8 vss vdd vss iovdd inout30ma_2_p2c inout30ma_2_y inout30ma_2_c2p_en inout30ma_2_pad sg13g2_IOPadInOut30mA
-XS80 inout30ma_2_c2p inout30ma_2_c2p_en inout30ma_2_y inout30ma_2_p2c vdd vss slice_nand2_x4
-XS81 inout30ma_2_c2p inout30ma_2_c2p_en inout30ma_2_p2c vdd vss slice_tap
+XP7 vss vdd vss iovdd inout16ma_3_p2c inout16ma_3_y inout16ma_3_c2p_en inout16ma_3_pad sg13g2_IOPadInOut16mA
+XS70 inout16ma_3_c2p inout16ma_3_y inout16ma_3_c2p_en inout16ma_3_p2c vdd vss slice_inv_x8
+XS71 inout16ma_3_c2p inout16ma_3_c2p_en inout16ma_3_p2c vdd vss slice_tap
+XP8 vss vdd vss iovdd inout16ma_4_p2c inout16ma_4_y inout16ma_4_c2p_en inout16ma_4_pad sg13g2_IOPadInOut16mA
+XS80 inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_y inout16ma_4_p2c vdd vss slice_nand2_x4
+XS81 inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c vdd vss slice_tap
 .ENDS

@@ -22,8 +22,8 @@ RING = (
     ("sg13g2_IOPadVss", ("slice_rail",)),
     ("sg13g2_IOPadInOut16mA", ("slice_nand2_x2", "slice_tap")),
     ("sg13g2_IOPadInOut16mA", ("slice_inv_x2", "slice_tap")),
-    ("sg13g2_IOPadInOut30mA", ("slice_inv_x8", "slice_tap")),
-    ("sg13g2_IOPadInOut30mA", ("slice_nand2_x4", "slice_tap")),
+    ("sg13g2_IOPadInOut16mA", ("slice_inv_x8", "slice_tap")),
+    ("sg13g2_IOPadInOut16mA", ("slice_nand2_x4", "slice_tap")),
 )
 
 # Pad supply bands at the core edge, in pad coordinates
@@ -44,7 +44,6 @@ PAD_LABELS = {
     "sg13g2_IOPadIn": (("pad", 36.475, 1.765), ("pad_p2c", 39.955, 169.59)),
     "sg13g2_IOPadAnalog": (("pad", 40.0, 1.5), ("padres", 57.605, 163.59)),
     "sg13g2_IOPadInOut16mA": (("pad", 40.0, 1.5),),
-    "sg13g2_IOPadInOut30mA": (("pad", 40.0, 1.5),),
 }
 
 

@@ -129,9 +129,9 @@ def test_clean_ring_passes(built, tmp_path):
             "c2p c2p_en p2c joined to the pad") in result.stdout
     assert ("ring: column 6 sg13g2_IOPadInOut16mA (slice_inv_x2, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
-    assert ("ring: column 7 sg13g2_IOPadInOut30mA (slice_inv_x8, slice_tap) ok, 4 slice nets, "
+    assert ("ring: column 7 sg13g2_IOPadInOut16mA (slice_inv_x8, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
-    assert ("ring: column 8 sg13g2_IOPadInOut30mA (slice_nand2_x4, slice_tap) ok, 4 slice nets, "
+    assert ("ring: column 8 sg13g2_IOPadInOut16mA (slice_nand2_x4, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
     assert "ring: trace PASS, 9 columns and 4 supplies" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("ring: PASS")
@@ -257,4 +257,4 @@ def test_repeated_pads_get_their_own_nets():
     assert len(labels) == len(demo.RING) == 9
     assert len(set(labels)) == len(labels)
     assert labels[:6] == ["inout4ma", "in", "analog", "vdd", "vss", "inout16ma"]
-    assert labels[6:] == ["inout16ma_2", "inout30ma", "inout30ma_2"]
+    assert labels[6:] == ["inout16ma_2", "inout16ma_3", "inout16ma_4"]

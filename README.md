@@ -47,10 +47,10 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 | `sg13g2_IOPadVss` | `slice_rail` |
 | `sg13g2_IOPadInOut16mA` | `slice_nand2_x2` (its `Y` drives the pad's `c2p`, and its `B` is the pad's `c2p_en`), `slice_tap` |
 | `sg13g2_IOPadInOut16mA` | `slice_inv_x2`, `slice_tap` |
-| `sg13g2_IOPadInOut30mA` | `slice_inv_x8`, `slice_tap` |
-| `sg13g2_IOPadInOut30mA` | `slice_nand2_x4` (its `B` is the pad's `c2p_en`), `slice_tap` |
+| `sg13g2_IOPadInOut16mA` | `slice_inv_x8`, `slice_tap` |
+| `sg13g2_IOPadInOut16mA` | `slice_nand2_x4` (its `B` is the pad's `c2p_en`), `slice_tap` |
 
-Every InOut pad of the kit loads `c2p` and `c2p_en` with the same `sg13g2_GateDecode`, so the slices see the same load on each, and the stronger slices stand on the stronger pads. The nets of a column are named after its pad (`inout16ma_pad`), and a pad that appears again adds its count (`inout16ma_2_pad`, `inout30ma_2_c2p`).
+Every InOut pad of the kit loads `c2p` and `c2p_en` with the same `sg13g2_GateDecode`, so a slice sees the same load on each. The new columns stand on `sg13g2_IOPadInOut16mA` rather than `sg13g2_IOPadInOut30mA`: in a trial run of `signoff run signoff/ring_segment.toml` with two 30mA columns, DRC reported 12 `metal1_pin_Offgrid` markers on each 30mA pad, in the bare `pad_row` as in `ring_segment`, from three Metal1 pin boxes off the 5 nm grid inside the pad's clamps (`sg13g2_Clamp_N15N15D` at 2.427, 13.781 to 4.005, 14.069 um, and two in `sg13g2_Clamp_P15N15D`). The kit's 30mA pad therefore fails the kit's own DRC on its own, and a ring that uses it carries those markers whatever stands above it. The nets of a column are named after its pad (`inout16ma_pad`), and a pad that appears again adds its count (`inout16ma_2_pad`, `inout16ma_4_c2p`).
 
 Each column is tied to the pads' supply bands in the 2 um below the pad edge. The VSS spine runs down onto the pad's Metal4 `vss` band, which ends at pad y = 178 um. The VDD spine stops M4.b short of that band and drops to the Metal3 `vdd` band through eight Via3 cuts. No other supply reaches the slices.
 
@@ -70,8 +70,6 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 | `least_high_frac`, `greatest_low_frac` | every logic column | `columns_high`, `columns_low` |
 
 The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on eleven antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
-
-The kit's `sg13g2_IOPadInOut30mA` holds three Metal1 pin boxes off the 5 nm grid inside its clamps, so DRC reports 12 `metal1_pin_Offgrid` markers on each of these pads, in `pad_row` as in `ring_segment`. They lie between pad y = 13.8 and 84.2 um, far below the slices, and `make check-ring` finds each with its twin in `pad_row`.
 
 ## Own checks
 
