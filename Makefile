@@ -1,6 +1,7 @@
 # driverslice build
 PYTHON ?= python3
-CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4 slice_tap slice_rail
+LOGIC_CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4
+CELLS := $(LOGIC_CELLS) slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
 KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4
@@ -89,7 +90,7 @@ picture: demo
 
 # Datasheets from the last sign-off run, with pictures of the layouts
 datasheets: $(SETUP)
-	$(PYTHON) -m driverslice.views.datasheet --signoff build/signoff/driverslice --gds $(BUILD)/gds --out doc/datasheets slice_inv_x4 slice_nand2_x2
+	$(PYTHON) -m driverslice.views.datasheet --signoff build/signoff/driverslice --gds $(BUILD)/gds --out doc/datasheets $(LOGIC_CELLS)
 
 # Run both sign-off configurations, and fail when either fails
 signoff: gds lef lib verilog demo

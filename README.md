@@ -19,20 +19,22 @@ The first command also installs the package and pytest into the Python that `pyt
 
 | Slice | Function | Ports |
 |---|---|---|
-| `slice_inv_x4` | `Y = !A` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, feedthroughs `c2p_en` and `p2c` |
-| `slice_nand2_x2` | `Y = !(A & B)` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `B` on the `c2p_en` column from edge to edge, feedthrough `p2c` |
+| `slice_inv_x2`, `slice_inv_x4`, `slice_inv_x8` | `Y = !A` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, feedthroughs `c2p_en` and `p2c` |
+| `slice_nand2_x2`, `slice_nand2_x4` | `Y = !(A & B)` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `B` on the `c2p_en` column from edge to edge, feedthrough `p2c` |
 | `slice_tap` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 | `slice_rail` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 
 Every slice has a VSS rail at the pad edge and a VDD rail at the core edge, each under a Metal3 strap that is the LEF power pin, and a VSS and a VDD Metal4 spine at x = 10 um and x = 70 um from edge to edge. The slice height is 19 tracks of 0.42 um (7.98 um). `doc/pad_edges.rst` gives the pad band that sets it, and `doc/design_review.rst` the review of the plan.
 
-`slice_nand2_x2` has two fingers an input, like `sg13g2_nand2_2`, with 0.92 um nmos and 0.90 um pmos fingers. Its A fingers sit inside the B fingers, so the A gates share a poly bar between the device rows and the B gates a bar above the pmos stack. The two pieces of its series node are joined by a Metal2 bar low in the nmos row. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
+The inverter slices have 2, 4 and 8 fingers like `sg13g2_inv_2`, `_4` and `_8`, with 0.80 um nmos fingers. Their pmos fingers are 1.12 um at x4 and x8 and 1.20 um at x2, sized on the timing bench's sweep at tt and ss: the wire from the drains to the `c2p` column is the same at every drive, so it weighs most on the weakest one, and with 1.12 um pmos fingers `slice_inv_x2` missed `inv_x2_mismatch_kit` (3.33 at tt, 4.31 at ss; 1.20 um gave 0.61 and 0.92 in `signoff sim` runs of the bench). `slice_inv_x8` fits the one template height, as every slice does.
+
+The NAND2 slices are built of units of four fingers, two an input, with 0.92 um nmos and 0.90 um pmos fingers: one unit in `slice_nand2_x2` (like `sg13g2_nand2_2`), two in `slice_nand2_x4`. In each unit the A fingers sit inside the B fingers, so the A gates of a unit share a poly bar between the device rows, and all B gates share a bar above the pmos stack. The pieces of the series node are joined by a Metal2 bar low in the nmos row, and the A bars by Metal1 on their way to the `c2p` column. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
 
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
 ## Abutment array
 
-`make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (17 places for 4 slices). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`.
+`make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (50 places each for 7 slices, 99 slices in all). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`.
 
 ## Demonstrator
 
@@ -93,7 +95,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | Liberty | `lib/driverslice_tt.lib`, `lib/driverslice_ss.lib` | `make lib` (own ngspice characterisation), then `make views` |
 | Verilog | `verilog/SLICE.v` | `make verilog` from the CDL and the committed typical Liberty, then `make views` |
 
-`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 58 runs for the four slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
+`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 126 runs for the seven slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
 
 The power figures follow the kit's `sg13g2_stdcell` Liberty, so that a power report treats a slice and a kit cell alike. `cell_leakage_power` is the mean over the input states, and a cell without logic inputs gets its one operating point and no `leakage_power` group. The internal energy of an output edge is the supply voltage times the mean of the charge drawn from VDD and the charge that flows into VSS over the edge's window, each beyond its standing current, less half C V of the load times the output's swing. An input that is held during the arc counts with the rail at its level, so `A` on the `B` arc of `slice_nand2_x2` counts with VDD and a feedthrough held at 0 V counts with VSS. Its source moves charge through the gate capacitance while the output switches, and no power tool pays for that charge elsewhere, because the held net never toggles. The load's charge passes through VDD on a rise and through VSS on a fall, so the mean holds half of it on either edge, and the two edges add up to the cycle's supply energy less C V squared. The swing is measured at both ends of the window, and the output must lie within 0.01% of VDD of its rails there, because the standing current is read at the window's end. A stack node that charges by subthreshold current never settles, and it leaves the rise of the `B` arc of `slice_nand2_x2` at ss about 0.1 fJ (2.5%) below a run with a 30 ns window. A negative edge stops the run, because it points to a broken measure.
 
@@ -105,7 +107,7 @@ A feedthrough is one wire from edge to edge. Its views declare it an input, so t
 
 ## Timing benches and datasheets
 
-`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x4` and `timing_nand2_x2`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_4`, `sg13g2_nand2_2`). Each input of each cell has a driver of its own, the same for the slice and its kit counterpart, all drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
+`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x2`, `timing_inv_x4`, `timing_inv_x8`, `timing_nand2_x2` and `timing_nand2_x4`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_2`, `sg13g2_inv_4`, `sg13g2_inv_8`, `sg13g2_nand2_2`, and for `slice_nand2_x4` two `sg13g2_nand2_2` in parallel on the same nets, because the kit has no NAND2 of that drive; the deck and the bench's output say so). Each input of each cell has a driver of its own, the same for the slice and its kit counterpart, all drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
 
 The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver is sized for the input that it drives, so that every input sees 20 to 80% transitions of about 30 to 120 ps at tt and ss, the range that a core cell gives a pad-side input. The table gives the least and greatest transition of each input over the sweep, in the `signoff sim` runs of both benches on commit 1ffd092.
 
