@@ -145,6 +145,35 @@ def schematic(cells, cdl_dir="cells", prefix=""):
     return "\n".join(lines) + "\n"
 
 
+# Levels of the enable inputs (B and the c2p_en feedthroughs) and of every
+# other input, vector by vector. Every NAND2 sees all four input pairs, and
+# with the enables high the column's chain passes both levels from its top.
+VECTOR_LEVELS = ((1, 0), (1, 1), (0, 1), (0, 0), (1, 1), (1, 0))
+ENABLES = ("B", "c2p_en")
+
+
+def inputs(cells):
+    """Input nets of the array with the pin that names each, in the order of its schematic."""
+    instances = placements(cells)
+    net_of = nets(instances)
+    driven = {net_of[key] for key in net_of if key[1] in OUTPUTS}
+    pins = {}
+    for (name, pin), net in net_of.items():
+        if net not in driven:
+            pins.setdefault(net, pin)
+    return {net: pins[net] for net in sorted(pins, key=natural)}
+
+
+def vectors(cells):
+    """Input vectors of the array for the sign-off's logic check, every input named in each."""
+    found = inputs(cells)
+    lines = []
+    for enable, other in VECTOR_LEVELS:
+        levels = {net: enable if pin in ENABLES else other for net, pin in found.items()}
+        lines.append(" ".join(f"{net}={level}" for net, level in levels.items()))
+    return lines
+
+
 def verilog(cells, prefix=""):
     """Flat model of the array, the gate primitives of every slice on its nets."""
     instances = placements(cells)

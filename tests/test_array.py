@@ -1,6 +1,7 @@
 # Abutment array tests
 import os
 import re
+import tomllib
 
 import pytest
 
@@ -58,3 +59,33 @@ def test_committed_schematic_and_ports_follow_the_arrangement():
     ports = re.search(r"^\.SUBCKT slice_array (.*)$", committed, re.M).group(1)
     with open(os.path.join(ROOT, "signoff", "driverslice.toml")) as handle:
         assert f'ports = "{ports}"' in handle.read()
+
+
+def test_committed_vectors_follow_the_arrangement():
+    with open(os.path.join(ROOT, "signoff", "driverslice.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    cell = next(cell for cell in config["cell"] if cell["name"] == "slice_array")
+    assert cell["vectors"] == array.vectors(list(CELLS))
+
+
+def test_vectors_give_every_nand2_all_four_input_pairs():
+    cells = ["slice_nand2_x2", "slice_tap"]
+    net_of = array.nets(array.placements(cells))
+    found = array.inputs(cells)
+    levels = [dict(item.split("=") for item in line.split()) for line in array.vectors(cells)]
+    checked = 0
+    for name, cell, _column, _row in array.placements(cells):
+        a, b = net_of.get((name, "A")), net_of.get((name, "B"))
+        if cell != "slice_nand2_x2" or a not in found or b not in found:
+            continue
+        assert {(line[a], line[b]) for line in levels} == {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")}
+        checked += 1
+    assert checked >= 2
+
+
+def test_vectors_name_every_input_and_no_output():
+    cells = ["slice_inv_x4", "slice_rail"]
+    found = array.inputs(cells)
+    for line in array.vectors(cells):
+        assert [item.split("=")[0] for item in line.split()] == list(found)
+    assert not any(net.endswith("_Y") for net in found)
