@@ -14,7 +14,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - ``slice_oen`` is stacked on ``slice_inv_x4``. The upper VDD strap can reach the pad's Metal3 ``vdd`` (pad y = 160 to 178 um) only across the full-width Metal3 VSS strap of the lower slice, and the pad's Metal4 at that edge is ``vss``. The upper VDD floats and LVS of the pair fails.
      - high
      - Every slice has a Metal4 VDD spine and a Metal4 VSS spine at fixed x from the lower to the upper edge, each tied to its strap by Via3, so stacked slices join their supplies by abutment. The spines are drawn by ``driverslice/template.py``.
-     - ``signoff`` ``lvs`` on ``slice_array``, whose column stacks 17 slices with no ``joined`` port and gets its supplies only through the spines of the slices below.
+     - ``signoff`` ``lvs`` on ``slice_array``, whose column stacks 50 slices of the seven built (49 above the first) with no ``joined`` port and gets its supplies only through the spines of the slices below; the run of commit 116db4a passed it.
    * - A 12-track slice is placed beside a 20-track one. A rail that runs to x = 80 um then meets inner shapes or the other supply's rail of the neighbour (M1.b, or a VDD to VSS short).
      - high
      - Every slice has the same height, with the rails and straps at fixed heights (``driverslice/template.py``).
@@ -22,7 +22,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
      - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. A run with the whole pad as the load is planned under ``make corners`` and is not written yet (``unbuilt:bench:whole_pad`` in ``signoff/pending``), so the whole pad is not simulated anywhere today.
-     - ``timing_inv_x4`` and ``timing_nand2_x2`` in ``signoff run`` at tt and ss, each with six ngspice runs of 15 to 40 s.
+     - The five timing benches (``timing_inv_x2``, ``_x4``, ``_x8``, ``timing_nand2_x2``, ``_x4``) in ``signoff run`` at tt and ss, each with six ngspice runs of 15 to 40 s.
    * - A plain bench deck that includes the pad stops with "no .subckt sg13g2_IOPadInOut4mA", because ``signoff`` removes every ``sg13g2_`` subcircuit from such a deck and supplies only the standard cells.
      - high
      - Timing benches are command benches. Their script writes the deck with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, the extracted netlist of the kit cell and the pad subcircuits. The first bench is run with ``signoff sim`` before the others are written.
@@ -105,8 +105,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - ``tests/test_characterise.py``, with the output just off and just within its rail at each end of both edges, and a swing short of VDD.
    * - A fixed ``sg13g2_inv_2`` driver does not fit every input. On the input of ``sg13g2_inv_8`` (about 22 fF), the counterpart of ``slice_inv_x8``, the 650 ps source edge gives 152.6 ps at tt and 167.1 ps at ss, so a correct bench fails the band. On the light inputs the sweep does not reach the top of the range (the NAND2's ``A`` 29 to 76 ps at tt, the enable path's input 26 to 71 ps).
      - high
-     - Each input has a driver sized for its load, the same for the slice and its kit counterpart: ``sg13g2_inv_2`` on ``A`` of ``slice_inv_x4``, ``sg13g2_inv_1`` on ``A`` of ``slice_nand2_x2`` and on the enable path, ``sg13g2_inv_8`` on ``B``. ``slice_inv_x8`` will need a stronger driver than ``sg13g2_inv_2``.
-     - The swept benches, whose transitions at every input now run from about 33 to 108 ps at tt and 37 to 122 ps at ss (``signoff sim`` of both benches), and the band and span checks of ``benches/timing.py``, which stop a bench whose input leaves the range.
+     - Each input has a driver sized for its load, the same for the slice and its kit counterpart: ``sg13g2_inv_2`` on ``A`` of ``slice_inv_x4``, ``sg13g2_inv_1`` on ``A`` of ``slice_nand2_x2`` and on the enable path, ``sg13g2_inv_8`` on ``B``. The drive variants followed the same rule: ``sg13g2_inv_1`` on ``A`` of ``slice_inv_x2``, ``sg13g2_inv_4`` on ``A`` of ``slice_inv_x8``, ``sg13g2_inv_2`` on ``A`` and ``sg13g2_inv_8`` on ``B`` of ``slice_nand2_x4``.
+     - The swept benches, whose transitions at every input of the five benches run from 32 to 117 ps at tt and 37 to 129 ps at ss (``signoff run`` of commit 116db4a; ``A`` of ``sg13g2_inv_8`` 36 to 117 ps and 40 to 129 ps), and the band and span checks of ``benches/timing.py``, which stop a bench whose input leaves the range.
    * - The band of 25 to 135 ps passes edges outside 30 to 120 ps (the enable path's input at 26.3 ps at tt) and fails a correct bench at ff (23.5 ps), and it says nothing of whether an input's edges cover the range.
      - medium
      - The bench also stops when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. The band stays a guard with its values stated. The timing benches run at tt and ss, the corners of the specification, and ff stands under ``unbuilt:corners``.
