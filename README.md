@@ -34,7 +34,7 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 ## Abutment array
 
-`make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (50 places each for 7 slices, 99 slices in all). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`. It also writes the six input vectors that `signoff/driverslice.toml` gives the array's logic check, every input named in each: the enables (`B` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low, so that every NAND2 sees all four input pairs and the column's chain passes both levels from its top. With seven slices the check's own sample of 300 steps over the array's 150 inputs left 22 nets deep in the column's chain at one level (run of commit c5b2213), and `tests/test_array.py` holds the committed vectors to the arrangement.
+`make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (50 places each for 7 slices, 99 slices in all). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`. It also writes the six input vectors that `signoff/driverslice.toml` gives the array's logic check, every input named in each: the enables (`B` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low, so that every NAND2 sees all four input pairs and the column's chain passes both levels from its top. With seven slices the check's own sample of 300 steps over the array's 150 inputs left 22 nets deep in the column's chain at one level (run of commit 866fdbc), and `tests/test_array.py` holds the committed vectors to the arrangement.
 
 ## Demonstrator
 
