@@ -13,7 +13,7 @@ Ven en 0 {vdd}
 Xdut a en inout_p2c inout_pad in_c2p in_en in_p2c in_pad in_pad_p2c
 + analog_c2p analog_en analog_p2c analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
 + vss_c2p vss_en vss_p2c a en inout16_p2c inout16_pad a en inout16_2_p2c inout16_2_pad
-+ a en inout30_p2c inout30_pad a en inout30_2_p2c inout30_2_pad iovdd vdd vss ring_segment
++ a en inout16_3_p2c inout16_3_pad a en inout16_4_p2c inout16_4_pad iovdd vdd vss ring_segment
 
 * Give every open pin a DC path, because the feedthroughs of the columns
 * without logic touch no device and leave the operating point singular
@@ -39,10 +39,10 @@ Rp19 inout16_p2c 0 1G
 Rp20 inout16_pad 0 1G
 Rp21 inout16_2_p2c 0 1G
 Rp22 inout16_2_pad 0 1G
-Rp23 inout30_p2c 0 1G
-Rp24 inout30_pad 0 1G
-Rp25 inout30_2_p2c 0 1G
-Rp26 inout30_2_pad 0 1G
+Rp23 inout16_3_p2c 0 1G
+Rp24 inout16_3_pad 0 1G
+Rp25 inout16_4_p2c 0 1G
+Rp26 inout16_4_pad 0 1G
 .dc Va 0 {vdd} {vdd}
 
 * The y_ pair is the slice_inv_x4 column, under the names that the rows

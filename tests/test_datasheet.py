@@ -1,9 +1,11 @@
 # Datasheet writer tests
 import hashlib
 import os
+import tomllib
 
 import pytest
 
+from benches import timing
 from driverslice.views import datasheet
 
 
@@ -107,3 +109,15 @@ def test_bench_tables_print_every_edge_and_the_worst():
 def test_bench_tables_stop_on_a_missing_edge():
     with pytest.raises(datasheet.DatasheetError, match="printed no e2_kit_skew_ps"):
         datasheet.bench_tables("slice_inv_x4", "sg13g2_inv_4", "timing_inv_x4", printed_edges("e2_kit_skew_ps"))
+
+
+@pytest.mark.parametrize("cell", sorted(datasheet.SLICES))
+def test_datasheet_names_the_bench_drivers_and_counterpart(cell):
+    # The datasheet's words and the bench's tables must say the same
+    facts = datasheet.SLICES[cell]
+    for pin, driver in timing.DRIVERS[cell].items():
+        assert f"`{driver}` on `{pin.upper()}`" in facts["drivers"] or facts["drivers"] == f"an `{driver}`"
+    assert facts.get("copies", 1) == timing.KIT_COPIES.get(cell, 1)
+    with open(os.path.join(os.path.dirname(os.path.dirname(__file__)), "signoff", "driverslice.toml"), "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    assert benches[facts["bench"]]["command"] == f"python3 benches/timing.py {cell} {facts['kit']}"
