@@ -53,13 +53,17 @@ corners: extract
 	$(foreach corner,$(EXTRA_CORNERS),$(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
 	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
 
+# Pieces of the abutment array for the sign-off configuration
+array-config: $(SETUP)
+	$(PYTHON) -m driverslice.array --config signoff/array.toml $(CELLS)
+
 # Copy the rebuilt abstracts, models and array schematic over the committed ones
 views: lef lib verilog
 	mkdir -p lib
 	cp $(BUILD)/lib/driverslice_tt.lib $(BUILD)/lib/driverslice_ss.lib lib/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
-	cp $(BUILD)/cdl/slice_array.cdl cells/
+	cp $(BUILD)/cdl/slice_array_*.cdl cells/
 
 test: $(SETUP) extract
 	$(PYTHON) -m pytest -v tests
@@ -68,7 +72,7 @@ test: $(SETUP) extract
 # the pad edge up, so that the supply ties count and the pads' insides do not.
 check-rails: gds demo
 	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/rail_vias.csv --prefix "$(PREFIX)" \
-	  $(foreach cell,$(CELLS) slice_array,$(BUILD)/gds/$(PREFIX)$(cell).gds)
+	  $(foreach cell,$(CELLS),$(BUILD)/gds/$(PREFIX)$(cell).gds) $(wildcard $(BUILD)/gds/$(PREFIX)slice_array_*.gds)
 	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/ring_vias.csv --above 178 $(BUILD)/demo/ring_segment.gds
 
 check-lef: lef
@@ -104,4 +108,4 @@ check-ring:
 
 check: test checks signoff check-ring
 
-.PHONY: all setup gds cdl lef verilog extract lib corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check
+.PHONY: all setup gds array-config cdl lef verilog extract lib corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check

@@ -35,7 +35,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
     parser.add_argument("--pad", default="sg13g2_IOPadInOut4mA")
-    parser.add_argument("--array", action="store_true", help="also write slice_array of the cells, with its CDL and Verilog")
+    parser.add_argument("--array", action="store_true", help="also write the pieces of the abutment array of the cells, with their CDL and Verilog")
     parser.add_argument("--cdl", default="build/cdl")
     parser.add_argument("--verilog", default="build/verilog")
     parser.add_argument("cells", nargs="*", default=list(CELLS))

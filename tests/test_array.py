@@ -10,6 +10,21 @@ from driverslice.build import CELLS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# The seven slices drawn, and eleven names for the library as planned
+ELEVEN = list(CELLS) + ["slice_oen", "slice_rxbuf", "slice_decap", "slice_esd2"]
+
+
+def ordered_pairs(cells):
+    return sorted((first, second) for first in cells for second in cells)
+
+
+def neighbours(piece):
+    """Ordered pairs that abut in a drawn piece: left then right in a row, lower then upper in a column."""
+    where = {(column, row): cell for _name, cell, column, row in array.placements(piece)}
+    step = (1, 0) if piece.direction == "row" else (0, 1)
+    return [(cell, where[(column + step[0], row + step[1])]) for (column, row), cell in where.items()
+            if (column + step[0], row + step[1]) in where]
+
 
 @pytest.mark.parametrize("cells", [["a", "b"], ["b", "a"], ["a", "b", "c", "d"], ["d", "c", "b", "a"]])
 def test_sequence_holds_every_ordered_pair_once(cells):
@@ -17,26 +32,80 @@ def test_sequence_holds_every_ordered_pair_once(cells):
     pairs = list(zip(sequence, sequence[1:]))
     print("array test:", " ".join(sequence))
     assert len(sequence) == len(cells) ** 2 + 1
-    assert sorted(pairs) == sorted((first, second) for first in cells for second in cells)
+    assert sorted(pairs) == ordered_pairs(cells)
+
+
+@pytest.mark.parametrize("cells", [list(CELLS), ELEVEN], ids=["seven", "eleven"])
+def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
+    pieces = array.pieces_of(cells)
+    for direction in ("row", "column"):
+        found = [pair for piece in pieces if piece.direction == direction for pair in neighbours(piece)]
+        print(f"array test: {len(cells)} cells, {direction} pieces of",
+              [len(piece.cells) for piece in pieces if piece.direction == direction], "places")
+        assert sorted(found) == ordered_pairs(cells)
+    assert all(len(piece.cells) <= array.MAX_PLACES for piece in pieces)
+
+
+def test_seven_slices_give_four_pieces_of_each_kind():
+    pieces = array.pieces_of(list(CELLS))
+    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14, 14, 14, 11]
+    assert [piece.name for piece in pieces if piece.direction == "column"] == [
+        f"slice_array_column{index}" for index in range(1, 5)]
+
+
+def test_each_piece_starts_on_the_last_place_of_the_one_before():
+    sequence = list(range(30))
+    pieces = array.cut(sequence)
+    print("array test: pieces", pieces)
+    assert [piece[0] for piece in pieces[1:]] == [piece[-1] for piece in pieces[:-1]]
+    assert pieces[-1][-1] == sequence[-1]
+
+
+def test_piece_of_fifteen_places_is_refused():
+    with pytest.raises(array.ArrayError, match="2 to 14"):
+        array.cut(list(range(30)), 15)
+    sequence = array.pair_sequence(list(CELLS))
+    with pytest.raises(array.ArrayError, match="15 places"):
+        array.check_pieces([sequence[:15]] + array.cut(sequence[14:]), CELLS)
+
+
+def test_piece_of_fourteen_places_passes():
+    sequence = array.pair_sequence(list(CELLS))
+    array.check_pieces([sequence[:14]] + array.cut(sequence[13:]), CELLS)
+
+
+def test_sequence_with_one_pair_missing_fails():
+    cells = ["a", "b", "c"]
+    sequence = array.pair_sequence(cells)
+    # Drop the last place, so its pair with the one before is gone
+    with pytest.raises(array.ArrayError, match="missing"):
+        array.check_pieces(array.cut(sequence[:-1]), cells)
+
+
+def test_pair_counted_twice_fails():
+    cells = ["a", "b"]
+    sequence = array.pair_sequence(cells)
+    with pytest.raises(array.ArrayError, match="more than once"):
+        array.check_pieces([sequence, sequence[:2]], cells)
 
 
 def test_stacked_pins_join_on_their_column():
-    instances = [("R0", "slice_inv_x4", 0, 0), ("C1", "slice_tap", 0, 1), ("C2", "slice_inv_x4", 0, 2)]
-    nets = array.nets(instances)
+    piece = array.Piece("test", "column", ["slice_inv_x4", "slice_tap", "slice_inv_x4"])
+    nets = array.nets(array.placements(piece))
     print("array test:", nets)
     # Inverter A at the upper edge meets the tap's c2p, which meets the upper inverter's Y
-    assert nets[("R0", "A")] == nets[("C1", "c2p")] == nets[("C2", "Y")] == "R0_A"
-    assert nets[("R0", "Y")] == "R0_Y"
+    assert nets[("C0", "A")] == nets[("C1", "c2p")] == nets[("C2", "Y")] == "C0_A"
+    assert nets[("C0", "Y")] == "C0_Y"
     assert nets[("C2", "A")] == "C2_A"
-    assert nets[("R0", "p2c")] == nets[("C1", "p2c")] == nets[("C2", "p2c")]
+    assert nets[("C0", "p2c")] == nets[("C1", "p2c")] == nets[("C2", "p2c")]
 
 
 def test_side_by_side_pins_stay_apart():
-    nets = array.nets([("R0", "slice_inv_x4", 0, 0), ("R1", "slice_inv_x4", 1, 0)])
+    nets = array.nets(array.placements(array.Piece("test", "row", ["slice_inv_x4", "slice_inv_x4"])))
     assert nets[("R0", "A")] != nets[("R1", "A")]
 
 
-def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch):
+def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch, rules):
     from driverslice import template as module
     original = module.Template.__post_init__
 
@@ -46,46 +115,95 @@ def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch):
         self.width = round(self.width - 0.005, 3)
 
     monkeypatch.setattr(module.Template, "__post_init__", narrow)
-    layout, top, instances = array.draw_array(["slice_rail", "slice_tap"])
-    offsets = sorted({round(inst.dcplx_trans.disp.x, 3) for inst in top.each_inst()})
+    template = module.build_template(rules)
+    layout, top, instances = array.draw_piece(array.Piece("test", "row", ["slice_rail", "slice_tap", "slice_rail"]),
+                                              template)
+    offsets = sorted(round(inst.dcplx_trans.disp.x, 3) for inst in top.each_inst())
     print("array test: x offsets", offsets)
-    assert offsets[:3] == [0.0, 80.0, 160.0]
+    assert offsets == [0.0, 80.0, 160.0]
 
 
-def test_committed_schematic_and_ports_follow_the_arrangement():
-    with open(os.path.join(ROOT, "cells", "slice_array.cdl")) as handle:
-        committed = handle.read()
-    assert committed == array.schematic(list(CELLS), os.path.join(ROOT, "cells"))
-    ports = re.search(r"^\.SUBCKT slice_array (.*)$", committed, re.M).group(1)
-    with open(os.path.join(ROOT, "signoff", "driverslice.toml")) as handle:
-        assert f'ports = "{ports}"' in handle.read()
-
-
-def test_committed_vectors_follow_the_arrangement():
+def committed_config():
     with open(os.path.join(ROOT, "signoff", "driverslice.toml"), "rb") as handle:
         config = tomllib.load(handle)
-    cell = next(cell for cell in config["cell"] if cell["name"] == "slice_array")
-    assert cell["vectors"] == array.vectors(list(CELLS))
+    with open(os.path.join(ROOT, array.CONFIG), "rb") as handle:
+        pieces = tomllib.load(handle)
+    return config, pieces
 
 
-def test_vectors_give_every_nand2_all_four_input_pairs():
-    cells = ["slice_nand2_x2", "slice_tap"]
-    net_of = array.nets(array.placements(cells))
-    found = array.inputs(cells)
-    levels = [dict(item.split("=") for item in line.split()) for line in array.vectors(cells)]
+def test_committed_schematics_and_config_follow_the_sequence():
+    config, pieces = committed_config()
+    with open(os.path.join(ROOT, array.CONFIG)) as handle:
+        assert handle.read() == array.config(list(CELLS))
+    assert array.CONFIG in config["include"]
+    names = [piece.name for piece in array.pieces_of(list(CELLS))]
+    assert [cell for cell in config["library"]["cells"] if cell.startswith(array.NAME)] == names
+    assert [cell["name"] for cell in pieces["cell"]] == names
+    for piece, cell in zip(array.pieces_of(list(CELLS)), pieces["cell"]):
+        with open(os.path.join(ROOT, "cells", f"{piece.name}.cdl")) as handle:
+            committed = handle.read()
+        assert committed == array.schematic(piece, os.path.join(ROOT, "cells"))
+        ports = re.search(rf"^\.SUBCKT {piece.name} (.*)$", committed, re.M).group(1)
+        assert cell["ports"] == ports
+        assert cell["vectors"] == array.vectors(array.placements(piece))
+
+
+def test_row_nand2s_see_all_four_input_pairs():
+    pieces = [piece for piece in array.pieces_of(list(CELLS)) if piece.direction == "row"]
     checked = 0
-    for name, cell, _column, _row in array.placements(cells):
-        a, b = net_of.get((name, "A")), net_of.get((name, "B"))
-        if cell != "slice_nand2_x2" or a not in found or b not in found:
-            continue
-        assert {(line[a], line[b]) for line in levels} == {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")}
-        checked += 1
+    for piece in pieces:
+        for (name, cell), seen in array.nand2_pairs(piece).items():
+            assert seen == array.ALL_PAIRS, f"{piece.name} {name} {cell} sees {sorted(seen)}"
+            checked += 1
+    print(f"array test: {checked} row NAND2 instances see all four pairs")
     assert checked >= 2
 
 
+def test_column_nand2_below_another_misses_a_pair(capsys):
+    # The lower NAND2 takes A from the upper one, whose output is never 0 while B is 0
+    piece = array.Piece("test", "column", ["slice_nand2_x2", "slice_nand2_x2"])
+    pairs = array.nand2_pairs(piece)
+    print("array test:", pairs)
+    assert pairs[("C0", "slice_nand2_x2")] != array.ALL_PAIRS
+    assert pairs[("C1", "slice_nand2_x2")] == array.ALL_PAIRS
+
+
+def test_nand2_type_without_a_complete_row_instance_stops(capsys, monkeypatch):
+    row = array.Piece("test_row", "row", ["slice_nand2_x2", "slice_tap"])
+    column = array.Piece("test_column", "column", ["slice_nand2_x2", "slice_nand2_x2"])
+
+    # Vectors that never give the row NAND2 (0, 0)
+    levels = ((1, 0), (1, 1), (0, 1))
+    monkeypatch.setattr(array, "VECTOR_LEVELS", levels)
+    pairs = [(row, array.nand2_pairs(row)), (column, array.nand2_pairs(column))]
+    with pytest.raises(array.ArrayError, match="no row instance of slice_nand2_x2"):
+        array.check_nand2_pairs(pairs, ["slice_nand2_x2", "slice_tap"])
+    printed = capsys.readouterr().out
+    assert "test_row R0 slice_nand2_x2 sees A B 01 10 11" in printed
+
+
+def test_nand2_type_with_a_complete_row_instance_passes(capsys):
+    row = array.Piece("test_row", "row", ["slice_tap", "slice_nand2_x2"])
+    array.check_nand2_pairs([(row, array.nand2_pairs(row))], ["slice_nand2_x2", "slice_tap"])
+    assert "test_row R1 slice_nand2_x2 sees A B 00 01 10 11" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("line", ["R0_A=2", "R0_A", "R0_A=x"])
+def test_garbled_vector_fails(line):
+    piece = array.Piece("test", "row", ["slice_inv_x4"])
+    with pytest.raises(array.ArrayError, match="not NET=0"):
+        array.evaluate(array.placements(piece), line)
+
+
+def test_vector_without_an_input_fails():
+    piece = array.Piece("test", "row", ["slice_inv_x4"])
+    with pytest.raises(array.ArrayError, match="no level settles on R0_Y"):
+        array.evaluate(array.placements(piece), "R0_c2p_en=1 R0_p2c=0")
+
+
 def test_vectors_name_every_input_and_no_output():
-    cells = ["slice_inv_x4", "slice_rail"]
-    found = array.inputs(cells)
-    for line in array.vectors(cells):
+    instances = array.placements(array.Piece("test", "column", ["slice_inv_x4", "slice_rail", "slice_nand2_x2"]))
+    found = array.inputs(instances)
+    for line in array.vectors(instances):
         assert [item.split("=")[0] for item in line.split()] == list(found)
     assert not any(net.endswith("_Y") for net in found)

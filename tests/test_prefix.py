@@ -7,6 +7,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from driverslice import array
 from driverslice.build import CELLS, generate
 from driverslice.checks.names import CellNameError
 
@@ -32,14 +33,16 @@ def test_prefix_reaches_every_view(tmp_path):
         assert names_in(os.path.join(build, "lef", f"{name}.lef"), r"^MACRO (\S+)") == [name]
         assert names_in(os.path.join(build, "verilog", f"{name}.v"), r"^module (\S+)") == [name]
 
-    # Array and its subcells
-    layout = db.Layout()
-    layout.read(os.path.join(build, "gds", "acme_slice_array.gds"))
-    assert sorted(c.name for c in layout.each_cell()) == sorted("acme_" + cell for cell in CELLS + ("slice_array",))
-    cdl = os.path.join(build, "cdl", "acme_slice_array.cdl")
-    assert names_in(cdl, r"^\.SUBCKT (\S+)") == ["acme_slice_array"]
-    assert set(names_in(cdl, r"^X\S+ .* (\S+)$")) == {"acme_" + cell for cell in CELLS}
-    assert names_in(os.path.join(build, "verilog", "acme_slice_array.v"), r"^module (\S+)") == ["acme_slice_array"]
+    # Pieces of the array and their subcells
+    for piece in array.pieces_of(list(CELLS)):
+        name = "acme_" + piece.name
+        layout = db.Layout()
+        layout.read(os.path.join(build, "gds", f"{name}.gds"))
+        assert sorted(c.name for c in layout.each_cell()) == sorted(["acme_" + cell for cell in set(piece.cells)] + [name])
+        cdl = os.path.join(build, "cdl", f"{name}.cdl")
+        assert names_in(cdl, r"^\.SUBCKT (\S+)") == [name]
+        assert set(names_in(cdl, r"^X\S+ .* (\S+)$")) == {"acme_" + cell for cell in piece.cells}
+        assert names_in(os.path.join(build, "verilog", f"{name}.v"), r"^module (\S+)") == [name]
 
 
 def test_own_checks_read_a_prefixed_build(tmp_path):

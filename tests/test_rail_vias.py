@@ -21,11 +21,11 @@ INVERTER = "slice_inv_x4"
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    cells = sorted({key[0] for key in rail_vias.read_table(TABLE)} - {array.NAME})
+    cells = sorted(cell for cell in {key[0] for key in rail_vias.read_table(TABLE)} if not cell.startswith(array.NAME))
     folder = tmp_path_factory.mktemp("build")
-    print(f"rail vias test: building {', '.join(cells)} and their array in {folder}")
+    print(f"rail vias test: building {', '.join(cells)} and the pieces of their array in {folder}")
     paths = generate(cells, str(folder / "gds"))
-    paths.append(array.generate(list(CELLS), str(folder / "gds"), str(folder / "cdl"), str(folder / "verilog")))
+    paths += array.generate(list(CELLS), str(folder / "gds"), str(folder / "cdl"), str(folder / "verilog"))
     return {os.path.basename(path)[:-len(".gds")]: path for path in paths}
 
 

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 
-from driverslice.array import NAME as ARRAY
+from driverslice.array import pieces_of
 from driverslice.slices import SLICES
 
 
@@ -36,7 +36,7 @@ def main(argv=None):
         # Generate twice, each run in a fresh interpreter, so that a new
         # string hash seed shows any output that follows set or hash order
         for folder in folders:
-            print(f"repro: generating {len(args.cells)} slice(s) and their array into {folder}", flush=True)
+            print(f"repro: generating {len(args.cells)} slice(s) and the pieces of their array into {folder}", flush=True)
             commands = [[sys.executable, "-m", "driverslice.build", "--array", "--out", os.path.join(folder, "gds"),
                          "--cdl", os.path.join(folder, "cdl"), "--verilog", os.path.join(folder, "verilog"),
                          "--prefix", args.prefix] + args.cells]
@@ -51,7 +51,8 @@ def main(argv=None):
 
         # Compare each pair
         names = sorted(set(os.listdir(os.path.join(folders[0], "gds"))) | set(os.listdir(os.path.join(folders[1], "gds"))))
-        expected = [f"{args.prefix}{cell}.gds" for cell in list(args.cells) + [ARRAY]]
+        expected = [f"{args.prefix}{cell}.gds" for cell in list(args.cells)]
+        expected += [f"{args.prefix}{piece.name}.gds" for piece in pieces_of(args.cells)]
         if args.demo:
             expected += ["ring_segment.gds", "pad_row.gds"]
         failed = 0
