@@ -1,5 +1,6 @@
 # driverslice build
 PYTHON ?= python3
+SHELL := /bin/bash
 LOGIC_CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4
 CELLS := $(LOGIC_CELLS) slice_tap slice_rail
 PREFIX ?=
@@ -8,6 +9,9 @@ KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 
 LIB_CORNERS := tt ss
 EXTRA_CORNERS := ff sf fs
 MAX_RUNS := 400
+
+# Wall time and core seconds of a step, for doc/ci_budget.rst
+TIMED = /usr/bin/time -f "time: $(1) %e s wall, %U s user, %S s system"
 
 SETUP := build/setup.txt
 
@@ -66,7 +70,7 @@ views: lef lib verilog
 	cp $(BUILD)/cdl/slice_array_*.cdl cells/
 
 test: $(SETUP) extract
-	$(PYTHON) -m pytest -v tests
+	$(call TIMED,pytest) $(PYTHON) -m pytest -v tests
 
 # Own layout checks on the build. The merged ring is read from 2 um below
 # the pad edge up, so that the supply ties count and the pads' insides do not.
@@ -96,11 +100,19 @@ picture: demo
 datasheets: $(SETUP)
 	$(PYTHON) -m driverslice.views.datasheet --signoff build/signoff/driverslice --gds $(BUILD)/gds --out doc/datasheets $(LOGIC_CELLS)
 
-# Run both sign-off configurations, and fail when either fails
+# Run both sign-off configurations side by side, each on every core, so that
+# the serial phases of one are filled by the other's work. Each keeps its log,
+# and either one failing fails the target.
 signoff: gds lef lib verilog demo
-	signoff run signoff/driverslice.toml; library=$$?; \
-	signoff run signoff/ring_segment.toml; ring=$$?; \
-	test $$library -eq 0 -a $$ring -eq 0
+	@mkdir -p $(BUILD)/logs
+	@set -o pipefail; \
+	$(call TIMED,signoff driverslice) signoff run signoff/driverslice.toml 2>&1 | tee $(BUILD)/logs/signoff_driverslice.log \
+	  | sed -u 's/^/driverslice: /' & library=$$!; \
+	$(call TIMED,signoff ring_segment) signoff run signoff/ring_segment.toml 2>&1 | tee $(BUILD)/logs/signoff_ring_segment.log \
+	  | sed -u 's/^/ring_segment: /' & ring=$$!; \
+	wait $$library; library_status=$$?; wait $$ring; ring_status=$$?; \
+	echo "signoff: driverslice ended with $$library_status and ring_segment with $$ring_status; logs in $(BUILD)/logs"; \
+	test $$library_status -eq 0 -a $$ring_status -eq 0
 
 # Pad junctions of the demonstrator, from the last sign-off run
 check-ring:
