@@ -13,7 +13,7 @@ make check    # runs the tests and the whole sign-off
 
 The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run` on `signoff/driverslice.toml` (the library) and on `signoff/ring_segment.toml` (the demonstrator), on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
 
-`make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), the array's subcells included, and, after a plain `make`, `make lef verilog lib PREFIX=acme_` writes the CDL, LEF, Verilog and Liberty under the same names (the Liberty from the netlists of the plain build). A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
+`make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), the subcells of the array's pieces included, and, after a plain `make`, `make lef verilog lib PREFIX=acme_` writes the CDL, LEF, Verilog and Liberty under the same names (the Liberty from the netlists of the plain build). A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
 
 ## Cells
 
@@ -34,7 +34,11 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 ## Abutment array
 
-`make gds` also writes `slice_array`, which is listed as a cell in the sign-off so that the kit's DRC and LVS run on it. It holds a row and a column that share their first slice. Each is the same order of the built slices, chosen so that every ordered pair stands side by side once in the row and stacked once in the column (50 places each for 7 slices, 99 slices in all). The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width. The column gets its supplies only through the spines of the slices below, and its schematic declares no joined port. `driverslice/array.py` writes the array's CDL and Verilog from the same order, never from the layout, and `make views` copies them to `cells/` and `verilog/`. It also writes the six input vectors that `signoff/driverslice.toml` gives the array's logic check, every input named in each: the enables (`B` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low, so that every NAND2 sees all four input pairs and the column's chain passes both levels from its top. With seven slices the check's own sample of 300 steps over the array's 150 inputs left 22 nets deep in the column's chain at one level (run of commit 866fdbc), and `tests/test_array.py` holds the committed vectors to the arrangement.
+`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 50 places for 7 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row4`) and as a column (`slice_array_column1` to `slice_array_column4`), 14, 14, 14 and 11 places long, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
+
+The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
+
+`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top.
 
 ## Demonstrator
 
@@ -77,7 +81,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 
 | Command | Fails when |
 |---|---|
-| `make check-rails` | a strap crossing (Metal3 strap over a Metal1 rail, or Metal4 spine over a Metal3 strap, of the same net) or a tap strip of any slice or of `slice_array` holds a Via1, Via2, Via3 or Cont count other than `tests/cases/rail_vias.csv` gives |
+| `make check-rails` | a strap crossing (Metal3 strap over a Metal1 rail, or Metal4 spine over a Metal3 strap, of the same net) or a tap strip of any slice or piece of the array holds a Via1, Via2, Via3 or Cont count other than `tests/cases/rail_vias.csv` gives |
 | `make check-lef` | a power pin is on a layer other than Metal3, a signal pin is off its pin column, or the size is not the pitch by the library's height |
 | `make check-repro` | two generations into two folders give GDS files that are not byte-identical, the demonstrator's too |
 | `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
@@ -89,7 +93,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 
 | View | Path | Made by |
 |---|---|---|
-| Schematic | `cells/SLICE.cdl` | written by hand, except `slice_array.cdl`, which `make gds` writes from the arrangement |
+| Schematic | `cells/SLICE.cdl` | written by hand, except the array's pieces (`slice_array_row1.cdl` and so on), which `make gds` writes from the pair sequence |
 | GDS | `build/gds/SLICE.gds` | `make gds` |
 | LEF | `lef/SLICE.lef` | `make lef`, then `make views` copies it here |
 | Liberty | `lib/driverslice_tt.lib`, `lib/driverslice_ss.lib` | `make lib` (own ngspice characterisation), then `make views` |
