@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 STEP_MV = 10.0
 
@@ -63,6 +64,26 @@ DATA_START, ENABLE_START, HALF_PERIOD, PHASE = 0.5, 5.0, 2.0, 4.5
 
 class BenchError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Transient:
+    """Transient settings of a deck: the print step, the largest step (the print step when None) and solver options."""
+    step_ps: float
+    max_step_ps: float | None = None
+    options: tuple[str, ...] = ()
+
+    def lines(self, stop):
+        lines = [f".options {' '.join(self.options)}"] if self.options else []
+        tran = f".tran {self.step_ps:g}p {stop}"
+        if self.max_step_ps is not None:
+            tran += f" 0 {self.max_step_ps:g}p"
+        return lines + [tran]
+
+
+# Transient settings of every deck, the cheapest candidate that passed the
+# time-step study against its 0.25 ps reference
+TRANSIENT = Transient(step_ps=1.0)
 
 
 def has_enable_input(cell):
@@ -174,7 +195,7 @@ def kit_netlists(slice_cell, kit_cell):
     return paths
 
 
-def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_ps):
+def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_ps, transient=TRANSIENT):
     """The bench deck at one supply and one source edge; netlists holds the slice's and the kit cells'."""
     enable_input = has_enable_input(slice_cell)
     drivers = DRIVERS[slice_cell]
@@ -212,8 +233,10 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
                   f"Xenable c2p_en a_enable vdd vss {ENABLE_PATH}",
                   "Xdecode_enable vdd vss iovdd vss c2p_en ngate_enable pgate_enable sg13g2_GateDecode"]
 
-    # Measure input transitions, delays from each cell's input and from the source
-    lines += ["", f".tran 1p {stop}n", ".control", "set num_threads=1", "run", ".endc"]
+    # Measure input transitions, delays from each cell's input and from the source.
+    # Batch mode runs the .tran line itself after the control block, so the
+    # block holds no run command, which would simulate the deck twice.
+    lines += ["", *transient.lines(f"{stop}n"), ".control", "set num_threads=1", ".endc"]
     for tag in TAGS:
         lines += transition_measure(f"{tag}_in", f"a_{tag}", supply, 0)
         lines += delay_measure(f"{tag}_delay", f"a_{tag}", f"c2p_{tag}", supply, 0, True)

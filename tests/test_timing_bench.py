@@ -199,6 +199,16 @@ def test_single_kit_cell_elsewhere():
     assert [line for line in text.splitlines() if line.startswith("Xkit")] == ["Xkit c2p_kit a_kit vdd vss sg13g2_inv_8"]
 
 
+def test_deck_runs_its_transient_once():
+    # ngspice -b runs the .tran line after the control block, so a run command there would simulate twice
+    text = timing.deck("slice_inv_x4", "sg13g2_inv_4", "header.spice", ["netlist.spice"], "/kit", 1.2, 3.3,
+                       timing.SOURCE_EDGES_PS[0])
+    lines = text.splitlines()
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert [line for line in lines if line.startswith(".tran")] == timing.TRANSIENT.lines("4.5n")[-1:]
+    assert not [line for line in control if line.split()[:1] in (["run"], ["tran"])]
+
+
 def test_missing_kit_netlist_stops(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(timing.BenchError, match="sg13g2_inv_2.spice"):
