@@ -30,7 +30,7 @@ $(SETUP): pyproject.toml
 	@echo "setup: installed for $$(cat $@)"
 
 gds: $(SETUP)
-	$(PYTHON) -m driverslice.build --array --out $(BUILD)/gds --cdl $(BUILD)/cdl --verilog $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
+	$(call TIMED,gds) $(PYTHON) -m driverslice.build --array --out $(BUILD)/gds --cdl $(BUILD)/cdl --verilog $(BUILD)/verilog --prefix "$(PREFIX)" $(CELLS)
 
 cdl: $(SETUP)
 	$(PYTHON) -m driverslice.views.cdl --out $(BUILD)/cdl --prefix "$(PREFIX)" $(CELLS)
@@ -45,11 +45,11 @@ verilog: cdl
 
 # The slices and the kit cells that the timing benches compare them with
 extract: gds
-	signoff extract signoff/driverslice.toml $(CELLS) $(KIT_CELLS)
+	$(call TIMED,extract) signoff extract signoff/driverslice.toml $(CELLS) $(KIT_CELLS)
 
 # Own characterisation at the corners that CI signs off, on the netlists of signoff extract
 lib: extract
-	$(foreach corner,$(LIB_CORNERS),$(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
+	$(foreach corner,$(LIB_CORNERS),$(call TIMED,lib $(corner)) $(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
 	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
 
 # The other corners, for the datasheets
@@ -75,7 +75,7 @@ test: $(SETUP) extract
 # Own layout checks on the build. The merged ring is read from 2 um below
 # the pad edge up, so that the supply ties count and the pads' insides do not.
 check-rails: gds demo
-	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/rail_vias.csv --prefix "$(PREFIX)" \
+	$(call TIMED,check-rails) $(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/rail_vias.csv --prefix "$(PREFIX)" \
 	  $(foreach cell,$(CELLS),$(BUILD)/gds/$(PREFIX)$(cell).gds) $(wildcard $(BUILD)/gds/$(PREFIX)slice_array_*.gds)
 	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/ring_vias.csv --above 178 $(BUILD)/demo/ring_segment.gds
 
@@ -83,13 +83,13 @@ check-lef: lef
 	$(PYTHON) -m driverslice.checks.lef_conventions --prefix "$(PREFIX)" $(foreach cell,$(CELLS),$(BUILD)/lef/$(PREFIX)$(cell).lef)
 
 check-repro: $(SETUP)
-	$(PYTHON) -m driverslice.checks.repro --prefix "$(PREFIX)" --demo demo/ring_segment.py $(CELLS)
+	$(call TIMED,check-repro) $(PYTHON) -m driverslice.checks.repro --prefix "$(PREFIX)" --demo demo/ring_segment.py $(CELLS)
 
 checks: check-rails check-lef check-repro
 
 # Demonstrator: slices abutted against the kit's pads
 demo: $(SETUP)
-	$(PYTHON) demo/ring_segment.py --out $(BUILD)/demo
+	$(call TIMED,demo) $(PYTHON) demo/ring_segment.py --out $(BUILD)/demo
 
 # Picture of the demonstrator for the README
 picture: demo
@@ -116,7 +116,7 @@ signoff: gds lef lib verilog demo
 
 # Pad junctions of the demonstrator, from the last sign-off run
 check-ring:
-	$(PYTHON) -m driverslice.checks.ring --report build/signoff/ring_segment/report.json --gds $(BUILD)/demo/ring_segment.gds
+	$(call TIMED,check-ring) $(PYTHON) -m driverslice.checks.ring --report build/signoff/ring_segment/report.json --gds $(BUILD)/demo/ring_segment.gds
 
 check: test checks signoff check-ring
 
