@@ -81,9 +81,10 @@ class Transient:
         return lines + [tran]
 
 
-# Transient settings of every deck, the cheapest candidate that passed the
-# time-step study against its 0.25 ps reference
-TRANSIENT = Transient(step_ps=1.0)
+# Transient settings of every deck. ngspice lengthens its step up to 20 ps
+# between edges, and the tight tolerances hold every printed figure within 1%
+# of a 0.25 ps reference ("Time step of the timing benches", Choice).
+TRANSIENT = Transient(step_ps=1.0, max_step_ps=20.0, options=("reltol=1e-5", "trtol=0.1"))
 
 
 def has_enable_input(cell):
