@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -337,15 +338,59 @@ def figures(edges):
     return result
 
 
+# signoff starts one bench run a core, up to the bench runs of its
+# configuration (8 benches together on 8 cores and 2 on 2 cores, seen in
+# runs of commit 2817f12), so a bench's pool takes its share of the cores
+CONFIG = "signoff/driverslice.toml"
+
+
+def bench_runs(path=CONFIG):
+    """Bench runs that one signoff run of the configuration starts: its benches times its corners."""
+    found = {"bench": set(), "corner": set()}
+    pending = [path]
+    seen = set()
+    while pending:
+        current = pending.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        try:
+            with open(current, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise BenchError(f"cannot read the sign-off configuration {current}: {error}") from None
+        included = config.get("include", [])
+        pending += [included] if isinstance(included, str) else list(included)
+        # A corner may stand in two files, the limits and the Liberty of the build
+        for key in found:
+            found[key] |= {entry.get("name", "") for entry in config.get(key, [])}
+    if not found["bench"] or not found["corner"]:
+        raise BenchError(f"{path} and its includes give {len(found['bench'])} benches"
+                         f" and {len(found['corner'])} corners")
+    return len(found["bench"]) * len(found["corner"])
+
+
+def pool_size(cores, runs):
+    """ngspice runs at a time for one bench, so that the benches started together hold no more than cores."""
+    if cores < 1 or runs < 1:
+        raise BenchError(f"no pool for {cores} cores and {runs} bench runs")
+    return max(1, cores // min(cores, runs))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/timing.py")
     parser.add_argument("slice_cell", choices=[cell for cell in WIRING if cell.startswith("slice_")])
     parser.add_argument("kit_cell", choices=[cell for cell in WIRING if cell.startswith("sg13g2_")])
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
-                        help="ngspice runs at a time (default: the cores of this process)")
+    parser.add_argument("--workers", type=int,
+                        help="ngspice runs at a time (default: this bench's share of the cores of this process)")
     args = parser.parse_args(argv)
-    if args.workers < 1:
+    if args.workers is not None and args.workers < 1:
         parser.error("--workers must be 1 or more")
+    try:
+        workers = args.workers or pool_size(len(os.sched_getaffinity(0)), bench_runs())
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     try:
         folder = os.environ["SIGNOFF_DIR"]
         supply = float(os.environ["SIGNOFF_VDD"])
@@ -367,7 +412,8 @@ def main(argv=None):
         netlists = [netlist] + kit_netlists(args.slice_cell, args.kit_cell)
         decks = {f"e{index}_{name}": deck(args.slice_cell, args.kit_cell, header, netlists, kit_root, level, iovdd, edge)
                  for index, edge in enumerate(SOURCE_EDGES_PS, 1) for name, level in supplies.items()}
-        with ThreadPoolExecutor(max_workers=min(args.workers, len(decks))) as pool:
+        print(f"timing: {len(decks)} decks on {workers} worker(s)", file=sys.stderr)
+        with ThreadPoolExecutor(max_workers=min(workers, len(decks))) as pool:
             futures = {name: pool.submit(simulate, folder, name, text, names) for name, text in decks.items()}
             runs = {name: future.result() for name, future in futures.items()}
 

@@ -242,3 +242,46 @@ def test_bench_without_the_signoff_environment_exits_non_zero():
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 1
     assert "environment" in result.stderr
+
+
+@pytest.mark.parametrize("cores", [2, 8])
+def test_pool_keeps_the_started_benches_within_the_cores(cores):
+    # signoff starts one bench run a core, up to the runs of its configuration
+    runs = timing.bench_runs()
+    together = min(cores, runs)
+    print(f"timing test: {runs} bench runs, {together} together on {cores} cores, {timing.pool_size(cores, runs)} each")
+    assert together * timing.pool_size(cores, runs) <= cores
+    assert timing.pool_size(cores, runs) == 1
+
+
+@pytest.mark.parametrize("cores, runs, size", [(8, 2, 4), (8, 3, 2), (2, 1, 2), (2, 3, 1), (8, 8, 1), (8, 9, 1)])
+def test_pool_takes_a_share_of_the_cores(cores, runs, size):
+    assert timing.pool_size(cores, runs) == size
+    assert min(cores, runs) * size <= cores
+
+
+@pytest.mark.parametrize("cores, runs", [(0, 4), (4, 0)])
+def test_pool_without_cores_or_runs_stops(cores, runs):
+    with pytest.raises(timing.BenchError, match="no pool"):
+        timing.pool_size(cores, runs)
+
+
+def test_bench_runs_count_corners_once_over_the_includes(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n')
+    (tmp_path / "main.toml").write_text(f'include = ["{tmp_path / "limits.toml"}"]\n'
+                                        '[[bench]]\nname = "one"\n[[bench]]\nname = "two"\n[[bench]]\nname = "three"\n'
+                                        '[[corner]]\nname = "tt"\n')
+    assert timing.bench_runs(str(tmp_path / "main.toml")) == 6
+
+
+@pytest.mark.parametrize("text", ["[[bench]\nname = ", '[[bench]]\nname = "one"\n', ""])
+def test_garbled_or_empty_configuration_stops(tmp_path, text):
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    with pytest.raises(timing.BenchError):
+        timing.bench_runs(str(path))
+
+
+def test_missing_configuration_stops(tmp_path):
+    with pytest.raises(timing.BenchError, match="cannot read"):
+        timing.bench_runs(str(tmp_path / "missing.toml"))
