@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - ``slice_oen`` is stacked on ``slice_inv_x4``. The upper VDD strap can reach the pad's Metal3 ``vdd`` (pad y = 160 to 178 um) only across the full-width Metal3 VSS strap of the lower slice, and the pad's Metal4 at that edge is ``vss``. The upper VDD floats and LVS of the pair fails.
      - high
      - Every slice has a Metal4 VDD spine and a Metal4 VSS spine at fixed x from the lower to the upper edge, each tied to its strap by Via3, so stacked slices join their supplies by abutment. The spines are drawn by ``driverslice/template.py``.
-     - ``signoff`` ``lvs`` on ``slice_array``, whose column stacks 50 slices of the seven built (49 above the first) with no ``joined`` port and gets its supplies only through the spines of the slices below; the run of commit 116db4a passed it.
+     - ``signoff`` ``lvs`` on the column pieces of the abutment array (``slice_array_column1`` to ``slice_array_column4``), which stack 14, 14, 14 and 11 of the seven built slices with no ``joined`` port, so that each piece gets its supplies only through the spines of its slices. A ``signoff run`` of commit be0984d passed them.
    * - A 12-track slice is placed beside a 20-track one. A rail that runs to x = 80 um then meets inner shapes or the other supply's rail of the neighbour (M1.b, or a VDD to VSS short).
      - high
      - Every slice has the same height, with the rails and straps at fixed heights (``driverslice/template.py``).
-     - ``signoff`` ``drc`` and ``lvs`` on ``slice_array``, which holds every ordered pair of the built slices side by side and stacked.
+     - ``signoff`` ``drc`` and ``lvs`` on the row and column pieces of the abutment array, which hold every ordered pair of the built slices side by side once and stacked once.
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
      - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. A run with the whole pad as the load is planned under ``make corners`` and is not written yet (``unbuilt:bench:whole_pad`` in ``signoff/pending``), so the whole pad is not simulated anywhere today.
@@ -127,3 +127,19 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - The skew is the largest difference over the four pairs of data and enable edges.
      - ``tests/test_timing_bench.py``, with the four pairs in three orders.
+   * - Running the two sign-off configurations side by side with a fixed share of one core each breaks the budget on 2 cores. The library costs about 58 core-minutes at seven slices and the ring segment at most 14, so the ring's core idles after 14 minutes and the library takes about 58 on the other, about 66 minutes of CI against about 46 with the runs one after the other.
+     - high
+     - ``make check`` runs the tests first and then both configurations side by side, each given every core, with a log of its own, and fails when either fails. ``signoff run`` starts one bench run a core, so each timing bench's pool of ngspice runs takes its share of the cores, one worker while the bench runs outnumber the cores.
+     - The 2-core and 8-core runs of ``doc/ci_budget.rst``, and the pool tests at 2 and 8 cores in ``tests/test_timing_bench.py``.
+   * - At eleven slices the 2-core budget does not close. 84 decks at 42 s are 58.8 core-minutes, the arcs about 13 and the logic check of 262 placed slices 4 to 17.5, so the sign-off alone takes 38 to 45 minutes on 2 cores and CI 55 to 65 before the routed block.
+     - high
+     - A deck may cost at most 20 s of one core, and the cheapest time step that passes the study is used. A deck had also been simulated twice, once by batch mode and once by its control block, and now runs once. The chosen step costs at most 13.8 core seconds a deck. ``doc/ci_budget.rst`` records each part and projects eleven slices, and a row ``ci:two_cores`` stands in ``signoff/pending`` whenever the 2-core run or the projection passes 60 minutes. No check is dropped.
+     - ``doc/bench_resolution.rst`` and ``doc/ci_budget.rst``.
+   * - The study's tolerance was not tied to the printed figures. With delays near 100 ps, 0.02 ps on each moves a 0.4 ps rise and fall difference by 10%, so a kit ratio of two 0.40 ps mismatches can read 1.22. An adaptive deck's two runs 10 mV apart take different time points, so their errors no longer cancel. A reference at the default ``reltol`` cannot judge a tighter candidate.
+     - medium
+     - Every candidate is judged against one fixed reference, the same deck at a largest step of 0.25 ps with ``reltol=1e-5``. Every printed figure, at every edge and as the worst of the sweep, must lie within 1% of the reference's figure, or within 1% of its row's bar where that is larger (8% for a mismatch, 1.0 for a kit ratio), in all five benches at tt and ss. The benches use an adaptive step up to 20 ps with ``reltol=1e-5`` and ``trtol=0.1``, whose largest error is 0.514 of its tolerance. A forced 2 ps step fails at 1.54, and the adaptive deck with default tolerances at 82.
+     - ``benches/step_study.py`` and its page ``doc/bench_resolution.rst`` (run of commit 832645a), and ``tests/test_step_study.py`` with a figure just inside and just past 1%, the bar taking over, the largest error picked in both orders, a missing figure and a garbled value.
+   * - "Each NAND2 sees all four input pairs" is false in the columns. A column's NAND2s share one enable net and take ``A`` from the slice above, so with the enable low a NAND2 below another NAND2 sees ``A`` = 1 only. At seven slices 12 of the 16 column NAND2 instances miss (0, 0), and the project's test skipped NAND2s whose inputs were not array inputs.
+     - low
+     - Four pairs are claimed for the rows only. ``driverslice.array`` prints the pairs that each NAND2 instance of every piece sees, and stops when a NAND2 slice has no row instance that sees all four.
+     - ``tests/test_array.py``, in which vectors that never give the only row NAND2 (0, 0) stop the generator, a NAND2 below another misses a pair, and every row NAND2 of the seven slices sees all four. ``make gds`` prints the pairs; in the build of commit be0984d the 15 row instances see all four and 11 of the 15 column instances see only three.

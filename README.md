@@ -128,7 +128,9 @@ The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver i
 
 The bench prints every input transition. It stops when one lies outside 25 to 135 ps, or when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
 
-The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of a NAND2 slice is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each, on a pool of workers that defaults to the core count (`--workers`).
+The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of a NAND2 slice is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each. `signoff run` starts one bench run a core, up to the bench runs of the configuration (8 together on 8 cores and 2 on 2 cores, seen in the runs of commit 2817f12), so a bench's pool defaults to its share of the cores, which is one worker while the runs outnumber the cores (`--workers` sets it).
+
+Each deck runs its transient once, with the settings that the time-step study chose: ngspice lengthens its step up to 20 ps between edges, with `reltol=1e-5` and `trtol=0.1` (`.tran 1p STOP 0 20p`). The study (`python3 benches/step_study.py --workers 4 --fetch`, written to `doc/bench_resolution.rst`) runs every bench at tt and ss with each candidate setting and compares every printed figure with a reference deck at a largest step of 0.25 ps and `reltol=1e-5`. A figure must lie within 1% of the reference's figure, or within 1% of its row's bar where that is larger (8% for a mismatch, 1.0 for a kit ratio). The chosen setting keeps every figure within 0.51 of its tolerance, and its dearest deck costs 13.8 core seconds (`timing_nand2_x4` at tt). A forced 1 ps step also passes but costs up to 40 s a deck, and a forced 2 ps step fails on the kit ratio of two small mismatches (`mismatch_kit_ratio` of `timing_inv_x2`, 1.54 times its tolerance). Up to commit 2de5571 the deck's control block ran the transient a second time after batch mode's own run, which doubled the cost of every deck.
 
 | Slice against its kit counterpart, worst of three edges at tt | Mismatch (%) | Delay change (ps/mV) | Mean delay from the source (ps) | Skew (ps), for a NAND2 its `B` to `Y` delay |
 |---|---|---|---|---|
@@ -142,4 +144,5 @@ These figures come from the `signoff run signoff/driverslice.toml` whose inputs 
 
 `tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV.
 
-The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode from the taps, so these benches see only a device or short between the supplies.
+The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode, so each bench adds the junction of the slice's NWell (at VDD) over the substrate (at VSS) with the kit's `dsub_2kv_mod`, the model that the kit's own `diodevdd_2kv` uses for that junction, sized by the merged NWell area and perimeter that `python3 -m driverslice.characterise.well` measures on the slice's GDS (212.7384 um2 and 164.12 um for both slices). `tests/test_supply_benches.py` holds the decks' figures to a fresh build and the current to a hand calculation from the model's saturation current. The decks lower gmin to 1e-18 S, because ngspice's default puts 1.2 pA across the junction at 1.2 V, 45 times its own current at tt. In `signoff sim` runs of the decks of commit 29ba755, both benches print 2.66e-5 nA at tt and 3.27 nA at ss (125 C). The ss figures miss `tap_leakage` (at most 1 nA) and `rail_leakage` (at most 0.01 nA), and both stand in `signoff/pending`. The extracted netlists of the logic slices hold no well diode either, so their Liberty leakage leaves this junction out.
+
