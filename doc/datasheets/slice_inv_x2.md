@@ -52,12 +52,12 @@ At tt:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 46.1 | 42.7 | 78.7 | 72.9 | 107 | 99.3 |  |  |
-| Input transition, fall (ps) | 38 | 35.4 | 67.4 | 63 | 93.6 | 87.6 |  |  |
+| Input transition, rise (ps) | 46.2 | 42.8 | 78.7 | 73.2 | 107 | 99.6 |  |  |
+| Input transition, fall (ps) | 38.1 | 35.5 | 67.4 | 63.2 | 93.7 | 87.7 |  |  |
 | Rise delay from the input (ps) | 56.4 | 57.2 | 67.3 | 67.7 | 76.9 | 76.9 |  |  |
-| Fall delay from the input (ps) | 55.8 | 56.2 | 67.6 | 67.8 | 77.6 | 77.6 |  |  |
-| Rise and fall mismatch (%) | 1.1 | 1.8 | 0.491 | 0.273 | 0.974 | 0.943 | 1.1 | 1.8 |
-| Delay change, larger edge (ps/mV) | 0.0719 | 0.0702 | 0.0867 | 0.0876 | 0.107 | 0.107 | 0.107 | 0.107 |
+| Fall delay from the input (ps) | 55.8 | 56.2 | 67.6 | 67.9 | 77.6 | 77.6 |  |  |
+| Rise and fall mismatch (%) | 1.1 | 1.81 | 0.49 | 0.278 | 0.975 | 0.937 | 1.1 | 1.81 |
+| Delay change, larger edge (ps/mV) | 0.0717 | 0.0702 | 0.0865 | 0.088 | 0.107 | 0.107 | 0.107 | 0.107 |
 | Mean delay from the source (ps) | 119 | 114 | 162 | 154 | 195 | 184 | 195 | 184 |
 | Skew to the enable path (ps) | 27.8 | 31.6 | 19 | 26.4 | 10.7 | 21.9 | 27.8 | 31.6 |
 
@@ -65,23 +65,23 @@ At ss:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 54 | 48.4 | 89.6 | 83.5 | 124 | 116 |  |  |
-| Input transition, fall (ps) | 44.8 | 40.9 | 78.7 | 73.8 | 111 | 104 |  |  |
-| Rise delay from the input (ps) | 82.7 | 83 | 94.4 | 95.3 | 107 | 107 |  |  |
-| Fall delay from the input (ps) | 83.5 | 83 | 94.7 | 95.7 | 108 | 108 |  |  |
-| Rise and fall mismatch (%) | 0.894 | 0.0663 | 0.403 | 0.449 | 0.792 | 0.968 | 0.894 | 0.968 |
+| Input transition, rise (ps) | 54.1 | 48.5 | 89.8 | 83.8 | 124 | 116 |  |  |
+| Input transition, fall (ps) | 44.9 | 41 | 78.9 | 74.1 | 111 | 104 |  |  |
+| Rise delay from the input (ps) | 82.8 | 83 | 94.4 | 95.3 | 107 | 107 |  |  |
+| Fall delay from the input (ps) | 83.5 | 83 | 94.8 | 95.7 | 108 | 108 |  |  |
+| Rise and fall mismatch (%) | 0.88 | 0.056 | 0.401 | 0.449 | 0.787 | 0.955 | 0.88 | 0.955 |
 | Delay change, larger edge (ps/mV) | 0.153 | 0.142 | 0.135 | 0.138 | 0.158 | 0.16 | 0.158 | 0.16 |
 | Mean delay from the source (ps) | 164 | 158 | 221 | 212 | 268 | 255 | 268 | 255 |
-| Skew to the enable path (ps) | 49.8 | 55.1 | 41.3 | 50 | 31.6 | 44.2 | 49.8 | 55.1 |
+| Skew to the enable path (ps) | 49.8 | 55.1 | 41.3 | 49.9 | 31.6 | 44.2 | 49.8 | 55.1 |
 
 | Row | Limit | tt | ss | Status |
 |---|---|---|---|---|
-| `inv_x2_mismatch` | at most 8 | 1.1 | 0.8938 | met |
-| `inv_x2_mismatch_kit` | at most 1 | 0.6103 | 0.9237 | met |
-| `inv_x2_dvdd_kit` | at most 1 | 0.9961 | 0.9849 | met |
-| `inv_x2_skew_kit` | at most 1 | 0.879 | 0.9037 | met (stretch) |
+| `inv_x2_mismatch` | at most 8 | 1.105 | 0.8804 | met |
+| `inv_x2_mismatch_kit` | at most 1 | 0.611 | 0.9215 | met |
+| `inv_x2_dvdd_kit` | at most 1 | 0.9973 | 0.9862 | met |
+| `inv_x2_skew_kit` | at most 1 | 0.879 | 0.9036 | met (stretch) |
 | `inv_x2_delay_kit` | at most 1 | 1.059 | 1.051 | missed (stretch) |
 
 Misses: `inv_x2_delay_kit` (mean delay of slice_inv_x2 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 116db4a. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit b8d79cd. This page was written by `driverslice.views.datasheet`.

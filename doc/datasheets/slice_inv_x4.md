@@ -52,12 +52,12 @@ At tt:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 44.7 | 43 | 77.9 | 75.3 | 108 | 105 |  |  |
-| Input transition, fall (ps) | 36.3 | 35.3 | 65.3 | 63.8 | 91.8 | 90.1 |  |  |
+| Input transition, rise (ps) | 44.7 | 43.1 | 78 | 75.5 | 108 | 105 |  |  |
+| Input transition, fall (ps) | 36.3 | 35.3 | 65.4 | 64 | 92.1 | 90.3 |  |  |
 | Rise delay from the input (ps) | 40.3 | 40.1 | 50.5 | 50.3 | 59 | 58.9 |  |  |
 | Fall delay from the input (ps) | 40 | 41.5 | 50.6 | 52.3 | 59.1 | 61 |  |  |
-| Rise and fall mismatch (%) | 0.715 | 3.38 | 0.229 | 3.9 | 0.136 | 3.65 | 0.715 | 3.9 |
-| Delay change, larger edge (ps/mV) | 0.05 | 0.0514 | 0.0692 | 0.0709 | 0.0893 | 0.0909 | 0.0893 | 0.0909 |
+| Rise and fall mismatch (%) | 0.71 | 3.38 | 0.222 | 3.89 | 0.129 | 3.64 | 0.71 | 3.89 |
+| Delay change, larger edge (ps/mV) | 0.0501 | 0.0515 | 0.0693 | 0.071 | 0.0894 | 0.0909 | 0.0894 | 0.0909 |
 | Mean delay from the source (ps) | 98.3 | 96.6 | 138 | 135 | 167 | 163 | 167 | 163 |
 | Skew to the enable path (ps) | 48 | 50.4 | 42.4 | 46.3 | 38.9 | 42.2 | 48 | 50.4 |
 
@@ -65,23 +65,23 @@ At ss:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 50.1 | 47.7 | 87 | 84.1 | 122 | 118 |  |  |
-| Input transition, fall (ps) | 41.6 | 40.2 | 75.6 | 73.7 | 107 | 105 |  |  |
+| Input transition, rise (ps) | 50.2 | 47.8 | 87.2 | 84.4 | 122 | 119 |  |  |
+| Input transition, fall (ps) | 41.7 | 40.3 | 75.7 | 73.8 | 107 | 105 |  |  |
 | Rise delay from the input (ps) | 57.8 | 57.3 | 70 | 69.8 | 81.7 | 81.5 |  |  |
-| Fall delay from the input (ps) | 57.8 | 59.9 | 69.8 | 72.4 | 81.4 | 84.2 |  |  |
-| Rise and fall mismatch (%) | 0.00683 | 4.33 | 0.249 | 3.68 | 0.338 | 3.3 | 0.338 | 4.33 |
-| Delay change, larger edge (ps/mV) | 0.102 | 0.102 | 0.102 | 0.106 | 0.124 | 0.128 | 0.124 | 0.128 |
+| Fall delay from the input (ps) | 57.8 | 59.9 | 69.9 | 72.4 | 81.4 | 84.2 |  |  |
+| Rise and fall mismatch (%) | 0.00045 | 4.32 | 0.263 | 3.67 | 0.347 | 3.28 | 0.347 | 4.32 |
+| Delay change, larger edge (ps/mV) | 0.102 | 0.102 | 0.103 | 0.106 | 0.125 | 0.128 | 0.125 | 0.128 |
 | Mean delay from the source (ps) | 133 | 131 | 187 | 183 | 230 | 225 | 230 | 225 |
-| Skew to the enable path (ps) | 79.8 | 83.1 | 74.3 | 79.2 | 68.5 | 74.9 | 79.8 | 83.1 |
+| Skew to the enable path (ps) | 79.8 | 83 | 74.3 | 79.1 | 68.5 | 74.9 | 79.8 | 83 |
 
 | Row | Limit | tt | ss | Status |
 |---|---|---|---|---|
-| `inv_x4_mismatch` | at most 8 | 0.7154 | 0.3375 | met |
-| `inv_x4_mismatch_kit` | at most 1 | 0.1836 | 0.07799 | met |
-| `inv_x4_dvdd_kit` | at most 1 | 0.9827 | 0.9728 | met |
-| `inv_x4_skew_kit` | at most 1 | 0.9522 | 0.9614 | met (stretch) |
+| `inv_x4_mismatch` | at most 8 | 0.7098 | 0.3473 | met |
+| `inv_x4_mismatch_kit` | at most 1 | 0.1826 | 0.08041 | met |
+| `inv_x4_dvdd_kit` | at most 1 | 0.9831 | 0.9721 | met |
+| `inv_x4_skew_kit` | at most 1 | 0.9523 | 0.9614 | met (stretch) |
 | `inv_x4_delay_kit` | at most 1 | 1.024 | 1.022 | missed (stretch) |
 
 Misses: `inv_x4_delay_kit` (mean delay of slice_inv_x4 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 116db4a. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit b8d79cd. This page was written by `driverslice.views.datasheet`.

@@ -52,12 +52,12 @@ At tt:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 46.3 | 44.9 | 83.4 | 81 | 117 | 114 |  |  |
-| Input transition, fall (ps) | 36.4 | 35.8 | 67.3 | 66.6 | 96.4 | 95.7 |  |  |
-| Rise delay from the input (ps) | 30.9 | 30.8 | 40.2 | 40 | 47.4 | 47.3 |  |  |
+| Input transition, rise (ps) | 46.4 | 45 | 83.5 | 81 | 117 | 114 |  |  |
+| Input transition, fall (ps) | 36.5 | 35.9 | 67.4 | 66.7 | 96.6 | 95.8 |  |  |
+| Rise delay from the input (ps) | 31 | 30.8 | 40.2 | 40 | 47.4 | 47.3 |  |  |
 | Fall delay from the input (ps) | 31.7 | 32.8 | 41 | 42.3 | 48.2 | 49.8 |  |  |
-| Rise and fall mismatch (%) | 2.4 | 6.23 | 2.02 | 5.53 | 1.61 | 5.14 | 2.4 | 6.23 |
-| Delay change, larger edge (ps/mV) | 0.0411 | 0.0422 | 0.0611 | 0.062 | 0.0806 | 0.0814 | 0.0806 | 0.0814 |
+| Rise and fall mismatch (%) | 2.41 | 6.23 | 2.01 | 5.52 | 1.6 | 5.13 | 2.41 | 6.23 |
+| Delay change, larger edge (ps/mV) | 0.0412 | 0.0422 | 0.0611 | 0.0621 | 0.0804 | 0.0816 | 0.0804 | 0.0816 |
 | Mean delay from the source (ps) | 88.5 | 87.5 | 126 | 124 | 154 | 152 | 154 | 152 |
 | Skew to the enable path (ps) | 58.2 | 59.8 | 54.2 | 56.8 | 51.9 | 54.1 | 58.2 | 59.8 |
 
@@ -65,23 +65,23 @@ At ss:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 50.6 | 48.6 | 90.2 | 87.7 | 129 | 126 |  |  |
-| Input transition, fall (ps) | 41.2 | 40.3 | 76.4 | 75.3 | 110 | 109 |  |  |
-| Rise delay from the input (ps) | 43.9 | 43.5 | 55.7 | 55.5 | 66.2 | 66 |  |  |
-| Fall delay from the input (ps) | 45 | 46.5 | 56.4 | 58.3 | 66.7 | 68.9 |  |  |
-| Rise and fall mismatch (%) | 2.69 | 6.73 | 1.37 | 4.97 | 0.752 | 4.21 | 2.69 | 6.73 |
-| Delay change, larger edge (ps/mV) | 0.0798 | 0.0802 | 0.0867 | 0.0887 | 0.11 | 0.112 | 0.11 | 0.112 |
+| Input transition, rise (ps) | 50.6 | 48.7 | 90.4 | 87.9 | 129 | 126 |  |  |
+| Input transition, fall (ps) | 41.2 | 40.4 | 76.5 | 75.4 | 111 | 109 |  |  |
+| Rise delay from the input (ps) | 43.9 | 43.5 | 55.7 | 55.5 | 66.2 | 66.1 |  |  |
+| Fall delay from the input (ps) | 45.1 | 46.5 | 56.4 | 58.3 | 66.7 | 68.9 |  |  |
+| Rise and fall mismatch (%) | 2.68 | 6.72 | 1.35 | 4.96 | 0.737 | 4.19 | 2.68 | 6.72 |
+| Delay change, larger edge (ps/mV) | 0.0798 | 0.0803 | 0.0867 | 0.0885 | 0.11 | 0.112 | 0.11 | 0.112 |
 | Mean delay from the source (ps) | 118 | 117 | 171 | 169 | 212 | 209 | 212 | 209 |
 | Skew to the enable path (ps) | 94.9 | 97 | 90.6 | 93.8 | 86.6 | 90.8 | 94.9 | 97 |
 
 | Row | Limit | tt | ss | Status |
 |---|---|---|---|---|
-| `inv_x8_mismatch` | at most 8 | 2.398 | 2.687 | met |
-| `inv_x8_mismatch_kit` | at most 1 | 0.3851 | 0.3995 | met |
-| `inv_x8_dvdd_kit` | at most 1 | 0.9898 | 0.9828 | met |
-| `inv_x8_skew_kit` | at most 1 | 0.9727 | 0.9782 | met (stretch) |
+| `inv_x8_mismatch` | at most 8 | 2.405 | 2.68 | met |
+| `inv_x8_mismatch_kit` | at most 1 | 0.3863 | 0.3987 | met |
+| `inv_x8_dvdd_kit` | at most 1 | 0.9854 | 0.9835 | met |
+| `inv_x8_skew_kit` | at most 1 | 0.9728 | 0.9782 | met (stretch) |
 | `inv_x8_delay_kit` | at most 1 | 1.016 | 1.014 | missed (stretch) |
 
 Misses: `inv_x8_delay_kit` (mean delay of slice_inv_x8 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 116db4a. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit b8d79cd. This page was written by `driverslice.views.datasheet`.

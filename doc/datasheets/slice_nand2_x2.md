@@ -55,42 +55,42 @@ At tt:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 44.5 | 41.5 | 75.6 | 70.5 | 103 | 95.5 |  |  |
-| Input transition, fall (ps) | 37.6 | 35.7 | 66.2 | 63.5 | 91.5 | 88.3 |  |  |
+| Input transition, rise (ps) | 44.7 | 41.6 | 75.7 | 70.8 | 103 | 95.9 |  |  |
+| Input transition, fall (ps) | 37.6 | 35.8 | 66.4 | 63.7 | 91.8 | 88.5 |  |  |
 | Rise delay from the input (ps) | 72.2 | 60.4 | 82.7 | 70.9 | 92.2 | 80.2 |  |  |
 | Fall delay from the input (ps) | 72.4 | 87.3 | 83 | 97.4 | 92.1 | 106 |  |  |
-| Rise and fall mismatch (%) | 0.382 | 36.5 | 0.311 | 31.5 | 0.132 | 27.9 | 0.382 | 36.5 |
-| Delay change, larger edge (ps/mV) | 0.105 | 0.13 | 0.118 | 0.143 | 0.135 | 0.158 | 0.135 | 0.158 |
+| Rise and fall mismatch (%) | 0.393 | 36.5 | 0.315 | 31.5 | 0.133 | 27.9 | 0.393 | 36.5 |
+| Delay change, larger edge (ps/mV) | 0.106 | 0.13 | 0.118 | 0.143 | 0.135 | 0.158 | 0.135 | 0.158 |
 | Mean delay from the source (ps) | 134 | 131 | 176 | 170 | 208 | 200 | 208 | 200 |
 | Skew, the `B` to `Y` delay, larger edge (ps) | 84.9 | 84.2 | 95.3 | 94.9 | 104 | 104 | 104 | 104 |
-| B input transition, rise (ps) | 43 | 41.9 | 76.5 | 75 | 106 | 105 |  |  |
-| B input transition, fall (ps) | 33.5 | 32.9 | 60 | 59 | 83.5 | 82.3 |  |  |
+| B input transition, rise (ps) | 43 | 42 | 76.5 | 75.1 | 106 | 105 |  |  |
+| B input transition, fall (ps) | 33.5 | 32.9 | 60 | 59 | 83.6 | 82.4 |  |  |
 | B at the pad's c2p_en from the source, larger edge (ps) | 54.6 | 53.2 | 80.1 | 77.8 | 98 | 95.1 | 98 | 95.1 |
 
 At ss:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 51.8 | 47.2 | 87 | 81.5 | 120 | 112 |  |  |
-| Input transition, fall (ps) | 44.3 | 41.3 | 77.7 | 74.5 | 109 | 105 |  |  |
+| Input transition, rise (ps) | 52 | 47.3 | 87.3 | 81.7 | 120 | 113 |  |  |
+| Input transition, fall (ps) | 44.4 | 41.5 | 77.9 | 74.8 | 109 | 105 |  |  |
 | Rise delay from the input (ps) | 106 | 88 | 118 | 100 | 130 | 112 |  |  |
-| Fall delay from the input (ps) | 109 | 133 | 119 | 143 | 131 | 154 |  |  |
-| Rise and fall mismatch (%) | 2.69 | 40.7 | 1.59 | 35.4 | 0.865 | 31.5 | 2.69 | 40.7 |
-| Delay change, larger edge (ps/mV) | 0.214 | 0.259 | 0.201 | 0.253 | 0.22 | 0.271 | 0.22 | 0.271 |
+| Fall delay from the input (ps) | 109 | 133 | 119 | 143 | 131 | 155 |  |  |
+| Rise and fall mismatch (%) | 2.69 | 40.6 | 1.59 | 35.4 | 0.865 | 31.5 | 2.69 | 40.6 |
+| Delay change, larger edge (ps/mV) | 0.214 | 0.258 | 0.201 | 0.253 | 0.22 | 0.271 | 0.22 | 0.271 |
 | Mean delay from the source (ps) | 188 | 185 | 243 | 238 | 289 | 281 | 289 | 281 |
 | Skew, the `B` to `Y` delay, larger edge (ps) | 124 | 128 | 137 | 140 | 149 | 152 | 149 | 152 |
-| B input transition, rise (ps) | 46.8 | 45.4 | 84.5 | 82.7 | 120 | 118 |  |  |
-| B input transition, fall (ps) | 38.4 | 37.7 | 70.1 | 68.9 | 99.1 | 97.5 |  |  |
+| B input transition, rise (ps) | 46.8 | 45.4 | 84.6 | 82.8 | 120 | 118 |  |  |
+| B input transition, fall (ps) | 38.4 | 37.7 | 70.1 | 69 | 99.1 | 97.6 |  |  |
 | B at the pad's c2p_en from the source, larger edge (ps) | 71.1 | 69.5 | 109 | 106 | 136 | 132 | 136 | 132 |
 
 | Row | Limit | tt | ss | Status |
 |---|---|---|---|---|
-| `nand2_x2_mismatch` | at most 8 | 0.3815 | 2.687 | met |
-| `nand2_x2_mismatch_kit` | at most 1 | 0.01046 | 0.06608 | met |
-| `nand2_x2_dvdd_kit` | at most 1 | 0.854 | 0.8106 | met |
-| `nand2_x2_skew_kit` | at most 1 | 1.001 | 0.9757 | missed (stretch) |
+| `nand2_x2_mismatch` | at most 8 | 0.3926 | 2.687 | met |
+| `nand2_x2_mismatch_kit` | at most 1 | 0.01076 | 0.0661 | met |
+| `nand2_x2_dvdd_kit` | at most 1 | 0.8525 | 0.8094 | met |
+| `nand2_x2_skew_kit` | at most 1 | 1.001 | 0.9758 | missed (stretch) |
 | `nand2_x2_delay_kit` | at most 1 | 1.04 | 1.031 | missed (stretch) |
 
 Misses: `nand2_x2_skew_kit` (data-to-enable skew magnitude of slice_nand2_x2 over that of its kit counterpart; in a NAND2 column the enable is B, so the skew is the B to Y delay); `nand2_x2_delay_kit` (mean delay of slice_nand2_x2 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 116db4a. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit b8d79cd. This page was written by `driverslice.views.datasheet`.

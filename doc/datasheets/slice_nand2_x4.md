@@ -55,42 +55,42 @@ At tt:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 43 | 41 | 74.2 | 70.4 | 102 | 96.3 |  |  |
-| Input transition, fall (ps) | 36.3 | 35.6 | 64.6 | 64.1 | 90 | 90.2 |  |  |
+| Input transition, rise (ps) | 43.1 | 41.1 | 74.4 | 70.7 | 102 | 96.7 |  |  |
+| Input transition, fall (ps) | 36.3 | 35.7 | 64.8 | 64.2 | 90.1 | 90.4 |  |  |
 | Rise delay from the input (ps) | 49.3 | 42.7 | 59.6 | 53 | 68.6 | 61.7 |  |  |
-| Fall delay from the input (ps) | 50.4 | 59.9 | 60.3 | 69.8 | 68.6 | 78.3 |  |  |
-| Rise and fall mismatch (%) | 2.27 | 33.4 | 1.31 | 27.4 | 0.0772 | 23.8 | 2.27 | 33.4 |
-| Delay change, larger edge (ps/mV) | 0.071 | 0.0874 | 0.0868 | 0.101 | 0.105 | 0.118 | 0.105 | 0.118 |
+| Fall delay from the input (ps) | 50.4 | 59.9 | 60.3 | 69.8 | 68.6 | 78.4 |  |  |
+| Rise and fall mismatch (%) | 2.27 | 33.4 | 1.3 | 27.4 | 0.0739 | 23.8 | 2.27 | 33.4 |
+| Delay change, larger edge (ps/mV) | 0.0709 | 0.0874 | 0.087 | 0.101 | 0.105 | 0.118 | 0.105 | 0.118 |
 | Mean delay from the source (ps) | 108 | 107 | 148 | 145 | 177 | 174 | 177 | 174 |
 | Skew, the `B` to `Y` delay, larger edge (ps) | 55.6 | 64 | 66.4 | 74.6 | 76 | 83.8 | 76 | 83.8 |
-| B input transition, rise (ps) | 45.6 | 44.3 | 80.6 | 79 | 111 | 109 |  |  |
-| B input transition, fall (ps) | 34.9 | 34.3 | 62.5 | 61.8 | 87.2 | 86.5 |  |  |
+| B input transition, rise (ps) | 45.6 | 44.4 | 80.7 | 79.1 | 111 | 110 |  |  |
+| B input transition, fall (ps) | 34.9 | 34.3 | 62.5 | 61.8 | 87.3 | 86.6 |  |  |
 | B at the pad's c2p_en from the source, larger edge (ps) | 57.2 | 55.8 | 84.3 | 82.1 | 104 | 101 | 104 | 101 |
 
 At ss:
 
 | Figure | edge 1 slice | edge 1 kit | edge 2 slice | edge 2 kit | edge 3 slice | edge 3 kit | worst slice | worst kit |
 |---|---|---|---|---|---|---|---|---|
-| Input transition, rise (ps) | 48.6 | 45.9 | 84.3 | 80.5 | 117 | 112 |  |  |
-| Input transition, fall (ps) | 41.9 | 40.6 | 75.2 | 74.2 | 106 | 105 |  |  |
-| Rise delay from the input (ps) | 71.9 | 61.6 | 83.7 | 74 | 95.6 | 85.8 |  |  |
+| Input transition, rise (ps) | 48.7 | 46 | 84.4 | 80.7 | 118 | 112 |  |  |
+| Input transition, fall (ps) | 42 | 40.7 | 75.5 | 74.4 | 106 | 106 |  |  |
+| Rise delay from the input (ps) | 71.9 | 61.6 | 83.8 | 74 | 95.6 | 85.8 |  |  |
 | Fall delay from the input (ps) | 74.6 | 90 | 85.5 | 101 | 96.3 | 112 |  |  |
-| Rise and fall mismatch (%) | 3.68 | 37.5 | 2.05 | 30.7 | 0.709 | 26.2 | 3.68 | 37.5 |
-| Delay change, larger edge (ps/mV) | 0.143 | 0.174 | 0.142 | 0.172 | 0.16 | 0.19 | 0.16 | 0.19 |
+| Rise and fall mismatch (%) | 3.67 | 37.5 | 2.05 | 30.7 | 0.707 | 26.2 | 3.67 | 37.5 |
+| Delay change, larger edge (ps/mV) | 0.143 | 0.174 | 0.142 | 0.172 | 0.16 | 0.191 | 0.16 | 0.191 |
 | Mean delay from the source (ps) | 149 | 148 | 202 | 200 | 245 | 241 | 245 | 241 |
 | Skew, the `B` to `Y` delay, larger edge (ps) | 80.8 | 96.6 | 93.3 | 109 | 106 | 121 | 106 | 121 |
-| B input transition, rise (ps) | 50 | 48.1 | 88.9 | 86.7 | 126 | 123 |  |  |
-| B input transition, fall (ps) | 39.9 | 39.2 | 72.7 | 71.7 | 103 | 102 |  |  |
+| B input transition, rise (ps) | 50.1 | 48.2 | 89 | 86.8 | 126 | 124 |  |  |
+| B input transition, fall (ps) | 39.9 | 39.3 | 72.8 | 71.8 | 103 | 102 |  |  |
 | B at the pad's c2p_en from the source, larger edge (ps) | 74 | 72.4 | 114 | 111 | 143 | 139 | 143 | 139 |
 
 | Row | Limit | tt | ss | Status |
 |---|---|---|---|---|
-| `nand2_x4_mismatch` | at most 8 | 2.267 | 3.676 | met |
-| `nand2_x4_mismatch_kit` | at most 1 | 0.06782 | 0.09802 | met |
-| `nand2_x4_dvdd_kit` | at most 1 | 0.8906 | 0.8396 | met |
-| `nand2_x4_skew_kit` | at most 1 | 0.9065 | 0.8747 | met (stretch) |
+| `nand2_x4_mismatch` | at most 8 | 2.266 | 3.671 | met |
+| `nand2_x4_mismatch_kit` | at most 1 | 0.06778 | 0.09792 | met |
+| `nand2_x4_dvdd_kit` | at most 1 | 0.8916 | 0.8398 | met |
+| `nand2_x4_skew_kit` | at most 1 | 0.9066 | 0.8748 | met (stretch) |
 | `nand2_x4_delay_kit` | at most 1 | 1.022 | 1.016 | missed (stretch) |
 
 Misses: `nand2_x4_delay_kit` (mean delay of slice_nand2_x4 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 116db4a. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit b8d79cd. This page was written by `driverslice.views.datasheet`.
