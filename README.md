@@ -113,18 +113,18 @@ A feedthrough is one wire from edge to edge. Its views declare it an input, so t
 
 `benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x2`, `timing_inv_x4`, `timing_inv_x8`, `timing_nand2_x2` and `timing_nand2_x4`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_2`, `sg13g2_inv_4`, `sg13g2_inv_8`, `sg13g2_nand2_2`, and for `slice_nand2_x4` two `sg13g2_nand2_2` in parallel on the same nets, because the kit has no NAND2 of that drive; the deck and the bench's output say so). Each input of each cell has a driver of its own, the same for the slice and its kit counterpart, all drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
 
-The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver is sized for the input that it drives, so that every input sees 20 to 80% transitions of about 30 to 130 ps at tt and ss, the range that a core cell gives a pad-side input. The table gives the least and greatest transition of each input over the sweep, slice and kit counterpart together, in the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit 116db4a.
+The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver is sized for the input that it drives, so that every input sees 20 to 80% transitions of about 30 to 130 ps at tt and ss, the range that a core cell gives a pad-side input. The table gives the least and greatest transition of each input over the sweep, slice and kit counterpart together, in the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd.
 
 | Input | Driver | Transitions at tt (ps) | Transitions at ss (ps) |
 |---|---|---|---|
 | `A` of `slice_inv_x2` and `sg13g2_inv_2` | `sg13g2_inv_1` | 35 to 107 | 41 to 124 |
 | `A` of `slice_inv_x4` and `sg13g2_inv_4` | `sg13g2_inv_2` | 35 to 108 | 40 to 122 |
 | `A` of `slice_inv_x8` and `sg13g2_inv_8` | `sg13g2_inv_4` | 36 to 117 | 40 to 129 |
-| `A` of `slice_nand2_x2` and `sg13g2_nand2_2` | `sg13g2_inv_1` | 36 to 103 | 41 to 120 |
+| `A` of `slice_nand2_x2` and `sg13g2_nand2_2` | `sg13g2_inv_1` | 36 to 103 | 42 to 120 |
 | `B` of `slice_nand2_x2` and `sg13g2_nand2_2`, with the pad's `c2p_en` | `sg13g2_inv_8` | 33 to 106 | 38 to 120 |
-| `A` of `slice_nand2_x4` and two `sg13g2_nand2_2` | `sg13g2_inv_2` | 36 to 102 | 41 to 117 |
+| `A` of `slice_nand2_x4` and two `sg13g2_nand2_2` | `sg13g2_inv_2` | 36 to 102 | 41 to 118 |
 | `B` of `slice_nand2_x4` and two `sg13g2_nand2_2`, with the pad's `c2p_en` | `sg13g2_inv_8` | 34 to 111 | 39 to 126 |
-| `A` of the enable path's `sg13g2_buf_4` | `sg13g2_inv_1` | 32 to 89 | 37 to 105 |
+| `A` of the enable path's `sg13g2_buf_4` | `sg13g2_inv_1` | 32 to 89 | 38 to 105 |
 
 The bench prints every input transition. It stops when one lies outside 25 to 135 ps, or when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
 
@@ -134,13 +134,13 @@ Each deck runs its transient once, with the settings that the time-step study ch
 
 | Slice against its kit counterpart, worst of three edges at tt | Mismatch (%) | Delay change (ps/mV) | Mean delay from the source (ps) | Skew (ps), for a NAND2 its `B` to `Y` delay |
 |---|---|---|---|---|
-| `slice_inv_x2` / `sg13g2_inv_2` | 1.10 / 1.80 | 0.107 / 0.107 | 195 / 184 | 27.8 / 31.6 |
-| `slice_inv_x4` / `sg13g2_inv_4` | 0.72 / 3.90 | 0.089 / 0.091 | 167 / 163 | 48.0 / 50.4 |
-| `slice_inv_x8` / `sg13g2_inv_8` | 2.40 / 6.23 | 0.081 / 0.081 | 154 / 152 | 58.2 / 59.8 |
-| `slice_nand2_x2` / `sg13g2_nand2_2` | 0.38 / 36.5 | 0.135 / 0.158 | 208 / 200 | 104 / 104 |
+| `slice_inv_x2` / `sg13g2_inv_2` | 1.10 / 1.81 | 0.107 / 0.107 | 195 / 184 | 27.8 / 31.6 |
+| `slice_inv_x4` / `sg13g2_inv_4` | 0.71 / 3.89 | 0.089 / 0.091 | 167 / 163 | 48.0 / 50.4 |
+| `slice_inv_x8` / `sg13g2_inv_8` | 2.41 / 6.23 | 0.080 / 0.082 | 154 / 152 | 58.2 / 59.8 |
+| `slice_nand2_x2` / `sg13g2_nand2_2` | 0.39 / 36.5 | 0.135 / 0.158 | 208 / 200 | 104 / 104 |
 | `slice_nand2_x4` / two `sg13g2_nand2_2` | 2.27 / 33.4 | 0.105 / 0.118 | 177 / 174 | 76.0 / 83.8 |
 
-These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit 116db4a, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.996 at tt), `inv_x8_dvdd_kit` (0.990) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.924). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the five logic slices from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
+These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the five logic slices from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
 
 `tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV.
 
