@@ -130,11 +130,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - Running the two sign-off configurations side by side with a fixed share of one core each breaks the budget on 2 cores. The library costs about 58 core-minutes at seven slices and the ring segment at most 14, so the ring's core idles after 14 minutes and the library takes about 58 on the other, about 66 minutes of CI against about 46 with the runs one after the other.
      - high
      - ``make check`` runs the tests first and then both configurations side by side, each given every core, with a log of its own, and fails when either fails. ``signoff run`` starts one bench run a core, so each timing bench's pool of ngspice runs takes its share of the cores, one worker while the bench runs outnumber the cores.
-     - The 2-core and 8-core runs of ``doc/ci_budget.rst``, and the pool tests at 2 and 8 cores in ``tests/test_timing_bench.py``.
+     - The 2-core and 8-core runs of commit fac5933 in ``doc/ci_budget.rst`` (20 min 38 s and 11 min 41 s), and the pool tests at 2 and 8 cores in ``tests/test_timing_bench.py``.
    * - At eleven slices the 2-core budget does not close. 84 decks at 42 s are 58.8 core-minutes, the arcs about 13 and the logic check of 262 placed slices 4 to 17.5, so the sign-off alone takes 38 to 45 minutes on 2 cores and CI 55 to 65 before the routed block.
      - high
      - A deck may cost at most 20 s of one core, and the cheapest time step that passes the study is used. A deck had also been simulated twice, once by batch mode and once by its control block, and now runs once. The chosen step costs at most 13.8 core seconds a deck. ``doc/ci_budget.rst`` records each part and projects eleven slices, and a row ``ci:two_cores`` stands in ``signoff/pending`` whenever the 2-core run or the projection passes 60 minutes. No check is dropped.
-     - ``doc/bench_resolution.rst`` and ``doc/ci_budget.rst``.
+     - ``doc/bench_resolution.rst``, and ``doc/ci_budget.rst``, which projects eleven slices at about 31 minutes on 2 cores from the runs of commit fac5933 and estimates the routed block at 20 to 30 minutes more.
    * - The study's tolerance was not tied to the printed figures. With delays near 100 ps, 0.02 ps on each moves a 0.4 ps rise and fall difference by 10%, so a kit ratio of two 0.40 ps mismatches can read 1.22. An adaptive deck's two runs 10 mV apart take different time points, so their errors no longer cancel. A reference at the default ``reltol`` cannot judge a tighter candidate.
      - medium
      - Every candidate is judged against one fixed reference, the same deck at a largest step of 0.25 ps with ``reltol=1e-5``. Every printed figure, at every edge and as the worst of the sweep, must lie within 1% of the reference's figure, or within 1% of its row's bar where that is larger (8% for a mismatch, 1.0 for a kit ratio), in all five benches at tt and ss. The benches use an adaptive step up to 20 ps with ``reltol=1e-5`` and ``trtol=0.1``, whose largest error is 0.514 of its tolerance. A forced 2 ps step fails at 1.54, and the adaptive deck with default tolerances at 82.

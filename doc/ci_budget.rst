@@ -1,0 +1,82 @@
+CI budget
+=========
+
+CI runs ``.ci/run`` on a fresh clone with an empty HOME. It installs ``make`` and GNU time where they are missing and runs ``make check``, which builds every view, runs the tests and the own checks, and then runs ``signoff run`` on ``signoff/driverslice.toml`` and on ``signoff/ring_segment.toml`` side by side, each given every core. CI must end within 60 minutes on 2 cores as well as on 8. GNU time prints the wall time and the core seconds (user and system time of the step and of every process that it waited for) of each long step, and the ``seconds`` of each check in ``build/signoff/NAME/report.json`` give its wall time inside a sign-off run.
+
+Runs
+----
+
+Each run is ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone, with a copy of the shared folder beside it. The 2-core runs were held to two cores with ``taskset -c 0,1``. Other work ran on the remaining cores during the 2-core runs, and on none during the 8-core run.
+
+=====  =======  ============================  ===========  =======================
+Cores  Commit   State                         Wall         Core seconds
+=====  =======  ============================  ===========  =======================
+2      fe00e68  one 50-place array, 1 ps      52 min 21 s  not measured
+2      2817f12  array in pieces, 1 ps         33 min 14 s  3,724
+2      fac5933  array in pieces, chosen step  20 min 38 s  2,077
+8      fac5933  array in pieces, chosen step  11 min 41 s  2,190
+=====  =======  ============================  ===========  =======================
+
+The run of commit fe00e68 is the one that the issue on the CI budget gives. At that commit one abutment array of 99 slices held the logic check for about 29 minutes on 2 cores, and every bench deck was simulated twice at a forced 1 ps step (the deck's control block ran the transient again after batch mode's own run). In the run of commit 2817f12 the array was in pieces but the benches were not yet changed. From commit 2de5571 on, each deck runs once, and from commit a2f1efd on, at the step that the time-step study chose (``doc/bench_resolution.rst``).
+
+Where the time goes
+-------------------
+
+Parts of ``make check`` in the runs of commit fac5933, in seconds. The two sign-off runs overlap, so their wall times do not add up. The short steps (``make lef``, ``check-lef``, the Verilog) are not timed.
+
+==============================================  ==========  =============  ==========  =============
+Part                                            2 cores     2 cores        8 cores     8 cores
+                                                wall        core seconds   wall        core seconds
+==============================================  ==========  =============  ==========  =============
+``make gds`` and ``signoff extract``            13          18             8           17
+tests (``pytest``, 364 tests, one process)      266         271            240         247
+``check-rails`` and ``check-repro``             28          28             26          26
+characterisation at tt and ss (``make lib``)    66          127            22          134
+demonstrator (``make demo``)                    3           3              5           5
+``signoff run signoff/driverslice.toml``        769         767            224         903
+``signoff run signoff/ring_segment.toml``       826         828            367         826
+``check-ring``                                  14          14             15          15
+``.ci/run`` as a whole                          1,238       2,077          701         2,190
+==============================================  ==========  =============  ==========  =============
+
+Inside each sign-off run the checks of one phase share the run's cores and report the phase's wall time, so the wall times below show when each check ended, not its cost. The core seconds come from separate runs of one check group each (``signoff run CONFIG --only GROUP`` under GNU time, held to four cores with ``taskset``, on commit 832645a and, for ``spec`` and the ring segment, on commit fac5933). A separate run repeats the start-up and the extraction that the whole run shares, so these add up to more than the whole run.
+
+==============================  ==============  ==============  ==============
+Check                           2 cores, wall   8 cores, wall   core seconds
+==============================  ==============  ==============  ==============
+library ``drc``                 147             119             58
+library ``lvs`` and ``pex``     351             17              27
+library ``logic``               522             119             103
+library ``arcs``                518             112             27
+library ``spec`` (benches)      492             154             416
+library ``faults``              245             69              371
+ring ``drc``                    825             365             607
+ring ``lvs`` and ``pex``        309             200             273
+ring ``spec`` (``ring_dc``)     667             207             154
+==============================  ==============  ==============  ==============
+
+The kit's DRC of the ring segment is the largest single cost, 607 core seconds for nine pads, and on 8 cores the ring segment's run is the last to end. The benches of the library cost 416 core seconds at the chosen step. In the run of commit 2817f12 they cost about 1,940, which is that library run's 2,531 core seconds less the separate costs of its other checks. The tests run in one process, so they cost the same wall time on 2 and on 8 cores.
+
+Eleven slices
+-------------
+
+The library will hold eleven slices once ``slice_oen``, ``slice_rxbuf``, ``slice_decap`` and ``slice_esd2`` are built. Their cost is projected from the core seconds above, each part scaled by what it grows with.
+
+===========================  ===========  ===================================================  ===========
+Part                         7 slices     Grows with                                           11 slices
+===========================  ===========  ===================================================  ===========
+tests                        271          the slices, about a quarter more                     340
+build and own checks         180          arcs (7 to 10) and GDS cells (17 to 35)              260
+library ``spec``             416          two timing benches like ``timing_nand2_x4``          670
+                                          (about 120 each) and two DC benches
+library ``logic``            103          placed slices of the array (99 to 243)               250
+library ``drc``, ``lvs``,    85           placed slices of the array                           205
+``pex``
+library ``arcs``             27           arcs (7 to 10)                                       40
+library ``faults``           371          the array's layout checks, and one more fault        750
+ring segment                 828          pads and columns (9 to 11)                           1,010
+===========================  ===========  ===================================================  ===========
+
+The library's whole run on 2 cores cost 0.76 of the sum of its separate check runs at seven slices (767 against 1,005 core seconds), and the same share is taken at eleven, so the library's run comes to about 1,460 core seconds and the whole of CI to about 3,090. The run of commit fac5933 kept both cores busy for 84% of its wall time (2,077 core seconds in 1,238 s), so eleven slices project to about 1,840 s, 31 minutes on 2 cores. On 8 cores the one-process tests and the ring segment's run set the wall time, and eleven slices project to about 15 minutes.
+
+The routed block of the pad ring in OpenROAD is not built yet, so its share is an estimate only. The description of this kind of machine gives 1 to 3 minutes on 8 cores for a small ``ihp-sg13g2`` block through the ORFS flow, and two to three times as long on 2 cores. The kit's DRC of a bare four-sided ring of 16 pads took 405 s on 2 processes in the plan's review, and the block's sign-off adds its own DRC, LVS and timing. The routed block is estimated at 20 to 30 minutes on 2 cores, which puts CI at 50 to 60 minutes there. When a 2-core run or a projection passes 60 minutes, the row ``ci:two_cores`` in ``signoff/pending`` gives the measured time and the parts that exceed. It does not stand today. The kit's DRC of the ring segment and of the block is where the 2-core budget will be decided.

@@ -11,7 +11,7 @@ make          # builds every view into build/
 make check    # runs the tests and the whole sign-off
 ```
 
-The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs `signoff run` on `signoff/driverslice.toml` (the library) and on `signoff/ring_segment.toml` (the demonstrator), on what was just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
+The first command also installs the package and pytest into the Python that `python3` runs (`pip install -e ".[test]"`), once for each clone, and records that in `build/setup.txt`. `make check` needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the tests first and then `signoff run` on `signoff/driverslice.toml` (the library) and on `signoff/ring_segment.toml` (the demonstrator) side by side, each given every core, on what was just built. Each run's output is prefixed with its name and kept in `build/logs/`, and `make check` fails when either run fails. `make check` also needs GNU time (`/usr/bin/time`), which prints the wall time and core seconds of every long step, and `doc/ci_budget.rst` gives where the time goes. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet.
 
 `make gds PREFIX=acme_` writes every cell with the prefix (`acme_slice_inv_x4`), the subcells of the array's pieces included, and, after a plain `make`, `make lef verilog lib PREFIX=acme_` writes the CDL, LEF, Verilog and Liberty under the same names (the Liberty from the netlists of the plain build). A prefix that starts with `sg13g2_`, or a name that equals a kit cell, stops the generator.
 
