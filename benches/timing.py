@@ -340,7 +340,8 @@ def figures(edges):
 
 # signoff starts one bench run a core, up to the bench runs of its
 # configuration (8 benches together on 8 cores and 2 on 2 cores, seen in
-# runs of commit 2817f12), so a bench's pool takes its share of the cores
+# sign-off runs of commits fe00e68 and be0984d), so a bench's pool takes its
+# share of the cores
 CONFIG = "signoff/driverslice.toml"
 
 

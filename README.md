@@ -128,7 +128,7 @@ The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver i
 
 The bench prints every input transition. It stops when one lies outside 25 to 135 ps, or when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
 
-The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of a NAND2 slice is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each. `signoff run` starts one bench run a core, up to the bench runs of the configuration (8 together on 8 cores and 2 on 2 cores, seen in the runs of commit 2817f12), so a bench's pool defaults to its share of the cores, which is one worker while the runs outnumber the cores (`--workers` sets it).
+The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of a NAND2 slice is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each. `signoff run` starts one bench run a core, up to the bench runs of the configuration (8 together on 8 cores and 2 on 2 cores, seen in sign-off runs of commits fe00e68 and be0984d), so a bench's pool defaults to its share of the cores, which is one worker while the runs outnumber the cores (`--workers` sets it).
 
 Each deck runs its transient once, with the settings that the time-step study chose: ngspice lengthens its step up to 20 ps between edges, with `reltol=1e-5` and `trtol=0.1` (`.tran 1p STOP 0 20p`). The study (`python3 benches/step_study.py --workers 4 --fetch`, written to `doc/bench_resolution.rst`) runs every bench at tt and ss with each candidate setting and compares every printed figure with a reference deck at a largest step of 0.25 ps and `reltol=1e-5`. A figure must lie within 1% of the reference's figure, or within 1% of its row's bar where that is larger (8% for a mismatch, 1.0 for a kit ratio). The chosen setting keeps every figure within 0.51 of its tolerance, and its dearest deck costs 13.8 core seconds (`timing_nand2_x4` at tt). A forced 1 ps step also passes but costs up to 40 s a deck, and a forced 2 ps step fails on the kit ratio of two small mismatches (`mismatch_kit_ratio` of `timing_inv_x2`, 1.54 times its tolerance). Up to commit 2de5571 the deck's control block ran the transient a second time after batch mode's own run, which doubled the cost of every deck.
 
