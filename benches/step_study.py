@@ -226,13 +226,7 @@ def bench_figures(outputs, enable_input):
     """Every figure that the bench prints, from the outputs of its six runs, through the bench's own functions."""
     names = timing.measures(enable_input)
     runs = {key: timing.parse(text, names) for key, text in outputs.items()}
-    count = len(timing.SOURCE_EDGES_PS)
-    timing.check_span([runs[f"e{index}_nominal"] for index in range(1, count + 1)])
-    edges = []
-    for index, edge in enumerate(timing.SOURCE_EDGES_PS, 1):
-        timing.check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
-        edges.append(timing.edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"], enable_input))
-    return timing.figures(edges)
+    return timing.sweep_figures(runs, enable_input)
 
 
 def study(args, settings):

@@ -338,6 +338,17 @@ def figures(edges):
     return result
 
 
+def sweep_figures(runs, enable_input):
+    """Every printed figure from the six runs by name: each cell's figures at every edge, then the worst over the sweep."""
+    nominal = [runs[f"e{index}_nominal"] for index in range(1, len(SOURCE_EDGES_PS) + 1)]
+    check_span(nominal)
+    edges = []
+    for index, edge in enumerate(SOURCE_EDGES_PS, 1):
+        check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
+        edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"], enable_input))
+    return figures(edges)
+
+
 # signoff starts one bench run a core, up to the bench runs of its
 # configuration (8 benches together on 8 cores and 2 on 2 cores, seen in
 # sign-off runs of commits fe00e68 and be0984d), so a bench's pool takes its
@@ -418,14 +429,7 @@ def main(argv=None):
             futures = {name: pool.submit(simulate, folder, name, text, names) for name, text in decks.items()}
             runs = {name: future.result() for name, future in futures.items()}
 
-        # Take each cell's figures at every edge, then the worst over the sweep
-        edges = []
-        check_span([runs[f"e{index}_nominal"] for index in range(1, len(SOURCE_EDGES_PS) + 1)])
-        for index, edge in enumerate(SOURCE_EDGES_PS, 1):
-            check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
-            edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"],
-                                      has_enable_input(args.slice_cell)))
-        result = figures(edges)
+        result = sweep_figures(runs, has_enable_input(args.slice_cell))
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -376,7 +376,7 @@ def main(argv=None):
         return 1
     with open(args.config, "w") as handle:
         handle.write(text)
-    print(f"array: wrote {len(pieces_of(args.cells))} pieces to {args.config}")
+    print(f"array: wrote {text.count('[[cell]]')} pieces to {args.config}")
     return 0
 
 
