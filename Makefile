@@ -1,7 +1,7 @@
 # driverslice build
 PYTHON ?= python3
 SHELL := /bin/bash
-LOGIC_CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4
+LOGIC_CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4 slice_oen
 CELLS := $(LOGIC_CELLS) slice_tap slice_rail
 PREFIX ?=
 BUILD ?= build
@@ -49,6 +49,10 @@ extract: gds
 
 # Own characterisation at the corners that CI signs off, on the netlists of signoff extract
 lib: extract
+	$(MAKE) --no-print-directory characterise
+
+# The same on the netlists already extracted
+characterise: $(SETUP)
 	$(foreach corner,$(LIB_CORNERS),$(call TIMED,lib $(corner)) $(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
 	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
 
@@ -120,4 +124,4 @@ check-ring:
 
 check: test checks signoff check-ring
 
-.PHONY: all setup gds array-config cdl lef verilog extract lib corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check
+.PHONY: all setup gds array-config cdl lef verilog extract lib characterise corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check

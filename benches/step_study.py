@@ -222,11 +222,11 @@ def run(folder, text, spiceinit):
         return handle.read(), seconds, False
 
 
-def bench_figures(outputs, enable_input):
+def bench_figures(outputs, kind):
     """Every figure that the bench prints, from the outputs of its six runs, through the bench's own functions."""
-    names = timing.measures(enable_input)
+    names = timing.measures(kind)
     runs = {key: timing.parse(text, names) for key, text in outputs.items()}
-    return timing.sweep_figures(runs, enable_input)
+    return timing.sweep_figures(runs, kind)
 
 
 def study(args, settings):
@@ -280,7 +280,7 @@ def study(args, settings):
         entry["figures"] = None
         if not entry["errors"]:
             try:
-                entry["figures"] = bench_figures(entry["outputs"], timing.has_enable_input(cells[bench][0]))
+                entry["figures"] = bench_figures(entry["outputs"], timing.kind_of(cells[bench][0]))
             except timing.BenchError as error:
                 entry["errors"].append(str(error))
     return benches, groups, limits, sum(reused for *_, reused in finished)

@@ -26,20 +26,27 @@ IOVDD = {"tt": 3.3, "ss": 3.0, "ff": 3.6, "sf": 3.3, "fs": 3.3}
 IO_SPICE = ("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
 # Port order of each cell with the bench's nets: {a} the data input, {b} the
-# enable input of a NAND2, {y} the pad pin that the cell drives. The c2p_en
-# feedthrough of an inverter slice is held high and its p2c held low, as the
-# pad would drive it.
+# enable input of a NAND2, {y} the pad pin that the cell drives, and {oe} and
+# {en} the enable input and the pad's c2p_en pin of a cell that drives both
+# pins. The c2p_en feedthrough of an inverter slice is held high and its p2c
+# held low, as the pad would drive it.
 WIRING = {
     "slice_inv_x2": "{a} {y} vdd vss vdd vss",
     "slice_inv_x4": "{a} {y} vdd vss vdd vss",
     "slice_inv_x8": "{a} {y} vdd vss vdd vss",
     "slice_nand2_x2": "{a} {b} {y} vss vdd vss",
     "slice_nand2_x4": "{a} {b} {y} vss vdd vss",
+    "slice_oen": "{a} {oe} {y} {en} vss vdd vss",
     "sg13g2_inv_2": "{y} {a} vdd vss",
     "sg13g2_inv_4": "{y} {a} vdd vss",
     "sg13g2_inv_8": "{y} {a} vdd vss",
     "sg13g2_nand2_2": "{y} {a} {b} vdd vss",
+    "sg13g2_buf_4": "{y} {a} vdd vss",
 }
+
+# A cell with both paths is compared with one copy of its kit counterpart in
+# each path, wired as the data path and then with {a} and {y} on the enable nets
+PAIRED = {"sg13g2_buf_4"}
 
 # Copies of the kit counterpart in parallel, on the same nets, where the kit
 # has no cell of the slice's drive: it has no NAND2 stronger than sg13g2_nand2_2.
@@ -54,6 +61,7 @@ DRIVERS = {
     "slice_inv_x8": {"a": "sg13g2_inv_4"},
     "slice_nand2_x2": {"a": "sg13g2_inv_1", "b": "sg13g2_inv_8"},
     "slice_nand2_x4": {"a": "sg13g2_inv_2", "b": "sg13g2_inv_8"},
+    "slice_oen": {"a": "sg13g2_inv_1", "oe": "sg13g2_inv_1"},
 }
 ENABLE_PATH = "sg13g2_buf_4"
 ENABLE_DRIVER = "sg13g2_inv_1"
@@ -88,8 +96,24 @@ class Transient:
 TRANSIENT = Transient(step_ps=1.0, max_step_ps=20.0, options=("reltol=1e-5", "trtol=0.1"))
 
 
+# Wiring capacitance of the pad's own c2p and c2p_en nets, from the pad's pin
+# to its GateDecode, added to the decoder's input in a deck with both paths
+WIRE_FF = {"c2p": 0.0, "c2p_en": 0.0}
+
+
 def has_enable_input(cell):
     return "{b}" in WIRING[cell]
+
+
+def has_both_paths(cell):
+    return "{en}" in WIRING[cell] or cell in PAIRED
+
+
+def kind_of(cell):
+    """single: one path and the fixed enable path; nand: B is the enable; pair: the data and enable paths."""
+    if has_both_paths(cell):
+        return "pair"
+    return "nand" if has_enable_input(cell) else "single"
 
 
 def mismatch_pct(rise, fall):
@@ -129,6 +153,11 @@ def skew(data_rise, data_fall, enable_rise, enable_fall):
     return worst([data - enable for data in (data_rise, data_fall) for enable in (enable_rise, enable_fall)])
 
 
+def edge_skew(data_rise, data_fall, enable_rise, enable_fall):
+    """Larger magnitude of a data arrival less the enable arrival of the same edge."""
+    return larger(data_rise - enable_rise, data_fall - enable_fall)
+
+
 def check_transitions(values, where):
     """Stop when a measured input transition lies outside TRANSITION_PS."""
     low, high = TRANSITION_PS
@@ -154,15 +183,14 @@ def check_span(runs):
                              f" over the sweep, which does not reach below {low:g} and above {high:g} ps")
 
 
-def measures(enable_input):
-    """Names of every measure of one deck."""
+def measures(kind):
+    """Names of every measure of one deck of a cell of this kind."""
     names = []
+    extra = {"single": (), "nand": ("b_in", "b_delay", "b_source"), "pair": ("oe_in", "oe_delay", "oe_source")}[kind]
     for tag in TAGS:
-        names += [f"{tag}_{kind}_{edge}" for kind in ("in", "delay", "source") for edge in ("rise", "fall")]
-        if enable_input:
-            names += [f"{tag}_{kind}_{edge}" for kind in ("b_in", "b_delay", "b_source") for edge in ("rise", "fall")]
-    if not enable_input:
-        names += [f"enable_{kind}_{edge}" for kind in ("in", "source") for edge in ("rise", "fall")]
+        names += [f"{tag}_{name}_{edge}" for name in ("in", "delay", "source", *extra) for edge in ("rise", "fall")]
+    if kind == "single":
+        names += [f"enable_{name}_{edge}" for name in ("in", "source") for edge in ("rise", "fall")]
     return names
 
 
@@ -188,7 +216,7 @@ def delay_measure(name, start, node, vdd, after, inverting):
 def kit_netlists(slice_cell, kit_cell):
     """Extracted netlists of the kit cells in the deck: the counterpart, the drivers and the enable path."""
     cells = {kit_cell, *DRIVERS[slice_cell].values()}
-    if not has_enable_input(slice_cell):
+    if kind_of(slice_cell) == "single":
         cells |= {ENABLE_PATH, ENABLE_DRIVER}
     paths = [os.path.abspath(f"build/extracted/{cell}.spice") for cell in sorted(cells)]
     missing = [path for path in paths if not os.path.isfile(path)]
@@ -197,16 +225,44 @@ def kit_netlists(slice_cell, kit_cell):
     return paths
 
 
+def cell_lines(tag, cell, count, drivers, kind):
+    """A cell and its drivers on the nets of its tag, with the pad's decoder as the load."""
+    a, b, y, oe, en = (f"{name}_{tag}" for name in ("a", "b", "c2p", "oe", "c2p_en"))
+    lines = ["", f"* {cell}" if count == 1 else f"* {count} {cell} in parallel",
+             f"Xdrive_{tag} {a} source vdd vss {drivers['a']}"]
+    if kind == "pair" and cell in PAIRED:
+        lines += [f"X{tag}_data {WIRING[cell].format(a=a, y=y)} {cell}",
+                  f"X{tag}_enable {WIRING[cell].format(a=oe, y=en)} {cell}"]
+    else:
+        ports = WIRING[cell].format(a=a, b=b, y=y, oe=oe, en=en)
+        lines += [f"X{tag}{'' if copy == 0 else copy} {ports} {cell}" for copy in range(count)]
+    if kind == "nand":
+        lines += [f"Xdrive_b_{tag} {b} source_b vdd vss {drivers['b']}",
+                  f"Xdecode_{tag} vdd vss iovdd {y} {b} ngate_{tag} pgate_{tag} sg13g2_GateDecode"]
+    elif kind == "pair":
+        lines += [f"Xdrive_oe_{tag} {oe} source vdd vss {drivers['oe']}",
+                  f"Xdecode_{tag} vdd vss iovdd {y} {en} ngate_{tag} pgate_{tag} sg13g2_GateDecode",
+                  f"Cwire_{tag} {y} vss {WIRE_FF['c2p']:g}f",
+                  f"Cwire_en_{tag} {en} vss {WIRE_FF['c2p_en']:g}f"]
+    else:
+        lines.append(f"Xdecode_{tag} vdd vss iovdd {y} vdd ngate_{tag} pgate_{tag} sg13g2_GateDecode")
+    return lines
+
+
 def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_ps, transient=TRANSIENT):
     """The bench deck at one supply and one source edge; netlists holds the slice's and the kit cells'."""
-    enable_input = has_enable_input(slice_cell)
+    kind = kind_of(slice_cell)
     drivers = DRIVERS[slice_cell]
     copies = KIT_COPIES.get(slice_cell, 1)
     ramp = f"{edge_ps:g}p"
-    stop = ENABLE_START + PHASE if enable_input else PHASE
+    stop = ENABLE_START + PHASE if kind == "nand" else PHASE
     lines = [f"* timing bench: {slice_cell} and {kit_cell} at {supply:.4f} V, source edge {edge_ps:g} ps"]
     if copies > 1:
         lines.append(f"* The kit has no cell of {slice_cell}'s drive, so its counterpart is {copies} {kit_cell} in parallel")
+    if kind == "pair":
+        lines += [f"* The kit counterpart is one {kit_cell} in each path. Each path's pad net carries the",
+                  "* GateDecode input and the wiring capacitance of the pad's own net, measured on the",
+                  f"* extracted pad: c2p {WIRE_FF['c2p']:g} fF and c2p_en {WIRE_FF['c2p_en']:g} fF"]
     lines.append(f".include {os.path.abspath(header)}")
     lines += [f".include {os.path.abspath(path)}" for path in netlists]
     lines += [f".include {os.path.join(kit_root, *IO_SPICE)}",
@@ -214,22 +270,13 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
               "Vss vss 0 0",
               f"Viovdd iovdd 0 {iovdd}",
               f"Vdata source 0 pulse(0 {supply:.4f} {DATA_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)"]
-    if enable_input:
+    if kind == "nand":
         lines.append(f"Venable source_b 0 pulse(0 {supply:.4f} {ENABLE_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)")
 
-    # Each cell behind its own driver, loaded by a pad decoder
+    # Each cell behind its own drivers, loaded by a pad decoder
     for tag, cell, count in zip(TAGS, (slice_cell, kit_cell), (1, copies)):
-        a, b, y = f"a_{tag}", f"b_{tag}", f"c2p_{tag}"
-        lines += ["", f"* {cell}" if count == 1 else f"* {count} {cell} in parallel",
-                  f"Xdrive_{tag} {a} source vdd vss {drivers['a']}"]
-        ports = WIRING[cell].format(a=a, b=b, y=y)
-        lines += [f"X{tag}{'' if copy == 0 else copy} {ports} {cell}" for copy in range(count)]
-        if enable_input:
-            lines += [f"Xdrive_b_{tag} {b} source_b vdd vss {drivers['b']}",
-                      f"Xdecode_{tag} vdd vss iovdd {y} {b} ngate_{tag} pgate_{tag} sg13g2_GateDecode"]
-        else:
-            lines.append(f"Xdecode_{tag} vdd vss iovdd {y} vdd ngate_{tag} pgate_{tag} sg13g2_GateDecode")
-    if not enable_input:
+        lines += cell_lines(tag, cell, count, drivers, kind)
+    if kind == "single":
         lines += ["", "* Enable path, the same for both cells",
                   f"Xdrive_enable a_enable source vdd vss {ENABLE_DRIVER}",
                   f"Xenable c2p_en a_enable vdd vss {ENABLE_PATH}",
@@ -239,16 +286,21 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
     # Batch mode runs the .tran line itself after the control block, so the
     # block holds no run command, which would simulate the deck twice.
     lines += ["", *transient.lines(f"{stop}n"), ".control", "set num_threads=1", ".endc"]
+    inverting = kind != "pair"
     for tag in TAGS:
         lines += transition_measure(f"{tag}_in", f"a_{tag}", supply, 0)
-        lines += delay_measure(f"{tag}_delay", f"a_{tag}", f"c2p_{tag}", supply, 0, True)
-        lines += delay_measure(f"{tag}_source", "source", f"c2p_{tag}", supply, 0, False)
-        if enable_input:
+        lines += delay_measure(f"{tag}_delay", f"a_{tag}", f"c2p_{tag}", supply, 0, inverting)
+        lines += delay_measure(f"{tag}_source", "source", f"c2p_{tag}", supply, 0, not inverting)
+        if kind == "nand":
             after = ENABLE_START - 0.1
             lines += transition_measure(f"{tag}_b_in", f"b_{tag}", supply, after)
             lines += delay_measure(f"{tag}_b_delay", f"b_{tag}", f"c2p_{tag}", supply, after, True)
             lines += delay_measure(f"{tag}_b_source", "source_b", f"b_{tag}", supply, after, True)
-    if not enable_input:
+        elif kind == "pair":
+            lines += transition_measure(f"{tag}_oe_in", f"oe_{tag}", supply, 0)
+            lines += delay_measure(f"{tag}_oe_delay", f"oe_{tag}", f"c2p_en_{tag}", supply, 0, False)
+            lines += delay_measure(f"{tag}_oe_source", "source", f"c2p_en_{tag}", supply, 0, True)
+    if kind == "single":
         lines += transition_measure("enable_in", "a_enable", supply, 0)
         lines += delay_measure("enable_source", "source", "c2p_en", supply, 0, True)
     lines.append(".end")
@@ -286,37 +338,60 @@ def simulate(folder, name, text, names):
     return parse(result.stdout, names)
 
 
-def edge_figures(low, high, enable_input):
+def path_figures(low, high, tag, prefix=""):
+    """Rise and fall delays of one path from its own input, their mismatch and the larger slope."""
+    rise, fall = low[f"{tag}_{prefix}delay_rise"], low[f"{tag}_{prefix}delay_fall"]
+    return rise, fall, mismatch_pct(rise, fall), larger(slope_ps_per_mv(rise, high[f"{tag}_{prefix}delay_rise"]),
+                                                       slope_ps_per_mv(fall, high[f"{tag}_{prefix}delay_fall"]))
+
+
+def edge_figures(low, high, kind):
     """Figures of both cells at one source edge, from the runs at the supply and 10 mV above it."""
     result = {}
     for tag in TAGS:
-        rise, fall = low[f"{tag}_delay_rise"], low[f"{tag}_delay_fall"]
+        rise, fall, mismatch, slope = path_figures(low, high, tag)
         result[f"{tag}_rise_ps"] = rise
         result[f"{tag}_fall_ps"] = fall
-        result[f"{tag}_mismatch_pct"] = mismatch_pct(rise, fall)
-        result[f"{tag}_dvdd_ps_per_mv"] = larger(slope_ps_per_mv(rise, high[f"{tag}_delay_rise"]),
-                                                 slope_ps_per_mv(fall, high[f"{tag}_delay_fall"]))
+        result[f"{tag}_mismatch_pct"] = mismatch
+        result[f"{tag}_dvdd_ps_per_mv"] = slope
         result[f"{tag}_delay_ps"] = (low[f"{tag}_source_rise"] + low[f"{tag}_source_fall"]) / 2
         for edge in ("rise", "fall"):
             result[f"{tag}_input_{edge}_ps"] = low[f"{tag}_in_{edge}"]
 
         # In a NAND2 column the enable is B, so the skew is the B to Y delay,
         # and B arrives at the pad's c2p_en one driver after the source
-        if enable_input:
+        if kind == "nand":
             result[f"{tag}_skew_ps"] = larger(low[f"{tag}_b_delay_rise"], low[f"{tag}_b_delay_fall"])
             result[f"{tag}_enable_arrival_ps"] = larger(low[f"{tag}_b_source_rise"], low[f"{tag}_b_source_fall"])
             for edge in ("rise", "fall"):
                 result[f"{tag}_b_input_{edge}_ps"] = low[f"{tag}_b_in_{edge}"]
+
+        # With both paths each figure is the worse path's, and the skew pairs
+        # the data and enable arrivals of the same edge
+        elif kind == "pair":
+            result[f"{tag}_data_mismatch_pct"] = mismatch
+            rise, fall, mismatch, slope = path_figures(low, high, tag, "oe_")
+            result[f"{tag}_en_rise_ps"] = rise
+            result[f"{tag}_en_fall_ps"] = fall
+            result[f"{tag}_enable_mismatch_pct"] = mismatch
+            result[f"{tag}_mismatch_pct"] = larger(result[f"{tag}_mismatch_pct"], mismatch)
+            result[f"{tag}_dvdd_ps_per_mv"] = larger(result[f"{tag}_dvdd_ps_per_mv"], slope)
+            arrivals = [low[f"{tag}_{name}_{edge}"] for name in ("source", "oe_source") for edge in ("rise", "fall")]
+            result[f"{tag}_delay_ps"] = sum(arrivals) / len(arrivals)
+            result[f"{tag}_skew_ps"] = edge_skew(*arrivals)
+            for edge in ("rise", "fall"):
+                result[f"{tag}_oe_input_{edge}_ps"] = low[f"{tag}_oe_in_{edge}"]
         else:
             result[f"{tag}_skew_ps"] = skew(low[f"{tag}_source_rise"], low[f"{tag}_source_fall"],
                                             low["enable_source_rise"], low["enable_source_fall"])
-    if not enable_input:
+    if kind == "single":
         for edge in ("rise", "fall"):
             result[f"enable_input_{edge}_ps"] = low[f"enable_in_{edge}"]
     return result
 
 
-SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps", "enable_arrival_ps")
+SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps", "enable_arrival_ps",
+         "data_mismatch_pct", "enable_mismatch_pct")
 
 
 def figures(edges):
@@ -338,14 +413,14 @@ def figures(edges):
     return result
 
 
-def sweep_figures(runs, enable_input):
+def sweep_figures(runs, kind):
     """Every printed figure from the six runs by name: each cell's figures at every edge, then the worst over the sweep."""
     nominal = [runs[f"e{index}_nominal"] for index in range(1, len(SOURCE_EDGES_PS) + 1)]
     check_span(nominal)
     edges = []
     for index, edge in enumerate(SOURCE_EDGES_PS, 1):
         check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
-        edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"], enable_input))
+        edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"], kind))
     return figures(edges)
 
 
@@ -413,10 +488,11 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"error: the bench needs the sign-off's environment: {error}", file=sys.stderr)
         return 1
-    if has_enable_input(args.slice_cell) != has_enable_input(args.kit_cell):
+    kind = kind_of(args.slice_cell)
+    if kind != kind_of(args.kit_cell):
         print(f"error: {args.slice_cell} and {args.kit_cell} do not have the same inputs", file=sys.stderr)
         return 1
-    names = measures(has_enable_input(args.slice_cell))
+    names = measures(kind)
 
     # Run each source edge at the supply and 10 mV above it
     supplies = {"nominal": supply, "raised": supply + STEP_MV / 1000}
@@ -429,7 +505,7 @@ def main(argv=None):
             futures = {name: pool.submit(simulate, folder, name, text, names) for name, text in decks.items()}
             runs = {name: future.result() for name, future in futures.items()}
 
-        result = sweep_figures(runs, has_enable_input(args.slice_cell))
+        result = sweep_figures(runs, kind)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

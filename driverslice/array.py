@@ -19,7 +19,7 @@ from driverslice.views.verilog import FUNCTIONS
 
 NAME = "slice_array"
 SUPPLIES = ("VDD", "VSS")
-OUTPUTS = ("Y",)
+OUTPUTS = ("Y", "EN")
 
 # Extraction and the logic check grow faster than a piece's length, so the
 # sequence is cut into pieces of at most this many places
@@ -228,12 +228,12 @@ def verilog(piece, prefix=""):
     return "\n".join(lines) + "\n"
 
 
-# Levels of the enable inputs (B and the c2p_en feedthroughs) and of every
+# Levels of the enable inputs (B, OE and the c2p_en feedthroughs) and of every
 # other input, vector by vector. In a row every NAND2 sees all four input
 # pairs, and with the enables high a column's chain passes both levels from
 # its top.
 VECTOR_LEVELS = ((1, 0), (1, 1), (0, 1), (0, 0), (1, 1), (1, 0))
-ENABLES = ("B", "c2p_en")
+ENABLES = ("B", "OE", "c2p_en")
 
 
 def inputs(instances):
@@ -257,7 +257,7 @@ def vectors(instances):
     return lines
 
 
-GATES = {"not": lambda levels: 1 - levels[0], "nand": lambda levels: 1 - min(levels)}
+GATES = {"buf": lambda levels: levels[0], "not": lambda levels: 1 - levels[0], "nand": lambda levels: 1 - min(levels)}
 
 
 def evaluate(instances, line):

@@ -10,8 +10,8 @@ from driverslice.build import CELLS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The seven slices drawn, and eleven names for the library as planned
-ELEVEN = list(CELLS) + ["slice_oen", "slice_rxbuf", "slice_decap", "slice_esd2"]
+# The eight slices drawn, and eleven names for the library as planned
+ELEVEN = list(CELLS) + ["slice_rxbuf", "slice_decap", "slice_esd2"]
 
 
 def ordered_pairs(cells):
@@ -35,7 +35,7 @@ def test_sequence_holds_every_ordered_pair_once(cells):
     assert sorted(pairs) == ordered_pairs(cells)
 
 
-@pytest.mark.parametrize("cells", [list(CELLS), ELEVEN], ids=["seven", "eleven"])
+@pytest.mark.parametrize("cells", [list(CELLS), ELEVEN], ids=["eight", "eleven"])
 def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
     pieces = array.pieces_of(cells)
     for direction in ("row", "column"):
@@ -46,11 +46,11 @@ def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
     assert all(len(piece.cells) <= array.MAX_PLACES for piece in pieces)
 
 
-def test_seven_slices_give_four_pieces_of_each_kind():
+def test_eight_slices_give_five_pieces_of_each_kind():
     pieces = array.pieces_of(list(CELLS))
-    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14, 14, 14, 11]
+    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14, 14, 14, 14, 13]
     assert [piece.name for piece in pieces if piece.direction == "column"] == [
-        f"slice_array_column{index}" for index in range(1, 5)]
+        f"slice_array_column{index}" for index in range(1, 6)]
 
 
 def test_each_piece_starts_on_the_last_place_of_the_one_before():

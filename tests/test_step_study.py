@@ -138,12 +138,12 @@ def test_failed_reference_stops_the_study():
 
 
 def test_garbled_run_output_stops_the_figures():
-    names = timing.measures(enable_input=False)
+    names = timing.measures(kind="single")
     outputs = {f"e{index}_{level}": "".join(f"{name} = 5e-11\n" for name in names)
                for index in (1, 2, 3) for level in ("nominal", "raised")}
     outputs["e2_raised"] = outputs["e2_raised"].replace("slice_delay_fall = 5e-11", "slice_delay_fall = failed")
     with pytest.raises(timing.BenchError, match="slice_delay_fall"):
-        step_study.bench_figures(outputs, enable_input=False)
+        step_study.bench_figures(outputs, kind="single")
 
 
 def test_study_deck_carries_the_settings():

@@ -87,7 +87,7 @@ def test_transition_just_outside_the_range_stops(value):
 
 
 def test_missing_transition_measure_stops():
-    names = timing.measures(enable_input=False)
+    names = timing.measures(kind="single")
     text = "".join(f"{name} = 5e-11\n" for name in names if name != "kit_in_rise")
     with pytest.raises(timing.BenchError, match="kit_in_rise is missing"):
         timing.parse(text, names)
@@ -109,7 +109,7 @@ def inverter_runs():
 
 def test_inverter_edge_against_a_hand_calculation():
     low, high = inverter_runs()
-    result = timing.edge_figures(low, high, enable_input=False)
+    result = timing.edge_figures(low, high, kind="single")
     print("timing test:", result)
 
     # Mismatch 3.297 ps over a mean of 51.5695 ps
@@ -164,7 +164,7 @@ def test_nand2_skew_is_its_b_to_y_delay():
                     f"{tag}_b_delay_fall": 111.0, f"{tag}_b_source_rise": 30.0, f"{tag}_b_source_fall": 26.0})
     low["kit_b_delay_fall"] = 121.0
     low["kit_b_source_fall"] = 33.0
-    result = timing.edge_figures(low, high, enable_input=True)
+    result = timing.edge_figures(low, high, kind="nand")
     assert result["slice_skew_ps"] == pytest.approx(111.0)
     assert result["kit_skew_ps"] == pytest.approx(121.0)
     assert result["slice_enable_arrival_ps"] == pytest.approx(30.0)

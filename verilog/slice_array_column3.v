@@ -1,28 +1,32 @@
 // slice_array_column3: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column3 (C0_A, C0_B, C0_Y, C0_p2c, C1_A, C2_A, C3_A, C5_A, C7_A, C8_A, C9_A, C10_A, C12_A);
+module slice_array_column3 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C2_A, C3_A, C4_A, C5_A, C6_A, C7_A, C8_A, C8_OE, C9_A, C11_A, C13_A);
   output C0_A;
-  input C0_B;
   output C0_Y;
+  output C0_c2p_en;
   input C0_p2c;
-  output C1_A;
   output C2_A;
   output C3_A;
+  output C4_A;
   output C5_A;
+  output C6_A;
   output C7_A;
   output C8_A;
+  input C8_OE;
   output C9_A;
-  output C10_A;
-  input C12_A;
+  output C11_A;
+  input C13_A;
 
-  nand (C0_Y, C0_A, C0_B);
-  not (C0_A, C1_A);
-  nand (C1_A, C2_A, C0_B);
+  not (C0_Y, C0_A);
+  not (C0_A, C2_A);
   not (C2_A, C3_A);
-  not (C3_A, C5_A);
-  nand (C5_A, C7_A, C0_B);
-  nand (C7_A, C8_A, C0_B);
-  nand (C8_A, C9_A, C0_B);
-  nand (C9_A, C10_A, C0_B);
-  nand (C10_A, C12_A, C0_B);
+  nand (C3_A, C4_A, C0_c2p_en);
+  not (C4_A, C5_A);
+  nand (C5_A, C6_A, C0_c2p_en);
+  not (C6_A, C7_A);
+  buf (C7_A, C8_A);
+  buf (C0_c2p_en, C8_OE);
+  not (C8_A, C9_A);
+  not (C9_A, C11_A);
+  nand (C11_A, C13_A, C8_OE);
 endmodule

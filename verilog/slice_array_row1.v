@@ -1,6 +1,6 @@
 // slice_array_row1: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_c2p, R10_c2p_en, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_c2p, R12_c2p_en, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
+module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_EN, R10_OE, R10_Y, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_c2p, R12_c2p_en, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
   input R0_A;
   output R0_Y;
   input R0_c2p_en;
@@ -41,8 +41,10 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   output R9_Y;
   input R9_c2p_en;
   input R9_p2c;
-  input R10_c2p;
-  input R10_c2p_en;
+  input R10_A;
+  output R10_EN;
+  input R10_OE;
+  output R10_Y;
   input R10_p2c;
   input R11_A;
   output R11_Y;
@@ -66,6 +68,8 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   not (R7_Y, R7_A);
   nand (R8_Y, R8_A, R8_B);
   not (R9_Y, R9_A);
+  buf (R10_Y, R10_A);
+  buf (R10_EN, R10_OE);
   not (R11_Y, R11_A);
   not (R13_Y, R13_A);
 endmodule

@@ -1,12 +1,11 @@
 // slice_array_row2: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_B, R4_Y, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_c2p, R8_c2p_en, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_c2p, R10_c2p_en, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_A, R12_Y, R12_c2p_en, R12_p2c, R13_A, R13_B, R13_Y, R13_p2c);
+module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_c2p, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_EN, R10_OE, R10_Y, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_c2p, R12_c2p_en, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
   input R0_A;
   output R0_Y;
   input R0_c2p_en;
   input R0_p2c;
-  input R1_A;
-  output R1_Y;
+  input R1_c2p;
   input R1_c2p_en;
   input R1_p2c;
   input R2_A;
@@ -18,8 +17,8 @@ module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   input R3_c2p_en;
   input R3_p2c;
   input R4_A;
-  input R4_B;
   output R4_Y;
+  input R4_c2p_en;
   input R4_p2c;
   input R5_A;
   output R5_Y;
@@ -33,39 +32,42 @@ module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   output R7_Y;
   input R7_c2p_en;
   input R7_p2c;
-  input R8_c2p;
-  input R8_c2p_en;
+  input R8_A;
+  input R8_B;
+  output R8_Y;
   input R8_p2c;
   input R9_A;
   output R9_Y;
   input R9_c2p_en;
   input R9_p2c;
-  input R10_c2p;
-  input R10_c2p_en;
+  input R10_A;
+  output R10_EN;
+  input R10_OE;
+  output R10_Y;
   input R10_p2c;
   input R11_A;
   output R11_Y;
   input R11_c2p_en;
   input R11_p2c;
-  input R12_A;
-  output R12_Y;
+  input R12_c2p;
   input R12_c2p_en;
   input R12_p2c;
   input R13_A;
-  input R13_B;
   output R13_Y;
+  input R13_c2p_en;
   input R13_p2c;
 
   not (R0_Y, R0_A);
-  not (R1_Y, R1_A);
   not (R2_Y, R2_A);
   not (R3_Y, R3_A);
-  nand (R4_Y, R4_A, R4_B);
+  not (R4_Y, R4_A);
   not (R5_Y, R5_A);
   nand (R6_Y, R6_A, R6_B);
   not (R7_Y, R7_A);
+  nand (R8_Y, R8_A, R8_B);
   not (R9_Y, R9_A);
+  buf (R10_Y, R10_A);
+  buf (R10_EN, R10_OE);
   not (R11_Y, R11_A);
-  not (R12_Y, R12_A);
-  nand (R13_Y, R13_A, R13_B);
+  not (R13_Y, R13_A);
 endmodule

@@ -33,12 +33,17 @@ NAND2 = {
         Arc("B", "Y", "negative_unate", [{"A": 1}]),
     ],
 }
+BUFFER_PAIR = {
+    "functions": {"Y": "A", "EN": "OE"},
+    "arcs": [Arc("A", "Y", "positive_unate"), Arc("OE", "EN", "positive_unate")],
+}
 CELLS = {
     "slice_inv_x2": INVERTER,
     "slice_inv_x4": INVERTER,
     "slice_inv_x8": INVERTER,
     "slice_nand2_x2": NAND2,
     "slice_nand2_x4": NAND2,
+    "slice_oen": BUFFER_PAIR,
     "slice_tap": {"functions": {}, "arcs": []},
     "slice_rail": {"functions": {}, "arcs": []},
 }

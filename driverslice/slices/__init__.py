@@ -1,7 +1,7 @@
 # Slice registry
 from driverslice import kit
 from driverslice.geometry import Drawing, new_layout
-from driverslice.slices import inverter, nand, supply
+from driverslice.slices import inverter, nand, oen, supply
 from driverslice.slices.common import SliceError
 
 
@@ -13,9 +13,14 @@ def _nand2(name):
     return lambda drawing, template: nand.draw_nand2(drawing, template, nand.NANDS[name])
 
 
+def _oen(name):
+    return lambda drawing, template: oen.draw_oen(drawing, template, oen.OENS[name])
+
+
 SLICES = {
     **{name: _inverter(name) for name in inverter.INVERTERS},
     **{name: _nand2(name) for name in nand.NANDS},
+    **{name: _oen(name) for name in oen.OENS},
     "slice_tap": supply.draw_tap,
     "slice_rail": supply.draw_rail,
 }
@@ -24,12 +29,16 @@ SLICES = {
 PORT_COLUMNS = {
     **{name: {"A": "c2p", "Y": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"} for name in inverter.INVERTERS},
     **{name: {"A": "c2p", "B": "c2p_en", "Y": "c2p", "p2c": "p2c"} for name in nand.NANDS},
+    **{name: {"A": "c2p", "OE": "c2p_en", "Y": "c2p", "EN": "c2p_en", "p2c": "p2c"} for name in oen.OENS},
     "slice_tap": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
     "slice_rail": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
 }
 
 # Ports that reach only one edge; every other port runs from edge to edge
-PORT_EDGES = {name: {"A": "upper", "Y": "lower"} for name in (*inverter.INVERTERS, *nand.NANDS)}
+PORT_EDGES = {
+    **{name: {"A": "upper", "Y": "lower"} for name in (*inverter.INVERTERS, *nand.NANDS)},
+    **{name: {"A": "upper", "Y": "lower", "OE": "upper", "EN": "lower"} for name in oen.OENS},
+}
 
 
 def build_slice(name, template, cell_name=None, layout=None):

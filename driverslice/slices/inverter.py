@@ -2,8 +2,8 @@
 from dataclasses import dataclass
 
 from driverslice.geometry import snap
-from driverslice.primitives import contact_row, mos_stack, stack_length
-from driverslice.slices.common import SliceError, split_column, via1_pad
+from driverslice.primitives import mos_stack, stack_length
+from driverslice.slices.common import SliceError, column_input, column_output, inverter_strips, split_column
 from driverslice.template import draw_template
 
 
@@ -38,7 +38,7 @@ def draw_inverter(drawing, template, size):
         raise SliceError("finger width exceeds the template's device row")
 
     # Place the stacks left of the c2p column, clear of its gate contact
-    column_left, column_right = t.column_box("c2p")
+    column_left = t.column_box("c2p")[0]
     length = stack_length(r, size.fingers, size.length)
     right = snap(column_left - r["Cnt.a"] - 2 * r["M1.b"])
     left = snap(right - length)
@@ -52,32 +52,11 @@ def draw_inverter(drawing, template, size):
                      left, y["pmos"], gate_bottom=y["bar_top"])
 
     # Gate bar with its contact under the c2p column
-    centre = snap((column_left + column_right) / 2)
-    bar_right = snap(centre + r["Cnt.a"] / 2 + r["Cnt.d"])
-    drawing.box("gatpoly", nmos.gates[0], y["bar"], bar_right, y["bar_top"])
-    contact_row(drawing, r, snap(bar_right - r["Cnt.a"] - 2 * r["Cnt.d"]), bar_right, y["bar"], below="gatpoly")
-    bar_centre = snap((y["bar"] + y["bar_top"]) / 2)
-    via1_pad(drawing, r, centre, bar_centre)
+    bar_centre = column_input(drawing, t, nmos.gates[0], "c2p")
 
     # Sources to the rails, drains joined across the bar
-    vss_top = t.rail("VSS")[1]
-    vdd_bottom = t.rail("VDD")[0]
-    half = r["Cnt.a"] / 2
-    drains = []
-    for index, x in enumerate(nmos.strips):
-        left_edge, right_edge = snap(x - half), snap(x + half)
-        if index % 2 == 0:
-            drawing.box("metal1", left_edge, vss_top, right_edge, nmos.strip_top)
-            drawing.box("metal1", left_edge, pmos.strip_bottom, right_edge, vdd_bottom)
-        else:
-            drawing.box("metal1", left_edge, nmos.strip_bottom, right_edge, pmos.strip_top)
-            drains.append(x)
+    drains = inverter_strips(drawing, t, nmos, pmos)
 
     # Output bar on Metal2 from the drains to the c2p column
-    y_out = snap(max((nmos.bottom + nmos.top) / 2, vss_top + t.keepout + r["V1.a"] / 2))
-    for x in drains:
-        via1_pad(drawing, r, x, y_out, metal2=False)
-    pad = snap(r["V1.a"] / 2 + r["V2.c1"])
-    drawing.box("metal2", snap(drains[0] - pad), snap(y_out - pad), column_right, snap(y_out + pad))
-
+    y_out = column_output(drawing, t, nmos, drains, "c2p")
     split_column(drawing, t, "c2p", y_out, bar_centre)

@@ -4,6 +4,7 @@ import os
 import sys
 
 from driverslice import kit
+from driverslice.slices import PORT_COLUMNS
 from driverslice.views.cdl import CdlError, read_pininfo
 from driverslice.views.liberty import LibertyError, find_cell, read_liberty, read_table
 
@@ -17,31 +18,40 @@ FUNCTIONS = {
     "slice_inv_x8": ["not (Y, A);"],
     "slice_nand2_x2": ["nand (Y, A, B);"],
     "slice_nand2_x4": ["nand (Y, A, B);"],
+    "slice_oen": ["buf (Y, A);", "buf (EN, OE);"],
     "slice_tap": [],
     "slice_rail": [],
 }
 
+# Outputs of each slice, read from its gate primitives
+FUNCTION_OUTPUTS = {cell: [gate.split("(")[1].split(",")[0].strip() for gate in gates] for cell, gates in FUNCTIONS.items()}
+
 # Each delay is the table entry at the grid point nearest to 0.1 ns input
-# transition and to the pad's c2p capacitance, which the slice's Y drives.
+# transition and to the capacitance of the pad pin that the output drives.
 # 0.1 ns lies in the 0.03 to 0.12 ns that a core cell gives a pad-side input,
 # the range that the timing benches sweep. The entry is never interpolated,
 # so each delay equals one entry and lies within its table's range.
 TRANSITION_NS = 0.1
 PAD = "sg13g2_IOPadInOut4mA"
-PAD_PIN = "c2p"
 PAD_LIBERTY = ("libs.ref", "sg13g2_io", "lib", "sg13g2_io_typ_1p2V_3p3V_25C.lib")
 
 
-def pad_load(kit_name=None):
-    """Capacitance of the pad's c2p pin in the kit's typical Liberty, in pF."""
+def pad_load(pad_pin="c2p", kit_name=None):
+    """Capacitance of one of the pad's core-side pins in the kit's typical Liberty, in pF."""
     path = kit.kit_file(*PAD_LIBERTY, kit=kit_name)
-    pin = find_cell(read_liberty(path), PAD, path).child("pin", PAD_PIN)
+    pin = find_cell(read_liberty(path), PAD, path).child("pin", pad_pin)
     if pin is None or "capacitance" not in pin.attributes:
-        raise LibertyError(f"{path}: {PAD} has no capacitance on pin {PAD_PIN}")
+        raise LibertyError(f"{path}: {PAD} has no capacitance on pin {pad_pin}")
     try:
         return float(pin.attributes["capacitance"])
     except ValueError:
-        raise LibertyError(f"{path}: capacitance of {PAD}/{PAD_PIN} is not a number") from None
+        raise LibertyError(f"{path}: capacitance of {PAD}/{pad_pin} is not a number") from None
+
+
+def output_loads(cell, kit_name=None):
+    """Load of each output of a slice: the pad pin on its column."""
+    columns = PORT_COLUMNS[cell]
+    return {pin: pad_load(columns[pin], kit_name) for pin in FUNCTION_OUTPUTS.get(cell, ())}
 
 
 def nearest(index, target):
@@ -69,7 +79,7 @@ def picoseconds(value, table, where):
 
 
 def delays(library, name, path, load, transition=TRANSITION_NS):
-    """(input, output, rise, fall) in ns for every arc of a cell."""
+    """(input, output, rise, fall) in ns for every arc of a cell; load is in pF, one for all outputs or by output."""
     cell = find_cell(library, name, path)
     arcs = []
     for pin in cell.children("pin"):
@@ -85,13 +95,14 @@ def delays(library, name, path, load, transition=TRANSITION_NS):
                 raise LibertyError(f"{where}: no related_pin")
 
             # Read the output's own edges, whatever the arc's sense
+            pin_load = load[pin.names[0]] if isinstance(load, dict) else load
             edges = []
             for kind in ("cell_rise", "cell_fall"):
                 groups = timing.children(kind)
                 if len(groups) != 1:
                     raise LibertyError(f"{where}: {len(groups)} {kind} tables, not 1")
                 table = read_table(library, groups[0], f"{where} {kind}")
-                edges.append(picoseconds(entry(table, transition, load), table, f"{where} {kind}"))
+                edges.append(picoseconds(entry(table, transition, pin_load), table, f"{where} {kind}"))
 
             for source in related:
                 for output in pin.names:
@@ -148,13 +159,14 @@ def main(argv=None):
     # Build every model before writing any
     texts = {}
     try:
-        load = pad_load()
-        print(f"verilog: load {load} pF ({PAD} pin {PAD_PIN}), input transition {TRANSITION_NS} ns")
         library = read_liberty(args.lib)
         lib_prefix = args.prefix if args.lib_prefix is None else args.lib_prefix
         for cell in args.cells:
             name = args.prefix + cell
-            arcs = delays(library, lib_prefix + cell, args.lib, load)
+            loads = output_loads(cell)
+            shown = ", ".join(f"{pin} {value} pF" for pin, value in loads.items())
+            print(f"verilog: {name} loads {shown or 'none'} ({PAD}), input transition {TRANSITION_NS} ns")
+            arcs = delays(library, lib_prefix + cell, args.lib, loads)
             texts[name] = model(cell, os.path.join(args.cdl, f"{name}.cdl"), arcs, name)
             print(f"verilog: {name} has {len(arcs)} arcs in {args.lib}")
     except (CdlError, LibertyError, kit.KitError) as error:
