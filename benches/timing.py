@@ -100,6 +100,9 @@ TRANSIENT = Transient(step_ps=1.0, max_step_ps=20.0, options=("reltol=1e-5", "tr
 # to its GateDecode, added to the decoder's input in a deck with both paths
 WIRE_FF = {"c2p": 0.0, "c2p_en": 0.0}
 
+# Load of each of those nets on a slice at tt: the decoder's input and the wiring
+PAD_LOAD_FF = {"c2p": 0.0, "c2p_en": 0.0}
+
 
 def has_enable_input(cell):
     return "{b}" in WIRING[cell]

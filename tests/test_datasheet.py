@@ -78,9 +78,22 @@ def test_input_capacitance_of_kit_cells_in_parallel_adds_up():
     assert lines[-1] == "| A (fF) | 10.5 | 17.2 | 10.5 | 17.2 |"
 
 
+def test_each_path_input_stands_beside_the_kit_cells_one_input():
+    lines = datasheet.capacitance_table("slice_oen", "sg13g2_buf_4", libraries(), libraries(),
+                                        paths={"A": "Y", "OE": "EN"})
+    print("\n".join(lines))
+    assert lines[-2:] == ["| A (fF) | 3.1 | 2.9 | 3.1 | 2.9 |", "| OE (fF) | 3.3 | 2.9 | 3.3 | 2.9 |"]
+
+
+def test_kit_cell_of_two_inputs_cannot_stand_in_each_path():
+    with pytest.raises(datasheet.DatasheetError, match="cannot stand in each path"):
+        datasheet.capacitance_table("slice_oen", "sg13g2_nand2_1", libraries(), libraries(), paths={"A": "Y"})
+
+
 def test_counterpart_names_the_kit_cells_in_parallel():
     assert datasheet.counterpart(datasheet.SLICES["slice_nand2_x4"]) == "2 `sg13g2_nand2_2` in parallel"
     assert datasheet.counterpart(datasheet.SLICES["slice_nand2_x2"]) == "`sg13g2_nand2_2`"
+    assert datasheet.counterpart(datasheet.SLICES["slice_oen"]) == "one `sg13g2_buf_4` in each path"
 
 
 def test_kit_cell_without_input_capacitance_stops():

@@ -172,6 +172,77 @@ def test_nand2_skew_is_its_b_to_y_delay():
     assert result["slice_b_input_rise_ps"] == 45.0
 
 
+def pair_runs():
+    """Runs of a cell with both paths: Y from A and EN from OE, both non-inverting."""
+    low = {}
+    for tag in timing.TAGS:
+        low.update({f"{tag}_in_rise": 40.0, f"{tag}_in_fall": 35.0, f"{tag}_oe_in_rise": 41.0, f"{tag}_oe_in_fall": 36.0,
+                    f"{tag}_delay_rise": 90.0, f"{tag}_delay_fall": 92.0, f"{tag}_oe_delay_rise": 89.0,
+                    f"{tag}_oe_delay_fall": 95.0, f"{tag}_source_rise": 140.0, f"{tag}_source_fall": 146.0,
+                    f"{tag}_oe_source_rise": 141.5, f"{tag}_oe_source_fall": 149.0})
+    high = {name: value - 0.5 for name, value in low.items()}
+    high["slice_oe_delay_fall"] = 93.0
+    return low, high
+
+
+def test_pair_edge_against_a_hand_calculation():
+    low, high = pair_runs()
+    result = timing.edge_figures(low, high, kind="pair")
+    print("timing test:", result)
+
+    # The enable path is the worse: 6 ps over a mean of 92 ps, against 2 over 91
+    assert result["slice_data_mismatch_pct"] == pytest.approx(2 / 91 * 100)
+    assert result["slice_enable_mismatch_pct"] == pytest.approx(6 / 92 * 100)
+    assert result["slice_mismatch_pct"] == pytest.approx(6 / 92 * 100)
+    # The enable fall moves 2 ps over 10 mV, every other edge 0.5 ps
+    assert result["slice_dvdd_ps_per_mv"] == pytest.approx(0.2)
+    assert result["kit_dvdd_ps_per_mv"] == pytest.approx(0.05)
+    # Mean of the four arrivals from the source
+    assert result["slice_delay_ps"] == pytest.approx((140.0 + 146.0 + 141.5 + 149.0) / 4)
+    # Same-edge pairs: 140 against 141.5 and 146 against 149, never 140 against 149
+    assert result["slice_skew_ps"] == pytest.approx(3.0)
+    assert result["slice_oe_input_fall_ps"] == 36.0
+
+
+@pytest.mark.parametrize("arrivals", [(140.0, 146.0, 141.5, 149.0), (146.0, 140.0, 149.0, 141.5),
+                                      (141.5, 149.0, 140.0, 146.0)])
+def test_pair_skew_takes_the_larger_edge_in_any_order(arrivals):
+    assert timing.edge_skew(*arrivals) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("first, second", [((90.0, 92.0), (89.0, 95.0)), ((89.0, 95.0), (90.0, 92.0))])
+def test_pair_mismatch_is_the_worse_path_in_either_order(first, second):
+    low, high = pair_runs()
+    low.update(slice_delay_rise=first[0], slice_delay_fall=first[1], slice_oe_delay_rise=second[0],
+               slice_oe_delay_fall=second[1])
+    high = dict(low)
+    result = timing.edge_figures(low, high, kind="pair")
+    assert result["slice_mismatch_pct"] == pytest.approx(6 / 92 * 100)
+
+
+def test_pair_deck_puts_each_path_on_its_decoder_input_with_its_wiring():
+    text = timing.deck("slice_oen", "sg13g2_buf_4", "header.spice", ["netlist.spice"], "/kit", 1.2, 3.3,
+                       timing.SOURCE_EDGES_PS[0])
+    print(text)
+    lines = text.splitlines()
+    assert "Xslice a_slice oe_slice c2p_slice c2p_en_slice vss vdd vss slice_oen" in lines
+    assert [line for line in lines if line.startswith("Xkit")] == [
+        "Xkit_data c2p_kit a_kit vdd vss sg13g2_buf_4", "Xkit_enable c2p_en_kit oe_kit vdd vss sg13g2_buf_4"]
+    for tag in timing.TAGS:
+        assert f"Xdecode_{tag} vdd vss iovdd c2p_{tag} c2p_en_{tag} ngate_{tag} pgate_{tag} sg13g2_GateDecode" in lines
+        assert f"Cwire_{tag} c2p_{tag} vss {timing.WIRE_FF['c2p']:g}f" in lines
+        assert f"Cwire_en_{tag} c2p_en_{tag} vss {timing.WIRE_FF['c2p_en']:g}f" in lines
+        # Both drivers take the one source
+        assert f"Xdrive_oe_{tag} oe_{tag} source vdd vss sg13g2_inv_1" in lines
+    assert "Xenable" not in text and "source_b" not in text
+
+
+def test_pair_kinds_match_only_each_other():
+    assert timing.kind_of("slice_oen") == timing.kind_of("sg13g2_buf_4") == "pair"
+    assert timing.kind_of("slice_inv_x4") == "single"
+    assert timing.kind_of("slice_nand2_x2") == "nand"
+
+
 def test_nand2_deck_holds_b_high_while_a_switches():
     text = timing.deck("slice_nand2_x2", "sg13g2_nand2_2", "header.spice", ["netlist.spice"], "/kit", 1.2, 3.3,
                        timing.SOURCE_EDGES_PS[-1])

@@ -11,6 +11,7 @@ import tomllib
 
 import klayout.db as db
 
+from benches import timing
 from driverslice.kit import KitError, kit_file
 from driverslice.rules import load_rules
 from driverslice.slices import PORT_COLUMNS, PORT_EDGES
@@ -31,10 +32,11 @@ KIT_LIBERTY = {
 }
 
 # What the datasheet says of each slice, and the kit cell of its bench
-INVERTER_SKEW = ("The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own "
-                 "`sg13g2_inv_1`, the same for both cells, because `slice_oen` is not built yet. It is the largest "
-                 "difference between a data arrival and an enable arrival over the four pairs of edges. Because "
-                 "the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay.")
+INVERTER_SKEW = ("An inverter slice passes the enable through its `c2p_en` feedthrough, so the skew is taken from "
+                 "the source against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both "
+                 "cells. It is the largest difference between a data arrival and an enable arrival over the four "
+                 "pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so read it "
+                 "beside the mean delay. `slice_oen` is the slice whose two paths are matched.")
 NAND_SKEW = ("In a NAND2 column the enable is `B` itself, so the skew row holds the `B` to `Y` delay, the "
              "larger of its two edges, with `A` high. `B` also carries the pad's `c2p_en` input, so it has a "
              "stronger driver than `A`. The time at which `B` reaches the pad's `c2p_en` is printed beside "
@@ -42,6 +44,24 @@ NAND_SKEW = ("In a NAND2 column the enable is `B` itself, so the skew row holds 
              "there. The runs for mismatch and delay change hold `B` high.")
 NAND_LABELS = {"skew_ps": "Skew, the `B` to `Y` delay, larger edge (ps)"}
 INVERTER_ROLE = "drives the pad's `c2p` pin with the inverse of `A`"
+OEN_SKEW = ("Both paths of each cell switch from the one source, so the skew is the arrival of `Y` at the pad's "
+            "`c2p` less the arrival of `EN` at its `c2p_en`, for the rising and for the falling edge, the larger "
+            "magnitude. The kit's skew comes from two `sg13g2_buf_4` of the same size on the same two loads, so it "
+            "shows what the difference between the loads alone does. Mismatch and delay change per mV are the "
+            "worse of the two paths. The cell stands alone in its column, because a data slice above it would add "
+            "its own delay to the data path only.")
+OEN_ROLE = ("drives the pad's `c2p` pin from `A` and its `c2p_en` pin from `OE`, through two paths of the same "
+            "structure that are sized for the loads of those pins")
+OEN_LABELS = {
+    "input_rise_ps": "A input transition, rise (ps)",
+    "input_fall_ps": "A input transition, fall (ps)",
+    "rise_ps": "A to Y rise delay (ps)",
+    "fall_ps": "A to Y fall delay (ps)",
+    "mismatch_pct": "Rise and fall mismatch, worse path (%)",
+    "dvdd_ps_per_mv": "Delay change, worse path and edge (ps/mV)",
+    "delay_ps": "Mean delay from the source, both paths (ps)",
+    "skew_ps": "Skew, Y less EN arrival, larger edge (ps)",
+}
 NAND_ROLE = "drives the pad's `c2p` pin with `A` gated by `B`, which also runs on to the pad's `c2p_en` pin"
 
 
@@ -57,7 +77,15 @@ def nand2(drive, a_driver, b_driver, copies=1, devices=(14, 23)):
             "skew": NAND_SKEW, "devices": devices}
 
 
+def oen():
+    return {"kit": "sg13g2_buf_4", "paths": {"A": "Y", "OE": "EN"}, "bench": "timing_oen", "rows": "oen_",
+            "function": "Y = A, EN = OE", "role": OEN_ROLE,
+            "drivers": "an `sg13g2_inv_1` on `A` and an `sg13g2_inv_1` on `OE`", "labels": OEN_LABELS,
+            "skew": OEN_SKEW, "devices": (14, 26)}
+
+
 # copies: kit cells in parallel on the same nets, where the kit has no cell of the slice's drive.
+# paths: the input of each path, where the counterpart is one kit cell in each path.
 # devices: the x range in um of the picture of the devices.
 SLICES = {
     "slice_inv_x2": inverter(2, "sg13g2_inv_2", "sg13g2_inv_1"),
@@ -65,11 +93,14 @@ SLICES = {
     "slice_inv_x8": inverter(8, "sg13g2_inv_8", "sg13g2_inv_4", devices=(11, 23)),
     "slice_nand2_x2": nand2(2, "sg13g2_inv_1", "sg13g2_inv_8"),
     "slice_nand2_x4": nand2(4, "sg13g2_inv_2", "sg13g2_inv_8", copies=2, devices=(11, 23)),
+    "slice_oen": oen(),
 }
 
 
 def counterpart(facts):
     """The kit counterpart as the datasheet names it."""
+    if "paths" in facts:
+        return f"one `{facts['kit']}` in each path"
     if facts.get("copies", 1) == 1:
         return f"`{facts['kit']}`"
     return f"{facts['copies']} `{facts['kit']}` in parallel"
@@ -87,12 +118,21 @@ BENCH_FIGURES = (
     ("delay_ps", "Mean delay from the source (ps)"),
     ("skew_ps", "Skew to the enable path (ps)"),
 )
+OEN_FIGURES = (
+    ("oe_input_rise_ps", "OE input transition, rise (ps)"),
+    ("oe_input_fall_ps", "OE input transition, fall (ps)"),
+    ("en_rise_ps", "OE to EN rise delay (ps)"),
+    ("en_fall_ps", "OE to EN fall delay (ps)"),
+    ("data_mismatch_pct", "A to Y mismatch (%)"),
+    ("enable_mismatch_pct", "OE to EN mismatch (%)"),
+)
 NAND_FIGURES = (
     ("b_input_rise_ps", "B input transition, rise (ps)"),
     ("b_input_fall_ps", "B input transition, fall (ps)"),
     ("enable_arrival_ps", "B at the pad's c2p_en from the source, larger edge (ps)"),
 )
-SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps", "enable_arrival_ps")
+SWEPT = ("mismatch_pct", "dvdd_ps_per_mv", "delay_ps", "skew_ps", "enable_arrival_ps", "data_mismatch_pct",
+         "enable_mismatch_pct")
 
 
 class DatasheetError(Exception):
@@ -181,10 +221,11 @@ def liberty_table(cell, libraries, load):
     return lines
 
 
-def capacitance_table(cell, kit, libraries, kit_libraries, copies=1):
+def capacitance_table(cell, kit, libraries, kit_libraries, copies=1, paths=None):
     """Input capacitance of each logic input of the slice beside the same pin of the kit counterpart.
 
-    A counterpart of several kit cells in parallel has the sum of their capacitances.
+    A counterpart of several kit cells in parallel has the sum of their capacitances. With one kit
+    cell in each path, every input of the slice stands beside the kit cell's one input.
     """
     name = kit if copies == 1 else f"{copies} {kit}"
     lines = ["| Pin | " + " | ".join(f"{cell} {corner} | {name} {corner}" for corner in CORNERS) + " |",
@@ -196,24 +237,32 @@ def capacitance_table(cell, kit, libraries, kit_libraries, copies=1):
     pins = [name for name in kit_pins[CORNERS[0]] if "capacitance" in kit_pins[CORNERS[0]][name].attributes]
     if not pins:
         raise DatasheetError(f"{kit} has no input pin with a capacitance in the kit's Liberty")
-    for name in pins:
+    if paths:
+        if len(pins) != 1:
+            raise DatasheetError(f"{kit} has {len(pins)} input pins, so it cannot stand in each path")
+        pairs = [(pin, pins[0]) for pin in paths]
+    else:
+        pairs = [(pin, pin) for pin in pins]
+    for name, kit_name in pairs:
         cells = []
         for corner in CORNERS:
             path, library = libraries[corner]
             pin = find_cell(library, cell, path).child("pin", name)
             if pin is None or "capacitance" not in pin.attributes:
                 raise DatasheetError(f"{path}: {cell} has no capacitance on pin {name}")
-            if "capacitance" not in kit_pins[corner][name].attributes:
-                raise DatasheetError(f"{kit_libraries[corner][0]}: {kit} has no capacitance on pin {name}")
+            if "capacitance" not in kit_pins[corner][kit_name].attributes:
+                raise DatasheetError(f"{kit_libraries[corner][0]}: {kit} has no capacitance on pin {kit_name}")
             cells += [number(float(pin.attributes["capacitance"]) * 1000),
-                      number(copies * float(kit_pins[corner][name].attributes["capacitance"]) * 1000)]
+                      number(copies * float(kit_pins[corner][kit_name].attributes["capacitance"]) * 1000)]
         lines.append(f"| {name} (fF) | " + " | ".join(cells) + " |")
     return lines
 
 
 def bench_tables(cell, kit, bench, printed, labels=None):
     """For each corner, every bench figure at each source edge and the worst over them, slice beside kit."""
-    figures = BENCH_FIGURES + (NAND_FIGURES if f"e1_slice_{NAND_FIGURES[0][0]}" in printed[CORNERS[0]] else ())
+    figures = BENCH_FIGURES
+    for extra in (NAND_FIGURES, OEN_FIGURES):
+        figures += extra if f"e1_slice_{extra[0][0]}" in printed[CORNERS[0]] else ()
     figures = [(key, (labels or {}).get(key, label)) for key, label in figures]
     lines = []
     for corner in CORNERS:
@@ -232,6 +281,22 @@ def bench_tables(cell, kit, bench, printed, labels=None):
             cells += [""] * (len(header) + 2 - len(cells))
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
+
+
+def pad_pins(cell, loads):
+    """The pad pin and its capacitance of each output, as the datasheet names them."""
+    return ", ".join(f"`{output}` on `{PORT_COLUMNS[cell][output]}`, {value * 1000:.1f} fF"
+                     for output, value in loads.items())
+
+
+def wiring(cell):
+    """What the bench adds to the decoder's inputs, where it adds anything."""
+    if timing.kind_of(cell) != "pair":
+        return ""
+    return (f", `Y` on its `core` input and `EN` on its `en` input, each net with the wiring capacitance of the "
+            f"pad's own net ({timing.WIRE_FF['c2p']:g} fF on `c2p` and {timing.WIRE_FF['c2p_en']:g} fF on "
+            f"`c2p_en`, measured on the extracted pad). The two nets then load the slice with "
+            f"{timing.PAD_LOAD_FF['c2p']:g} fF and {timing.PAD_LOAD_FF['c2p_en']:g} fF at tt")
 
 
 def check_current(report):
@@ -265,7 +330,7 @@ def run_name(report_path):
             f"of commit {commit}{changes}")
 
 
-def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height, tracks, run):
+def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, loads, height, tracks, run):
     facts = SLICES[cell]
     kit = facts["kit"]
     named = counterpart(facts)
@@ -288,15 +353,16 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height,
               "| Width (um) | Height (um) | Tracks of 0.42 um | Area (um2) |", "|---|---|---|---|",
               f"| 80.000 | {height:.3f} | {tracks} | {80 * height:.1f} |", "",
               "## Liberty", "",
-              f"The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load "
-              f"nearest the pad's `c2p` pin ({load * 1000:.1f} fF), as in the Verilog model.", ""]
-    lines += liberty_table(cell, libraries, load)
+              "The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load "
+              f"nearest the capacitance that the kit's Liberty gives the pad pin of each output "
+              f"({pad_pins(cell, loads)}), as in the Verilog model.", ""]
+    lines += liberty_table(cell, libraries, loads)
 
     # Bench figures beside the kit cell's
     lines += ["", f"## Against {kit}", "",
               f"The bench `{facts['bench']}` drives each input of `{cell}` and of {named} from a driver of its own "
               f"({facts['drivers']}, the same for both cells), all from one source whose edge is swept over three "
-              f"values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`. The input "
+              f"values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`{wiring(cell)}. The input "
               f"transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run "
               f"from the cell's input to the pad pin. The mean delay "
               f"runs from the source, so that a cell with more input capacitance pays for it through its driver. "
@@ -304,7 +370,7 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, load, height,
               f"the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit "
               f"cell's worst.", "",
               facts["skew"], ""]
-    lines += capacitance_table(cell, kit, libraries, kit_libraries, facts.get("copies", 1))
+    lines += capacitance_table(cell, kit, libraries, kit_libraries, facts.get("copies", 1), facts.get("paths"))
     source = "the kit cell's" if facts.get("copies", 1) == 1 else f"the kit cells', {facts['copies']} times one cell's pin,"
     lines += ["", f"The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and {source} from "
               "the kit's `sg13g2_stdcell` Liberty at the same corner."]
@@ -342,7 +408,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         template = build_template(load_rules())
-        load = verilog.pad_load()
         libraries = {}
         for corner in CORNERS:
             path = os.path.join("lib", f"driverslice_{corner}.lib")
@@ -353,8 +418,8 @@ def main(argv=None):
             kit_libraries[corner] = (path, read_liberty(path))
         limits = read_limits("signoff/driverslice.limits.toml")
         run = run_name(os.path.join(args.signoff, "report.json"))
-        pages = {cell: datasheet(cell, args.signoff, libraries, kit_libraries, limits, load, template.height,
-                                 template.tracks, run)
+        pages = {cell: datasheet(cell, args.signoff, libraries, kit_libraries, limits, verilog.output_loads(cell),
+                                 template.height, template.tracks, run)
                  for cell in args.cells}
     except (DatasheetError, LibertyError, CdlError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -18,6 +18,35 @@ library (datasheet_caps) {
       direction : output;
     }
   }
+  cell (slice_oen) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.0031;
+    }
+    pin (OE) {
+      direction : input;
+      capacitance : 0.0033;
+    }
+  }
+  cell (sg13g2_buf_4) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.0029;
+    }
+    pin (X) {
+      direction : output;
+    }
+  }
+  cell (sg13g2_nand2_1) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0026;
+    }
+  }
   cell (sg13g2_nand2_2) {
     pin (A) {
       direction : input;
