@@ -1,5 +1,5 @@
 * ring_segment
-* Nine sg13g2_io pads edge to edge, each with its column of slices.
+* Ten sg13g2_io pads edge to edge, each with its column of slices.
 * iovss is joined to vss, because both tap the same substrate and the
 * extracted layout holds them as one net, as in the kit's own gallery netlist.
 * The pads come from the kit's sg13g2_io.spi. Its sg13g2_io.cdl gives the pads'
@@ -10,6 +10,7 @@
 .INCLUDE cells/slice_inv_x8.cdl
 .INCLUDE cells/slice_nand2_x2.cdl
 .INCLUDE cells/slice_nand2_x4.cdl
+.INCLUDE cells/slice_oen.cdl
 .INCLUDE cells/slice_tap.cdl
 .INCLUDE cells/slice_rail.cdl
 .INCLUDE $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
@@ -17,7 +18,8 @@
 + in_pad in_pad_p2c analog_c2p analog_c2p_en analog_p2c analog_pad analog_padres vdd_c2p vdd_c2p_en vdd_p2c
 + vss_c2p vss_c2p_en vss_p2c inout16ma_c2p inout16ma_c2p_en inout16ma_p2c inout16ma_pad
 + inout16ma_2_c2p inout16ma_2_c2p_en inout16ma_2_p2c inout16ma_2_pad inout16ma_3_c2p inout16ma_3_c2p_en inout16ma_3_p2c
-+ inout16ma_3_pad inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c inout16ma_4_pad iovdd vdd vss
++ inout16ma_3_pad inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c inout16ma_4_pad inout16ma_5_c2p inout16ma_5_c2p_en
++ inout16ma_5_p2c inout16ma_5_pad iovdd vdd vss
 XP0 vss vdd vss iovdd inout4ma_p2c inout4ma_y inout4ma_c2p_en inout4ma_pad sg13g2_IOPadInOut4mA
 XS00 inout4ma_c2p inout4ma_y inout4ma_c2p_en inout4ma_p2c vdd vss slice_inv_x4
 XS01 inout4ma_c2p inout4ma_c2p_en inout4ma_p2c vdd vss slice_tap
@@ -42,4 +44,7 @@ XS71 inout16ma_3_c2p inout16ma_3_c2p_en inout16ma_3_p2c vdd vss slice_tap
 XP8 vss vdd vss iovdd inout16ma_4_p2c inout16ma_4_y inout16ma_4_c2p_en inout16ma_4_pad sg13g2_IOPadInOut16mA
 XS80 inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_y inout16ma_4_p2c vdd vss slice_nand2_x4
 XS81 inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c vdd vss slice_tap
+XP9 vss vdd vss iovdd inout16ma_5_p2c inout16ma_5_y inout16ma_5_en inout16ma_5_pad sg13g2_IOPadInOut16mA
+XS90 inout16ma_5_c2p inout16ma_5_c2p_en inout16ma_5_y inout16ma_5_en inout16ma_5_p2c vdd vss slice_oen
+XS91 inout16ma_5_c2p inout16ma_5_c2p_en inout16ma_5_p2c vdd vss slice_tap
 .ENDS

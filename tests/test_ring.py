@@ -133,7 +133,9 @@ def test_clean_ring_passes(built, tmp_path):
             "c2p c2p_en p2c joined to the pad") in result.stdout
     assert ("ring: column 8 sg13g2_IOPadInOut16mA (slice_nand2_x4, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
-    assert "ring: trace PASS, 9 columns and 4 supplies" in result.stdout
+    assert ("ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok, 5 slice nets, "
+            "c2p c2p_en p2c joined to the pad") in result.stdout
+    assert "ring: trace PASS, 10 columns and 4 supplies" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("ring: PASS")
     assert "FAIL" not in result.stdout
 
@@ -205,7 +207,7 @@ def test_open_ties_fail(built, tmp_path):
     assert failures > 0
     assert lines[-1].startswith("ring: trace FAIL")
     columns = [line for line in lines if line.startswith("ring: column ")]
-    assert len(columns) == 9
+    assert len(columns) == 10
     assert all(") FAIL, " in line for line in columns)
     assert "ring: supply vdd FAIL" in text
     assert "ring: supply vss FAIL" in text
@@ -250,11 +252,27 @@ def test_nand2_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, pin, pa
     assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column 5" in text
 
 
+@pytest.mark.parametrize("edits, pin, pad_pin", [
+    ("ring_oen_en_open.txt", "EN", "c2p_en"),
+    ("ring_oen_y_open.txt", "Y", "c2p"),
+])
+def test_oen_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, pin, pad_pin):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures > 0
+    assert lines[-1].startswith("ring: trace FAIL")
+    assert "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) FAIL" in text
+    assert "ring: column 8 sg13g2_IOPadInOut16mA (slice_nand2_x4, slice_tap) ok" in text
+    assert f"open: {pin} of slice_oen" in text
+    assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column 9" in text
+
+
 def test_repeated_pads_get_their_own_nets():
     demo = load_demo()
     labels = demo.column_labels()
     print("ring test: column labels", labels)
-    assert len(labels) == len(demo.RING) == 9
+    assert len(labels) == len(demo.RING) == 10
     assert len(set(labels)) == len(labels)
     assert labels[:6] == ["inout4ma", "in", "analog", "vdd", "vss", "inout16ma"]
-    assert labels[6:] == ["inout16ma_2", "inout16ma_3", "inout16ma_4"]
+    assert labels[6:] == ["inout16ma_2", "inout16ma_3", "inout16ma_4", "inout16ma_5"]

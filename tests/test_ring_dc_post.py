@@ -98,7 +98,7 @@ def test_post_command_names_every_logic_column():
     demo = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(demo)
     logic = [column for _pad, column in demo.RING if any(cell in PORT_EDGES for cell in column)]
-    assert len(prefixes) == len(logic) == 5
+    assert len(prefixes) == len(logic) == 6
     assert prefixes[0] == "y"
 
     # Require the deck to print each pair once
@@ -109,3 +109,16 @@ def test_post_command_names_every_logic_column():
             name = f"{prefix}_{state}_frac"
             assert len(re.findall(rf"^let {name} = ", deck, re.M)) == 1, name
             assert re.search(rf"^print .*\b{name}\b", deck, re.M), name
+
+
+def test_oen_column_reads_the_opposite_points():
+    # Read Y of slice_oen at the second point, where A is high
+    with open(os.path.join(ROOT, "benches", "ring_dc.sp")) as handle:
+        deck = handle.read()
+    points = {name: re.findall(r"\[(\d)\]", line) for name, line in re.findall(r"^let (\w+) = (.*)$", deck, re.M)}
+    print("post test: oen points", {name: found for name, found in points.items() if name.startswith("oen")})
+    assert points["oen_high_frac"] == ["1", "1"]
+    assert points["oen_low_frac"] == ["0", "0"]
+    assert points["y_high_frac"] == ["0", "0"]
+    for name in ("oen_en_frac_0", "oen_en_frac_1"):
+        assert re.search(rf"^print .*\b{name}\b", deck, re.M), name
