@@ -97,11 +97,21 @@ TRANSIENT = Transient(step_ps=1.0, max_step_ps=20.0, options=("reltol=1e-5", "tr
 
 
 # Wiring capacitance of the pad's own c2p and c2p_en nets, from the pad's pin
-# to its GateDecode, added to the decoder's input in a deck with both paths
-WIRE_FF = {"c2p": 0.0, "c2p_en": 0.0}
+# to its GateDecode, added to the decoder's input in a deck with both paths.
+# python3 -m driverslice.characterise.pad_load measured them at tt on the
+# extracted sg13g2_IOPadInOut16mA (the 4mA pad gives the same), with the
+# driver disabled, as the pad less the same netlist without that net's
+# capacitors: by AC at 10 MHz (4.74 and 5.97 fF) and at 1 GHz, and by charge,
+# all within 0.6% of the sum of the net's extracted capacitors.
+WIRE_FF = {"c2p": 4.74, "c2p_en": 5.97}
 
-# Load of each of those nets on a slice at tt: the decoder's input and the wiring
-PAD_LOAD_FF = {"c2p": 0.0, "c2p_en": 0.0}
+# Load of each net on a slice at tt, the decoder's input and the wiring, by
+# charge over swing with both inputs switching together, the mean of the
+# rising (33.96 and 40.23 fF) and the falling edge (33.40 and 39.68 fF). The
+# kit's GateDecode netlist draws about 7.5 fF more on each pin than the
+# decoder in the extracted pad, whose devices carry no allowance for layout,
+# so these loads are heavier than the pad's own.
+PAD_LOAD_FF = {"c2p": 33.68, "c2p_en": 39.96}
 
 
 def has_enable_input(cell):

@@ -37,8 +37,8 @@ MACRO slice_oen
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.380 0.000 21.670 1.835 ;
-        RECT 21.380 1.835 25.035 2.125 ;
+        RECT 21.380 0.000 21.670 1.855 ;
+        RECT 21.380 1.855 25.035 2.145 ;
     END
   END EN
   PIN p2c

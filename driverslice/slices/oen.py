@@ -27,13 +27,17 @@ class OenSize:
     enable: Path
 
 
-# Each path is a small inverter driving a large one. The enable path's
-# output stage is the stronger, because the pad's c2p_en net with its
-# GateDecode en input is the heavier of the two loads in timing_oen.
+# Each path is a small inverter driving a large one, sized on the sweep of
+# timing_oen at tt and ss. The first stage fills both device rows with one
+# finger, because two fingers of 0.80 and 1.20 um loaded the input's driver
+# and raised the mean delay from the source at tt. Into the pad's decoder and wiring the enable net is the
+# heavier, yet an enable stage of the data stage's size already matched to
+# 0.55 ps (tt) and 0.66 ps (ss); its slightly wider nmos and narrower pmos
+# fingers bring the two edges together.
 OENS = {
     "slice_oen": OenSize(
-        data=Path(Stage(1, 0.80, 1.20), Stage(4, 0.80, 1.12)),
-        enable=Path(Stage(1, 0.80, 1.20), Stage(4, 0.86, 1.20)),
+        data=Path(Stage(1, 0.92, 1.50), Stage(4, 0.80, 1.18)),
+        enable=Path(Stage(1, 0.92, 1.50), Stage(4, 0.82, 1.16)),
     ),
 }
 
