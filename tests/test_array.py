@@ -207,3 +207,26 @@ def test_vectors_name_every_input_and_no_output():
     for line in array.vectors(instances):
         assert [item.split("=")[0] for item in line.split()] == list(found)
     assert not any(net.endswith("_Y") for net in found)
+
+
+def test_oen_above_a_nand2_drives_its_b_from_oe():
+    # EN reaches the pad edge of slice_oen, where B of the NAND2 below runs on
+    instances = array.placements(array.Piece("test", "column", ["slice_nand2_x2", "slice_oen"]))
+    net_of = array.nets(instances)
+    assert net_of[("C0", "B")] == net_of[("C1", "EN")]
+    assert net_of[("C0", "A")] == net_of[("C1", "Y")]
+    found = array.inputs(instances)
+    print("array test: inputs", found)
+    assert sorted(found.values()) == ["A", "OE", "p2c"]
+    for line in array.vectors(instances):
+        levels = array.evaluate(instances, line)
+        oe, a = levels[net_of[("C1", "OE")]], levels[net_of[("C1", "A")]]
+        assert levels[net_of[("C0", "B")]] == oe
+        assert levels[net_of[("C0", "Y")]] == 1 - (a & oe)
+
+
+def test_oen_enable_takes_the_enable_levels():
+    instances = array.placements(array.Piece("test", "row", ["slice_oen"]))
+    lines = array.vectors(instances)
+    assert [dict(item.split("=") for item in line.split())["R0_OE"] for line in lines] == [
+        str(enable) for enable, _other in array.VECTOR_LEVELS]

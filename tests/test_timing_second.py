@@ -14,6 +14,7 @@ from driverslice.kit import KIT, kit_file
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 CELLS = ("slice_inv_x4", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_inv_4")
+PAIR_CELLS = ("slice_oen", "sg13g2_inv_1", "sg13g2_buf_4")
 EDGE_PS = timing.SOURCE_EDGES_PS[0]
 
 
@@ -85,26 +86,99 @@ quit
     return {name: value * 1e12 for name, value in figures.items()}
 
 
+def run_bench(folder, slice_cell, kit_cell):
+    """The bench at tt as signoff runs it, with its printed figures."""
+    bench = folder / "bench"
+    bench.mkdir()
+    with open(folder / "header.spice", "w") as handle:
+        handle.write(header(CORNERS["tt"]))
+    env = environment(bench)
+    env.update(SIGNOFF_DIR=str(bench), SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
+               SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=os.path.join(EXTRACTED, f"{slice_cell}.spice"))
+    result = subprocess.run([sys.executable, "benches/timing.py", slice_cell, kit_cell], cwd=ROOT,
+                            capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return {name: float(value) for name, value in printed.items()}
+
+
+def second_pair_run(folder):
+    """slice_oen alone into the pad's decoder and wiring, written apart from the bench, with its waveforms."""
+    models = os.path.join(folder, "header.spice")
+    with open(models, "w") as handle:
+        handle.write(header(CORNERS["tt"]))
+    waves = os.path.join(folder, "waves_pair.txt")
+    io = kit_file("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
+    includes = "\n".join(f".include {os.path.join(EXTRACTED, cell)}.spice" for cell in PAIR_CELLS)
+    deck = f"""* second run of the paired bench at one edge
+.include {models}
+{includes}
+.include {io}
+Vdd vdd 0 1.2
+Vss vss 0 0
+Viovdd iovdd 0 3.3
+Vsource source 0 pulse(0 1.2 0.5n {EDGE_PS}p {EDGE_PS}p 2n 10n)
+Xdata a source vdd vss sg13g2_inv_1
+Xenable oe source vdd vss sg13g2_inv_1
+Xslice a oe y en vss vdd vss slice_oen
+Xdecode vdd vss iovdd y en ngate pgate sg13g2_GateDecode
+Cy y vss {timing.WIRE_FF['c2p']}f
+Cen en vss {timing.WIRE_FF['c2p_en']}f
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p 4.5n
+wrdata {waves} v(source) v(y) v(en)
+quit
+.endc
+.end
+"""
+    path = os.path.join(folder, "second_pair.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            env=environment(folder))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    time, source, y, en = numpy.loadtxt(waves, unpack=True)
+
+    # The source rises, both drivers fall, and Y and EN fall; then the reverse
+    half = 0.6
+    fall_start = crossing(time, source, half, False)
+    arrivals = {"y_fall": crossing(time, y, half, False) - crossing(time, source, half, True),
+                "en_fall": crossing(time, en, half, False) - crossing(time, source, half, True),
+                "y_rise": crossing(time, y, half, True, fall_start) - fall_start,
+                "en_rise": crossing(time, en, half, True, fall_start) - fall_start}
+    return {name: value * 1e12 for name, value in arrivals.items()}
+
+
+@pytest.mark.extracted
+def test_first_edge_of_the_pair_bench_against_a_second_run(tmp_path):
+    missing = [cell for cell in PAIR_CELLS if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
+    if missing:
+        pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
+    printed = run_bench(tmp_path, "slice_oen", "sg13g2_buf_4")
+    second = tmp_path / "second"
+    second.mkdir()
+    arrivals = second_pair_run(str(second))
+    print("second run:", arrivals)
+
+    # The skew is a few tenths of a ps, so hold it within 0.1 ps; taking the
+    # rise of one path against the fall of the other would give about 1 ps
+    skew = max(abs(arrivals["y_rise"] - arrivals["en_rise"]), abs(arrivals["y_fall"] - arrivals["en_fall"]))
+    delay = sum(arrivals.values()) / 4
+    print(f"timing second run: e1_slice_skew_ps bench {printed['e1_slice_skew_ps']:.3f}, second {skew:.3f}")
+    print(f"timing second run: e1_slice_delay_ps bench {printed['e1_slice_delay_ps']:.2f}, second {delay:.2f}")
+    assert printed["e1_slice_skew_ps"] == pytest.approx(skew, abs=0.1)
+    assert printed["e1_slice_delay_ps"] == pytest.approx(delay, abs=0.2)
+
+
 @pytest.mark.extracted
 def test_first_edge_of_the_inverter_bench_against_a_second_run(tmp_path):
     missing = [cell for cell in CELLS if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
     if missing:
         pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
-
-    # Run the bench as signoff would at tt
-    bench = tmp_path / "bench"
-    bench.mkdir()
-    with open(tmp_path / "header.spice", "w") as handle:
-        handle.write(header(CORNERS["tt"]))
-    env = environment(bench)
-    env.update(SIGNOFF_DIR=str(bench), SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
-               SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=os.path.join(EXTRACTED, "slice_inv_x4.spice"))
-    result = subprocess.run([sys.executable, "benches/timing.py", "slice_inv_x4", "sg13g2_inv_4"], cwd=ROOT,
-                            capture_output=True, text=True, env=env)
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    printed = {name: float(value) for name, value in printed.items()}
+    printed = run_bench(tmp_path, "slice_inv_x4", "sg13g2_inv_4")
 
     # Run the same circuit apart from the bench and measure its waveforms here
     second = tmp_path / "second"

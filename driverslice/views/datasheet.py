@@ -296,7 +296,9 @@ def wiring(cell):
     return (f", `Y` on its `core` input and `EN` on its `en` input, each net with the wiring capacitance of the "
             f"pad's own net ({timing.WIRE_FF['c2p']:g} fF on `c2p` and {timing.WIRE_FF['c2p_en']:g} fF on "
             f"`c2p_en`, measured on the extracted pad). The two nets then load the slice with "
-            f"{timing.PAD_LOAD_FF['c2p']:g} fF and {timing.PAD_LOAD_FF['c2p_en']:g} fF at tt")
+            f"{timing.PAD_LOAD_FF['c2p']:g} fF and {timing.PAD_LOAD_FF['c2p_en']:g} fF at tt, by charge over swing "
+            f"with both inputs switching together. The kit's `sg13g2_GateDecode` netlist draws about 7.5 fF more on "
+            f"each pin than the decoder in the extracted pad, so these loads are heavier than the pad's own")
 
 
 def check_current(report):
