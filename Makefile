@@ -61,6 +61,10 @@ corners: extract
 	$(foreach corner,$(EXTRA_CORNERS),$(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
 	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
 
+# Wiring and load of the pad's c2p and c2p_en nets for timing_oen, from the extracted pads
+pad-load: $(SETUP)
+	$(PYTHON) -m driverslice.characterise.pad_load
+
 # Pieces of the abutment array for the sign-off configuration
 array-config: $(SETUP)
 	$(PYTHON) -m driverslice.array --config signoff/array.toml $(CELLS)
@@ -124,4 +128,4 @@ check-ring:
 
 check: test checks signoff check-ring
 
-.PHONY: all setup gds array-config cdl lef verilog extract lib characterise corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check
+.PHONY: all setup gds pad-load array-config cdl lef verilog extract lib characterise corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check

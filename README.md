@@ -21,6 +21,7 @@ The first command also installs the package and pytest into the Python that `pyt
 |---|---|---|
 | `slice_inv_x2`, `slice_inv_x4`, `slice_inv_x8` | `Y = !A` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, feedthroughs `c2p_en` and `p2c` |
 | `slice_nand2_x2`, `slice_nand2_x4` | `Y = !(A & B)` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `B` on the `c2p_en` column from edge to edge, feedthrough `p2c` |
+| `slice_oen` | `Y = A`, `EN = OE` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `OE` (core edge) and `EN` (pad edge) on the `c2p_en` column, feedthrough `p2c` |
 | `slice_tap` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 | `slice_rail` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 
@@ -30,11 +31,13 @@ The inverter slices have 2, 4 and 8 fingers like `sg13g2_inv_2`, `_4` and `_8`, 
 
 The NAND2 slices are built of units of four fingers, two an input, with 0.92 um nmos and 0.90 um pmos fingers: one unit in `slice_nand2_x2` (like `sg13g2_nand2_2`), two in `slice_nand2_x4`. In each unit the A fingers sit inside the B fingers, so the A gates of a unit share a poly bar between the device rows, and all B gates share a bar above the pmos stack. The pieces of the series node are joined by a Metal2 bar low in the nmos row, and the A bars by Metal1 on their way to the `c2p` column. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
 
+`slice_oen` drives both of the pad's core-side pins, so that the pad's output switches on and off in step with its data. Each of its two paths is a small inverter driving a large one: the data path stands left of the `c2p` column, and the enable path is its mirror image right of the `c2p_en` column, so the two have the same structure and wiring. The first stage of each path has one finger of 0.92 um nmos and 1.50 um pmos. The output stages have four fingers, 0.80 and 1.18 um for `Y` and 0.82 and 1.16 um for `EN`, sized on the sweep of `timing_oen` at tt and ss into the loads of that bench rather than the Liberty's pin capacitances (the two load models disagree on which pin is the heavier). Two fingers of 0.80 and 1.20 um in the first stage loaded the core cell that drives the input and raised the mean delay from the source at tt. `slice_oen` stands alone in its column, because a data slice above it would add its own delay to the data path only.
+
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
 ## Abutment array
 
-`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 50 places for 7 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row4`) and as a column (`slice_array_column1` to `slice_array_column4`), 14, 14, 14 and 11 places long, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
+`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 65 places for 8 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row5`) and as a column (`slice_array_column1` to `slice_array_column5`), 14, 14, 14, 14 and 13 places long, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
@@ -42,7 +45,7 @@ The array is cut because its extraction and its logic check grow faster than its
 
 ## Demonstrator
 
-`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places nine kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
+`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places ten kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
 
 | Pad | Column, from the pad edge up |
 |---|---|
@@ -55,6 +58,7 @@ The array is cut because its extraction and its logic check grow faster than its
 | `sg13g2_IOPadInOut16mA` | `slice_inv_x2`, `slice_tap` |
 | `sg13g2_IOPadInOut16mA` | `slice_inv_x8`, `slice_tap` |
 | `sg13g2_IOPadInOut16mA` | `slice_nand2_x4` (its `B` is the pad's `c2p_en`), `slice_tap` |
+| `sg13g2_IOPadInOut16mA` | `slice_oen` (its `Y` drives the pad's `c2p` and its `EN` the pad's `c2p_en`), `slice_tap` |
 
 Every InOut pad of the kit loads `c2p` and `c2p_en` with the same `sg13g2_GateDecode`, so a slice sees the same load on each. The new columns stand on `sg13g2_IOPadInOut16mA` rather than `sg13g2_IOPadInOut30mA`: in a trial run of `signoff run signoff/ring_segment.toml` with two 30mA columns, DRC reported 12 `metal1_pin_Offgrid` markers on each 30mA pad, in the bare `pad_row` as in `ring_segment`, from three Metal1 pin boxes off the 5 nm grid inside the pad's clamps (`sg13g2_Clamp_N15N15D` at 2.427, 13.781 to 4.005, 14.069 um, and two in `sg13g2_Clamp_P15N15D`). The kit's 30mA pad therefore fails the kit's own DRC on its own, and a ring that uses it carries those markers whatever stands above it. The nets of a column are named after its pad (`inout16ma_pad`), and a pad that appears again adds its count (`inout16ma_2_pad`, `inout16ma_4_c2p`).
 
@@ -64,7 +68,7 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 
 ![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
 
-`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the five logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD, so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
 
 | Figure | Column | Rows of `signoff/ring_segment.limits.toml` |
 |---|---|---|
@@ -75,7 +79,7 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 | `nand2_x4_high_frac`, `nand2_x4_low_frac` | `slice_nand2_x4` | none |
 | `least_high_frac`, `greatest_low_frac` | every logic column | `columns_high`, `columns_low` |
 
-The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on eleven antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
+The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on thirteen antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
 
 ## Own checks
 
@@ -99,7 +103,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | Liberty | `lib/driverslice_tt.lib`, `lib/driverslice_ss.lib` | `make lib` (own ngspice characterisation), then `make views` |
 | Verilog | `verilog/SLICE.v` | `make verilog` from the CDL and the committed typical Liberty, then `make views` |
 
-`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 126 runs for the seven slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
+`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 158 runs for the eight slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
 
 The power figures follow the kit's `sg13g2_stdcell` Liberty, so that a power report treats a slice and a kit cell alike. `cell_leakage_power` is the mean over the input states, and a cell without logic inputs gets its one operating point and no `leakage_power` group. The internal energy of an output edge is the supply voltage times the mean of the charge drawn from VDD and the charge that flows into VSS over the edge's window, each beyond its standing current, less half C V of the load times the output's swing. An input that is held during the arc counts with the rail at its level, so `A` on the `B` arc of `slice_nand2_x2` counts with VDD and a feedthrough held at 0 V counts with VSS. Its source moves charge through the gate capacitance while the output switches, and no power tool pays for that charge elsewhere, because the held net never toggles. The load's charge passes through VDD on a rise and through VSS on a fall, so the mean holds half of it on either edge, and the two edges add up to the cycle's supply energy less C V squared. The swing is measured at both ends of the window, and the output must lie within 0.01% of VDD of its rails there, because the standing current is read at the window's end. A stack node that charges by subthreshold current never settles, and it leaves the rise of the `B` arc of `slice_nand2_x2` at ss about 0.1 fJ (2.5%) below a run with a 30 ns window. A negative edge stops the run, because it points to a broken measure.
 
