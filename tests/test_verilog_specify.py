@@ -54,6 +54,19 @@ def test_pad_load_is_read_from_the_kit():
     assert 0.027 < load < 0.028
 
 
+def test_each_output_takes_the_load_of_its_own_pad_pin():
+    loads = verilog.output_loads("slice_oen")
+    print(f"specify test: slice_oen loads {loads}")
+    assert loads == {"Y": verilog.pad_load("c2p"), "EN": verilog.pad_load("c2p_en")}
+    assert 0.025 < loads["EN"] < 0.026 < 0.027 < loads["Y"] < 0.028
+    assert verilog.output_loads("slice_tap") == {}
+
+
+def test_unknown_pad_pin_stops():
+    with pytest.raises(LibertyError, match="no capacitance on pin c2p_missing"):
+        verilog.pad_load("c2p_missing")
+
+
 def test_kit_stdcell_table_is_read():
     path = kit.kit_file("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     arcs = verilog.delays(read_liberty(path), "sg13g2_inv_4", path, LOAD)
