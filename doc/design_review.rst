@@ -14,7 +14,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - ``slice_oen`` is stacked on ``slice_inv_x4``. The upper VDD strap can reach the pad's Metal3 ``vdd`` (pad y = 160 to 178 um) only across the full-width Metal3 VSS strap of the lower slice, and the pad's Metal4 at that edge is ``vss``. The upper VDD floats and LVS of the pair fails.
      - high
      - Every slice has a Metal4 VDD spine and a Metal4 VSS spine at fixed x from the lower to the upper edge, each tied to its strap by Via3, so stacked slices join their supplies by abutment. The spines are drawn by ``driverslice/template.py``.
-     - ``signoff`` ``lvs`` on the column pieces of the abutment array (``slice_array_column1`` to ``slice_array_column4``), which stack 14, 14, 14 and 11 of the seven built slices with no ``joined`` port, so that each piece gets its supplies only through the spines of its slices. A ``signoff run`` of commit be0984d passed them.
+     - ``signoff`` ``lvs`` on the column pieces of the abutment array (``slice_array_column1`` to ``slice_array_column5``), which stack 14, 14, 14, 14 and 13 of the eight built slices, ``slice_oen`` among them, with no ``joined`` port, so that each piece gets its supplies only through the spines of its slices. A ``signoff run`` of commit 974323b passed them.
    * - A 12-track slice is placed beside a 20-track one. A rail that runs to x = 80 um then meets inner shapes or the other supply's rail of the neighbour (M1.b, or a VDD to VSS short).
      - high
      - Every slice has the same height, with the rails and straps at fixed heights (``driverslice/template.py``).
@@ -22,7 +22,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
      - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. A run with the whole pad as the load is planned under ``make corners`` and is not written yet (``unbuilt:bench:whole_pad`` in ``signoff/pending``), so the whole pad is not simulated anywhere today.
-     - The five timing benches (``timing_inv_x2``, ``_x4``, ``_x8``, ``timing_nand2_x2``, ``_x4``) in ``signoff run`` at tt and ss, each with six ngspice runs of 15 to 40 s.
+     - The six timing benches (``timing_inv_x2``, ``_x4``, ``_x8``, ``timing_nand2_x2``, ``_x4`` and ``timing_oen``) in ``signoff run`` at tt and ss, each with six ngspice runs.
    * - A plain bench deck that includes the pad stops with "no .subckt sg13g2_IOPadInOut4mA", because ``signoff`` removes every ``sg13g2_`` subcircuit from such a deck and supplies only the standard cells.
      - high
      - Timing benches are command benches. Their script writes the deck with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, the extracted netlist of the kit cell and the pad subcircuits. The first bench is run with ``signoff sim`` before the others are written.
@@ -66,7 +66,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - The data-to-enable skew, measured against the enable path of ``slice_oen`` in a separate bench, describes a column that cannot be built. ``slice_oen`` also buffers the ``c2p`` column, so a data slice above it is in series with its data path.
      - medium
      - The skew is measured where it arises, from the core pins to the pad's ``c2p`` and ``c2p_en`` in one deck, through a column that can be built. ``slice_oen`` drives both pad pins, so it stands alone in its column, with ``Y`` into the ``core`` input and ``EN`` into the ``en`` input of one ``sg13g2_GateDecode``. The kit reference is two ``sg13g2_buf_4``, one in each path, with the same loads in the same deck.
-     - Not built yet, because ``slice_oen`` is not drawn. Until it is, an inverter slice's skew is taken against an ``sg13g2_buf_4`` enable path that is the same for the slice and the kit cell, and the datasheets say so. Listed under ``unbuilt:slice:slice_oen`` in ``signoff/pending``.
+     - ``timing_oen``, in the ``signoff run`` of commit 974323b at tt and ss: the skew of ``slice_oen`` is 0.36 ps at tt and 0.64 ps at ss against 0.60 and 0.94 ps for the two ``sg13g2_buf_4``. An inverter slice passes the enable through its ``c2p_en`` feedthrough, so its skew is still taken against an ``sg13g2_buf_4`` enable path that is the same for the slice and the kit cell, and the datasheets say so.
+   * - ``slice_oen`` sized for the Liberty's pin capacitances (``c2p`` 27.6 fF above ``c2p_en`` 25.3 fF) is judged on ``sg13g2_GateDecode``, whose ``en`` input draws about 34 fF and ``core`` about 29 fF (charge runs at tt). At 0.58 to 0.72 ps/fF the bench then shows 5 to 6 ps of skew against a 5 ps limit, and a slice tuned to the bench skews the other way on the real pad.
+     - high
+     - One load model. Each net is the ``sg13g2_GateDecode`` input plus the wiring capacitance of the pad's own extracted net, 4.74 fF on ``c2p`` and 5.97 fF on ``c2p_en`` (``python3 -m driverslice.characterise.pad_load``, AC and charge runs on the extracted ``sg13g2_IOPadInOut16mA`` that agree within 0.6%). With both inputs switching together the nets load the slice with 33.7 and 40.0 fF at tt. The output stages were sized on the sweep of ``timing_oen`` at tt and ss, never on the Liberty. The kit's ``sg13g2_GateDecode`` netlist draws about 7.5 fF more on each pin than the decoder of the extracted pad, so both loads are heavier than the pad's own by about the same amount.
+     - ``timing_oen``, in the ``signoff run`` of commit 974323b: ``oen_skew`` 0.36 ps at tt and 0.64 ps at ss, and by hand in ``signoff sim`` with the other corners added 0.35 ps at sf, 0.37 ps at fs and 0.26 ps at ff (at ff from the bench's six decks, because its span check stops the bench there). ``tests/test_timing_second.py`` holds the bench's skew and mean delay at the first edge to a second run written apart from it.
    * - A prefixed build gives views whose cell names disagree. The GDS cells carry the prefix, but the hand-written CDL, the Liberty and the Verilog do not.
      - medium
      - The prefix is applied to the cell names of every delivered view, including a renamed copy of the CDL. A test builds with ``acme_`` and compares the names across the views.
@@ -113,8 +117,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - ``tests/test_timing_bench.py``, with a span just reaching both ends, one short of each end in both orders, and a run with no transition, which must stop.
    * - With the enable path fixed, a slower inverter slice shows less skew. An ``sg13g2_inv_2`` standing in for ``slice_inv_x4`` gives a skew ratio of 0.76 at tt.
      - medium
-     - None in the bench, because the skew rows are the specification's and the enable path stands only until ``slice_oen`` exists. The datasheet prints the mean delay from the source beside the skew, with its own stretch row.
-     - ``timing_inv_x4`` and its datasheet. Listed under ``unbuilt:slice:slice_oen``.
+     - None in the bench, because the skew rows are the specification's and an inverter column takes its enable through a feedthrough. The datasheet prints the mean delay from the source beside the skew, with its own stretch row, and ``slice_oen`` is the slice whose two paths are matched.
+     - ``timing_inv_x4`` and its datasheet.
    * - The NAND2's ``B`` to ``Y`` skew can be bought with ``B`` input capacitance. A NAND2 with larger ``B`` devices (17.0 fF against 6.6 fF) has a skew ratio of 0.72, and its ``c2p_en`` arrives about 11 ps later, which no figure showed.
      - medium
      - The bench prints when ``B`` reaches the pad's ``c2p_en`` from the source, for the slice and the kit cell, and the datasheet prints it beside the skew with the input capacitance of ``B``.

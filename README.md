@@ -41,7 +41,7 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
-`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top.
+`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit 974323b all 17 row NAND2 instances see the four pairs, and 5 of the 17 column instances do.
 
 ## Demonstrator
 
@@ -115,7 +115,7 @@ A feedthrough is one wire from edge to edge. Its views declare it an input, so t
 
 ## Timing benches and datasheets
 
-`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x2`, `timing_inv_x4`, `timing_inv_x8`, `timing_nand2_x2` and `timing_nand2_x4`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_2`, `sg13g2_inv_4`, `sg13g2_inv_8`, `sg13g2_nand2_2`, and for `slice_nand2_x4` two `sg13g2_nand2_2` in parallel on the same nets, because the kit has no NAND2 of that drive; the deck and the bench's output say so). Each input of each cell has a driver of its own, the same for the slice and its kit counterpart, all drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
+`benches/timing.py` is a command bench that `signoff run` starts at every corner for `timing_inv_x2`, `timing_inv_x4`, `timing_inv_x8`, `timing_nand2_x2`, `timing_nand2_x4` and `timing_oen`. Its deck holds the slice's extracted netlist beside the extracted netlist of its kit counterpart (`sg13g2_inv_2`, `sg13g2_inv_4`, `sg13g2_inv_8`, `sg13g2_nand2_2`, and for `slice_nand2_x4` two `sg13g2_nand2_2` in parallel on the same nets, because the kit has no NAND2 of that drive; the deck and the bench's output say so). Each input of each cell has a driver of its own, the same for the slice and its kit counterpart, all drivers take one source, and each cell drives the pad's own `sg13g2_GateDecode` from the kit's `sg13g2_io.spi`, with its `iovdd` at 3.3 V (tt) or 3.0 V (ss). The whole pad is not the load, because ngspice stalls on its output stage.
 
 The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver is sized for the input that it drives, so that every input sees 20 to 80% transitions of about 30 to 130 ps at tt and ss, the range that a core cell gives a pad-side input. The table gives the least and greatest transition of each input over the sweep, slice and kit counterpart together, in the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd.
 
@@ -129,10 +129,11 @@ The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver i
 | `A` of `slice_nand2_x4` and two `sg13g2_nand2_2` | `sg13g2_inv_2` | 36 to 102 | 41 to 118 |
 | `B` of `slice_nand2_x4` and two `sg13g2_nand2_2`, with the pad's `c2p_en` | `sg13g2_inv_8` | 34 to 111 | 39 to 126 |
 | `A` of the enable path's `sg13g2_buf_4` | `sg13g2_inv_1` | 32 to 89 | 38 to 105 |
+| `A` and `OE` of `slice_oen` and `A` of each of its two `sg13g2_buf_4` (run of commit 974323b) | `sg13g2_inv_1` | 32 to 96 | 38 to 112 |
 
 The bench prints every input transition. It stops when one lies outside 25 to 135 ps, or when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
 
-The skew of an inverter slice is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells, until `slice_oen` exists. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of a NAND2 slice is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each. `signoff run` starts one bench run a core, up to the bench runs of the configuration (8 together on 8 cores and 2 on 2 cores, seen in sign-off runs of commits fe00e68 and be0984d), so a bench's pool defaults to its share of the cores, which is one worker while the runs outnumber the cores (`--workers` sets it).
+An inverter slice passes the enable through its `c2p_en` feedthrough, so its skew is taken from the source against an `sg13g2_buf_4` enable path, the same for both cells. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so the datasheet prints the mean delay beside it. In a NAND2 column the enable is `B` itself, so the skew of a NAND2 slice is its `B` to `Y` delay with `A` high, the larger of the two edges. `B` also carries the pad's `c2p_en` input (about 34 fF), and the bench prints when `B` reaches it, so that a cell whose `B` switches the output quickly but arrives late shows there. The runs for mismatch and delay change hold `B` high. Each bench makes six ngspice runs, one thread each. `signoff run` starts one bench run a core, up to the bench runs of the configuration (8 together on 8 cores and 2 on 2 cores, seen in sign-off runs of commits fe00e68 and be0984d), so a bench's pool defaults to its share of the cores, which is one worker while the runs outnumber the cores (`--workers` sets it).
 
 Each deck runs its transient once, with the settings that the time-step study chose: ngspice lengthens its step up to 20 ps between edges, with `reltol=1e-5` and `trtol=0.1` (`.tran 1p STOP 0 20p`). The study (`python3 benches/step_study.py --workers 4 --fetch`, written to `doc/bench_resolution.rst`) runs every bench at tt and ss with each candidate setting and compares every printed figure with a reference deck at a largest step of 0.25 ps and `reltol=1e-5`. A figure must lie within 1% of the reference's figure, or within 1% of its row's bar where that is larger (8% for a mismatch, 1.0 for a kit ratio). The chosen setting keeps every figure within 0.51 of its tolerance, and its dearest deck costs 13.8 core seconds (`timing_nand2_x4` at tt). A forced 1 ps step also passes but costs up to 40 s a deck, and a forced 2 ps step fails on the kit ratio of two small mismatches (`mismatch_kit_ratio` of `timing_inv_x2`, 1.54 times its tolerance). Up to commit 2de5571 the deck's control block ran the transient a second time after batch mode's own run, which doubled the cost of every deck.
 
@@ -143,10 +144,13 @@ Each deck runs its transient once, with the settings that the time-step study ch
 | `slice_inv_x8` / `sg13g2_inv_8` | 2.41 / 6.23 | 0.080 / 0.082 | 154 / 152 | 58.2 / 59.8 |
 | `slice_nand2_x2` / `sg13g2_nand2_2` | 0.39 / 36.5 | 0.135 / 0.158 | 208 / 200 | 104 / 104 |
 | `slice_nand2_x4` / two `sg13g2_nand2_2` | 2.27 / 33.4 | 0.105 / 0.118 | 177 / 174 | 76.0 / 83.8 |
+| `slice_oen` / one `sg13g2_buf_4` a path (run of commit 974323b) | 3.06 / 16.9 | 0.166 / 0.180 | 208 / 202 | 0.36 / 0.60 |
 
-These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the five logic slices from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
+These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the six logic slices from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
 
-`tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV.
+`timing_oen` puts `slice_oen` alone into one `sg13g2_GateDecode`, `Y` on its `core` input and `EN` on its `en` input, and each net also carries the wiring capacitance of the pad's own net: 4.74 fF on `c2p` and 5.97 fF on `c2p_en`. `make pad-load` (`python3 -m driverslice.characterise.pad_load`) measured them at tt on the extracted `sg13g2_IOPadInOut16mA` with its driver disabled, by AC runs at 10 MHz and 1 GHz and by a charge run, as the pad less the same netlist without that net's capacitors. The methods agree within 0.6%, and the `sg13g2_IOPadInOut4mA` gives the same. With both inputs switching together, a net then loads the slice with 33.7 fF (`c2p`) and 40.0 fF (`c2p_en`) at tt, by charge over swing. The kit's `sg13g2_GateDecode` netlist draws about 7.5 fF more on each pin than the decoder of the extracted pad, whose devices carry no allowance for layout, so both loads are heavier than the pad's own by about the same amount. Its kit counterpart is one `sg13g2_buf_4` in each path on the same loads in the same deck. Both paths of each cell take drivers from the one source, so the skew is the arrival of `Y` less the arrival of `EN`, rising and falling, the larger magnitude, and mismatch and delay change are the worse path's. In the `signoff run` of commit 974323b the skew is 0.36 ps at tt and 0.64 ps at ss against 0.60 and 0.94 ps for the two `sg13g2_buf_4`, which see the difference of the loads alone. A `signoff sim` with the other corners added to a scratch configuration gave 0.35 ps at sf and 0.37 ps at fs. At ff the bench stops at its span check, because the sweep's input transitions run only from 31 to 80 ps there, and the skew from the same six decks is 0.26 ps. The stretch row `oen_delay_kit` is missed (1.030 at tt), because `slice_oen`'s inputs carry 4.85 fF against 3.70 fF for `sg13g2_buf_4`. The chosen time step was checked on `timing_oen` too (`python3 benches/step_study.py --workers 4 --benches timing_oen --candidates tmax_20ps_reltol_1e-5_trtol_0p1 --fetch --doc /tmp/oen_study.rst` on commit f421e7d): its largest error share is 0.477 and its dearest deck costs 5.7 core seconds.
+
+`tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV. It does the same for `timing_oen`, whose skew and mean delay at the first edge agree with the second run within 0.1 and 0.2 ps.
 
 The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode, so each bench adds the junction of the slice's NWell (at VDD) over the substrate (at VSS) with the kit's `dsub_2kv_mod`, the model that the kit's own `diodevdd_2kv` uses for that junction, sized by the merged NWell area and perimeter that `python3 -m driverslice.characterise.well` measures on the slice's GDS (212.7384 um2 and 164.12 um for both slices). `tests/test_supply_benches.py` holds the decks' figures to a fresh build and the current to a hand calculation from the model's saturation current. The decks lower gmin to 1e-18 S, because ngspice's default puts 1.2 pA across the junction at 1.2 V, 45 times its own current at tt. In `signoff sim` runs of the decks of commit 29ba755, both benches print 2.66e-5 nA at tt and 3.27 nA at ss (125 C). The ss figures miss `tap_leakage` (at most 1 nA) and `rail_leakage` (at most 0.01 nA), and both stand in `signoff/pending`. The extracted netlists of the logic slices hold no well diode either, so their Liberty leakage leaves this junction out.
 
