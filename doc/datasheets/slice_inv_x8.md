@@ -25,7 +25,7 @@
 
 ## Liberty
 
-The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load nearest the pad's `c2p` pin (27.6 fF), as in the Verilog model.
+The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load nearest the capacitance that the kit's Liberty gives the pad pin of each output (`Y` on `c2p`, 27.6 fF), as in the Verilog model.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -40,7 +40,7 @@ The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input trans
 
 The bench `timing_inv_x8` drives each input of `slice_inv_x8` and of `sg13g2_inv_8` from a driver of its own (an `sg13g2_inv_4`, the same for both cells), all from one source whose edge is swept over three values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`. The input transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run from the cell's input to the pad pin. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit cell's worst.
 
-The skew is taken from the source against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both cells, because `slice_oen` is not built yet. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay.
+An inverter slice passes the enable through its `c2p_en` feedthrough, so the skew is taken from the source against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both cells. It is the largest difference between a data arrival and an enable arrival over the four pairs of edges. Because the enable path is fixed, a slower cell can show less skew, so read it beside the mean delay. `slice_oen` is the slice whose two paths are matched.
 
 | Pin | slice_inv_x8 tt | sg13g2_inv_8 tt | slice_inv_x8 ss | sg13g2_inv_8 ss |
 |---|---|---|---|---|
@@ -84,4 +84,4 @@ At ss:
 
 Misses: `inv_x8_delay_kit` (mean delay of slice_inv_x8 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit b8d79cd. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit cdb35cc. This page was written by `driverslice.views.datasheet`.
