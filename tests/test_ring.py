@@ -236,36 +236,22 @@ def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path):
     assert "open: Y of slice_inv_x4" in text and "apart from sg13g2_IOPadInOut4mA c2p in column 0" in text
 
 
-@pytest.mark.parametrize("edits, pin, pad_pin", [
-    ("ring_nand2_b_open.txt", "B", "c2p_en"),
-    ("ring_nand2_y_open.txt", "Y", "c2p"),
+@pytest.mark.parametrize("edits, column, cell, pin, pad_pin", [
+    ("ring_nand2_b_open.txt", 5, "slice_nand2_x2", "B", "c2p_en"),
+    ("ring_nand2_y_open.txt", 5, "slice_nand2_x2", "Y", "c2p"),
+    ("ring_oen_en_open.txt", 9, "slice_oen", "EN", "c2p_en"),
+    ("ring_oen_y_open.txt", 9, "slice_oen", "Y", "c2p"),
 ])
-def test_nand2_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, pin, pad_pin):
+def test_logic_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column, cell, pin, pad_pin):
     lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures > 0
     assert lines[-1].startswith("ring: trace FAIL")
-    assert "ring: column 5 sg13g2_IOPadInOut16mA (slice_nand2_x2, slice_tap) FAIL" in text
+    assert f"ring: column {column} sg13g2_IOPadInOut16mA ({cell}, slice_tap) FAIL" in text
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in text
-    assert f"open: {pin} of slice_nand2_x2" in text
-    assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column 5" in text
-
-
-@pytest.mark.parametrize("edits, pin, pad_pin", [
-    ("ring_oen_en_open.txt", "EN", "c2p_en"),
-    ("ring_oen_y_open.txt", "Y", "c2p"),
-])
-def test_oen_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, pin, pad_pin):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
-    print("\n".join(lines))
-    text = "\n".join(lines)
-    assert failures > 0
-    assert lines[-1].startswith("ring: trace FAIL")
-    assert "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) FAIL" in text
-    assert "ring: column 8 sg13g2_IOPadInOut16mA (slice_nand2_x4, slice_tap) ok" in text
-    assert f"open: {pin} of slice_oen" in text
-    assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column 9" in text
+    assert f"open: {pin} of {cell}" in text
+    assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column {column}" in text
 
 
 def test_repeated_pads_get_their_own_nets():

@@ -35,15 +35,16 @@ def crossing(time, volts, level, rising, after=0.0):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
 
 
-def second_run(folder, supply):
-    """The slice behind an sg13g2_inv_2 into the pad's decoder, written apart from the bench, with its waveforms."""
+def waveforms(folder, name, cells, supply, circuit, probes):
+    """A deck written apart from the bench: the cells, one source and the circuit, with the probed waveforms."""
     models = os.path.join(folder, "header.spice")
     with open(models, "w") as handle:
         handle.write(header(CORNERS["tt"]))
-    waves = os.path.join(folder, f"waves_{supply * 1000:.0f}.txt")
+    waves = os.path.join(folder, f"waves_{name}.txt")
     io = kit_file("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
-    includes = "\n".join(f".include {os.path.join(EXTRACTED, cell)}.spice" for cell in CELLS)
-    deck = f"""* second run of the inverter bench at one edge
+    includes = "\n".join(f".include {os.path.join(EXTRACTED, cell)}.spice" for cell in cells)
+    body = "\n".join(circuit)
+    deck = f"""* second run of a timing bench at one edge
 .include {models}
 {includes}
 .include {io}
@@ -51,25 +52,31 @@ Vdd vdd 0 {supply}
 Vss vss 0 0
 Viovdd iovdd 0 3.3
 Vsource source 0 pulse(0 {supply} 0.5n {EDGE_PS}p {EDGE_PS}p 2n 10n)
-Xdriver a source vdd vss sg13g2_inv_2
-Xslice a y vdd vss vdd vss slice_inv_x4
-Xdecode vdd vss iovdd y vdd ngate pgate sg13g2_GateDecode
+{body}
 .control
 set num_threads=1
 set wr_singlescale
 tran 1p 4.5n
-wrdata {waves} v(source) v(a) v(y)
+wrdata {waves} {' '.join(f"v({probe})" for probe in probes)}
 quit
 .endc
 .end
 """
-    path = os.path.join(folder, f"second_{supply * 1000:.0f}.sp")
+    path = os.path.join(folder, f"second_{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                             env=environment(folder))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    time, source, a, y = numpy.loadtxt(waves, unpack=True)
+    columns = numpy.loadtxt(waves, unpack=True)
+    return columns[0], *columns[1:]
+
+
+def second_run(folder, supply):
+    """The slice behind an sg13g2_inv_2 into the pad's decoder, with its waveforms."""
+    circuit = ["Xdriver a source vdd vss sg13g2_inv_2", "Xslice a y vdd vss vdd vss slice_inv_x4",
+               "Xdecode vdd vss iovdd y vdd ngate pgate sg13g2_GateDecode"]
+    time, source, a, y = waveforms(folder, f"{supply * 1000:.0f}", CELLS, supply, circuit, ("source", "a", "y"))
 
     # Take the source's rise (a falls, y rises) and then its fall
     half = supply / 2
@@ -104,43 +111,12 @@ def run_bench(folder, slice_cell, kit_cell):
 
 
 def second_pair_run(folder):
-    """slice_oen alone into the pad's decoder and wiring, written apart from the bench, with its waveforms."""
-    models = os.path.join(folder, "header.spice")
-    with open(models, "w") as handle:
-        handle.write(header(CORNERS["tt"]))
-    waves = os.path.join(folder, "waves_pair.txt")
-    io = kit_file("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
-    includes = "\n".join(f".include {os.path.join(EXTRACTED, cell)}.spice" for cell in PAIR_CELLS)
-    deck = f"""* second run of the paired bench at one edge
-.include {models}
-{includes}
-.include {io}
-Vdd vdd 0 1.2
-Vss vss 0 0
-Viovdd iovdd 0 3.3
-Vsource source 0 pulse(0 1.2 0.5n {EDGE_PS}p {EDGE_PS}p 2n 10n)
-Xdata a source vdd vss sg13g2_inv_1
-Xenable oe source vdd vss sg13g2_inv_1
-Xslice a oe y en vss vdd vss slice_oen
-Xdecode vdd vss iovdd y en ngate pgate sg13g2_GateDecode
-Cy y vss {timing.WIRE_FF['c2p']}f
-Cen en vss {timing.WIRE_FF['c2p_en']}f
-.control
-set num_threads=1
-set wr_singlescale
-tran 1p 4.5n
-wrdata {waves} v(source) v(y) v(en)
-quit
-.endc
-.end
-"""
-    path = os.path.join(folder, "second_pair.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                            env=environment(folder))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    time, source, y, en = numpy.loadtxt(waves, unpack=True)
+    """slice_oen alone into the pad's decoder and wiring, with its waveforms."""
+    circuit = ["Xdata a source vdd vss sg13g2_inv_1", "Xenable oe source vdd vss sg13g2_inv_1",
+               "Xslice a oe y en vss vdd vss slice_oen",
+               "Xdecode vdd vss iovdd y en ngate pgate sg13g2_GateDecode",
+               f"Cy y vss {timing.WIRE_FF['c2p']}f", f"Cen en vss {timing.WIRE_FF['c2p_en']}f"]
+    time, source, y, en = waveforms(folder, "pair", PAIR_CELLS, 1.2, circuit, ("source", "y", "en"))
 
     # The source rises, both drivers fall, and Y and EN fall; then the reverse
     half = 0.6
