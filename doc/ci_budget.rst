@@ -15,6 +15,7 @@ Cores  Commit   State                         Wall         Core seconds
 2      2817f12  array in pieces, 1 ps         33 min 14 s  3,724
 2      fac5933  array in pieces, chosen step  20 min 38 s  2,077
 8      fac5933  array in pieces, chosen step  11 min 41 s  2,190
+2      30932e7  eight slices, ten pads        28 min 42 s  2,934 in the timed steps
 =====  =======  ============================  ===========  =======================
 
 The run of commit fe00e68 is the one that the issue on the CI budget gives. At that commit one abutment array of 99 slices held the logic check for about 29 minutes on 2 cores, and every bench deck was simulated twice at a forced 1 ps step (the deck's control block ran the transient again after batch mode's own run). In the run of commit 2817f12 the array was in pieces but the benches were not yet changed. From commit 2de5571 on, each deck runs once, and from commit a2f1efd on, at the step that the time-step study chose (``doc/bench_resolution.rst``).
@@ -57,10 +58,30 @@ ring ``spec`` (``ring_dc``)     667             207             154
 
 The kit's DRC of the ring segment is the largest single cost, 607 core seconds for nine pads, and on 8 cores the ring segment's run is the last to end. The benches of the library cost 416 core seconds at the chosen step. In the run of commit 2817f12 they cost about 1,940, which is that library run's 2,531 core seconds less the separate costs of its other checks. The tests run in one process, so they cost the same wall time on 2 and on 8 cores.
 
+Eight slices
+------------
+
+``slice_oen`` brought the bench ``timing_oen``, two more pieces of the abutment array (ten in all, 65 places), the fault ``oen_arcs_swapped``, whose build characterises the library again at tt, a tenth pad in the ring segment and the second run of the paired bench in the tests. The run of commit 30932e7 on 2 cores, part by part:
+
+==============================================  ==========  =============  ==============
+Part                                            wall        core seconds   at seven slices
+==============================================  ==========  =============  ==============
+``make gds`` and ``signoff extract``            15          21             18
+tests (``pytest``, 395 tests, one process)      382         387            271
+``check-rails`` and ``check-repro``             32          32             28
+characterisation at tt and ss (``make lib``)    107         208            127
+``signoff run signoff/driverslice.toml``        1,135       1,171          767
+``signoff run signoff/ring_segment.toml``       1,114       1,093          828
+``check-ring``                                  17          17             14
+``.ci/run`` as a whole                          1,722       not measured   1,238
+==============================================  ==========  =============  ==============
+
+The timed steps cost 2,934 core seconds, so both cores were busy for 85% of the wall time. The library's run grew by 404 core seconds. Inside it, the benches ended at 649 s, the logic check at 747 s, and the faults check reported 386 s. The ring segment grew by 265 core seconds with its tenth pad, most of it in the kit's DRC, which ended at 1,111 s.
+
 Eleven slices
 -------------
 
-The library will hold eleven slices once ``slice_oen``, ``slice_rxbuf``, ``slice_decap`` and ``slice_esd2`` are built. Their cost is projected from the core seconds above, each part scaled by what it grows with.
+The library will hold eleven slices once ``slice_rxbuf``, ``slice_decap`` and ``slice_esd2`` are built. The projection below was made at seven slices from the core seconds above, each part scaled by what it grows with.
 
 ===========================  ===========  ===================================================  ===========
 Part                         7 slices     Grows with                                           11 slices
@@ -79,4 +100,6 @@ ring segment                 828          pads and columns (9 to 11)            
 
 The library's whole run on 2 cores cost 0.76 of the sum of its separate check runs at seven slices (767 against 1,005 core seconds), and the same share is taken at eleven, so the library's run comes to about 1,460 core seconds and the whole of CI to about 3,090. The run of commit fac5933 kept both cores busy for 84% of its wall time (2,077 core seconds in 1,238 s), so eleven slices project to about 1,840 s, 31 minutes on 2 cores. On 8 cores the one-process tests and the ring segment's run set the wall time, and eleven slices project to about 15 minutes.
 
-The routed block of the pad ring in OpenROAD is not built yet, so its share is an estimate only. The description of this kind of machine gives 1 to 3 minutes on 8 cores for a small ``ihp-sg13g2`` block through the ORFS flow, and two to three times as long on 2 cores. The kit's DRC of a bare four-sided ring of 16 pads took 405 s on 2 processes in the plan's review, and the block's sign-off adds its own DRC, LVS and timing. The routed block is estimated at 20 to 30 minutes on 2 cores, which puts CI at 50 to 60 minutes there. When a 2-core run or a projection passes 60 minutes, the row ``ci:two_cores`` in ``signoff/pending`` gives the measured time and the parts that exceed. It does not stand today. The kit's DRC of the ring segment and of the block is where the 2-core budget will be decided.
+At eight slices the measured run already costs more than this projection allows for one slice in four. Tests, the ring segment and the library's run each grew by about a third, where the projection gave them a quarter for all four slices. Scaled from the run of commit 30932e7 instead, the three remaining slices add about 500 core seconds to the library's run (one timing bench, two DC benches, the array growing to about 20 pieces and its faults), about 130 to the ring segment (one more pad), about 100 to the tests and 40 to the characterisation. That gives about 3,700 core seconds, or about 36 minutes on 2 cores at the same 85%.
+
+The routed block of the pad ring in OpenROAD is not built yet, so its share is an estimate only. The description of this kind of machine gives 1 to 3 minutes on 8 cores for a small ``ihp-sg13g2`` block through the ORFS flow, and two to three times as long on 2 cores. The kit's DRC of a bare four-sided ring of 16 pads took 405 s on 2 processes in the plan's review, and the block's sign-off adds its own DRC, LVS and timing. The routed block is estimated at 20 to 30 minutes on 2 cores, which puts CI at 56 to 66 minutes there. When a 2-core run or a projection passes 60 minutes, the row ``ci:two_cores`` in ``signoff/pending`` gives the measured time and the parts that exceed. It stands from commit 30932e7 on, because the upper end of that range passes 60 minutes. The kit's DRC of the ring segment and of the block is where the 2-core budget will be decided.
