@@ -16,6 +16,7 @@ Cores  Commit   State                         Wall         Core seconds
 2      fac5933  array in pieces, chosen step  20 min 38 s  2,077
 8      fac5933  array in pieces, chosen step  11 min 41 s  2,190
 2      30932e7  eight slices, ten pads        28 min 42 s  2,934 in the timed steps
+8      6124d5e  eight slices, ten pads        16 min 46 s  3,195 in the timed steps
 =====  =======  ============================  ===========  =======================
 
 The run of commit fe00e68 is the one that the issue on the CI budget gives. At that commit one abutment array of 99 slices held the logic check for about 29 minutes on 2 cores, and every bench deck was simulated twice at a forced 1 ps step (the deck's control block ran the transient again after batch mode's own run). In the run of commit 2817f12 the array was in pieces but the benches were not yet changed. From commit 2de5571 on, each deck runs once, and from commit a2f1efd on, at the step that the time-step study chose (``doc/bench_resolution.rst``).

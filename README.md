@@ -31,7 +31,7 @@ The inverter slices have 2, 4 and 8 fingers like `sg13g2_inv_2`, `_4` and `_8`, 
 
 The NAND2 slices are built of units of four fingers, two an input, with 0.92 um nmos and 0.90 um pmos fingers: one unit in `slice_nand2_x2` (like `sg13g2_nand2_2`), two in `slice_nand2_x4`. In each unit the A fingers sit inside the B fingers, so the A gates of a unit share a poly bar between the device rows, and all B gates share a bar above the pmos stack. The pieces of the series node are joined by a Metal2 bar low in the nmos row, and the A bars by Metal1 on their way to the `c2p` column. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
 
-`slice_oen` drives both of the pad's core-side pins, so that the pad's output switches on and off in step with its data. Each of its two paths is a small inverter driving a large one: the data path stands left of the `c2p` column, and the enable path is its mirror image right of the `c2p_en` column, so the two have the same structure and wiring. The first stage of each path has one finger of 0.92 um nmos and 1.50 um pmos. The output stages have four fingers, 0.80 and 1.18 um for `Y` and 0.82 and 1.16 um for `EN`, sized on the sweep of `timing_oen` at tt and ss into the loads of that bench rather than the Liberty's pin capacitances (the two load models disagree on which pin is the heavier). Two fingers of 0.80 and 1.20 um in the first stage loaded the core cell that drives the input and raised the mean delay from the source at tt. `slice_oen` stands alone in its column, because a data slice above it would add its own delay to the data path only.
+`slice_oen` drives both of the pad's core-side pins, so that the pad's output switches on and off in step with its data. Each of its two paths is a small inverter driving a large one: the data path stands left of the `c2p` column, and the enable path is drawn by the same code through a mirror at x = 20 um, right of the `c2p_en` column, so the two have the same structure and wiring and differ only in their finger widths. The first stage of each path has one finger of 0.92 um nmos and 1.50 um pmos. The output stages have four fingers, 0.80 and 1.18 um for `Y` and 0.82 and 1.16 um for `EN`, sized on the sweep of `timing_oen` at tt and ss into the loads of that bench rather than the Liberty's pin capacitances (the two load models disagree on which pin is the heavier). Two fingers of 0.80 and 1.20 um in the first stage loaded the core cell that drives the input and raised the mean delay from the source at tt. `slice_oen` stands alone in its column, because a data slice above it would add its own delay to the data path only.
 
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
