@@ -93,8 +93,11 @@ def second_run(folder, supply):
     return {name: value * 1e12 for name, value in figures.items()}
 
 
-def run_bench(folder, slice_cell, kit_cell):
-    """The bench at tt as signoff runs it, with its printed figures."""
+def run_bench(folder, slice_cell, kit_cell, cells):
+    """The bench at tt as signoff runs it, with its printed figures; cells are the extracted netlists that it needs."""
+    missing = [cell for cell in cells if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
+    if missing:
+        pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
     bench = folder / "bench"
     bench.mkdir()
     with open(folder / "header.spice", "w") as handle:
@@ -130,17 +133,14 @@ def second_pair_run(folder):
 
 @pytest.mark.extracted
 def test_first_edge_of_the_pair_bench_against_a_second_run(tmp_path):
-    missing = [cell for cell in PAIR_CELLS if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
-    if missing:
-        pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
-    printed = run_bench(tmp_path, "slice_oen", "sg13g2_buf_4")
+    printed = run_bench(tmp_path, "slice_oen", "sg13g2_buf_4", PAIR_CELLS)
     second = tmp_path / "second"
     second.mkdir()
     arrivals = second_pair_run(str(second))
     print("second run:", arrivals)
 
-    # The skew is a few tenths of a ps, so hold it within 0.1 ps; taking the
-    # rise of one path against the fall of the other would give about 1 ps
+    # The skew is a few tenths of a ps, so hold it within 0.1 ps; the rise of
+    # one path against the fall of the other differs by about 3.6 ps
     skew = max(abs(arrivals["y_rise"] - arrivals["en_rise"]), abs(arrivals["y_fall"] - arrivals["en_fall"]))
     delay = sum(arrivals.values()) / 4
     print(f"timing second run: e1_slice_skew_ps bench {printed['e1_slice_skew_ps']:.3f}, second {skew:.3f}")
@@ -151,10 +151,7 @@ def test_first_edge_of_the_pair_bench_against_a_second_run(tmp_path):
 
 @pytest.mark.extracted
 def test_first_edge_of_the_inverter_bench_against_a_second_run(tmp_path):
-    missing = [cell for cell in CELLS if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
-    if missing:
-        pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
-    printed = run_bench(tmp_path, "slice_inv_x4", "sg13g2_inv_4")
+    printed = run_bench(tmp_path, "slice_inv_x4", "sg13g2_inv_4", CELLS)
 
     # Run the same circuit apart from the bench and measure its waveforms here
     second = tmp_path / "second"
