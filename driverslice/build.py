@@ -10,7 +10,8 @@ from driverslice.rules import load_rules
 from driverslice.slices import SLICES, build_slice
 from driverslice.template import build_template
 
-CELLS = ("slice_inv_x2", "slice_inv_x4", "slice_inv_x8", "slice_nand2_x2", "slice_nand2_x4", "slice_oen", "slice_tap", "slice_rail")
+CELLS = ("slice_inv_x2", "slice_inv_x4", "slice_inv_x8", "slice_nand2_x2", "slice_nand2_x4", "slice_oen", "slice_rxbuf",
+         "slice_tap", "slice_rail")
 
 
 def generate(cells, out_dir, prefix="", pad="sg13g2_IOPadInOut4mA", kit_name=None):

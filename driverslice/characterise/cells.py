@@ -37,6 +37,10 @@ BUFFER_PAIR = {
     "functions": {"Y": "A", "EN": "OE"},
     "arcs": [Arc("A", "Y", "positive_unate"), Arc("OE", "EN", "positive_unate")],
 }
+BUFFER = {
+    "functions": {"Z": "PAD"},
+    "arcs": [Arc("PAD", "Z", "positive_unate")],
+}
 CELLS = {
     "slice_inv_x2": INVERTER,
     "slice_inv_x4": INVERTER,
@@ -44,6 +48,7 @@ CELLS = {
     "slice_nand2_x2": NAND2,
     "slice_nand2_x4": NAND2,
     "slice_oen": BUFFER_PAIR,
+    "slice_rxbuf": BUFFER,
     "slice_tap": {"functions": {}, "arcs": []},
     "slice_rail": {"functions": {}, "arcs": []},
 }

@@ -1,7 +1,7 @@
 # Slice registry
 from driverslice import kit
 from driverslice.geometry import Drawing, new_layout
-from driverslice.slices import inverter, nand, oen, supply
+from driverslice.slices import inverter, nand, oen, rxbuf, supply
 from driverslice.slices.common import SliceError
 
 
@@ -17,10 +17,15 @@ def _oen(name):
     return lambda drawing, template: oen.draw_oen(drawing, template, oen.OENS[name])
 
 
+def _rxbuf(name):
+    return lambda drawing, template: rxbuf.draw_rxbuf(drawing, template, rxbuf.RXBUFS[name])
+
+
 SLICES = {
     **{name: _inverter(name) for name in inverter.INVERTERS},
     **{name: _nand2(name) for name in nand.NANDS},
     **{name: _oen(name) for name in oen.OENS},
+    **{name: _rxbuf(name) for name in rxbuf.RXBUFS},
     "slice_tap": supply.draw_tap,
     "slice_rail": supply.draw_rail,
 }
@@ -30,6 +35,7 @@ PORT_COLUMNS = {
     **{name: {"A": "c2p", "Y": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"} for name in inverter.INVERTERS},
     **{name: {"A": "c2p", "B": "c2p_en", "Y": "c2p", "p2c": "p2c"} for name in nand.NANDS},
     **{name: {"A": "c2p", "OE": "c2p_en", "Y": "c2p", "EN": "c2p_en", "p2c": "p2c"} for name in oen.OENS},
+    **{name: {"PAD": "p2c", "Z": "p2c", "c2p": "c2p", "c2p_en": "c2p_en"} for name in rxbuf.RXBUFS},
     "slice_tap": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
     "slice_rail": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
 }
@@ -38,6 +44,7 @@ PORT_COLUMNS = {
 PORT_EDGES = {
     **{name: {"A": "upper", "Y": "lower"} for name in (*inverter.INVERTERS, *nand.NANDS)},
     **{name: {"A": "upper", "Y": "lower", "OE": "upper", "EN": "lower"} for name in oen.OENS},
+    **{name: {"PAD": "lower", "Z": "upper"} for name in rxbuf.RXBUFS},
 }
 
 

@@ -1,6 +1,8 @@
 # Shared slice drawing
+from dataclasses import dataclass
+
 from driverslice.geometry import snap, snap_up
-from driverslice.primitives import contact_row
+from driverslice.primitives import contact_row, mos_stack, stack_length
 from driverslice.template import pin_column
 
 
@@ -27,15 +29,16 @@ def via1_pad(drawing, rules, x_centre, y_centre, metal1=True, metal2=True):
                     bottom + size + enclosure)
 
 
-def split_column(drawing, template, column, y_out, y_in, input_pin="A", output_pin="Y"):
-    """The output pin from the pad edge up to the output bar, the input pin from the input via up to the core edge."""
+def split_column(drawing, template, column, lower, upper):
+    """Two pins on one column: lower = (pin, y of its via) from the pad edge up, upper = (pin, y) up to the core edge."""
     rules = template.rules
     pad = snap(rules["V1.a"] / 2 + rules["V2.c1"])
-    pin_column(drawing, template, column, output_pin, 0, snap(y_out + pad))
-    pin_column(drawing, template, column, input_pin, snap(y_in - pad), template.height)
-    gap = snap(y_in - pad) - snap(y_out + pad)
+    (lower_pin, lower_y), (upper_pin, upper_y) = lower, upper
+    pin_column(drawing, template, column, lower_pin, 0, snap(lower_y + pad))
+    pin_column(drawing, template, column, upper_pin, snap(upper_y - pad), template.height)
+    gap = snap(upper_y - pad) - snap(lower_y + pad)
     if gap < rules["M2.b"]:
-        raise SliceError(f"{input_pin} and {output_pin} columns are {gap} um apart, under M2.b")
+        raise SliceError(f"{upper_pin} and {lower_pin} columns are {gap} um apart, under M2.b")
 
 
 def inverter_strips(drawing, template, nmos, pmos):
@@ -68,13 +71,86 @@ def column_input(drawing, template, gate_left, column):
     return bar_centre
 
 
-def column_output(drawing, template, nmos, drains, column):
-    """Via1 on each drain and a Metal2 bar out to the column; returns the bar's centre in y."""
+def column_output(drawing, template, stack, drains, column, rail="VSS"):
+    """Via1 on each drain and a Metal2 bar out to the column, across the stack's row next to rail; returns the bar's centre in y."""
     r = template.rules
-    vss_top = template.rail("VSS")[1]
-    y_out = snap(max((nmos.bottom + nmos.top) / 2, vss_top + template.keepout + r["V1.a"] / 2))
+    centre = (stack.bottom + stack.top) / 2
+    if rail == "VSS":
+        y_out = snap(max(centre, template.rail("VSS")[1] + template.keepout + r["V1.a"] / 2))
+    else:
+        y_out = snap(min(centre, template.rail("VDD")[0] - template.keepout - r["V1.a"] / 2))
     for x in drains:
         via1_pad(drawing, r, x, y_out, metal2=False)
     pad = snap(r["V1.a"] / 2 + r["V2.c1"])
     drawing.box("metal2", snap(drains[0] - pad), snap(y_out - pad), template.column_box(column)[1], snap(y_out + pad))
     return y_out
+
+
+@dataclass
+class Stage:
+    fingers: int
+    nmos_width: float
+    pmos_width: float
+    length: float = 0.13
+
+
+@dataclass
+class Path:
+    first: Stage
+    second: Stage
+
+
+def draw_path(drawing, template, path, column, input_pin, output_pin, output_rail="VSS"):
+    """Two inverters left of a column: the first takes input_pin there, the second drives output_pin there.
+
+    With output_rail VSS the output bar crosses the nmos row and output_pin
+    reaches the pad edge; with VDD it crosses the pmos row and output_pin
+    reaches the core edge.
+    """
+    t = template
+    r = t.rules
+    y = t.y
+    for stage in (path.first, path.second):
+        if stage.nmos_width > t.widest("sg13_lv_nmos") or stage.pmos_width > t.widest("sg13_lv_pmos"):
+            raise SliceError("finger width exceeds the template's device row")
+
+    # Place the first stage next to the column and the second left of it
+    column_left = t.column_box(column)[0]
+    first_right = snap(column_left - r["Cnt.a"] - 2 * r["M1.b"])
+    first_left = snap(first_right - stack_length(r, path.first.fingers, path.first.length))
+    second_right = snap(first_left - r["Act.b"])
+    second_left = snap(second_right - stack_length(r, path.second.fingers, path.second.length))
+    if second_left < t.side["activ"].value:
+        raise SliceError(f"the stacks do not fit left of the {column} column")
+
+    stacks = []
+    for stage, left in ((path.first, first_left), (path.second, second_left)):
+        nmos = mos_stack(drawing, r, "sg13_lv_nmos", stage.fingers, stage.nmos_width, stage.length,
+                         left, snap(y["nmos_top"] - stage.nmos_width), gate_top=y["bar"])
+        pmos = mos_stack(drawing, r, "sg13_lv_pmos", stage.fingers, stage.pmos_width, stage.length,
+                         left, y["pmos"], gate_bottom=y["bar_top"])
+        stacks.append((nmos, pmos, inverter_strips(drawing, t, nmos, pmos)))
+    (first_nmos, _, first_drains), (second_nmos, second_pmos, second_drains) = stacks
+
+    # First stage gates from the column
+    bar_centre = column_input(drawing, t, first_nmos.gates[0], column)
+
+    # Second stage gates to a contact at the first stage's left end, clear
+    # of its gates by Gat.b, joined on Metal1 to the first stage's drains
+    contact = first_left
+    poly_half = snap(r["Cnt.a"] / 2 + r["Cnt.d"])
+    if first_nmos.gates[0] - (contact + poly_half) < r["Gat.b"]:
+        raise SliceError("the second stage's gate contact is closer than Gat.b to the first stage's gates")
+    drawing.box("gatpoly", second_nmos.gates[0], y["bar"], snap(contact + poly_half), y["bar_top"])
+    contact_row(drawing, r, snap(contact - poly_half), snap(contact + poly_half), y["bar"], below="gatpoly")
+    cut_bottom = snap(y["bar"] + r["Cnt.d"])
+    drawing.box("metal1", snap(contact - r["Cnt.a"] / 2), cut_bottom, snap(first_drains[-1] + r["Cnt.a"] / 2),
+                snap(cut_bottom + r["Cnt.a"]))
+
+    # Output bar from the second stage's drains
+    if output_rail == "VSS":
+        y_out = column_output(drawing, t, second_nmos, second_drains, column)
+        split_column(drawing, t, column, (output_pin, y_out), (input_pin, bar_centre))
+    else:
+        y_out = column_output(drawing, t, second_pmos, second_drains, column, "VDD")
+        split_column(drawing, t, column, (input_pin, bar_centre), (output_pin, y_out))

@@ -59,4 +59,4 @@ def draw_inverter(drawing, template, size):
 
     # Output bar on Metal2 from the drains to the c2p column
     y_out = column_output(drawing, t, nmos, drains, "c2p")
-    split_column(drawing, t, "c2p", y_out, bar_centre)
+    split_column(drawing, t, "c2p", ("Y", y_out), ("A", bar_centre))

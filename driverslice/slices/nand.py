@@ -132,4 +132,4 @@ def draw_nand2(drawing, template, size):
     drawing.box("metal2", snap(outputs[0] - pad), snap(y_out - pad), snap(outputs[0] + pad), snap(y_pmos + pad))
     drawing.box("metal2", snap(outputs[0] - pad), snap(y_out - pad), column_right, snap(y_out + pad))
 
-    split_column(drawing, t, "c2p", y_out, bar_centre)
+    split_column(drawing, t, "c2p", ("Y", y_out), ("A", bar_centre))

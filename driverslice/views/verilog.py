@@ -19,6 +19,7 @@ FUNCTIONS = {
     "slice_nand2_x2": ["nand (Y, A, B);"],
     "slice_nand2_x4": ["nand (Y, A, B);"],
     "slice_oen": ["buf (Y, A);", "buf (EN, OE);"],
+    "slice_rxbuf": ["buf (Z, PAD);"],
     "slice_tap": [],
     "slice_rail": [],
 }
