@@ -9,6 +9,15 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Started as a script, Python puts benches/ on the path and not the project root
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from driverslice.characterise import CharacteriseError  # noqa: E402
+from driverslice.characterise.leveldown import NAME as LEVEL_DOWN, leveldown  # noqa: E402
+
 STEP_MV = 10.0
 
 # Source edges, 0 to 100% in ps. Behind the drivers below they give 20 to 80%
@@ -28,8 +37,10 @@ IO_SPICE = ("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 # Port order of each cell with the bench's nets: {a} the data input, {b} the
 # enable input of a NAND2, {y} the pad pin that the cell drives, and {oe} and
 # {en} the enable input and the pad's c2p_en pin of a cell that drives both
-# pins. The c2p_en feedthrough of an inverter slice is held high and its p2c
-# held low, as the pad would drive it.
+# pins. For a receive buffer {a} is the pad's p2c and {y} the net into the
+# core. The c2p_en feedthrough of an inverter slice is held high and its p2c
+# held low, as the pad would drive it; those of a receive buffer are held as
+# the core would hold them, c2p low and c2p_en high.
 WIRING = {
     "slice_inv_x2": "{a} {y} vdd vss vdd vss",
     "slice_inv_x4": "{a} {y} vdd vss vdd vss",
@@ -37,6 +48,7 @@ WIRING = {
     "slice_nand2_x2": "{a} {b} {y} vss vdd vss",
     "slice_nand2_x4": "{a} {b} {y} vss vdd vss",
     "slice_oen": "{a} {oe} {y} {en} vss vdd vss",
+    "slice_rxbuf": "{a} {y} vss vdd vdd vss",
     "sg13g2_inv_2": "{y} {a} vdd vss",
     "sg13g2_inv_4": "{y} {a} vdd vss",
     "sg13g2_inv_8": "{y} {a} vdd vss",
@@ -47,6 +59,11 @@ WIRING = {
 # A cell with both paths is compared with one copy of its kit counterpart in
 # each path, wired as the data path and then with {a} and {y} on the enable nets
 PAIRED = {"sg13g2_buf_4"}
+
+# Receive buffers, each driven by its own copy of the pad's LevelDown from a
+# source on the pad node, and the kit cells that they are compared with
+RECEIVERS = {"slice_rxbuf"}
+BUFFERS = {"sg13g2_buf_4"}
 
 # Copies of the kit counterpart in parallel, on the same nets, where the kit
 # has no cell of the slice's drive: it has no NAND2 stronger than sg13g2_nand2_2.
@@ -62,6 +79,7 @@ DRIVERS = {
     "slice_nand2_x2": {"a": "sg13g2_inv_1", "b": "sg13g2_inv_8"},
     "slice_nand2_x4": {"a": "sg13g2_inv_2", "b": "sg13g2_inv_8"},
     "slice_oen": {"a": "sg13g2_inv_1", "oe": "sg13g2_inv_1"},
+    "slice_rxbuf": {},
 }
 ENABLE_PATH = "sg13g2_buf_4"
 ENABLE_DRIVER = "sg13g2_inv_1"
@@ -103,7 +121,7 @@ TRANSIENT = Transient(step_ps=1.0, max_step_ps=20.0, options=("reltol=1e-5", "tr
 # driver disabled, as the pad less the same netlist without that net's
 # capacitors: by AC at 10 MHz (4.74 and 5.97 fF) and at 1 GHz, and by charge,
 # all within 0.6% of the sum of the net's extracted capacitors.
-WIRE_FF = {"c2p": 4.74, "c2p_en": 5.97}
+WIRE_FF = {"c2p": 4.74, "c2p_en": 5.97, "p2c": 5.14}
 
 # Load of each net on a slice at tt, the decoder's input and the wiring, by
 # charge over swing with both inputs switching together, the mean of the
@@ -112,6 +130,16 @@ WIRE_FF = {"c2p": 4.74, "c2p_en": 5.97}
 # decoder in the extracted pad, whose devices carry no allowance for layout,
 # so these loads are heavier than the pad's own.
 PAD_LOAD_FF = {"c2p": 33.68, "c2p_en": 39.96}
+
+# Load of a receive buffer: the D input of a flip-flop in the core behind a
+# 300 um route, at the signal wire capacitance of the OpenROAD flow's
+# ihp-sg13g2 platform (setRC.tcl, 0.173072 fF/um). A pad's input net usually
+# runs from the ring across the core's margin to a synchroniser, and 300 um is
+# about that distance in a small core. The route is lumped at the buffer's
+# output, which is the heavier case for the buffer.
+CORE_LOAD_CELL = "sg13g2_dfrbp_1"
+CORE_WIRE_UM = 300
+CORE_WIRE_FF = round(CORE_WIRE_UM * 0.173072, 2)
 
 
 def has_enable_input(cell):
@@ -123,10 +151,25 @@ def has_both_paths(cell):
 
 
 def kind_of(cell):
-    """single: one path and the fixed enable path; nand: B is the enable; pair: the data and enable paths."""
+    """single: one path and the fixed enable path; nand: B is the enable; pair: the data and enable paths;
+    receive: one path from the pad's LevelDown into the core, and the fixed enable path."""
+    if cell in RECEIVERS:
+        return "receive"
     if has_both_paths(cell):
         return "pair"
     return "nand" if has_enable_input(cell) else "single"
+
+
+def fits(slice_cell, kit_cell):
+    """Whether the kit cell has the inputs and sense of the slice: a receive buffer is compared with a kit buffer."""
+    if kind_of(slice_cell) == "receive":
+        return kit_cell in BUFFERS
+    return kind_of(slice_cell) == kind_of(kit_cell)
+
+
+def has_enable_path(kind):
+    """Whether the deck holds the fixed enable path, the same for both cells."""
+    return kind in ("single", "receive")
 
 
 def mismatch_pct(rise, fall):
@@ -171,21 +214,21 @@ def edge_skew(data_rise, data_fall, enable_rise, enable_fall):
     return larger(data_rise - enable_rise, data_fall - enable_fall)
 
 
-def check_transitions(values, where):
-    """Stop when a measured input transition lies outside TRANSITION_PS."""
+def check_transitions(values, where, exempt=()):
+    """Stop when a measured input transition lies outside TRANSITION_PS; exempt names inputs left out."""
     low, high = TRANSITION_PS
     for name, value in values.items():
-        if "_in_" in name and not low <= value <= high:
+        if "_in_" in name and name.rsplit("_in_", 1)[0] not in exempt and not low <= value <= high:
             raise BenchError(f"{where}: the input transition {name} is {value:.1f} ps,"
                              f" outside {low:g} to {high:g} ps")
 
 
-def check_span(runs):
-    """Stop when an input's transitions over the sweep do not reach both ends of SPAN_PS."""
+def check_span(runs, exempt=()):
+    """Stop when an input's transitions over the sweep do not reach both ends of SPAN_PS; exempt names inputs left out."""
     inputs = {}
     for values in runs:
         for name, value in values.items():
-            if "_in_" in name:
+            if "_in_" in name and name.rsplit("_in_", 1)[0] not in exempt:
                 inputs.setdefault(name.rsplit("_in_", 1)[0], []).append(value)
     if not inputs:
         raise BenchError("no input transition was measured")
@@ -199,10 +242,11 @@ def check_span(runs):
 def measures(kind):
     """Names of every measure of one deck of a cell of this kind."""
     names = []
-    extra = {"single": (), "nand": ("b_in", "b_delay", "b_source"), "pair": ("oe_in", "oe_delay", "oe_source")}[kind]
+    extra = {"single": (), "receive": (), "nand": ("b_in", "b_delay", "b_source"),
+             "pair": ("oe_in", "oe_delay", "oe_source")}[kind]
     for tag in TAGS:
         names += [f"{tag}_{name}_{edge}" for name in ("in", "delay", "source", *extra) for edge in ("rise", "fall")]
-    if kind == "single":
+    if has_enable_path(kind):
         names += [f"enable_{name}_{edge}" for name in ("in", "source") for edge in ("rise", "fall")]
     return names
 
@@ -215,13 +259,14 @@ def transition_measure(name, node, vdd, after):
             f" targ v({node}) val={low} td={after}n fall=1"]
 
 
-def delay_measure(name, start, node, vdd, after, inverting):
-    """Delay to each output edge of node from the 50% point of start."""
+def delay_measure(name, start, node, vdd, after, inverting, start_swing=None):
+    """Delay to each output edge of node from the 50% point of start, which swings start_swing (default vdd)."""
     half = f"{vdd / 2:.5g}"
+    start_half = half if start_swing is None else f"{start_swing / 2:.5g}"
     lines = []
     for out, other in (("rise", "fall"), ("fall", "rise")):
         edge = other if inverting else out
-        lines.append(f".meas tran {name}_{out} trig v({start}) val={half} td={after}n {edge}=1"
+        lines.append(f".meas tran {name}_{out} trig v({start}) val={start_half} td={after}n {edge}=1"
                      f" targ v({node}) val={half} td={after}n {out}=1")
     return lines
 
@@ -229,8 +274,10 @@ def delay_measure(name, start, node, vdd, after, inverting):
 def kit_netlists(slice_cell, kit_cell):
     """Extracted netlists of the kit cells in the deck: the counterpart, the drivers and the enable path."""
     cells = {kit_cell, *DRIVERS[slice_cell].values()}
-    if kind_of(slice_cell) == "single":
+    if has_enable_path(kind_of(slice_cell)):
         cells |= {ENABLE_PATH, ENABLE_DRIVER}
+    if kind_of(slice_cell) == "receive":
+        cells.add(CORE_LOAD_CELL)
     paths = [os.path.abspath(f"build/extracted/{cell}.spice") for cell in sorted(cells)]
     missing = [path for path in paths if not os.path.isfile(path)]
     if missing:
@@ -262,6 +309,22 @@ def cell_lines(tag, cell, count, drivers, kind):
     return lines
 
 
+def data_nodes(kind):
+    """Names of a cell's input and output nets in the deck, before the tag."""
+    return ("p2c", "z") if kind == "receive" else ("a", "c2p")
+
+
+def receive_lines(tag, cell, wire_ff):
+    """A receive buffer behind its own LevelDown, with the pad's p2c wiring, loaded by the core's route and flip-flop."""
+    p2c, z = (f"{node}_{tag}" for node in data_nodes("receive"))
+    return ["", f"* {cell}",
+            f"Xlevel_{tag} vdd vss iovdd vss pad {p2c} {LEVEL_DOWN}",
+            f"Cp2c_{tag} {p2c} vss {wire_ff:g}f",
+            f"X{tag} {WIRING[cell].format(a=p2c, y=z)} {cell}",
+            f"Croute_{tag} {z} vss {CORE_WIRE_FF:g}f",
+            f"Xflop_{tag} q_{tag} qn_{tag} vss {z} vdd vdd vss {CORE_LOAD_CELL}"]
+
+
 def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_ps, transient=TRANSIENT):
     """The bench deck at one supply and one source edge; netlists holds the slice's and the kit cells'."""
     kind = kind_of(slice_cell)
@@ -276,20 +339,34 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
         lines += [f"* The kit counterpart is one {kit_cell} in each path. Each path's pad net carries the",
                   "* GateDecode input and the wiring capacitance of the pad's own net, measured on the",
                   f"* extracted pad: c2p {WIRE_FF['c2p']:g} fF and c2p_en {WIRE_FF['c2p_en']:g} fF"]
+    if kind == "receive":
+        lines += ["* The source drives the pad node of each cell's own copy of the pad's LevelDown, whose p2c carries",
+                  f"* the wiring capacitance of the pad's own p2c net, {WIRE_FF['p2c']:g} fF, measured on the extracted pad.",
+                  f"* Each cell drives the D input of an {CORE_LOAD_CELL} behind a {CORE_WIRE_UM} um route of {CORE_WIRE_FF:g} fF.",
+                  "* The enable path's source is the pad source's copy at the core supply."]
     lines.append(f".include {os.path.abspath(header)}")
     lines += [f".include {os.path.abspath(path)}" for path in netlists]
-    lines += [f".include {os.path.join(kit_root, *IO_SPICE)}",
-              f"Vdd vdd 0 {supply:.4f}",
+    lines.append(f".include {os.path.join(kit_root, *IO_SPICE)}")
+    if kind == "receive":
+        lines += leveldown(iovdd).splitlines()
+    lines += [f"Vdd vdd 0 {supply:.4f}",
               "Vss vss 0 0",
               f"Viovdd iovdd 0 {iovdd}",
               f"Vdata source 0 pulse(0 {supply:.4f} {DATA_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)"]
     if kind == "nand":
         lines.append(f"Venable source_b 0 pulse(0 {supply:.4f} {ENABLE_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)")
+    if kind == "receive":
+        # Tie the substrate node of the pad's protection resistor to VSS
+        lines += [f"Vpad pad 0 pulse(0 {iovdd} {DATA_START}n {ramp} {ramp} {HALF_PERIOD}n {2 * stop}n)",
+                  ".global sub!", "Vsub sub! 0 0"]
 
-    # Each cell behind its own drivers, loaded by a pad decoder
+    # Each cell behind its own drivers, loaded by a pad decoder or the core
     for tag, cell, count in zip(TAGS, (slice_cell, kit_cell), (1, copies)):
-        lines += cell_lines(tag, cell, count, drivers, kind)
-    if kind == "single":
+        if kind == "receive":
+            lines += receive_lines(tag, cell, WIRE_FF["p2c"])
+        else:
+            lines += cell_lines(tag, cell, count, drivers, kind)
+    if has_enable_path(kind):
         lines += ["", "* Enable path, the same for both cells",
                   f"Xdrive_enable a_enable source vdd vss {ENABLE_DRIVER}",
                   f"Xenable c2p_en a_enable vdd vss {ENABLE_PATH}",
@@ -299,11 +376,14 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
     # Batch mode runs the .tran line itself after the control block, so the
     # block holds no run command, which would simulate the deck twice.
     lines += ["", *transient.lines(f"{stop}n"), ".control", "set num_threads=1", ".endc"]
-    inverting = kind != "pair"
+    inverting = kind not in ("pair", "receive")
+    source_inverting = inverting != (kind != "receive")
+    start, swing = ("pad", iovdd) if kind == "receive" else ("source", None)
+    data_in, data_out = data_nodes(kind)
     for tag in TAGS:
-        lines += transition_measure(f"{tag}_in", f"a_{tag}", supply, 0)
-        lines += delay_measure(f"{tag}_delay", f"a_{tag}", f"c2p_{tag}", supply, 0, inverting)
-        lines += delay_measure(f"{tag}_source", "source", f"c2p_{tag}", supply, 0, not inverting)
+        lines += transition_measure(f"{tag}_in", f"{data_in}_{tag}", supply, 0)
+        lines += delay_measure(f"{tag}_delay", f"{data_in}_{tag}", f"{data_out}_{tag}", supply, 0, inverting)
+        lines += delay_measure(f"{tag}_source", start, f"{data_out}_{tag}", supply, 0, source_inverting, swing)
         if kind == "nand":
             after = ENABLE_START - 0.1
             lines += transition_measure(f"{tag}_b_in", f"b_{tag}", supply, after)
@@ -313,7 +393,7 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
             lines += transition_measure(f"{tag}_oe_in", f"oe_{tag}", supply, 0)
             lines += delay_measure(f"{tag}_oe_delay", f"oe_{tag}", f"c2p_en_{tag}", supply, 0, False)
             lines += delay_measure(f"{tag}_oe_source", "source", f"c2p_en_{tag}", supply, 0, True)
-    if kind == "single":
+    if has_enable_path(kind):
         lines += transition_measure("enable_in", "a_enable", supply, 0)
         lines += delay_measure("enable_source", "source", "c2p_en", supply, 0, True)
     lines.append(".end")
@@ -397,7 +477,7 @@ def edge_figures(low, high, kind):
         else:
             result[f"{tag}_skew_ps"] = skew(low[f"{tag}_source_rise"], low[f"{tag}_source_fall"],
                                             low["enable_source_rise"], low["enable_source_fall"])
-    if kind == "single":
+    if has_enable_path(kind):
         for edge in ("rise", "fall"):
             result[f"enable_input_{edge}_ps"] = low[f"enable_in_{edge}"]
     return result
@@ -429,10 +509,15 @@ def figures(edges):
 def sweep_figures(runs, kind):
     """Every printed figure from the six runs by name: each cell's figures at every edge, then the worst over the sweep."""
     nominal = [runs[f"e{index}_nominal"] for index in range(1, len(SOURCE_EDGES_PS) + 1)]
-    check_span(nominal)
+
+    # A receive buffer's input edge is set by the LevelDown's output stage
+    # and its load, not by a core cell, so it is printed and not held to the
+    # core's range; the sweep is that of the pad node
+    exempt = TAGS if kind == "receive" else ()
+    check_span(nominal, exempt)
     edges = []
     for index, edge in enumerate(SOURCE_EDGES_PS, 1):
-        check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
+        check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps", exempt)
         edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"], kind))
     return figures(edges)
 
@@ -502,7 +587,7 @@ def main(argv=None):
         print(f"error: the bench needs the sign-off's environment: {error}", file=sys.stderr)
         return 1
     kind = kind_of(args.slice_cell)
-    if kind != kind_of(args.kit_cell):
+    if not fits(args.slice_cell, args.kit_cell):
         print(f"error: {args.slice_cell} and {args.kit_cell} do not have the same inputs", file=sys.stderr)
         return 1
     names = measures(kind)
@@ -519,7 +604,7 @@ def main(argv=None):
             runs = {name: future.result() for name, future in futures.items()}
 
         result = sweep_figures(runs, kind)
-    except BenchError as error:
+    except (BenchError, CharacteriseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     copies = KIT_COPIES.get(args.slice_cell, 1)
