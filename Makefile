@@ -61,7 +61,8 @@ corners: extract
 	$(foreach corner,$(EXTRA_CORNERS),$(PYTHON) -m driverslice.characterise --corner $(corner) --netlists build/extracted \
 	  --out $(BUILD)/lib/$(PREFIX)driverslice_$(corner).lib --prefix "$(PREFIX)" --max-runs $(MAX_RUNS) $(CELLS) &&) true
 
-# Wiring and load of the pad's c2p and c2p_en nets for timing_oen, from the extracted pads
+# Wiring and load of the pad's c2p and c2p_en nets for timing_oen, and the wiring of its p2c net
+# for the receive bench, from the extracted pads
 pad-load: $(SETUP)
 	$(PYTHON) -m driverslice.characterise.pad_load
 

@@ -2,8 +2,10 @@
 import pytest
 
 from conftest import case
-from driverslice.characterise.pad_load import (SMALL_SWING, Instance, Load, PadLoadError, ac_capacitances, ac_deck,
-                                               charge_capacitances, charge_deck, parse, run_all, without_wire, wiring)
+from driverslice.characterise.pad_load import (SMALL_SWING, SPREAD_PCT, Instance, Load, PadLoadError, Receiver,
+                                               ac_capacitances, ac_deck, charge_capacitances, charge_deck, check_spread,
+                                               measure_p2c, p2c_wiring, parse, receivers, run_all, wire_charge_deck,
+                                               with_probe, without_wire, wiring)
 
 VDD = 1.2
 CASE = Load("pad_load_case", ("vdd", "vss", "core", "en"), "core", "en")
@@ -13,6 +15,11 @@ CASE = Load("pad_load_case", ("vdd", "vss", "core", "en"), "core", "en")
 HELD = {"core": 25.0, "en": 40.0}
 TOGETHER = {"core": 20.0, "en": 35.0}
 EXTRA_FF = 10.0
+
+# Hand values of tests/cases/pad_load_p2c_case.spi in fF
+P2C_CELLS = {"case": "pad_load_p2c_case"}
+P2C_WIRE = 4.0
+P2C_DEVICES = 3.0
 
 CHARGE = [
     Instance("held", CASE, {"core": (0.0, VDD), "en": 0.0}),
@@ -83,3 +90,75 @@ def test_charge_against_hand(runs):
     for key, value in hand.items():
         say(f"charge: {' '.join(key)}: {found[key] * 1e15:.4f} fF, by hand {value:g} fF")
         assert close(found[key], value)
+
+
+@pytest.fixture(scope="module")
+def p2c(tmp_path_factory):
+    """Every p2c figure of the case, from its AC and charge runs."""
+    return measure_p2c({"case": case("pad_load_p2c_case.spi")}, tmp_path_factory.mktemp("p2c"), 2, say, P2C_CELLS)
+
+
+def test_p2c_wire_is_taken_from_its_own_net(p2c):
+    wire = {name: value for name, value in p2c.items() if name.startswith("case_p2c_wire_")}
+    wire["case_p2c_netlist_wire_ff"] = p2c["case_p2c_netlist_wire_ff"]
+    assert len(wire) == 10
+    for name, value in wire.items():
+        say(f"p2c: {name} = {value:.4f} fF, by hand {P2C_WIRE:g} fF")
+        assert value == pytest.approx(P2C_WIRE, rel=0.01)
+    for point in ("pad_low", "pad_high"):
+        assert p2c[f"case_p2c_devices_at_{point}_ff"] == pytest.approx(P2C_DEVICES, rel=0.01)
+    assert p2c["case_p2c_resistor_count"] == 1
+
+
+@pytest.mark.parametrize("net, point, name", [
+    ("p2c", "pad_low", "case_p2c_wire_charge_pad_high_fall_ff"),
+    ("p2c", "pad_low", "case_p2c_netlist_wire_ff"),
+    ("c2p", "c2p_low", "case_c2p_wire_charge_rise_ff"),
+])
+def test_spread_just_past_the_limit(net, point, name):
+    figures = {f"case_{net}_wire_at_{point}_ff": 5.0, f"case_{net}_netlist_wire_ff": 5.0, name: 5.0}
+    figures[name] = 5.0 * (1 + (SPREAD_PCT - 0.01) / 100)
+    check_spread("case", net, figures, point)
+    figures[name] = 5.0 * (1 + (SPREAD_PCT + 0.01) / 100)
+    say(f"spread: {name} at {figures[name]:.4f} fF against 5 fF")
+    with pytest.raises(PadLoadError, match=name):
+        check_spread("case", net, figures, point)
+
+
+def test_spread_needs_a_reference():
+    say("spread: reference of 0 fF")
+    with pytest.raises(PadLoadError, match="no spread"):
+        check_spread("case", "p2c", {"case_p2c_wire_at_pad_low_ff": 0.0, "case_p2c_netlist_wire_ff": 5.0}, "pad_low")
+
+
+@pytest.mark.parametrize("text, problem", [
+    (".subckt pad_load_p2c_case vss p2c pad\nCw0 p2c vss 2..0f\n.ends\n", "cannot read the number"),
+    (".subckt pad_load_p2c_case vss p2c pad\nCw0 p2c_drive vss 2f\n.ends\n", "no capacitance on p2c"),
+])
+def test_p2c_wiring_stops(tmp_path, text, problem):
+    path = tmp_path / "pad.spice"
+    path.write_text(text)
+    say(f"p2c wiring: {problem}")
+    with pytest.raises(PadLoadError, match=problem):
+        p2c_wiring({"case": path}, say)
+
+
+def test_p2c_probe_stops():
+    text = ".subckt pad vss p2c pad\nCw0 p2c vss 2f\n.ends pad\n"
+    say("probe: a missing cell and a net without capacitors")
+    assert "Cw0 p2c_wire vss 2f" in with_probe(text, "pad", "p2c", "pad_probed")
+    with pytest.raises(PadLoadError, match="no .subckt other"):
+        with_probe(text, "other", "p2c", "other_probed")
+    with pytest.raises(PadLoadError, match="no capacitor on c2p"):
+        with_probe(text, "pad", "c2p", "pad_probed")
+
+
+def test_p2c_needs_its_port_and_probe(tmp_path):
+    path = tmp_path / "pad.spice"
+    path.write_text(".subckt pad_load_p2c_case vss vdd c2p pad\nCw0 c2p vss 2f\n.ends\n")
+    say("p2c: a pad without the port and a charge run without the probe")
+    with pytest.raises(PadLoadError, match="no port p2c"):
+        receivers({"case": path}, tmp_path, P2C_CELLS)
+    bare = Receiver("bare", "pad_load_p2c_case", ("vss", "vdd", "p2c", "pad"), "p2c", 0.0)
+    with pytest.raises(PadLoadError, match="no probe"):
+        wire_charge_deck("case, no probe", [], [bare])

@@ -1,4 +1,4 @@
-# Pad load of c2p and c2p_en
+# Pad load of c2p, c2p_en and p2c
 import argparse
 import os
 import re
@@ -34,12 +34,21 @@ DECODER = "sg13g2_GateDecode"
 DECODER_PORTS = ("vdd", "vss", "iovdd", "core", "en", "ngate", "pgate")
 MOS = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b")
 
-# Ports tied to a supply in every deck. The pad pin sits on VSS, since the
-# output driver stays disabled at every point that is run.
+# p2c and the kit's cell that drives it
+OUTPUT = "p2c"
+RECEIVER = "sg13g2_LevelDown"
+RECEIVER_PORTS = ("vdd", "vss", "iovdd", "iovss", "pad", "core")
+PROBE = "p2c_wire"
+
+# Ports tied to a supply. The pad pin sits on VSS in the decks of c2p and
+# c2p_en, since the output driver stays disabled at every point that is run.
 SUPPLIES = {"vdd": "vdd", "vss": "vss", "iovss": "vss", "iovdd": "iovdd", "pad": "vss"}
 
 # Operating points by the level of c2p, with c2p_en low throughout
 POINTS = {"c2p_low": 0.0, "c2p_high": CORNER.vdd}
+
+# Operating points of p2c by the level of the pad pin
+PAD_POINTS = {"pad_low": 0.0, "pad_high": IOVDD}
 
 FREQUENCIES = (1e7, 1e9)
 EDGE = 50e-12
@@ -87,6 +96,33 @@ class Instance:
         nodes = [names.get(port) or SUPPLIES.get(port.lower()) or f"{port}_{self.tag}" for port in self.load.ports]
         found = [f"x{self.tag} {' '.join(nodes)} {self.load.subckt}"]
         found += [f"c{role}_{self.tag} {self.node(role)} vss {farads:.6g}" for role, farads in self.extra.items()]
+        return found
+
+
+@dataclass
+class Receiver:
+    """A pad or a LevelDown in a deck of p2c, its pad pin held at pad volts and c2p, c2p_en low.
+
+    output names the port of p2c. A probed copy has the wire of p2c on the
+    port PROBE, which the deck joins to p2c through a source of 0 V.
+    """
+    tag: str
+    subckt: str
+    ports: tuple
+    output: str
+    pad: float
+    probed: bool = False
+
+    def node(self):
+        return f"p2c_{self.tag}"
+
+    def lines(self):
+        names = {self.output: self.node(), "pad": f"pad_{self.tag}", "c2p": "vss", "c2p_en": "vss",
+                 PROBE: f"wire_{self.tag}"}
+        nodes = [names.get(port) or SUPPLIES.get(port.lower()) or f"{port}_{self.tag}" for port in self.ports]
+        found = [f"x{self.tag} {' '.join(nodes)} {self.subckt}", f"vpad_{self.tag} pad_{self.tag} 0 {self.pad:g}"]
+        if self.probed:
+            found.append(f"vwire_{self.tag} {self.node()} wire_{self.tag} 0")
         return found
 
 
@@ -146,14 +182,14 @@ def subcircuits(text):
     return found
 
 
-def decoder_library(kit_text, suffix="", post_layout=False):
-    """sg13g2_GateDecode and the subcircuits under it, from the kit's netlist.
+def decoder_library(kit_text, suffix="", post_layout=False, top=DECODER):
+    """sg13g2_GateDecode, or top, and the subcircuits under it, from the kit's netlist.
 
     With post_layout, every transistor takes pre_layout=0 as the extracted
     netlists do, and each name takes suffix so that both copies fit one deck.
     """
     blocks = subcircuits(kit_text)
-    order, pending = [], [DECODER.lower()]
+    order, pending = [], [top.lower()]
     while pending:
         key = pending.pop()
         if key in order:
@@ -343,6 +379,86 @@ def ac_capacitances(values, instances, frequencies=FREQUENCIES):
             for instance in instances for index, frequency in enumerate(frequencies)}
 
 
+def p2c_head(title, includes):
+    """deck_head with sub! on VSS.
+
+    The rppd of the kit's sg13g2_SecondaryProtection has its substrate on
+    sub!, which ngspice keeps local to each instance. Left floating, it makes
+    gmin stepping fail, and the operating point of p2c then differs by tens
+    of microvolts between a pad and its copy without the wire.
+    """
+    return deck_head(title, includes) + [".global sub!", "vsub sub! 0 0"]
+
+
+def p2c_ac_deck(title, includes, receivers, frequencies=FREQUENCIES):
+    """Small-signal capacitance of p2c of every receiver, at each frequency.
+
+    Returns (deck, {measure: where}). A measure c_TAG_N holds the capacitance
+    in F at frequencies[N], Im(1 / V) / (2 pi f) for an AC current of 1 A.
+    """
+    lines = p2c_head(title, includes)
+
+    # Feed p2c from a current source with no DC part, so that LevelDown's
+    # inverter keeps its operating point. Its output conductance only adds to
+    # the real part of the admittance 1 / V.
+    for receiver in receivers:
+        lines += ["", *receiver.lines(), f"i{receiver.node()} 0 {receiver.node()} dc 0 ac 1"]
+
+    lines += ["", ".control", "set num_threads=1"]
+    measures = {}
+    for index, frequency in enumerate(frequencies):
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for receiver in receivers:
+            name = f"c_{receiver.tag}_{index}".lower()
+            lines += [f"let {name} = imag(1 / v({receiver.node()})) / (2 * pi * {frequency:g})", f"print {name}"]
+            measures[name] = f"{title}, {receiver.tag} at {frequency:g} Hz"
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def p2c_swing(receiver):
+    """(from, to) of p2c in a charge run, starting where LevelDown holds it, since p2c follows the pad pin."""
+    return (0.0, CORNER.vdd) if receiver.pad < IOVDD / 2 else (CORNER.vdd, 0.0)
+
+
+def wire_charge_deck(title, includes, receivers):
+    """Charge that the wire of p2c takes while a source swings p2c over the rails and back.
+
+    Returns (deck, {measure: where}). A measure q_TAG_N holds the integral of
+    the probe's current in C over window N of edges().
+    """
+    lines = p2c_head(title, includes)
+
+    # Force p2c against LevelDown's inverter, whose current does not pass the probe
+    for receiver in receivers:
+        if not receiver.probed:
+            raise PadLoadError(f"{receiver.tag} has no probe on the wire of p2c")
+        lines += ["", *receiver.lines(), f"v{receiver.node()} {receiver.node()} 0 {source(p2c_swing(receiver))}"]
+
+    stop = edges()["fall"][1]
+    lines += ["", f".option {TRAN_OPTIONS}", ".control", "set num_threads=1",
+              f"tran {TRAN_STEP:.6g} {stop:.6g} 0 {TRAN_MAX_STEP:.6g}"]
+    measures = {}
+    for receiver in receivers:
+        for index, (begin, end) in enumerate(edges().values()):
+            name = f"q_{receiver.tag}_{index}".lower()
+            lines.append(f"meas tran {name} integ i(vwire_{receiver.tag}) from={begin:.6g} to={end:.6g}")
+            measures[name] = f"{title}, {receiver.tag} window {index}"
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def wire_charges(values, receivers):
+    """{(tag, edge of p2c): F}, the probe's charge over the swing of each window."""
+    found = {}
+    for receiver in receivers:
+        low, high = p2c_swing(receiver)
+        for index, swing in enumerate((high - low, low - high)):
+            edge = "rise" if swing > 0 else "fall"
+            found[(receiver.tag, edge)] = values[f"q_{receiver.tag}_{index}".lower()] / swing
+    return found
+
+
 # Runs
 
 def parse(text, measures):
@@ -409,6 +525,29 @@ def without_wire(text, cell, net, name):
     return "\n".join(lines) + "\n"
 
 
+def with_probe(text, cell, net, name):
+    """The extracted netlist of cell as the subcircuit name, with the capacitors of net on a new last port PROBE."""
+    lines, found, moved = [], False, 0
+    for line in joined_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            if PROBE in words:
+                raise PadLoadError(f"{cell} already has a node {PROBE}")
+            line = " ".join([words[0], name, *words[2:], PROBE])
+            found = True
+        elif words and words[0].lower() == ".ends" and len(words) > 1 and words[1] == cell:
+            line = " ".join([words[0], name, *words[2:]])
+        elif len(words) > 3 and words[0][0].upper() == "C" and net in words[1:3] and words[1] != words[2]:
+            line = " ".join([words[0], *(PROBE if word == net else word for word in words[1:3]), *words[3:]])
+            moved += 1
+        lines.append(line)
+    if not found:
+        raise PadLoadError(f"the netlist has no .subckt {cell}")
+    if moved == 0:
+        raise PadLoadError(f"{cell} has no capacitor on {net} to probe")
+    return "\n".join(lines) + "\n"
+
+
 def loads(netlists, folder):
     """({tag: Load}, [netlist to include]).
 
@@ -435,6 +574,38 @@ def loads(netlists, folder):
             copy = folder / f"{name}.spice"
             copy.write_text(without_wire(text, PADS[key], net, name))
             found[f"{key}_no_{net}"] = Load(name, ports, "c2p", "c2p_en")
+            includes.append(copy)
+    return found, [str(path) for path in includes]
+
+
+def receivers(netlists, folder, cells=PADS):
+    """({tag: (subckt, ports, output port)}, [netlist to include]) for the decks of p2c.
+
+    The receivers are sg13g2_LevelDown of the kit's netlist and with
+    pre_layout=0, the extracted pads, each pad without the wire of p2c, and
+    each pad with that wire on a probe.
+    """
+    kit_text = Path(kit_file(*IO_SPICE)).read_text()
+    library = folder / "leveldown.spi"
+    library.write_text("* sg13g2_LevelDown of the kit's netlist, and a copy with pre_layout=0\n"
+                       + decoder_library(kit_text, top=RECEIVER)
+                       + decoder_library(kit_text, "_post", post_layout=True, top=RECEIVER))
+    found = {"leveldown": (RECEIVER, RECEIVER_PORTS, "core"), "leveldown_post": (RECEIVER + "_post", RECEIVER_PORTS, "core")}
+    includes = [library]
+    for key, path in netlists.items():
+        text = Path(path).read_text(errors="replace")
+        cell = cells[key]
+        ports = subcircuit_ports(text, cell, path)
+        missing = [port for port in (OUTPUT, "pad") if port not in ports]
+        if missing:
+            raise PadLoadError(f"{path} has no port {', '.join(missing)}")
+        found[key] = (cell, ports, OUTPUT)
+        includes.append(Path(path))
+        for suffix, copy_text, added in ((f"no_{OUTPUT}", without_wire, ()), ("probed", with_probe, (PROBE,))):
+            name = f"{cell}_{suffix}"
+            copy = folder / f"{name}.spice"
+            copy.write_text(copy_text(text, cell, OUTPUT, name))
+            found[f"{key}_{suffix}"] = (name, ports + added, OUTPUT)
             includes.append(copy)
     return found, [str(path) for path in includes]
 
@@ -489,7 +660,11 @@ def measure(netlists, folder, workers, say=print):
                 instances.append(Instance(f"{tag}_en", by_tag[tag], {"core": 0.0, "en": (0.0, SMALL_SWING)}))
         decks[f"charge_{group}"] = (charge_deck(f"{group}: charge of c2p and c2p_en, output driver disabled",
                                                 includes, instances), instances, None)
-    results = run_all(folder, {name: deck for name, (deck, _, _) in decks.items()}, workers, say)
+
+    # Runs of p2c in the same pool
+    p2c = p2c_wiring(netlists, say)
+    p2c_runs, places = p2c_decks(netlists, folder)
+    results = run_all(folder, {**{name: deck for name, (deck, _, _) in decks.items()}, **p2c_runs}, workers, say)
 
     ac, charge = {}, {}
     for name, (_, instances, place) in decks.items():
@@ -529,6 +704,7 @@ def measure(netlists, folder, workers, say=print):
                 figures[f"{key}_{net}_kit_difference_charge_{edge}_ff"] = femto(pad - charge[("kit", net, edge)])
             figures[f"{key}_{net}_wire_ff"] = figures[f"{key}_{net}_wire_at_c2p_low_ff"]
             check_spread(key, net, figures)
+    p2c = p2c_figures(netlists, results, places, p2c)
 
     # Totals of a deck: the kit's sg13g2_GateDecode and the wire as one capacitor to VSS
     decks = {}
@@ -550,13 +726,98 @@ def measure(netlists, folder, workers, say=print):
                 figures[f"{key}_deck_{net}_{edge}_together_ff"] = femto(found[(f"{key}_together", role, edge)])
                 for other in ("other_low", "other_high"):
                     figures[f"{key}_deck_{net}_{edge}_{other}_ff"] = femto(found[(f"{key}_{role}_{other}", role, edge)])
+    figures.update(p2c)
     return figures
 
 
-def check_spread(key, net, figures):
-    """Stop when a wire figure of net lies more than SPREAD_PCT from the AC figure at c2p low."""
-    reference = figures[f"{key}_{net}_wire_at_c2p_low_ff"]
-    others = [name for name in figures if name.startswith(f"{key}_{net}_wire_") and name != f"{key}_{net}_wire_at_c2p_low_ff"]
+def p2c_wiring(netlists, say=print):
+    """The figures of the wire of p2c that the netlists hold."""
+    figures = {}
+    for key, path in netlists.items():
+        farads, resistors = wiring(Path(path).read_text(errors="replace"), OUTPUT)
+        if farads <= 0:
+            raise PadLoadError(f"{path} holds no capacitance on {OUTPUT}")
+        figures[f"{key}_{OUTPUT}_netlist_wire_ff"] = femto(farads)
+        figures[f"{key}_{OUTPUT}_resistor_count"] = resistors
+        say(f"pad_load: {path} holds {femto(farads):.4g} fF and {resistors} resistors on {OUTPUT}")
+    return figures
+
+
+def p2c_decks(netlists, folder, cells=PADS):
+    """({run name: (deck, measures)}, {run name: receivers}) of the runs of p2c."""
+    by_tag, includes = receivers(netlists, folder, cells)
+    decks, places = {}, {}
+
+    # AC into p2c at each level of the pad pin
+    for point, level in PAD_POINTS.items():
+        tags = ["leveldown", "leveldown_post", *netlists, *(f"{key}_no_{OUTPUT}" for key in netlists)]
+        group = [Receiver(tag, *by_tag[tag], level) for tag in tags]
+        name = f"ac_{OUTPUT}_at_{point}"
+        decks[name] = p2c_ac_deck(f"capacitance of {OUTPUT}, pad pin at {level:g} V, c2p and c2p_en low", includes, group)
+        places[name] = group
+
+    # Charge of the wire alone, the pad pin held at each level
+    for key in netlists:
+        group = [Receiver(f"{key}_{point}", *by_tag[f"{key}_probed"], level, probed=True)
+                 for point, level in PAD_POINTS.items()]
+        name = f"charge_{OUTPUT}_{key}"
+        decks[name] = wire_charge_deck(f"{key}: charge of the wire of {OUTPUT}, pad pin held", includes, group)
+        places[name] = group
+    return decks, places
+
+
+def p2c_figures(netlists, results, places, figures):
+    """A copy of figures with every figure of p2c from the runs added, in fF; a pad past SPREAD_PCT stops it."""
+    figures = dict(figures)
+    ac = {}
+    for point in PAD_POINTS:
+        name = f"ac_{OUTPUT}_at_{point}"
+        for (tag, frequency), farads in ac_capacitances(results[name], places[name]).items():
+            ac[(tag, point, frequency)] = farads
+
+    # Figures of the bare sg13g2_LevelDown
+    first, second = FREQUENCIES
+    for tag in ("leveldown", "leveldown_post"):
+        for point in PAD_POINTS:
+            figures[f"{tag}_{OUTPUT}_at_{point}_ff"] = femto(ac[(tag, point, first)])
+
+    # Figures of each pad: AC of the pad less the pad without the wire, and charge through the probe
+    for key in netlists:
+        bare = f"{key}_no_{OUTPUT}"
+        for point in PAD_POINTS:
+            pad = ac[(key, point, first)]
+            figures[f"{key}_{OUTPUT}_at_{point}_ff"] = femto(pad)
+            figures[f"{key}_{OUTPUT}_devices_at_{point}_ff"] = femto(ac[(bare, point, first)])
+            figures[f"{key}_{OUTPUT}_wire_at_{point}_ff"] = femto(pad - ac[(bare, point, first)])
+            figures[f"{key}_{OUTPUT}_wire_at_{point}_{hertz(second)}_ff"] = femto(ac[(key, point, second)]
+                                                                        - ac[(bare, point, second)])
+            figures[f"{key}_{OUTPUT}_kit_difference_at_{point}_ff"] = femto(pad - ac[("leveldown", point, first)])
+        name = f"charge_{OUTPUT}_{key}"
+        charges = wire_charges(results[name], places[name])
+        for point in PAD_POINTS:
+            for edge in ("rise", "fall"):
+                figures[f"{key}_{OUTPUT}_wire_charge_{point}_{edge}_ff"] = femto(charges[(f"{key}_{point}", edge)])
+        figures[f"{key}_{OUTPUT}_wire_ff"] = figures[f"{key}_{OUTPUT}_wire_at_pad_low_ff"]
+        check_spread(key, OUTPUT, figures, "pad_low")
+    return figures
+
+
+def measure_p2c(netlists, folder, workers, say=print, cells=PADS):
+    """Every figure of p2c in fF, by name, for netlists whose subcircuits cells names."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = p2c_wiring(netlists, say)
+    decks, places = p2c_decks(netlists, folder, cells)
+    results = run_all(folder, decks, workers, say)
+    return p2c_figures(netlists, results, places, figures)
+
+
+def check_spread(key, net, figures, point="c2p_low"):
+    """Stop when a wire figure of net lies more than SPREAD_PCT from the AC figure at point."""
+    reference = figures[f"{key}_{net}_wire_at_{point}_ff"]
+    if reference <= 0:
+        raise PadLoadError(f"{key}_{net}_wire_at_{point}_ff is {reference:.4g} fF, so no spread can be taken")
+    others = [name for name in figures if name.startswith(f"{key}_{net}_wire_") and name != f"{key}_{net}_wire_at_{point}_ff"]
     others.append(f"{key}_{net}_netlist_wire_ff")
     for name in others:
         spread = abs(figures[name] - reference) / abs(reference) * 100
