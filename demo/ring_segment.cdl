@@ -1,5 +1,5 @@
 * ring_segment
-* Ten sg13g2_io pads edge to edge, each with its column of slices.
+* Eleven sg13g2_io pads edge to edge, each with its column of slices.
 * iovss is joined to vss, because both tap the same substrate and the
 * extracted layout holds them as one net, as in the kit's own gallery netlist.
 * The pads come from the kit's sg13g2_io.spi. Its sg13g2_io.cdl gives the pads'
@@ -11,6 +11,7 @@
 .INCLUDE cells/slice_nand2_x2.cdl
 .INCLUDE cells/slice_nand2_x4.cdl
 .INCLUDE cells/slice_oen.cdl
+.INCLUDE cells/slice_rxbuf.cdl
 .INCLUDE cells/slice_tap.cdl
 .INCLUDE cells/slice_rail.cdl
 .INCLUDE $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
@@ -19,7 +20,7 @@
 + vss_c2p vss_c2p_en vss_p2c inout16ma_c2p inout16ma_c2p_en inout16ma_p2c inout16ma_pad
 + inout16ma_2_c2p inout16ma_2_c2p_en inout16ma_2_p2c inout16ma_2_pad inout16ma_3_c2p inout16ma_3_c2p_en inout16ma_3_p2c
 + inout16ma_3_pad inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c inout16ma_4_pad inout16ma_5_c2p inout16ma_5_c2p_en
-+ inout16ma_5_p2c inout16ma_5_pad iovdd vdd vss
++ inout16ma_5_p2c inout16ma_5_pad inout16ma_6_c2p inout16ma_6_c2p_en inout16ma_6_p2c inout16ma_6_pad iovdd vdd vss
 XP0 vss vdd vss iovdd inout4ma_p2c inout4ma_y inout4ma_c2p_en inout4ma_pad sg13g2_IOPadInOut4mA
 XS00 inout4ma_c2p inout4ma_y inout4ma_c2p_en inout4ma_p2c vdd vss slice_inv_x4
 XS01 inout4ma_c2p inout4ma_c2p_en inout4ma_p2c vdd vss slice_tap
@@ -47,4 +48,7 @@ XS81 inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c vdd vss slice_tap
 XP9 vss vdd vss iovdd inout16ma_5_p2c inout16ma_5_y inout16ma_5_en inout16ma_5_pad sg13g2_IOPadInOut16mA
 XS90 inout16ma_5_c2p inout16ma_5_c2p_en inout16ma_5_y inout16ma_5_en inout16ma_5_p2c vdd vss slice_oen
 XS91 inout16ma_5_c2p inout16ma_5_c2p_en inout16ma_5_p2c vdd vss slice_tap
+XP10 vss vdd vss iovdd inout16ma_6_pad_p2c inout16ma_6_c2p inout16ma_6_c2p_en inout16ma_6_pad sg13g2_IOPadInOut16mA
+XS100 inout16ma_6_pad_p2c inout16ma_6_p2c inout16ma_6_c2p inout16ma_6_c2p_en vdd vss slice_rxbuf
+XS101 inout16ma_6_c2p inout16ma_6_c2p_en inout16ma_6_p2c vdd vss slice_tap
 .ENDS

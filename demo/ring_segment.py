@@ -25,6 +25,7 @@ RING = (
     ("sg13g2_IOPadInOut16mA", ("slice_inv_x8", "slice_tap")),
     ("sg13g2_IOPadInOut16mA", ("slice_nand2_x4", "slice_tap")),
     ("sg13g2_IOPadInOut16mA", ("slice_oen", "slice_tap")),
+    ("sg13g2_IOPadInOut16mA", ("slice_rxbuf", "slice_tap")),
 )
 
 # Pad supply bands at the core edge, in pad coordinates

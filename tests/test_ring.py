@@ -135,7 +135,10 @@ def test_clean_ring_passes(built, tmp_path):
             "c2p c2p_en p2c joined to the pad") in result.stdout
     assert ("ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok, 5 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
-    assert "ring: trace PASS, 10 columns and 4 supplies" in result.stdout
+    assert ("ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) ok, 4 slice nets, "
+            "c2p c2p_en p2c joined to the pad") in result.stdout
+    assert "ring: trace PASS, 11 columns and 4 supplies" in result.stdout
+    assert "33 core-edge probes" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("ring: PASS")
     assert "FAIL" not in result.stdout
 
@@ -207,7 +210,7 @@ def test_open_ties_fail(built, tmp_path):
     assert failures > 0
     assert lines[-1].startswith("ring: trace FAIL")
     columns = [line for line in lines if line.startswith("ring: column ")]
-    assert len(columns) == 10
+    assert len(columns) == 11
     assert all(") FAIL, " in line for line in columns)
     assert "ring: supply vdd FAIL" in text
     assert "ring: supply vss FAIL" in text
@@ -241,6 +244,9 @@ def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path):
     ("ring_nand2_y_open.txt", 5, "slice_nand2_x2", "Y", "c2p"),
     ("ring_oen_en_open.txt", 9, "slice_oen", "EN", "c2p_en"),
     ("ring_oen_y_open.txt", 9, "slice_oen", "Y", "c2p"),
+    ("ring_rxbuf_pad_open.txt", 10, "slice_rxbuf", "PAD", "p2c"),
+    ("ring_rxbuf_c2p_open.txt", 10, "slice_rxbuf", "c2p", "c2p"),
+    ("ring_rxbuf_c2p_en_open.txt", 10, "slice_rxbuf", "c2p_en", "c2p_en"),
 ])
 def test_logic_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column, cell, pin, pad_pin):
     lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
@@ -254,11 +260,49 @@ def test_logic_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column,
     assert f"apart from sg13g2_IOPadInOut16mA {pad_pin} in column {column}" in text
 
 
+@pytest.mark.parametrize("edits, message, failing", [
+    ("ring_rxbuf_z_open.txt",
+     "open: Z of slice_rxbuf at 859.975, 185.750 on Metal2.text is apart from column 10 slice_rxbuf Z in row 0", [10]),
+    ("ring_tap_p2c_top_open.txt",
+     "open: p2c of slice_tap at the core edge, 859.975, 195.960 on Metal2 lies on no metal of its layer",
+     [0, 1, 3, 5, 6, 7, 8, 9, 10]),
+])
+def test_rxbuf_z_that_misses_the_core_edge_fails(built, tmp_path, edits, message, failing):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+    print("\n".join(lines))
+    assert failures == len(failing)
+    assert lines[-1].startswith("ring: trace FAIL")
+    assert f"ring:   {message}" in lines
+    columns = [line for line in lines if line.startswith("ring: column ")]
+    assert [index for index, line in enumerate(columns) if ") FAIL, " in line] == failing
+
+
+def test_rxbuf_pad_joined_to_z_fails(built, tmp_path):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_rxbuf_short.txt"))
+    print("\n".join(lines))
+    text = "\n".join(lines)
+    assert failures == 1
+    assert lines[-1].startswith("ring: trace FAIL, 0 opens and 1 short")
+    assert "short: column 10 slice_rxbuf Z in row 0 and sg13g2_IOPadInOut16mA p2c in column 10 on one net" in text
+    assert "ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) FAIL, 1 finding" in text
+    assert "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok" in text
+
+
+# Listed misses: the trace follows labels, so a cut between a pin's label and
+# its devices leaves every label on its net
+@pytest.mark.xfail(strict=True, reason="the trace reads labels and not the devices behind them")
+@pytest.mark.parametrize("edits", ["ring_rxbuf_z_inner_open.txt", "ring_rxbuf_pad_inner_open.txt"])
+def test_rxbuf_pin_cut_from_its_devices_fails(built, tmp_path, edits):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+    print("\n".join(lines))
+    assert failures > 0
+
+
 def test_repeated_pads_get_their_own_nets():
     demo = load_demo()
     labels = demo.column_labels()
     print("ring test: column labels", labels)
-    assert len(labels) == len(demo.RING) == 10
+    assert len(labels) == len(demo.RING) == 11
     assert len(set(labels)) == len(labels)
     assert labels[:6] == ["inout4ma", "in", "analog", "vdd", "vss", "inout16ma"]
-    assert labels[6:] == ["inout16ma_2", "inout16ma_3", "inout16ma_4", "inout16ma_5"]
+    assert labels[6:] == ["inout16ma_2", "inout16ma_3", "inout16ma_4", "inout16ma_5", "inout16ma_6"]

@@ -10,7 +10,7 @@ import pytest
 
 from benches import ring_dc_post
 from conftest import case
-from driverslice.slices import PORT_EDGES
+from driverslice.slices import PORT_COLUMNS, PORT_EDGES
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -93,13 +93,18 @@ def test_post_command_names_every_logic_column():
     prefixes = words[2:]
     print("post test: prefixes", prefixes)
 
-    # Count the logic columns of the demonstrator
+    # Count the columns of the demonstrator whose logic drives the pad's c2p
     spec = importlib.util.spec_from_file_location("ring_segment", os.path.join(ROOT, "demo", "ring_segment.py"))
     demo = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(demo)
     logic = [column for _pad, column in demo.RING if any(cell in PORT_EDGES for cell in column)]
-    assert len(prefixes) == len(logic) == 6
+    drivers = [column for column in logic if any(PORT_COLUMNS[cell][pin] == "c2p" and edge == "lower"
+                                                  for cell in column for pin, edge in PORT_EDGES.get(cell, {}).items())]
+    print("post test: logic columns", logic)
+    assert len(logic) == 7
+    assert len(prefixes) == len(drivers) == 6
     assert prefixes[0] == "y"
+    assert "rxbuf" not in prefixes
 
     # Require the deck to print each pair once
     with open(os.path.join(ROOT, "benches", "ring_dc.sp")) as handle:
@@ -122,3 +127,30 @@ def test_oen_column_reads_the_opposite_points():
     assert points["y_high_frac"] == ["0", "0"]
     for name in ("oen_en_frac_0", "oen_en_frac_1"):
         assert re.search(rf"^print .*\b{name}\b", deck, re.M), name
+
+
+def test_rxbuf_column_reads_z_at_both_points():
+    # Read Z high at the second point, where c2p is at VDD, and low at the first
+    with open(os.path.join(ROOT, "benches", "ring_dc.sp")) as handle:
+        deck = handle.read()
+    lets = dict(re.findall(r"^let (\w+) = (.*)$", deck, re.M))
+    print("post test: rxbuf lets", {name: line for name, line in lets.items() if name.startswith("rxbuf")})
+    assert lets["rxbuf_high_frac"] == "abs(v(rxbuf_z)[1] / v(vdd)[1])"
+    assert lets["rxbuf_low_frac"] == "abs(v(rxbuf_z)[0] / v(vdd)[0])"
+    for name in ("rxbuf_high_frac", "rxbuf_low_frac"):
+        assert len(re.findall(rf"^let {name} = ", deck, re.M)) == 1, name
+        assert re.search(rf"^print .*\b{name}\b", deck, re.M), name
+
+    # Match the deck's nets to the schematic's ports of the rxbuf column
+    with open(os.path.join(ROOT, "demo", "ring_segment.cdl")) as handle:
+        schematic = handle.read().replace("\n+", " ")
+    ports = re.search(r"^\.SUBCKT ring_segment (.*)$", schematic, re.M)[1].split()
+    nets = re.search(r"^Xdut (.*) ring_segment$", deck.replace("\n+", " "), re.M)[1].split()
+    assert len(ports) == len(nets)
+    wiring = dict(zip(ports, nets))
+    print("post test: rxbuf column", {port: net for port, net in wiring.items() if port.startswith("inout16ma_6_")})
+    assert wiring["inout16ma_6_c2p"] == "a"
+    assert wiring["inout16ma_6_c2p_en"] == "en"
+    assert wiring["inout16ma_6_p2c"] == "rxbuf_z"
+    for net in ("rxbuf_z", wiring["inout16ma_6_pad"]):
+        assert re.search(rf"^R\w+ {net} 0 1G$", deck, re.M), net

@@ -394,6 +394,25 @@ def read_labels(layout, top, table, pads, placed, keys, l2n, regions):
     return labels, skipped
 
 
+def core_edges(instances, placed, template, keys, l2n, regions):
+    """A probe on Metal2 of every open pin at the top of each column, 1 nm below the column's core edge."""
+    origins = {name: origin for origin, (name, _cell, _column, _row) in placed.items()}
+    tops = {column: (name, cell) for name, cell, column, _row in instances}
+    height = round(template.height * 1000)
+    probes = []
+    for column, (name, cell) in sorted(tops.items()):
+        x0, y0 = origins[name]
+        edge = y0 + height
+        for pin, pin_column in PORT_COLUMNS[cell].items():
+            if PORT_EDGES.get(cell, {}).get(pin) == "lower":
+                continue
+            x = x0 + round(sum(template.column_box(pin_column)) / 2 * 1000)
+            net = l2n.probe_net(regions["Metal2"], db.Point(x, edge - 1))
+            where = f"{pin} of {cell} at the core edge, {um(x)}, {um(edge)} on Metal2"
+            probes.append(Label(f"{pin} at the core edge", keys[(name, pin)], column, name, where, net))
+    return probes
+
+
 def judge(labels, keys, titles, pads, instances):
     """Findings by supply name or column number, and notes."""
     problems, notes = collections.defaultdict(list), []
@@ -463,7 +482,8 @@ def trace(gds_path):
             titles.setdefault(("pad", column, pin), f"{pad} {pin} in column {column}")
     l2n, regions = extract(layout, top, table)
     labels, skipped = read_labels(layout, top, table, pads, placed, keys, l2n, regions)
-    problems, notes, joins, net_count = judge(labels, keys, titles, pads, instances)
+    probes = core_edges(instances, placed, template, keys, l2n, regions)
+    problems, notes, joins, net_count = judge(labels + probes, keys, titles, pads, instances)
 
     # Report each supply and column
     lines = list(notes)
@@ -488,7 +508,8 @@ def trace(gds_path):
 
     findings = {message for found in problems.values() for message in found}
     opens = sum(message.startswith("open") for message in findings)
-    summary = f"{len(pads)} columns and {len(SUPPLIES)} supplies, {len(labels)} labels on {net_count} nets"
+    summary = (f"{len(pads)} columns and {len(SUPPLIES)} supplies, {len(labels)} labels and "
+               f"{len(probes)} core-edge probes on {net_count} nets")
     if findings:
         lines.append(f"ring: trace FAIL, {plural(opens, 'open')} and {plural(len(findings) - opens, 'short')} in {summary}")
     else:
