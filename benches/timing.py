@@ -17,6 +17,7 @@ if ROOT not in sys.path:
 
 from driverslice.characterise import CharacteriseError  # noqa: E402
 from driverslice.characterise.leveldown import NAME as LEVEL_DOWN, leveldown  # noqa: E402
+from driverslice.loads import CORE_LOAD_CELL, CORE_WIRE_FF, CORE_WIRE_UM  # noqa: E402
 
 STEP_MV = 10.0
 
@@ -131,15 +132,6 @@ WIRE_FF = {"c2p": 4.74, "c2p_en": 5.97, "p2c": 5.14}
 # so these loads are heavier than the pad's own.
 PAD_LOAD_FF = {"c2p": 33.68, "c2p_en": 39.96}
 
-# Load of a receive buffer: the D input of a flip-flop in the core behind a
-# 300 um route, at the signal wire capacitance of the OpenROAD flow's
-# ihp-sg13g2 platform (setRC.tcl, 0.173072 fF/um). A pad's input net usually
-# runs from the ring across the core's margin to a synchroniser, and 300 um is
-# about that distance in a small core. The route is lumped at the buffer's
-# output, which is the heavier case for the buffer.
-CORE_LOAD_CELL = "sg13g2_dfrbp_1"
-CORE_WIRE_UM = 300
-CORE_WIRE_FF = round(CORE_WIRE_UM * 0.173072, 2)
 
 
 def has_enable_input(cell):

@@ -4,7 +4,8 @@ import os
 import sys
 
 from driverslice import kit
-from driverslice.slices import PORT_COLUMNS
+from driverslice.loads import core_load
+from driverslice.slices import PORT_COLUMNS, PORT_EDGES
 from driverslice.views.cdl import CdlError, read_pininfo
 from driverslice.views.liberty import LibertyError, find_cell, read_liberty, read_table
 
@@ -28,7 +29,8 @@ FUNCTIONS = {
 FUNCTION_OUTPUTS = {cell: [gate.split("(")[1].split(",")[0].strip() for gate in gates] for cell, gates in FUNCTIONS.items()}
 
 # Each delay is the table entry at the grid point nearest to 0.1 ns input
-# transition and to the capacitance of the pad pin that the output drives.
+# transition and to the capacitance of the pad pin that the output drives, or
+# for an output into the core, the receive bench's route and flip-flop.
 # 0.1 ns lies in the 0.03 to 0.12 ns that a core cell gives a pad-side input,
 # the range that the timing benches sweep. The entry is never interpolated,
 # so each delay equals one entry and lies within its table's range.
@@ -50,9 +52,11 @@ def pad_load(pad_pin="c2p", kit_name=None):
 
 
 def output_loads(cell, kit_name=None):
-    """Load of each output of a slice: the pad pin on its column."""
+    """Load of each output of a slice: the pad pin on its column, or the core's load for an output at the core edge."""
     columns = PORT_COLUMNS[cell]
-    return {pin: pad_load(columns[pin], kit_name) for pin in FUNCTION_OUTPUTS.get(cell, ())}
+    edges = PORT_EDGES.get(cell, {})
+    return {pin: core_load(kit_name) if edges.get(pin) == "upper" else pad_load(columns[pin], kit_name)
+            for pin in FUNCTION_OUTPUTS.get(cell, ())}
 
 
 def nearest(index, target):
