@@ -15,11 +15,13 @@ from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice
 from driverslice.slices.nand import NANDS
 from driverslice.template import build_template
 from driverslice.views.cdl import read_pininfo
-from driverslice.views.verilog import FUNCTIONS
+from driverslice.views.verilog import FUNCTION_OUTPUTS, FUNCTIONS
 
 NAME = "slice_array"
 SUPPLIES = ("VDD", "VSS")
-OUTPUTS = ("Y", "EN")
+
+# Outputs of every slice, read from its gate primitives
+OUTPUTS = tuple(sorted({pin for pins in FUNCTION_OUTPUTS.values() for pin in pins}))
 
 # Extraction and the logic check grow faster than a piece's length, so the
 # sequence is cut into pieces of at most this many places

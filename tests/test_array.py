@@ -10,8 +10,8 @@ from driverslice.build import CELLS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The eight slices drawn, and eleven names for the library as planned
-ELEVEN = list(CELLS) + ["slice_rxbuf", "slice_decap", "slice_esd2"]
+# The nine slices drawn, and eleven names for the library as planned
+ELEVEN = list(CELLS) + ["slice_decap", "slice_esd2"]
 
 
 def ordered_pairs(cells):
@@ -35,7 +35,7 @@ def test_sequence_holds_every_ordered_pair_once(cells):
     assert sorted(pairs) == ordered_pairs(cells)
 
 
-@pytest.mark.parametrize("cells", [list(CELLS), ELEVEN], ids=["eight", "eleven"])
+@pytest.mark.parametrize("cells", [list(CELLS), ELEVEN], ids=["nine", "eleven"])
 def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
     pieces = array.pieces_of(cells)
     for direction in ("row", "column"):
@@ -46,11 +46,11 @@ def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
     assert all(len(piece.cells) <= array.MAX_PLACES for piece in pieces)
 
 
-def test_eight_slices_give_five_pieces_of_each_kind():
+def test_nine_slices_give_seven_pieces_of_each_kind():
     pieces = array.pieces_of(list(CELLS))
-    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14, 14, 14, 14, 13]
+    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14, 14, 14, 14, 14, 14, 4]
     assert [piece.name for piece in pieces if piece.direction == "column"] == [
-        f"slice_array_column{index}" for index in range(1, 6)]
+        f"slice_array_column{index}" for index in range(1, 8)]
 
 
 def test_each_piece_starts_on_the_last_place_of_the_one_before():
@@ -230,3 +230,23 @@ def test_oen_enable_takes_the_enable_levels():
     lines = array.vectors(instances)
     assert [dict(item.split("=") for item in line.split())["R0_OE"] for line in lines] == [
         str(enable) for enable, _other in array.VECTOR_LEVELS]
+
+
+def test_rxbuf_drives_the_pad_of_the_rxbuf_above():
+    # Z reaches the core edge on the p2c column, where PAD of the next one starts
+    instances = array.placements(array.Piece("test", "column", ["slice_rxbuf", "slice_inv_x4", "slice_rxbuf"]))
+    net_of = array.nets(instances)
+    assert net_of[("C0", "Z")] == net_of[("C1", "p2c")] == net_of[("C2", "PAD")]
+    assert net_of[("C0", "PAD")] != net_of[("C0", "Z")]
+    found = array.inputs(instances)
+    print("array test: inputs", found)
+    assert "PAD" in found.values() and "Z" not in found.values()
+    for line in array.vectors(instances):
+        levels = array.evaluate(instances, line)
+        assert levels[net_of[("C2", "Z")]] == levels[net_of[("C0", "PAD")]]
+
+
+def test_rxbuf_in_a_row_keeps_its_pins_apart():
+    instances = array.placements(array.Piece("test", "row", ["slice_rxbuf", "slice_rxbuf"]))
+    net_of = array.nets(instances)
+    assert len({net_of[(name, pin)] for name in ("R0", "R1") for pin in ("PAD", "Z")}) == 4

@@ -1,6 +1,6 @@
 // slice_array_column1: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column1 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C1_A, C2_A, C3_A, C4_A, C5_A, C6_A, C7_A, C8_A, C9_A, C10_A, C10_OE, C11_A, C13_A);
+module slice_array_column1 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C1_A, C2_A, C3_A, C4_A, C5_A, C6_A, C7_A, C8_A, C9_A, C10_A, C10_OE, C11_A, C12_Z, C13_A);
   output C0_A;
   output C0_Y;
   output C0_c2p_en;
@@ -17,6 +17,7 @@ module slice_array_column1 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C1_A, C2_A, C3_A, C4_
   output C10_A;
   input C10_OE;
   output C11_A;
+  output C12_Z;
   input C13_A;
 
   not (C0_Y, C0_A);
@@ -32,5 +33,6 @@ module slice_array_column1 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C1_A, C2_A, C3_A, C4_
   buf (C9_A, C10_A);
   buf (C0_c2p_en, C10_OE);
   not (C10_A, C11_A);
+  buf (C12_Z, C0_p2c);
   not (C11_A, C13_A);
 endmodule

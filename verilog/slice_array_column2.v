@@ -1,12 +1,11 @@
 // slice_array_column2: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column2 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C2_A, C3_A, C4_A, C5_A, C6_A, C7_A, C8_A, C9_A, C10_A, C10_OE, C11_A, C13_A);
+module slice_array_column2 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C2_A, C4_A, C5_A, C6_A, C7_A, C8_A, C9_A, C10_A, C11_A, C12_A, C12_OE, C13_A);
   output C0_A;
   output C0_Y;
   output C0_c2p_en;
   input C0_p2c;
   output C2_A;
-  output C3_A;
   output C4_A;
   output C5_A;
   output C6_A;
@@ -14,21 +13,22 @@ module slice_array_column2 (C0_A, C0_Y, C0_c2p_en, C0_p2c, C2_A, C3_A, C4_A, C5_
   output C8_A;
   output C9_A;
   output C10_A;
-  input C10_OE;
   output C11_A;
+  output C12_A;
+  input C12_OE;
   input C13_A;
 
   not (C0_Y, C0_A);
   not (C0_A, C2_A);
-  not (C2_A, C3_A);
-  not (C3_A, C4_A);
+  not (C2_A, C4_A);
   not (C4_A, C5_A);
-  nand (C5_A, C6_A, C0_c2p_en);
+  not (C5_A, C6_A);
   not (C6_A, C7_A);
   nand (C7_A, C8_A, C0_c2p_en);
   not (C8_A, C9_A);
-  buf (C9_A, C10_A);
-  buf (C0_c2p_en, C10_OE);
+  nand (C9_A, C10_A, C0_c2p_en);
   not (C10_A, C11_A);
-  not (C11_A, C13_A);
+  buf (C11_A, C12_A);
+  buf (C0_c2p_en, C12_OE);
+  not (C12_A, C13_A);
 endmodule

@@ -1,6 +1,6 @@
 // slice_array_row1: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_EN, R10_OE, R10_Y, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_c2p, R12_c2p_en, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
+module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_EN, R10_OE, R10_Y, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_PAD, R12_Z, R12_c2p, R12_c2p_en, R13_A, R13_Y, R13_c2p_en, R13_p2c);
   input R0_A;
   output R0_Y;
   input R0_c2p_en;
@@ -50,9 +50,10 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   output R11_Y;
   input R11_c2p_en;
   input R11_p2c;
+  input R12_PAD;
+  output R12_Z;
   input R12_c2p;
   input R12_c2p_en;
-  input R12_p2c;
   input R13_A;
   output R13_Y;
   input R13_c2p_en;
@@ -71,5 +72,6 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   buf (R10_Y, R10_A);
   buf (R10_EN, R10_OE);
   not (R11_Y, R11_A);
+  buf (R12_Z, R12_PAD);
   not (R13_Y, R13_A);
 endmodule
