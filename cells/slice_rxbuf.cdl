@@ -2,8 +2,8 @@
 * Two inverters: PAD to npad to Z.
 .SUBCKT slice_rxbuf PAD Z c2p c2p_en VDD VSS
 *.PININFO PAD:I Z:O c2p:I c2p_en:I VDD:B VSS:B
-MN0 npad PAD VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
-MN1 npad PAD VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MN0 npad PAD VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MN1 npad PAD VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MP0 npad PAD VDD VDD sg13_lv_pmos m=1 w=1.2u l=0.13u ng=1
 MP1 npad PAD VDD VDD sg13_lv_pmos m=1 w=1.2u l=0.13u ng=1
 MN2 Z npad VSS VSS sg13_lv_nmos m=1 w=0.92u l=0.13u ng=1
