@@ -13,6 +13,7 @@ import klayout.db as db
 
 from benches import timing
 from driverslice.kit import KitError, kit_file
+from driverslice.loads import CORE_LOAD_CELL, CORE_LOAD_PIN, CORE_WIRE_FF, CORE_WIRE_UM
 from driverslice.rules import load_rules
 from driverslice.slices import PORT_COLUMNS, PORT_EDGES
 from driverslice.template import build_template
@@ -84,8 +85,30 @@ def oen():
             "skew": OEN_SKEW, "devices": (14, 26)}
 
 
+RXBUF_ROLE = "takes the pad's `p2c` from its `sg13g2_LevelDown` on `PAD` and drives it into the core on `Z`"
+RXBUF_SKEW = ("A receive buffer has no enable of its own, so the skew is taken as for an inverter slice, from the "
+              "pad node against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both "
+              "cells, whose source is a 1.2 V copy of the pad source. Most of it is the LevelDown's own delay, "
+              "which both cells share, so read it beside the mean delay.")
+RXBUF_LABELS = {
+    "input_rise_ps": "p2c transition, rise (ps)",
+    "input_fall_ps": "p2c transition, fall (ps)",
+    "rise_ps": "PAD to Z rise delay (ps)",
+    "fall_ps": "PAD to Z fall delay (ps)",
+    "delay_ps": "Mean delay from the pad node (ps)",
+    "skew_ps": "Skew to the enable path, from the pad node (ps)",
+}
+
+
+def rxbuf():
+    return {"kit": "sg13g2_buf_4", "bench": "timing_rxbuf", "rows": "rxbuf_", "function": "Z = PAD",
+            "role": RXBUF_ROLE, "labels": RXBUF_LABELS, "skew": RXBUF_SKEW, "pins": {"PAD": "A"},
+            "devices": (53, 61)}
+
+
 # copies: kit cells in parallel on the same nets, where the kit has no cell of the slice's drive.
 # paths: the input of each path, where the counterpart is one kit cell in each path.
+# pins: a slice pin beside a kit pin of another name.
 # devices: the x range in um of the picture of the devices.
 SLICES = {
     "slice_inv_x2": inverter(2, "sg13g2_inv_2", "sg13g2_inv_1"),
@@ -94,6 +117,7 @@ SLICES = {
     "slice_nand2_x2": nand2(2, "sg13g2_inv_1", "sg13g2_inv_8"),
     "slice_nand2_x4": nand2(4, "sg13g2_inv_2", "sg13g2_inv_8", copies=2, devices=(11, 23)),
     "slice_oen": oen(),
+    "slice_rxbuf": rxbuf(),
 }
 
 
@@ -221,11 +245,12 @@ def liberty_table(cell, libraries, load):
     return lines
 
 
-def capacitance_table(cell, kit, libraries, kit_libraries, copies=1, paths=None):
+def capacitance_table(cell, kit, libraries, kit_libraries, copies=1, paths=None, pins_map=None):
     """Input capacitance of each logic input of the slice beside the same pin of the kit counterpart.
 
     A counterpart of several kit cells in parallel has the sum of their capacitances. With one kit
-    cell in each path, every input of the slice stands beside the kit cell's one input.
+    cell in each path, every input of the slice stands beside the kit cell's one input. pins_map
+    pairs a slice pin with a kit pin of another name.
     """
     name = kit if copies == 1 else f"{copies} {kit}"
     lines = ["| Pin | " + " | ".join(f"{cell} {corner} | {name} {corner}" for corner in CORNERS) + " |",
@@ -237,7 +262,9 @@ def capacitance_table(cell, kit, libraries, kit_libraries, copies=1, paths=None)
     pins = [name for name in kit_pins[CORNERS[0]] if "capacitance" in kit_pins[CORNERS[0]][name].attributes]
     if not pins:
         raise DatasheetError(f"{kit} has no input pin with a capacitance in the kit's Liberty")
-    if paths:
+    if pins_map:
+        pairs = list(pins_map.items())
+    elif paths:
         if len(pins) != 1:
             raise DatasheetError(f"{kit} has {len(pins)} input pins, so it cannot stand in each path")
         pairs = [(pin, pins[0]) for pin in paths]
@@ -284,9 +311,46 @@ def bench_tables(cell, kit, bench, printed, labels=None):
 
 
 def pad_pins(cell, loads):
-    """The pad pin and its capacitance of each output, as the datasheet names them."""
-    return ", ".join(f"`{output}` on `{PORT_COLUMNS[cell][output]}`, {value * 1000:.1f} fF"
-                     for output, value in loads.items())
+    """The load of each output as the datasheet names it: a pad pin's capacitance, or the core's load."""
+    named = []
+    for output, value in loads.items():
+        if PORT_EDGES.get(cell, {}).get(output) == "upper":
+            named.append(f"`{output}` into the core, {value * 1000:.1f} fF, the receive bench's "
+                         f"{CORE_WIRE_UM} um route and the `{CORE_LOAD_PIN}` input of an `{CORE_LOAD_CELL}`")
+        else:
+            named.append(f"`{output}` on the pad's `{PORT_COLUMNS[cell][output]}` pin, {value * 1000:.1f} fF in the "
+                         f"kit's Liberty")
+    return ", ".join(named)
+
+
+def bench_text(cell, facts, named):
+    """How the bench drives and loads the cells."""
+    if timing.kind_of(cell) == "receive":
+        return (f"The bench `{facts['bench']}` drives `PAD` of `{cell}` and `A` of {named} each from its own copy "
+                f"of the pad's `sg13g2_LevelDown`, whose pad node takes one source at the corner's pad supply "
+                f"(3.3 V at tt, 3.0 V at ss) with its edge swept over three values (edges 1 to 3). Each copy's "
+                f"`p2c` carries {timing.WIRE_FF['p2c']:g} fF, the wiring of the pad's own `p2c` net measured on the "
+                f"extracted pad. In the copies each protection diode of the pad's `sg13g2_SecondaryProtection` is "
+                f"its depletion capacitance, because the kit's diode model stops ngspice after every fall of the "
+                f"pad node. Each cell drives the `{CORE_LOAD_PIN}` input of an `{CORE_LOAD_CELL}` behind "
+                f"{CORE_WIRE_FF:g} fF, a {CORE_WIRE_UM} um route at the OpenROAD flow's signal wire capacitance "
+                f"for the kit, lumped at the output. A pad's input net runs from the ring across the core's "
+                f"margin to a synchroniser, about that far in a small core. The `p2c` transitions are measured "
+                f"from 20 to 80% and printed; they follow the LevelDown's output stage rather than the source, so "
+                f"they are not held to the core's range. Mismatch and delay change per mV run from `p2c` to `Z`. "
+                f"The mean delay runs from the pad node's 50% point. The delay change per mV comes from runs at "
+                f"VDD and 10 mV above, with the LevelDown on the raised supply too. A row of the specification "
+                f"takes the worst of each cell over the three edges, and a kit ratio is the slice's worst over the "
+                f"kit cell's worst.")
+    return (f"The bench `{facts['bench']}` drives each input of `{cell}` and of {named} from a driver of its own "
+            f"({facts['drivers']}, the same for both cells), all from one source whose edge is swept over three "
+            f"values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`{wiring(cell)}. The input "
+            f"transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run "
+            f"from the cell's input to the pad pin. The mean delay "
+            f"runs from the source, so that a cell with more input capacitance pays for it through its driver. "
+            f"The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes "
+            f"the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit "
+            f"cell's worst.")
 
 
 def wiring(cell):
@@ -356,23 +420,13 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, loads, height
               f"| 80.000 | {height:.3f} | {tracks} | {80 * height:.1f} |", "",
               "## Liberty", "",
               "The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load "
-              f"nearest the capacitance that the kit's Liberty gives the pad pin of each output "
-              f"({pad_pins(cell, loads)}), as in the Verilog model.", ""]
+              f"nearest each output's load ({pad_pins(cell, loads)}), as in the Verilog model.", ""]
     lines += liberty_table(cell, libraries, loads)
 
     # Bench figures beside the kit cell's
-    lines += ["", f"## Against {kit}", "",
-              f"The bench `{facts['bench']}` drives each input of `{cell}` and of {named} from a driver of its own "
-              f"({facts['drivers']}, the same for both cells), all from one source whose edge is swept over three "
-              f"values (edges 1 to 3), and loads each cell with the pad's own `sg13g2_GateDecode`{wiring(cell)}. The input "
-              f"transitions are measured at the cells' inputs from 20 to 80%. Mismatch and delay change per mV run "
-              f"from the cell's input to the pad pin. The mean delay "
-              f"runs from the source, so that a cell with more input capacitance pays for it through its driver. "
-              f"The delay change per mV comes from runs at VDD and 10 mV above. A row of the specification takes "
-              f"the worst of each cell over the three edges, and a kit ratio is the slice's worst over the kit "
-              f"cell's worst.", "",
-              facts["skew"], ""]
-    lines += capacitance_table(cell, kit, libraries, kit_libraries, facts.get("copies", 1), facts.get("paths"))
+    lines += ["", f"## Against {kit}", "", bench_text(cell, facts, named), "", facts["skew"], ""]
+    lines += capacitance_table(cell, kit, libraries, kit_libraries, facts.get("copies", 1), facts.get("paths"),
+                               facts.get("pins"))
     source = "the kit cell's" if facts.get("copies", 1) == 1 else f"the kit cells', {facts['copies']} times one cell's pin,"
     lines += ["", f"The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and {source} from "
               "the kit's `sg13g2_stdcell` Liberty at the same corner."]
