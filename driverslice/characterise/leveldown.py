@@ -19,16 +19,17 @@ NAME = "leveldown_bench"
 # SecondaryProtection and puts in place of each diode its depletion
 # capacitance, charge over swing from 0 V to iovdd of reverse bias, which is
 # all that a reverse-biased diode adds while the pad stays within its rails.
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 def number(text):
     """A SPICE number with an optional scale suffix."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnum])?[a-z]*", text.strip().lower())
+    pattern = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*"
+    match = re.fullmatch(pattern, text.strip().lower())
     if match is None:
         raise CharacteriseError(f"{text!r} is not a SPICE number")
-    scale = 1e6 if match[2] == "meg" else SUFFIXES.get(match[2], 1.0)
-    return float(match[1]) * scale
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 def joined(text):
