@@ -6,6 +6,8 @@ import sys
 import pytest
 
 from benches import timing
+from driverslice.characterise.leveldown import NAME as LEVEL_DOWN, leveldown
+from driverslice.kit import kit_file
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -356,3 +358,195 @@ def test_garbled_or_empty_configuration_stops(tmp_path, text):
 def test_missing_configuration_stops(tmp_path):
     with pytest.raises(timing.BenchError, match="cannot read"):
         timing.bench_runs(str(tmp_path / "missing.toml"))
+
+
+def receive_deck(iovdd=3.0):
+    """The receive deck at 1.2 V with the pad at iovdd, which differs from the 3.3 V default so a slip shows."""
+    text = timing.deck("slice_rxbuf", "sg13g2_buf_4", "header.spice", ["netlist.spice"], "/kit", 1.2, iovdd,
+                       timing.SOURCE_EDGES_PS[0])
+    print(text)
+    return text.splitlines()
+
+
+def ports(path, cell):
+    """Port names of a cell's subcircuit in a netlist."""
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                return words[2:]
+    raise AssertionError(f"no subcircuit {cell} in {path}")
+
+
+def connections(lines, name, cell, names):
+    """{port: net} of the deck's instance of that name, which must be of that cell with those ports."""
+    words = next(line.split() for line in lines if line.split()[:1] == [name])
+    assert words[-1] == cell, words
+    return dict(zip(names, words[1:-1]))
+
+
+def kit_ports(cell):
+    """Port names of a kit cell, from the pads' netlist or the standard cells'."""
+    if cell in ("sg13g2_LevelDown", "sg13g2_GateDecode"):
+        return ports(kit_file(*timing.IO_SPICE), cell)
+    return ports(kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"), cell)
+
+
+def test_receive_kind_is_compared_with_a_kit_buffer_only():
+    assert timing.kind_of("slice_rxbuf") == "receive"
+    assert timing.fits("slice_rxbuf", "sg13g2_buf_4")
+    assert not timing.fits("slice_rxbuf", "sg13g2_inv_4")
+
+
+def test_receive_slice_against_an_inverter_stops():
+    environment = dict(os.environ, SIGNOFF_DIR="/nonexistent", SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
+                       SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="netlist.spice")
+    result = subprocess.run([sys.executable, "benches/timing.py", "slice_rxbuf", "sg13g2_inv_4"], cwd=ROOT,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert "slice_rxbuf and sg13g2_inv_4 do not have the same inputs" in result.stderr
+
+
+@pytest.mark.parametrize("tag, cell, pins", [("slice", "slice_rxbuf", ("PAD", "Z")),
+                                             ("kit", "sg13g2_buf_4", ("A", "X"))])
+def test_receive_deck_puts_each_cell_behind_its_own_leveldown(tag, cell, pins):
+    lines = receive_deck()
+    level = connections(lines, f"Xlevel_{tag}", LEVEL_DOWN, kit_ports("sg13g2_LevelDown"))
+    assert level == {"vdd": "vdd", "vss": "vss", "iovdd": "iovdd", "iovss": "vss", "pad": "pad", "core": f"p2c_{tag}"}
+    assert f"Cp2c_{tag} p2c_{tag} vss 5.14f" in lines
+
+    # The cell from p2c to Z, then the route and the flip-flop's D, clock low and out of reset
+    names = ports(os.path.join(ROOT, "cells", f"{cell}.cdl"), cell) if tag == "slice" else kit_ports(cell)
+    nets = connections(lines, f"X{tag}", cell, names)
+    assert (nets[pins[0]], nets[pins[1]], nets["VDD"], nets["VSS"]) == (f"p2c_{tag}", f"z_{tag}", "vdd", "vss")
+    assert f"Croute_{tag} z_{tag} vss 51.92f" in lines
+    flop = connections(lines, f"Xflop_{tag}", "sg13g2_dfrbp_1", kit_ports("sg13g2_dfrbp_1"))
+    assert (flop["D"], flop["CLK"], flop["RESET_B"]) == (f"z_{tag}", "vss", "vdd")
+    assert (flop["VDD"], flop["VSS"]) == ("vdd", "vss")
+
+
+def test_receive_deck_holds_one_copy_of_the_leveldown():
+    lines = receive_deck()
+    subcircuits = [line for line in lines if line.startswith(".subckt")]
+    assert subcircuits == [f".subckt {LEVEL_DOWN} vdd vss iovdd iovss pad core"]
+
+
+def test_receive_deck_holds_the_enable_path_from_a_core_copy_of_the_source():
+    lines = receive_deck()
+    driver = connections(lines, "Xdrive_enable", "sg13g2_inv_1", kit_ports("sg13g2_inv_1"))
+    buffer = connections(lines, "Xenable", "sg13g2_buf_4", kit_ports("sg13g2_buf_4"))
+    decoder = connections(lines, "Xdecode_enable", "sg13g2_GateDecode", kit_ports("sg13g2_GateDecode"))
+    assert (driver["A"], driver["Y"]) == ("source", "a_enable")
+    assert (buffer["A"], buffer["X"]) == ("a_enable", "c2p_en")
+    assert (decoder["en"], decoder["core"]) == ("c2p_en", "vss")
+
+    # The core source has the pad source's timing at 1.2 V
+    source = next(line for line in lines if line.startswith("Vdata ")).split()
+    pad = next(line for line in lines if line.startswith("Vpad ")).split()
+    assert source[1:3] == ["source", "0"] and float(source[4]) == 1.2
+    assert source[5:] == pad[5:]
+
+
+@pytest.mark.parametrize("iovdd", [3.0, 3.6])
+def test_receive_pad_swings_to_the_iovdd_passed_in(iovdd):
+    lines = receive_deck(iovdd)
+    pad = next(line for line in lines if line.startswith("Vpad ")).split()
+    assert pad[1:3] == ["pad", "0"] and float(pad[4]) == iovdd
+    assert f"Viovdd iovdd 0 {iovdd}" in lines
+
+    # The LevelDown's protection capacitance is that of this swing
+    assert "\n".join(lines).count(leveldown(iovdd)) == 1
+
+
+def test_receive_deck_ties_the_substrate_node_to_ground():
+    lines = receive_deck()
+    assert ".global sub!" in lines
+    assert "Vsub sub! 0 0" in lines
+
+
+def measure(lines, name):
+    """Trigger and target of one .meas line, each as (node, level, edge)."""
+    words = next(line.split() for line in lines if line.startswith(f".meas tran {name} "))
+    sides = []
+    for keyword in ("trig", "targ"):
+        node, level, _, edge = words[words.index(keyword) + 1:words.index(keyword) + 5]
+        sides.append((node[2:-1], float(level.split("=")[1]), edge.split("=")[0]))
+    return sides
+
+
+@pytest.mark.parametrize("tag", timing.TAGS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_receive_delay_from_the_cell_input_is_non_inverting(tag, edge):
+    trigger, target = measure(receive_deck(), f"{tag}_delay_{edge}")
+    assert trigger == (f"p2c_{tag}", 0.6, edge)
+    assert target == (f"z_{tag}", 0.6, edge)
+
+
+@pytest.mark.parametrize("tag", timing.TAGS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_receive_source_delay_starts_at_half_of_iovdd(tag, edge):
+    # The pad swings 3.0 V, so its half is 1.5 V, where half of vdd would be 0.6 V
+    trigger, target = measure(receive_deck(3.0), f"{tag}_source_{edge}")
+    assert trigger == ("pad", 1.5, edge)
+    assert target == (f"z_{tag}", 0.6, edge)
+
+
+def test_receive_deck_measures_every_name_that_is_read():
+    lines = receive_deck()
+    measured = [line.split()[2] for line in lines if line.startswith(".meas ")]
+    assert sorted(measured) == sorted(timing.measures("receive"))
+
+
+def test_missing_receive_measure_stops():
+    names = timing.measures(kind="receive")
+    text = "".join(f"{name} = 5e-11\n" for name in names if name != "kit_source_fall")
+    with pytest.raises(timing.BenchError, match="kit_source_fall is missing"):
+        timing.parse(text, names)
+
+
+def receive_runs(p2c=(40.0, 70.0, 100.0), enable=(40.0, 70.0, 100.0)):
+    """Six runs of a sweep with these p2c (slice_in, kit_in) and enable input transitions at each source edge."""
+    runs = {}
+    for index, (p2c_value, enable_value) in enumerate(zip(p2c, enable), 1):
+        low, high = inverter_runs()
+        for run in (low, high):
+            run.update({f"{name}_in_{edge}": p2c_value for name in timing.TAGS for edge in ("rise", "fall")})
+            run.update({f"enable_in_{edge}": enable_value for edge in ("rise", "fall")})
+        runs[f"e{index}_nominal"], runs[f"e{index}_raised"] = low, high
+    return runs
+
+
+# p2c transitions just past each end of the band at one source edge, and short of each end of the span
+P2C_OUTSIDE = [(timing.TRANSITION_PS[0] - 0.1, 70.0, 100.0), (40.0, 70.0, timing.TRANSITION_PS[1] + 0.1),
+               (timing.SPAN_PS[0] + 0.1, 70.0, 100.0), (40.0, 70.0, timing.SPAN_PS[1] - 0.1)]
+
+
+@pytest.mark.parametrize("p2c", P2C_OUTSIDE)
+def test_receive_p2c_transitions_outside_the_core_range_pass(p2c):
+    result = timing.sweep_figures(receive_runs(p2c=p2c), "receive")
+    assert [result[f"e{index}_kit_input_fall_ps"] for index in (1, 2, 3)] == list(p2c)
+
+
+@pytest.mark.parametrize("p2c", P2C_OUTSIDE)
+def test_same_transitions_stop_a_non_receive_run(p2c):
+    with pytest.raises(timing.BenchError, match="slice"):
+        timing.sweep_figures(receive_runs(p2c=p2c), "single")
+
+
+@pytest.mark.parametrize("enable", [(timing.SPAN_PS[0] + 0.1, 70.0, 100.0), (40.0, 70.0, timing.SPAN_PS[1] - 0.1)])
+def test_receive_enable_input_short_of_the_span_stops(enable):
+    with pytest.raises(timing.BenchError, match="transitions of enable run"):
+        timing.sweep_figures(receive_runs(enable=enable), "receive")
+
+
+@pytest.mark.parametrize("enable", [(timing.TRANSITION_PS[0] - 0.1, 70.0, 100.0),
+                                    (40.0, 70.0, timing.TRANSITION_PS[1] + 0.1)])
+def test_receive_enable_input_outside_the_band_stops(enable):
+    with pytest.raises(timing.BenchError, match="input transition enable_in_rise"):
+        timing.sweep_figures(receive_runs(enable=enable), "receive")
+
+
+@pytest.mark.parametrize("enable", [(timing.SPAN_PS[0], 70.0, timing.SPAN_PS[1]),
+                                    (timing.TRANSITION_PS[0], 70.0, timing.TRANSITION_PS[1])])
+def test_receive_enable_input_at_the_limits_passes(enable):
+    timing.sweep_figures(receive_runs(enable=enable), "receive")

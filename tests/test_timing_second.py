@@ -9,12 +9,14 @@ import pytest
 
 from benches import timing
 from driverslice.characterise.corners import CORNERS, header
+from driverslice.characterise.leveldown import NAME as LEVEL_DOWN, leveldown
 from driverslice.kit import KIT, kit_file
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 CELLS = ("slice_inv_x4", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_inv_4")
 PAIR_CELLS = ("slice_oen", "sg13g2_inv_1", "sg13g2_buf_4")
+RECEIVE_CELLS = ("slice_rxbuf", "sg13g2_buf_4", "sg13g2_dfrbp_1")
 EDGE_PS = timing.SOURCE_EDGES_PS[0]
 
 
@@ -170,3 +172,47 @@ def test_first_edge_of_the_inverter_bench_against_a_second_run(tmp_path):
         assert printed[f"e1_slice_{name}"] == pytest.approx(nominal[key], abs=0.1)
     print(f"timing second run: e1_slice_dvdd_ps_per_mv bench {printed['e1_slice_dvdd_ps_per_mv']:.4f}, second {slope:.4f}")
     assert printed["e1_slice_dvdd_ps_per_mv"] == pytest.approx(slope, rel=0.1)
+
+
+def second_receive_run(folder):
+    """slice_rxbuf and sg13g2_buf_4, each behind its own LevelDown copy into a route and a flip-flop's D."""
+    circuit = [*leveldown(3.3).splitlines(), ".global sub!", "Vsub sub! 0 0",
+               f"Vpad pad 0 pulse(0 3.3 0.5n {EDGE_PS}p {EDGE_PS}p 2n 10n)"]
+    cells = {"slice": "Xslice p2c_slice z_slice vss vdd vdd vss slice_rxbuf",
+             "kit": "Xkit z_kit p2c_kit vdd vss sg13g2_buf_4"}
+    for tag, cell in cells.items():
+        circuit += [f"Xlevel_{tag} vdd vss iovdd vss pad p2c_{tag} {LEVEL_DOWN}",
+                    f"Cp2c_{tag} p2c_{tag} vss {timing.WIRE_FF['p2c']}f", cell,
+                    f"Croute_{tag} z_{tag} vss {timing.CORE_WIRE_FF}f",
+                    f"Xflop_{tag} q_{tag} qn_{tag} vss z_{tag} vdd vdd vss sg13g2_dfrbp_1"]
+    probes = ("pad", "p2c_slice", "z_slice", "p2c_kit", "z_kit")
+    time, pad, *nodes = waveforms(folder, "receive", RECEIVE_CELLS, 1.2, circuit, probes)
+
+    # Take the pad's rise and then its fall, at half of its 3.3 V and of the core's 1.2 V
+    rise_start = crossing(time, pad, 1.65, True)
+    fall_start = crossing(time, pad, 1.65, False)
+    figures = {}
+    for tag, p2c, z in zip(cells, nodes[0::2], nodes[1::2]):
+        z_rise, z_fall = crossing(time, z, 0.6, True), crossing(time, z, 0.6, False, fall_start)
+        figures[f"{tag}_rise"] = z_rise - crossing(time, p2c, 0.6, True)
+        figures[f"{tag}_fall"] = z_fall - crossing(time, p2c, 0.6, False, fall_start)
+        figures[f"{tag}_delay"] = (z_rise - rise_start + z_fall - fall_start) / 2
+    return {name: float(value) * 1e12 for name, value in figures.items()}
+
+
+@pytest.mark.extracted
+def test_first_edge_of_the_receive_bench_against_a_second_run(tmp_path):
+    printed = run_bench(tmp_path, "slice_rxbuf", "sg13g2_buf_4", (*RECEIVE_CELLS, "sg13g2_inv_1"))
+    second = tmp_path / "second"
+    second.mkdir()
+    figures = second_receive_run(str(second))
+    print("second run:", figures)
+
+    # Hold every figure within 0.1 ps, and each cell's rise and fall at least
+    # 0.2 ps apart (about 1 ps for the slice), so that swapped edges show
+    for tag in timing.TAGS:
+        assert abs(figures[f"{tag}_rise"] - figures[f"{tag}_fall"]) > 0.2
+        for name in ("rise", "fall", "delay"):
+            bench, second = printed[f"e1_{tag}_{name}_ps"], figures[f"{tag}_{name}"]
+            print(f"timing second run: e1_{tag}_{name}_ps bench {bench:.2f} ps, second {second:.2f} ps")
+            assert bench == pytest.approx(second, abs=0.1)
