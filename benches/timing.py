@@ -17,6 +17,7 @@ if ROOT not in sys.path:
 
 from driverslice.characterise import CharacteriseError  # noqa: E402
 from driverslice.characterise.leveldown import NAME as LEVEL_DOWN, leveldown  # noqa: E402
+from driverslice.kit import KitError  # noqa: E402
 from driverslice.loads import CORE_LOAD_CELL, CORE_WIRE_FF, CORE_WIRE_UM  # noqa: E402
 
 STEP_MV = 10.0
@@ -596,7 +597,7 @@ def main(argv=None):
             runs = {name: future.result() for name, future in futures.items()}
 
         result = sweep_figures(runs, kind)
-    except (BenchError, CharacteriseError) as error:
+    except (BenchError, CharacteriseError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     copies = KIT_COPIES.get(args.slice_cell, 1)

@@ -14,11 +14,14 @@ NAME = "leveldown_bench"
 # transient that takes the pad node from iovdd back to 0 V: about 0.6 ns after
 # the fall, the dantenna area diode (transit time 0.7 us, series resistance
 # and soft breakdown together) gives "Timestep too small" at any tolerance or
-# integration method, with ideal or resistive sources. The kit lists it as an
-# open issue. The copy here keeps every device of the kit's LevelDown and
-# SecondaryProtection and puts in place of each diode its depletion
-# capacitance, charge over swing from 0 V to iovdd of reverse bias, which is
-# all that a reverse-biased diode adds while the pad stays within its rails.
+# integration method, with ideal or resistive sources. The IHP Open PDK's
+# issue "SG13G2_IOPad ngspice transient trouble with diode instance" is the
+# same failure and stands open. The copy here keeps every device of the kit's
+# LevelDown and SecondaryProtection and puts in place of each diode its
+# depletion capacitance, charge over swing from 0 V to iovdd of reverse bias,
+# at the models' nominal temperature. It leaves out the diodes' leakage and
+# the charge that ngspice adds by the transit time on reverse bias, about 6%
+# of the dantenna's over 0 to 3.3 V.
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
