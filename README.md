@@ -22,6 +22,7 @@ The first command also installs the package and pytest into the Python that `pyt
 | `slice_inv_x2`, `slice_inv_x4`, `slice_inv_x8` | `Y = !A` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, feedthroughs `c2p_en` and `p2c` |
 | `slice_nand2_x2`, `slice_nand2_x4` | `Y = !(A & B)` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `B` on the `c2p_en` column from edge to edge, feedthrough `p2c` |
 | `slice_oen` | `Y = A`, `EN = OE` | `A` (core edge) and `Y` (pad edge) on the `c2p` column, `OE` (core edge) and `EN` (pad edge) on the `c2p_en` column, feedthrough `p2c` |
+| `slice_rxbuf` | `Z = PAD` | `PAD` (pad edge) and `Z` (core edge) on the `p2c` column, feedthroughs `c2p` and `c2p_en` |
 | `slice_tap` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 | `slice_rail` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 
@@ -33,19 +34,21 @@ The NAND2 slices are built of units of four fingers, two an input, with 0.92 um 
 
 `slice_oen` drives both of the pad's core-side pins, so that the pad's output switches on and off in step with its data. Each of its two paths is a small inverter driving a large one: the data path stands left of the `c2p` column, and the enable path is drawn by the same code through a mirror at x = 20 um, right of the `c2p_en` column, so the two have the same structure and wiring and differ only in their finger widths. The first stage of each path has one finger of 0.92 um nmos and 1.50 um pmos. The output stages have four fingers, 0.80 and 1.18 um for `Y` and 0.82 and 1.16 um for `EN`, sized on the sweep of `timing_oen` at tt and ss into the loads of that bench rather than the Liberty's pin capacitances (the two load models disagree on which pin is the heavier). Two fingers of 0.80 and 1.20 um in the first stage loaded the core cell that drives the input and raised the mean delay from the source at tt. `slice_oen` stands alone in its column, because a data slice above it would add its own delay to the data path only.
 
+`slice_rxbuf` takes the pad's `p2c`, the output of the pad's `sg13g2_LevelDown`, on `PAD` and drives it into the core on `Z`, so that the core sees a characterised driver at the pad rather than the LevelDown's inverter behind a long route. It is two inverters left of the `p2c` column, drawn by the same code as a path of `slice_oen`, with the output bar across the pmos row so that `Z` leaves at the core edge. The first stage has two fingers of 0.60 um nmos and 1.20 um pmos and the second four of 0.92 and 1.18 um, sized on the sweep of `timing_rxbuf` at tt, ss, sf and fs. The LevelDown's `p2c` rises in about 25 ps and falls in about 75 ps, so the first stage's narrow nmos fingers hold back the rise of `Z`. With 0.55 um fingers the slice met the kit at tt and ss but not at sf, where `Z` rose 4.7% later than it fell against 2.1% for `sg13g2_buf_4`.
+
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
 ## Abutment array
 
-`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 65 places for 8 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row5`) and as a column (`slice_array_column1` to `slice_array_column5`), 14, 14, 14, 14 and 13 places long, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
+`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 82 places for 9 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row7`) and as a column (`slice_array_column1` to `slice_array_column7`), six of 14 places and one of 4, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
-`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit 974323b all 17 row NAND2 instances see the four pairs, and 5 of the 17 column instances do.
+`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit 974323b all 17 row NAND2 instances see the four pairs, and 5 of the 17 column instances do.
 
 ## Demonstrator
 
-`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places ten kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
+`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places eleven kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
 
 | Pad | Column, from the pad edge up |
 |---|---|
@@ -59,6 +62,7 @@ The array is cut because its extraction and its logic check grow faster than its
 | `sg13g2_IOPadInOut16mA` | `slice_inv_x8`, `slice_tap` |
 | `sg13g2_IOPadInOut16mA` | `slice_nand2_x4` (its `B` is the pad's `c2p_en`), `slice_tap` |
 | `sg13g2_IOPadInOut16mA` | `slice_oen` (its `Y` drives the pad's `c2p` and its `EN` the pad's `c2p_en`), `slice_tap` |
+| `sg13g2_IOPadInOut16mA` | `slice_rxbuf` (its `PAD` takes the pad's `p2c`, and the pad's `c2p` and `c2p_en` run through its feedthroughs), `slice_tap` |
 
 Every InOut pad of the kit loads `c2p` and `c2p_en` with the same `sg13g2_GateDecode`, so a slice sees the same load on each. The new columns stand on `sg13g2_IOPadInOut16mA` rather than `sg13g2_IOPadInOut30mA`: in a trial run of `signoff run signoff/ring_segment.toml` with two 30mA columns, DRC reported 12 `metal1_pin_Offgrid` markers on each 30mA pad, in the bare `pad_row` as in `ring_segment`, from three Metal1 pin boxes off the 5 nm grid inside the pad's clamps (`sg13g2_Clamp_N15N15D` at 2.427, 13.781 to 4.005, 14.069 um, and two in `sg13g2_Clamp_P15N15D`). The kit's 30mA pad therefore fails the kit's own DRC on its own, and a ring that uses it carries those markers whatever stands above it. The nets of a column are named after its pad (`inout16ma_pad`), and a pad that appears again adds its count (`inout16ma_2_pad`, `inout16ma_4_c2p`).
 
@@ -68,7 +72,7 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 
 ![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
 
-`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. `slice_rxbuf` drives no pad pin, so in its column the same source drives the pad's `c2p` through the feedthroughs, with `c2p_en` high, and the bench reads `Z` at the column's core edge. The level then loops out through the pad's driver and back through its pad node, `sg13g2_LevelDown` and `p2c`, so a `slice_rxbuf` with `Z` or `PAD` cut fails. That column is left out of the post script, which reads `c2p` nets only. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
 
 | Figure | Column | Rows of `signoff/ring_segment.limits.toml` |
 |---|---|---|
@@ -77,9 +81,11 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 | `inv_x2_high_frac`, `inv_x2_low_frac` | `slice_inv_x2` | none |
 | `inv_x8_high_frac`, `inv_x8_low_frac` | `slice_inv_x8` | none |
 | `nand2_x4_high_frac`, `nand2_x4_low_frac` | `slice_nand2_x4` | none |
+| `oen_high_frac`, `oen_low_frac` | `slice_oen` | none |
+| `rxbuf_high_frac`, `rxbuf_low_frac` (`Z`, not `c2p`) | `slice_rxbuf` | `rxbuf_high`, `rxbuf_low` |
 | `least_high_frac`, `greatest_low_frac` | every logic column | `columns_high`, `columns_low` |
 
-The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on thirteen antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
+The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on fifteen antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
 
 ## Own checks
 
@@ -88,7 +94,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | `make check-rails` | a strap crossing (Metal3 strap over a Metal1 rail, or Metal4 spine over a Metal3 strap, of the same net) or a tap strip of any slice or piece of the array holds a Via1, Via2, Via3 or Cont count other than `tests/cases/rail_vias.csv` gives |
 | `make check-lef` | a power pin is on a layer other than Metal3, a signal pin is off its pin column, or the size is not the pitch by the library's height |
 | `make check-repro` | two generations into two folders give GDS files that are not byte-identical, the demonstrator's too |
-| `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
+| `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, an open pin of a column's top slice misses the column's core edge, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
 | `make gds` | the prefix starts with `sg13g2_`, or a written name equals a cell of `sg13g2_stdcell`, `sg13g2_io`, `sg13g2_pr` or `sg13g2_sram` |
 
 `make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
@@ -103,7 +109,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | Liberty | `lib/driverslice_tt.lib`, `lib/driverslice_ss.lib` | `make lib` (own ngspice characterisation), then `make views` |
 | Verilog | `verilog/SLICE.v` | `make verilog` from the CDL and the committed typical Liberty, then `make views` |
 
-`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 158 runs for the eight slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
+`make lib` characterises every slice with the project's own ngspice runs on the netlists that `signoff extract` writes, at tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). `make corners` adds ff, sf and fs. The tables are 7 by 7, over input transitions of 0.01 to 1.0 ns and loads of 2 to 160 fF, with the delay and slew thresholds of the kit's `sg13g2_stdcell` Liberty (50% delay, 20 to 80% slew). Each ngspice run is one process with one thread and its own folder, on a pool of workers that defaults to the core count. A run covers one arc at one input transition and sweeps the seven loads, so the two corners take 176 runs for the nine slices. The library also holds the pin capacitances, the leakage of every input state and the internal energy of every arc.
 
 The power figures follow the kit's `sg13g2_stdcell` Liberty, so that a power report treats a slice and a kit cell alike. `cell_leakage_power` is the mean over the input states, and a cell without logic inputs gets its one operating point and no `leakage_power` group. The internal energy of an output edge is the supply voltage times the mean of the charge drawn from VDD and the charge that flows into VSS over the edge's window, each beyond its standing current, less half C V of the load times the output's swing. An input that is held during the arc counts with the rail at its level, so `A` on the `B` arc of `slice_nand2_x2` counts with VDD and a feedthrough held at 0 V counts with VSS. Its source moves charge through the gate capacitance while the output switches, and no power tool pays for that charge elsewhere, because the held net never toggles. The load's charge passes through VDD on a rise and through VSS on a fall, so the mean holds half of it on either edge, and the two edges add up to the cycle's supply energy less C V squared. The swing is measured at both ends of the window, and the output must lie within 0.01% of VDD of its rails there, because the standing current is read at the window's end. A stack node that charges by subthreshold current never settles, and it leaves the rise of the `B` arc of `slice_nand2_x2` at ss about 0.1 fJ (2.5%) below a run with a 30 ns window. A negative edge stops the run, because it points to a broken measure.
 
