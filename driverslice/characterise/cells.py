@@ -37,9 +37,12 @@ BUFFER_PAIR = {
     "functions": {"Y": "A", "EN": "OE"},
     "arcs": [Arc("A", "Y", "positive_unate"), Arc("OE", "EN", "positive_unate")],
 }
+# drivers names an input that a pad circuit drives in use, so that its
+# capacitance is taken as that circuit sees it
 BUFFER = {
     "functions": {"Z": "PAD"},
     "arcs": [Arc("PAD", "Z", "positive_unate")],
+    "drivers": {"PAD": "sg13g2_LevelDown"},
 }
 CELLS = {
     "slice_inv_x2": INVERTER,
@@ -62,6 +65,7 @@ class Cell:
     ports: list
     functions: dict
     arcs: list
+    drivers: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
@@ -110,10 +114,10 @@ def load_cell(name, netlist):
         raise CharacteriseError(f"{name}: no arc table in the characteriser (known: {', '.join(CELLS)})")
     subckt, ports = read_subckt(netlist)
     table = CELLS[name]
-    cell = Cell(name, os.path.abspath(netlist), subckt, ports, table["functions"], table["arcs"])
+    cell = Cell(name, os.path.abspath(netlist), subckt, ports, table["functions"], table["arcs"], table.get("drivers", {}))
 
     # Check the table against the ports
-    needed = set(SUPPLIES) | set(cell.functions)
+    needed = set(SUPPLIES) | set(cell.functions) | set(cell.drivers)
     for arc in cell.arcs:
         needed |= {arc.related, arc.pin} | {pin for side in arc.sides for pin in side}
     missing = sorted(needed - set(ports))

@@ -12,14 +12,16 @@ class Corner:
     temperature: float
     resistors: str
     capacitors: str
+    iovdd: float
 
 
+# iovdd is the pads' own supply, as the kit's sg13g2_io Liberty files name it
 CORNERS = {
-    "tt": Corner("tt", "tt", 1.20, 25, "typ", "typ"),
-    "ss": Corner("ss", "ss", 1.08, 125, "wcs", "wcs"),
-    "ff": Corner("ff", "ff", 1.32, -40, "bcs", "bcs"),
-    "sf": Corner("sf", "sf", 1.20, 25, "typ", "typ"),
-    "fs": Corner("fs", "fs", 1.20, 25, "typ", "typ"),
+    "tt": Corner("tt", "tt", 1.20, 25, "typ", "typ", 3.3),
+    "ss": Corner("ss", "ss", 1.08, 125, "wcs", "wcs", 3.0),
+    "ff": Corner("ff", "ff", 1.32, -40, "bcs", "bcs", 3.6),
+    "sf": Corner("sf", "sf", 1.20, 25, "typ", "typ", 3.3),
+    "fs": Corner("fs", "fs", 1.20, 25, "typ", "typ", 3.3),
 }
 
 

@@ -1,7 +1,9 @@
 # ngspice decks of the characterisation runs
 import itertools
 
+from driverslice.characterise import CharacteriseError
 from driverslice.characterise.corners import header
+from driverslice.characterise.leveldown import LEVEL_DOWN, NAME as LEVEL_DOWN_COPY, leveldown
 from driverslice.characterise.thresholds import EDGES, ramp_time
 
 START = 0.1e-9
@@ -32,13 +34,34 @@ def pwl(level, edges, vdd):
     return "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
 
 
-def circuit(cell, corner, title, sources):
-    """Title, models, the cell, its supplies and a source on every input."""
+def circuit(cell, corner, title, sources, drivers=None):
+    """Title, models, the cell, its supplies and a source on every input, or on the input of its driver."""
+    drivers = drivers or {}
     lines = [f"* {title}", header(corner).rstrip(), f'.include "{cell.netlist}"']
     lines.append(f"xdut {' '.join(cell.ports)} {cell.subckt}")
     lines += [f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0"]
-    lines += [f"v{pin} {pin} 0 {sources[pin]}" for pin in cell.inputs]
+    for pin in cell.inputs:
+        if pin in drivers:
+            lines += driven_input(pin, drivers[pin], sources[pin], corner)
+        else:
+            lines.append(f"v{pin} {pin} 0 {sources[pin]}")
     return lines
+
+
+def driven_input(pin, driver, source, corner):
+    """The pad's LevelDown on an input: its pad node takes the source, and v{pin} carries the pin's current.
+
+    v{pin} runs from the pin to the LevelDown's output, with its plus node on
+    the pin as an input's own source has it, so its current reads the same way.
+    """
+    if driver != LEVEL_DOWN:
+        raise CharacteriseError(f"{pin} is driven by {driver}, which the characteriser cannot place")
+    return [*leveldown(corner.iovdd).splitlines(),
+            f"vIOVDD IOVDD 0 {corner.iovdd:g}",
+            ".global sub!", "vSUB sub! 0 0",
+            f"x{pin}_driver VDD VSS IOVDD VSS {pin}_pad {pin}_out {LEVEL_DOWN_COPY}",
+            f"v{pin}_pad {pin}_pad 0 {source}",
+            f"v{pin} {pin} {pin}_out 0"]
 
 
 def held_levels(cell, arc, side):
@@ -133,9 +156,11 @@ def pins_deck(cell, corner, thresholds, transition, load):
             measures.update(dict.fromkeys([f"charge_{name}", f"current_{name}"], f"pin {pin} {edge}"))
             windows[name] = ramp + settle
             time += ramp + settle + GAP
-        sources[pin] = pwl(level, ramps, vdd)
+        # Give a driven pin's pad node the same ramp at the pad's swing; the
+        # driver's own output stage then sets the edge at the pin
+        sources[pin] = pwl(level, ramps, corner.iovdd if pin in cell.drivers else vdd)
 
-    lines = circuit(cell, corner, f"{cell.name} pin capacitance", sources)
+    lines = circuit(cell, corner, f"{cell.name} pin capacitance", sources, cell.drivers)
     lines += [f"c{pin} {pin} VSS {load:.6g}" for pin in cell.outputs]
     step = settle / 50
     lines += [f".option {OPTIONS}", ".control", "set num_threads=1", f"tran {step / 10:.6g} {time:.9g} 0 {step:.6g}"]

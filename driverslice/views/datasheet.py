@@ -12,6 +12,7 @@ import tomllib
 import klayout.db as db
 
 from benches import timing
+from driverslice.characterise.cells import CELLS as CHARACTERISED
 from driverslice.kit import KitError, kit_file
 from driverslice.loads import CORE_LOAD_CELL, CORE_LOAD_PIN, CORE_WIRE_FF, CORE_WIRE_UM
 from driverslice.rules import load_rules
@@ -430,6 +431,9 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, loads, height
     source = "the kit cell's" if facts.get("copies", 1) == 1 else f"the kit cells', {facts['copies']} times one cell's pin,"
     lines += ["", f"The slice's input capacitance comes from `lib/driverslice_CORNER.lib` and {source} from "
               "the kit's `sg13g2_stdcell` Liberty at the same corner."]
+    for pin, driver in CHARACTERISED[cell].get("drivers", {}).items():
+        lines[-1] += (f" `{pin}`'s capacitance is the charge that a copy of the pad's `{driver}` hands into it over "
+                      f"its swing, as the pad drives it in use.")
     lines += bench_tables(cell, kit, facts["bench"], printed, facts.get("labels"))
 
     # Rows of the specification
