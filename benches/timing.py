@@ -216,6 +216,23 @@ def check_transitions(values, where, exempt=()):
                              f" outside {low:g} to {high:g} ps")
 
 
+# A receive buffer's p2c edge may be slower than the reference copy's, which
+# carries the wiring alone, by the cell's input capacitance; at tt the
+# slice's is about 1.3 times the reference's. Beyond this the LevelDown is
+# loaded by something that the pad does not hold.
+RECEIVE_EDGE_RATIO = 2.0
+
+
+def check_receive_edges(values, where):
+    """Stop when a cell's p2c transition exceeds RECEIVE_EDGE_RATIO times the reference copy's of the same edge."""
+    for tag in TAGS:
+        for edge in ("rise", "fall"):
+            own, reference = values[f"{tag}_in_{edge}"], values[f"reference_p2c_{edge}"]
+            if reference <= 0 or own > RECEIVE_EDGE_RATIO * reference:
+                raise BenchError(f"{where}: the {tag}'s p2c {edge}s in {own:.1f} ps against {reference:.1f} ps"
+                                 f" for the reference LevelDown, more than {RECEIVE_EDGE_RATIO:g} times")
+
+
 def check_span(runs, exempt=()):
     """Stop when an input's transitions over the sweep do not reach both ends of SPAN_PS; exempt names inputs left out."""
     inputs = {}
@@ -241,6 +258,8 @@ def measures(kind):
         names += [f"{tag}_{name}_{edge}" for name in ("in", "delay", "source", *extra) for edge in ("rise", "fall")]
     if has_enable_path(kind):
         names += [f"enable_{name}_{edge}" for name in ("in", "source") for edge in ("rise", "fall")]
+    if kind == "receive":
+        names += [f"reference_p2c_{edge}" for edge in ("rise", "fall")]
     return names
 
 
@@ -252,14 +271,13 @@ def transition_measure(name, node, vdd, after):
             f" targ v({node}) val={low} td={after}n fall=1"]
 
 
-def delay_measure(name, start, node, vdd, after, inverting, start_swing=None):
-    """Delay to each output edge of node from the 50% point of start, which swings start_swing (default vdd)."""
+def delay_measure(name, start, node, vdd, after, inverting):
+    """Delay to each output edge of node from the 50% point of start."""
     half = f"{vdd / 2:.5g}"
-    start_half = half if start_swing is None else f"{start_swing / 2:.5g}"
     lines = []
     for out, other in (("rise", "fall"), ("fall", "rise")):
         edge = other if inverting else out
-        lines.append(f".meas tran {name}_{out} trig v({start}) val={start_half} td={after}n {edge}=1"
+        lines.append(f".meas tran {name}_{out} trig v({start}) val={half} td={after}n {edge}=1"
                      f" targ v({node}) val={half} td={after}n {out}=1")
     return lines
 
@@ -336,6 +354,8 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
         lines += ["* The source drives the pad node of each cell's own copy of the pad's LevelDown, whose p2c carries",
                   f"* the wiring capacitance of the pad's own p2c net, {WIRE_FF['p2c']:g} fF, measured on the extracted pad.",
                   f"* Each cell drives the D input of an {CORE_LOAD_CELL} behind a {CORE_WIRE_UM} um route of {CORE_WIRE_FF:g} fF.",
+                  "* A third copy with the wiring alone gives the reference p2c from which the delays and arrivals",
+                  "* run, so that the LevelDown's own delay, which both cells share, stays out of the kit ratios.",
                   "* The enable path's source is the pad source's copy at the core supply."]
     lines.append(f".include {os.path.abspath(header)}")
     lines += [f".include {os.path.abspath(path)}" for path in netlists]
@@ -359,6 +379,10 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
             lines += receive_lines(tag, cell, WIRE_FF["p2c"])
         else:
             lines += cell_lines(tag, cell, count, drivers, kind)
+    if kind == "receive":
+        lines += ["", "* Reference LevelDown with the wiring alone",
+                  f"Xlevel_reference vdd vss iovdd vss pad p2c_reference {LEVEL_DOWN}",
+                  f"Cp2c_reference p2c_reference vss {WIRE_FF['p2c']:g}f"]
     if has_enable_path(kind):
         lines += ["", "* Enable path, the same for both cells",
                   f"Xdrive_enable a_enable source vdd vss {ENABLE_DRIVER}",
@@ -371,12 +395,12 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
     lines += ["", *transient.lines(f"{stop}n"), ".control", "set num_threads=1", ".endc"]
     inverting = kind not in ("pair", "receive")
     source_inverting = inverting != (kind != "receive")
-    start, swing = ("pad", iovdd) if kind == "receive" else ("source", None)
+    start = "p2c_reference" if kind == "receive" else "source"
     data_in, data_out = data_nodes(kind)
     for tag in TAGS:
         lines += transition_measure(f"{tag}_in", f"{data_in}_{tag}", supply, 0)
         lines += delay_measure(f"{tag}_delay", f"{data_in}_{tag}", f"{data_out}_{tag}", supply, 0, inverting)
-        lines += delay_measure(f"{tag}_source", start, f"{data_out}_{tag}", supply, 0, source_inverting, swing)
+        lines += delay_measure(f"{tag}_source", start, f"{data_out}_{tag}", supply, 0, source_inverting)
         if kind == "nand":
             after = ENABLE_START - 0.1
             lines += transition_measure(f"{tag}_b_in", f"b_{tag}", supply, after)
@@ -389,6 +413,8 @@ def deck(slice_cell, kit_cell, header, netlists, kit_root, supply, iovdd, edge_p
     if has_enable_path(kind):
         lines += transition_measure("enable_in", "a_enable", supply, 0)
         lines += delay_measure("enable_source", "source", "c2p_en", supply, 0, True)
+    if kind == "receive":
+        lines += transition_measure("reference_p2c", "p2c_reference", supply, 0)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -504,13 +530,15 @@ def sweep_figures(runs, kind):
     nominal = [runs[f"e{index}_nominal"] for index in range(1, len(SOURCE_EDGES_PS) + 1)]
 
     # A receive buffer's input edge is set by the LevelDown's output stage
-    # and its load, not by a core cell, so it is printed and not held to the
-    # core's range; the sweep is that of the pad node
+    # and its load, not by a core cell, so it is held to the reference copy's
+    # rather than to the core's range; the sweep is that of the pad node
     exempt = TAGS if kind == "receive" else ()
     check_span(nominal, exempt)
     edges = []
     for index, edge in enumerate(SOURCE_EDGES_PS, 1):
         check_transitions(runs[f"e{index}_nominal"], f"source edge {edge:g} ps", exempt)
+        if kind == "receive":
+            check_receive_edges(runs[f"e{index}_nominal"], f"source edge {edge:g} ps")
         edges.append(edge_figures(runs[f"e{index}_nominal"], runs[f"e{index}_raised"], kind))
     return figures(edges)
 

@@ -484,11 +484,17 @@ def test_receive_delay_from_the_cell_input_is_non_inverting(tag, edge):
 
 @pytest.mark.parametrize("tag", timing.TAGS)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_receive_source_delay_starts_at_half_of_iovdd(tag, edge):
-    # The pad swings 3.0 V, so its half is 1.5 V, where half of vdd would be 0.6 V
+def test_receive_source_delay_starts_at_the_reference_p2c(tag, edge):
+    # The reference copy carries the wiring alone, so the shared LevelDown delay drops out
     trigger, target = measure(receive_deck(3.0), f"{tag}_source_{edge}")
-    assert trigger == ("pad", 1.5, edge)
+    assert trigger == ("p2c_reference", 0.6, edge)
     assert target == (f"z_{tag}", 0.6, edge)
+
+
+def test_receive_deck_holds_the_reference_copy():
+    lines = receive_deck()
+    assert "Xlevel_reference vdd vss iovdd vss pad p2c_reference leveldown_bench" in lines
+    assert f"Cp2c_reference p2c_reference vss {timing.WIRE_FF['p2c']:g}f" in lines
 
 
 def test_receive_deck_measures_every_name_that_is_read():
@@ -512,8 +518,32 @@ def receive_runs(p2c=(40.0, 70.0, 100.0), enable=(40.0, 70.0, 100.0)):
         for run in (low, high):
             run.update({f"{name}_in_{edge}": p2c_value for name in timing.TAGS for edge in ("rise", "fall")})
             run.update({f"enable_in_{edge}": enable_value for edge in ("rise", "fall")})
+            run.update({f"reference_p2c_{edge}": p2c_value / 1.5 for edge in ("rise", "fall")})
         runs[f"e{index}_nominal"], runs[f"e{index}_raised"] = low, high
     return runs
+
+
+def one_receive_edge(slice_in, kit_in, reference):
+    values = {f"slice_in_{edge}": slice_in for edge in ("rise", "fall")}
+    values.update({f"kit_in_{edge}": kit_in for edge in ("rise", "fall")})
+    values.update({f"reference_p2c_{edge}": reference for edge in ("rise", "fall")})
+    return values
+
+
+# Each cell's p2c just past twice the reference's, in both orders, and just within
+@pytest.mark.parametrize("slice_in, kit_in, stopped", [(40.1, 30.0, "slice"), (30.0, 40.1, "kit")])
+def test_receive_p2c_past_twice_the_reference_stops(slice_in, kit_in, stopped):
+    with pytest.raises(timing.BenchError, match=f"the {stopped}'s p2c rises"):
+        timing.check_receive_edges(one_receive_edge(slice_in, kit_in, 20.0), "edge 1")
+
+
+def test_receive_p2c_within_twice_the_reference_passes():
+    timing.check_receive_edges(one_receive_edge(39.9, 40.0, 20.0), "edge 1")
+
+
+def test_receive_reference_of_zero_stops():
+    with pytest.raises(timing.BenchError, match="reference LevelDown"):
+        timing.check_receive_edges(one_receive_edge(30.0, 30.0, 0.0), "edge 1")
 
 
 # p2c transitions just past each end of the band at one source edge, and short of each end of the span

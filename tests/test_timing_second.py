@@ -185,12 +185,15 @@ def second_receive_run(folder):
                     f"Cp2c_{tag} p2c_{tag} vss {timing.WIRE_FF['p2c']}f", cell,
                     f"Croute_{tag} z_{tag} vss {timing.CORE_WIRE_FF}f",
                     f"Xflop_{tag} q_{tag} qn_{tag} vss z_{tag} vdd vdd vss sg13g2_dfrbp_1"]
-    probes = ("pad", "p2c_slice", "z_slice", "p2c_kit", "z_kit")
-    time, pad, *nodes = waveforms(folder, "receive", RECEIVE_CELLS, 1.2, circuit, probes)
+    circuit += [f"Xlevel_ref vdd vss iovdd vss pad p2c_ref {LEVEL_DOWN}", f"Cp2c_ref p2c_ref vss {timing.WIRE_FF['p2c']}f"]
+    probes = ("pad", "p2c_ref", "p2c_slice", "z_slice", "p2c_kit", "z_kit")
+    time, pad, reference, *nodes = waveforms(folder, "receive", RECEIVE_CELLS, 1.2, circuit, probes)
 
-    # Take the pad's rise and then its fall, at half of its 3.3 V and of the core's 1.2 V
-    rise_start = crossing(time, pad, 1.65, True)
+    # Take the pad's fall at half of its 3.3 V, and the delays from the
+    # reference copy's p2c at half of the core's 1.2 V
     fall_start = crossing(time, pad, 1.65, False)
+    rise_start = crossing(time, reference, 0.6, True)
+    fall_start = crossing(time, reference, 0.6, False, fall_start)
     figures = {}
     for tag, p2c, z in zip(cells, nodes[0::2], nodes[1::2]):
         z_rise, z_fall = crossing(time, z, 0.6, True), crossing(time, z, 0.6, False, fall_start)
