@@ -10,6 +10,9 @@
 * The same source drives c2p of the slice_rxbuf column through its
 * feedthroughs, so the level leaves through the pad's driver and returns
 * through the pad node, sg13g2_LevelDown and p2c to PAD, and Z follows it.
+* A second run forces that pad node through 1 ohm to the level opposite to
+* c2p, against the pad's own driver, so that Z must follow the pad node and
+* not c2p: a Z joined to the c2p column would pass the first run.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Viovdd iovdd 0 3.3
@@ -53,6 +56,8 @@ Rp27 inout16_5_p2c 0 1G
 Rp28 inout16_5_pad 0 1G
 Rp29 rxbuf_z 0 1G
 Rp30 inout16_6_pad 0 1G
+Bforce padforce 0 V = 3.3 * (1 - V(a) / {vdd})
+Rforce inout16_6_pad padforce 1G
 .dc Va 0 {vdd} {vdd}
 
 * The y_ pair is the slice_inv_x4 column, under the names that the rows
@@ -60,7 +65,9 @@ Rp30 inout16_6_pad 0 1G
 * logic slice, and nand2_ is the slice_nand2_x2 column. The oen_en_ pair is
 * the slice_oen column's EN at both points, printed for reading only.
 * The rxbuf_ pair is Z of the slice_rxbuf column, which is high at the
-* second point. That column drives no c2p, so the post script is not given it.
+* second point; it has rows of its own. The rxbuf_forced_ pair is Z in the
+* second run, high at the first point, and the post script takes it among
+* the columns; the rxbuf_forced_pad_ values are the forced pad node.
 * The post script ring_dc_post.py prints the least high and the greatest low
 * fraction over the pairs that it is given, and fails when one is missing. The
 * picking is done in Python rather than in ngspice, so that it has unit tests.
@@ -89,5 +96,14 @@ print inv_x2_high_frac inv_x2_low_frac inv_x8_high_frac inv_x8_low_frac
 print nand2_x4_high_frac nand2_x4_low_frac oen_high_frac oen_low_frac
 print oen_en_frac_0 oen_en_frac_1
 print rxbuf_high_frac rxbuf_low_frac
+
+* Force the rxbuf column's pad node opposite to c2p
+alter Rforce = 1
+run
+let rxbuf_forced_high_frac = abs(v(rxbuf_z)[0] / v(vdd)[0])
+let rxbuf_forced_low_frac = abs(v(rxbuf_z)[1] / v(vdd)[1])
+let rxbuf_forced_pad_0 = v(inout16_6_pad)[0]
+let rxbuf_forced_pad_1 = v(inout16_6_pad)[1]
+print rxbuf_forced_high_frac rxbuf_forced_low_frac rxbuf_forced_pad_0 rxbuf_forced_pad_1
 .endc
 .end
