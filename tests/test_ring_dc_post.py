@@ -102,9 +102,12 @@ def test_post_command_names_every_logic_column():
                                                   for cell in column for pin, edge in PORT_EDGES.get(cell, {}).items())]
     print("post test: logic columns", logic)
     assert len(logic) == 7
-    assert len(prefixes) == len(drivers) == 6
+    assert len(drivers) == 6
+
+    # Every c2p driver, and the rxbuf column by its forced run, whose Z follows the pad node
+    assert len(prefixes) == len(logic)
     assert prefixes[0] == "y"
-    assert "rxbuf" not in prefixes
+    assert "rxbuf" not in prefixes and prefixes[-1] == "rxbuf_forced"
 
     # Require the deck to print each pair once
     with open(os.path.join(ROOT, "benches", "ring_dc.sp")) as handle:
