@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices. When ``slice_rxbuf`` was built, the plan gained the drive of its bench (a copy of the pad's LevelDown whose protection diodes are capacitors), its core load and the release of ``p2c`` from the core's transition range, and one reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's LevelDown, ``sg13g2_buf_1``, ``sg13g2_buf_4`` and ``sg13g2_buf_8``.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - ``signoff`` ``drc`` and ``lvs`` on the row and column pieces of the abutment array, which hold every ordered pair of the built slices side by side once and stacked once.
    * - A whole ``sg13g2_IOPadInOut4mA`` as the bench load does not finish. Driven by ``sg13g2_buf_2`` and ``sg13g2_inv_4`` with ``c2p_en`` high, the run reached 0.76 ns of 2.5 ns after 540 s at a time step near 10 fs. With ``c2p_en`` low the operating point failed at tt and ss. ``sg13g2_GateDecode`` alone finished in 2 s.
      - high
-     - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from ``sg13g2_LevelDown``. A run with the whole pad as the load is planned under ``make corners`` and is not written yet (``unbuilt:bench:whole_pad`` in ``signoff/pending``), so the whole pad is not simulated anywhere today.
-     - The six timing benches (``timing_inv_x2``, ``_x4``, ``_x8``, ``timing_nand2_x2``, ``_x4`` and ``timing_oen``) in ``signoff run`` at tt and ss, each with six ngspice runs.
+     - The timing benches load ``c2p`` and ``c2p_en`` with ``sg13g2_GateDecode`` (``sub!`` on VSS, ``iovdd`` from the corner) and drive ``slice_rxbuf`` from a copy of ``sg13g2_LevelDown``. A run with the whole pad as the load is planned under ``make corners`` and is not written yet (``unbuilt:bench:whole_pad`` in ``signoff/pending``), so the whole pad is not simulated anywhere today.
+     - The seven timing benches (``timing_inv_x2``, ``_x4``, ``_x8``, ``timing_nand2_x2``, ``_x4``, ``timing_oen`` and ``timing_rxbuf``) in ``signoff run`` at tt and ss, each with six ngspice runs.
    * - A plain bench deck that includes the pad stops with "no .subckt sg13g2_IOPadInOut4mA", because ``signoff`` removes every ``sg13g2_`` subcircuit from such a deck and supplies only the standard cells.
      - high
      - Timing benches are command benches. Their script writes the deck with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, the extracted netlist of the kit cell and the pad subcircuits. The first bench is run with ``signoff sim`` before the others are written.
@@ -147,3 +147,27 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - Four pairs are claimed for the rows only. ``driverslice.array`` prints the pairs that each NAND2 instance of every piece sees, and stops when a NAND2 slice has no row instance that sees all four.
      - ``tests/test_array.py``, in which vectors that never give the only row NAND2 (0, 0) stop the generator, a NAND2 below another misses a pair, and every row NAND2 of the seven slices sees all four. ``make gds`` prints the pairs; in the build of commit be0984d the 15 row instances see all four and 11 of the 15 column instances see only three.
+   * - The ``slice_rxbuf`` column drives no pad pin, so a bench that reads the pad's ``c2p`` there reads a node that only the bench's own tie holds, and a ``slice_rxbuf`` with ``Z`` cut passes.
+     - medium
+     - In that column ``ring_dc`` holds ``c2p_en`` high, drives ``c2p`` through the feedthroughs and reads ``Z``, so the level loops out through the pad's driver and back through its pad node, ``sg13g2_LevelDown`` and ``p2c``.
+     - The rows ``rxbuf_high`` and ``rxbuf_low`` of ``ring_dc`` in the ``signoff run`` of the ring segment on commit 479ec59: ``Z`` over VDD is 0.9999996, 0.9999991 and 0.9999997 high and 3.9e-8, 5.0e-7 and 3.8e-8 low at tt, ss and ff. ``make check-ring`` traces ``PAD`` to the pad's ``p2c`` and ``Z`` to the column's core edge, and ``tests/test_ring.py`` cuts each.
+   * - The delay ratio taken from the pad node is mostly the LevelDown's own fall. From the pad's 50% point to ``p2c``'s the fall takes 403 to 590 ps at tt and the rise 60 to -1 ps, so ``sg13g2_buf_1`` in place of the slice, 1.73 times ``sg13g2_buf_4`` on its own delay, reads only 1.106 at tt and 1.135 at ss.
+     - medium
+     - The delays and arrivals of both cells run from the ``p2c`` of a third LevelDown copy that carries the pad's wiring alone, so the shared LevelDown delay drops out while a cell's input capacitance still slows its own copy.
+     - ``timing_rxbuf`` in the ``signoff run`` of commit 479ec59, and ``tests/test_timing_bench.py`` and ``tests/test_timing_second.py``, whose second run takes the same reference. A planted slice whose rise alone is 10% slower, which the review proposed, is not built.
+   * - The skew of a receive buffer against the fixed enable path repeats the delay row, since the enable arrival is a constant of the deck, and it passes or fails exactly as the delay row does.
+     - low
+     - The skew runs from the same reference ``p2c`` and stays a stretch row. The datasheet says that a receive buffer has no enable of its own, so the row is its delay against a fixed arrival and a faster cell shows more skew.
+     - ``timing_rxbuf`` and the datasheet of ``slice_rxbuf``. In the run of commit 479ec59 the faster slice misses the stretch row ``rxbuf_skew_kit``.
+   * - The demonstrator's DC loop cannot tell ``Z`` from ``c2p``, because ``Z`` equals ``c2p`` at both points. A ``Z`` joined to the ``c2p`` column, or ``Z`` wired straight to ``p2c``, gives the same 1.000 and 0.000.
+     - medium
+     - A second run of ``ring_dc`` forces that column's pad node through 1 ohm to the level opposite to ``c2p``, against the pad's own driver, and the post script takes the pair ``rxbuf_forced_high_frac`` and ``rxbuf_forced_low_frac`` among the columns of the rows ``columns_high`` and ``columns_low``.
+     - ``ring_dc`` in ``signoff sim`` of commit ebfec0f and the ``signoff run`` of commit 479ec59 (the forced pad node at 3.28 and 0.02 V at tt, ``Z`` 0.9999996 and 3.9e-8 of VDD). A planted ``Z`` joined to ``c2p``, which the review proposed, is not built.
+   * - The Verilog delay of ``Z`` is the table entry at 0.05 pF, where the core load is 0.0535 pF, which reads ``sg13g2_buf_4`` 2.0 to 2.5 ps fast at tt and 3.3 to 3.9 ps at ss.
+     - low
+     - None. Every Verilog delay of the library is one table entry, never interpolated, so that it lies within its table's range, and the Liberty holds the tables.
+     - The rule is stated in ``driverslice/views/verilog.py`` and in the datasheets, which name the load.
+   * - Once ``p2c`` is released from the core's transition range nothing bounds it. Ten times the ``p2c`` load moves the edges from 23.7 and 73.7 ps to 68.0 and 105.8 ps and no figure fails.
+     - low
+     - Each cell's ``p2c`` transition must stay within twice the reference copy's of the same edge. At tt the slice's are 1.24 (rise) and 1.10 (fall) times the reference's.
+     - ``tests/test_timing_bench.py``, with each cell just past and just within twice the reference, in both orders, and a reference of zero.

@@ -87,17 +87,17 @@ def oen():
 
 
 RXBUF_ROLE = "takes the pad's `p2c` from its `sg13g2_LevelDown` on `PAD` and drives it into the core on `Z`"
-RXBUF_SKEW = ("A receive buffer has no enable of its own, so the skew is taken as for an inverter slice, from the "
-              "pad node against an `sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both "
-              "cells, whose source is a 1.2 V copy of the pad source. Most of it is the LevelDown's own delay, "
-              "which both cells share, so read it beside the mean delay.")
+RXBUF_SKEW = ("A receive buffer has no enable of its own, so the skew is taken as for an inverter slice, against an "
+              "`sg13g2_buf_4` enable path behind its own `sg13g2_inv_1`, the same for both cells, whose source is a "
+              "1.2 V copy of the pad source. `Z`'s arrival runs from the reference `p2c`, so the row is the cell's "
+              "delay against a fixed arrival, and a faster cell shows more skew. Read it beside the mean delay.")
 RXBUF_LABELS = {
     "input_rise_ps": "p2c transition, rise (ps)",
     "input_fall_ps": "p2c transition, fall (ps)",
     "rise_ps": "PAD to Z rise delay (ps)",
     "fall_ps": "PAD to Z fall delay (ps)",
-    "delay_ps": "Mean delay from the pad node (ps)",
-    "skew_ps": "Skew to the enable path, from the pad node (ps)",
+    "delay_ps": "Mean delay from the reference p2c (ps)",
+    "skew_ps": "Skew to the enable path (ps)",
 }
 
 
@@ -337,9 +337,11 @@ def bench_text(cell, facts, named):
                 f"{CORE_WIRE_FF:g} fF, a {CORE_WIRE_UM} um route at the OpenROAD flow's signal wire capacitance "
                 f"for the kit, lumped at the output. A pad's input net runs from the ring across the core's "
                 f"margin to a synchroniser, about that far in a small core. The `p2c` transitions are measured "
-                f"from 20 to 80% and printed; they follow the LevelDown's output stage rather than the source, so "
-                f"they are not held to the core's range. Mismatch and delay change per mV run from `p2c` to `Z`. "
-                f"The mean delay runs from the pad node's 50% point. The delay change per mV comes from runs at "
+                f"from 20 to 80% and printed. They follow the LevelDown's output stage rather than the source, so "
+                f"they are held within twice those of a third copy, the reference, which carries the wiring alone. "
+                f"Mismatch and delay change per mV run from `p2c` to `Z`. The mean delay runs from the reference's "
+                f"`p2c`, so that the LevelDown's own delay, which both cells share, stays out of the ratio while a "
+                f"cell's input capacitance still slows its own copy. The delay change per mV comes from runs at "
                 f"VDD and 10 mV above, with the LevelDown on the raised supply too. A row of the specification "
                 f"takes the worst of each cell over the three edges, and a kit ratio is the slice's worst over the "
                 f"kit cell's worst.")
