@@ -25,7 +25,7 @@
 
 ## Liberty
 
-The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load nearest the capacitance that the kit's Liberty gives the pad pin of each output (`Y` on `c2p`, 27.6 fF), as in the Verilog model.
+The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load nearest each output's load (`Y` on the pad's `c2p` pin, 27.6 fF in the kit's Liberty), as in the Verilog model.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -93,4 +93,4 @@ At ss:
 
 Misses: `nand2_x2_skew_kit` (data-to-enable skew magnitude of slice_nand2_x2 over that of its kit counterpart; in a NAND2 column the enable is B, so the skew is the B to Y delay); `nand2_x2_delay_kit` (mean delay of slice_nand2_x2 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit cdb35cc. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 9251813. This page was written by `driverslice.views.datasheet`.

@@ -26,7 +26,7 @@
 
 ## Liberty
 
-The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load nearest the capacitance that the kit's Liberty gives the pad pin of each output (`Y` on `c2p`, 27.6 fF, `EN` on `c2p_en`, 25.3 fF), as in the Verilog model.
+The delays are the entries of `lib/driverslice_CORNER.lib` at 0.1 ns input transition and the load nearest each output's load (`Y` on the pad's `c2p` pin, 27.6 fF in the kit's Liberty, `EN` on the pad's `c2p_en` pin, 25.3 fF in the kit's Liberty), as in the Verilog model.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -101,4 +101,4 @@ At ss:
 
 Misses: `oen_delay_kit` (mean delay of slice_oen over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit cdb35cc. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 9251813. This page was written by `driverslice.views.datasheet`.
