@@ -72,7 +72,7 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 
 ![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
 
-`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. `slice_rxbuf` drives no pad pin, so in its column the same source drives the pad's `c2p` through the feedthroughs, with `c2p_en` high, and the bench reads `Z` at the column's core edge. The level then loops out through the pad's driver and back through its pad node, `sg13g2_LevelDown` and `p2c`, so a `slice_rxbuf` with `Z` or `PAD` cut fails. That column is left out of the post script, which reads `c2p` nets only. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. `slice_rxbuf` drives no pad pin, so in its column the same source drives the pad's `c2p` through the feedthroughs, with `c2p_en` high, and the bench reads `Z` at the column's core edge. The level then loops out through the pad's driver and back through its pad node, `sg13g2_LevelDown` and `p2c`, so a `slice_rxbuf` with `Z` or `PAD` cut fails. Because `Z` then equals `c2p` at both points, a second run forces that column's pad node through 1 ohm to the level opposite to `c2p`, against the pad's own driver, and `Z` must follow the pad node. The post script takes that run's pair among the columns. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
 
 | Figure | Column | Rows of `signoff/ring_segment.limits.toml` |
 |---|---|---|
@@ -83,6 +83,7 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 | `nand2_x4_high_frac`, `nand2_x4_low_frac` | `slice_nand2_x4` | none |
 | `oen_high_frac`, `oen_low_frac` | `slice_oen` | none |
 | `rxbuf_high_frac`, `rxbuf_low_frac` (`Z`, not `c2p`) | `slice_rxbuf` | `rxbuf_high`, `rxbuf_low` |
+| `rxbuf_forced_high_frac`, `rxbuf_forced_low_frac` (`Z`, with the pad node forced opposite to `c2p`) | `slice_rxbuf` | through the post script |
 | `least_high_frac`, `greatest_low_frac` | every logic column | `columns_high`, `columns_low` |
 
 The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's `sg13g2_io.spi` and join `iovss` to `vss`, because both tap the same substrate. LVS of both cells fails on fifteen antenna diodes inside the kit's pads, the gate diodes of the clamps of the InOut pads and of the `nclamp` of `sg13g2_IOPadVdd`, whose areas differ between the kit's netlist and its layout. The kit's `sg13g2_io.cdl` gives the layout's areas, but it writes each `rppd` as an R element with `$[res_rppd]`, which `signoff` refuses as an ideal element, so the schematics keep the `.spi`. These items stand in `signoff/pending`, and `make check-ring` checks the pad junctions in their place.
@@ -136,6 +137,7 @@ The source edge is swept over 170, 400 and 650 ps (0 to 100%), and each driver i
 | `B` of `slice_nand2_x4` and two `sg13g2_nand2_2`, with the pad's `c2p_en` | `sg13g2_inv_8` | 34 to 111 | 39 to 126 |
 | `A` of the enable path's `sg13g2_buf_4` | `sg13g2_inv_1` | 32 to 89 | 38 to 105 |
 | `A` and `OE` of `slice_oen` and `A` of each of its two `sg13g2_buf_4` (run of commit 974323b) | `sg13g2_inv_1` | 32 to 96 | 38 to 112 |
+| `PAD` of `slice_rxbuf` and `A` of `sg13g2_buf_4`, each on the `p2c` of its own LevelDown copy (run of commit 479ec59) | the pad's `sg13g2_LevelDown` | 23 to 32 rising, 73 to 76 falling | 34 to 45 rising, 115 to 119 falling |
 
 The bench prints every input transition. It stops when one lies outside 25 to 135 ps, or when an input's transitions over the sweep do not reach below 50 ps and above 85 ps. Mismatch and delay change per mV run from each cell's own input to the pad pin, so that the driver's own rise and fall difference stays out of them. The mean delay runs from the source, so that a cell with more input capacitance pays for it through its driver. Each figure is a magnitude, the delay change per mV comes from runs at VDD and 10 mV above it, and each row of the specification takes the worst of each cell over the three edges. A kit ratio is the slice's worst over the kit cell's worst, because a ratio taken at one edge can be tuned to that edge.
 
@@ -151,12 +153,19 @@ Each deck runs its transient once, with the settings that the time-step study ch
 | `slice_nand2_x2` / `sg13g2_nand2_2` | 0.39 / 36.5 | 0.135 / 0.158 | 208 / 200 | 104 / 104 |
 | `slice_nand2_x4` / two `sg13g2_nand2_2` | 2.27 / 33.4 | 0.105 / 0.118 | 177 / 174 | 76.0 / 83.8 |
 | `slice_oen` / one `sg13g2_buf_4` a path (run of commit 974323b) | 3.06 / 16.9 | 0.166 / 0.180 | 208 / 202 | 0.36 / 0.60 |
+| `slice_rxbuf` / `sg13g2_buf_4`, from the reference `p2c` (run of commit 479ec59) | 2.45 / 3.85 | 0.193 / 0.219 | 105 / 117 | 103 / 90.4 |
 
 These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the six logic slices from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
 
 `timing_oen` puts `slice_oen` alone into one `sg13g2_GateDecode`, `Y` on its `core` input and `EN` on its `en` input, and each net also carries the wiring capacitance of the pad's own net: 4.74 fF on `c2p` and 5.97 fF on `c2p_en`. `make pad-load` (`python3 -m driverslice.characterise.pad_load`) measured them at tt on the extracted `sg13g2_IOPadInOut16mA` with its driver disabled, by AC runs at 10 MHz and 1 GHz and by a charge run, as the pad less the same netlist without that net's capacitors. The methods agree within 0.6%, and the `sg13g2_IOPadInOut4mA` gives the same. With both inputs switching together, a net then loads the slice with 33.7 fF (`c2p`) and 40.0 fF (`c2p_en`) at tt, by charge over swing. The kit's `sg13g2_GateDecode` netlist draws about 7.5 fF more on each pin than the decoder of the extracted pad, whose devices carry no allowance for layout, so both loads are heavier than the pad's own by about the same amount. Its kit counterpart is one `sg13g2_buf_4` in each path on the same loads in the same deck. Both paths of each cell take drivers from the one source, so the skew is the arrival of `Y` less the arrival of `EN`, rising and falling, the larger magnitude, and mismatch and delay change are the worse path's. In the `signoff run` of commit 974323b the skew is 0.36 ps at tt and 0.64 ps at ss against 0.60 and 0.94 ps for the two `sg13g2_buf_4`, which see the difference of the loads alone. A `signoff sim` with the other corners added to a scratch configuration gave 0.35 ps at sf and 0.37 ps at fs. At ff the bench stops at its span check, because the sweep's input transitions run only from 31 to 80 ps there, and the skew from the same six decks is 0.26 ps. The stretch row `oen_delay_kit` is missed (1.030 at tt), because `slice_oen`'s inputs carry 4.85 fF against 3.70 fF for `sg13g2_buf_4`. The chosen time step was checked on `timing_oen` too, by `python3 benches/step_study.py --workers 4 --benches timing_oen --candidates tmax_20ps_reltol_1e-5_trtol_0p1 --fetch` on commit f421e7d with its page written outside the repository, so that `doc/bench_resolution.rst` keeps the study of the five other benches: its largest error share is 0.477 and its dearest deck costs 5.7 core seconds.
 
-`tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV. It does the same for `timing_oen`, whose skew and mean delay at the first edge agree with the second run within 0.1 and 0.2 ps.
+`timing_rxbuf` drives `PAD` of `slice_rxbuf` and `A` of `sg13g2_buf_4` each from its own copy of the pad's `sg13g2_LevelDown`, whose pad node takes the source at the corner's pad supply (3.3 V at tt, 3.0 V at ss), so the sweep is that of the pad node. Each copy's `p2c` carries 5.14 fF, the wiring of the pad's own `p2c` net, which `make pad-load` measured on both extracted InOut pads by AC runs at both pad levels and by the charge through a probe on the net's capacitors, all within 0.3% of the net's extracted capacitors. The kit's LevelDown netlist draws 1.1 to 1.6 fF more at `p2c` than the extracted pad's own devices. Each cell drives the `D` input of an `sg13g2_dfrbp_1` behind 51.92 fF, a 300 um route at the signal wire capacitance of the OpenROAD flow's ihp-sg13g2 platform (0.173072 fF/um), lumped at the output. A pad's input net runs from the ring across the core's margin to a synchroniser, about that far in a small core. The same load, 53.5 fF with `D`, sets the Verilog delay of `Z`, read at the 50 fF grid point.
+
+In every copy of the LevelDown each diode of the pad's `sg13g2_SecondaryProtection` is replaced by its depletion capacitance, charge over swing from 0 V to the pad supply of reverse bias, computed from the kit's diode model cards by `driverslice/characterise/leveldown.py` (1.47 fF for the `dantenna` and 2.19 fF for the `dpantenna` at 3.3 V). With the kit's diodes, ngspice stops with "Timestep too small" about 0.6 ns after every fall of the pad node, at every tolerance, integration method and largest step that was tried, because the `dantenna` area model combines a 0.7 us transit time, a series resistance and a soft breakdown. The IHP Open PDK's issue "SG13G2_IOPad ngspice transient trouble with diode instance" reports the same failure. The diodes stay reverse-biased while the pad node stays within its rails, and the copy leaves out their leakage and about 6% of the `dantenna`'s charge, which ngspice adds by the transit time on reverse bias. A third copy with the wiring alone gives the reference `p2c`, from which the mean delay and the skew run, so that the LevelDown's own delay, which both cells share, stays out of the kit ratios. Taken from the pad node, the delay ratio of `sg13g2_buf_1` in place of the slice read 1.11, where its own delay is 1.73 times that of `sg13g2_buf_4`. The `p2c` edges follow the LevelDown's output stage rather than the source, so they are held within twice the reference's instead of the core's range. Mismatch and delay change per mV run from `p2c` to `Z`. A receive buffer has no enable of its own, so its skew against the fixed enable path is its delay against a fixed arrival, and the faster slice misses the stretch row `rxbuf_skew_kit` (1.14 at tt, 1.18 at ss). Every other row is met at tt and ss: `rxbuf_mismatch` 2.45% and 4.45%, `rxbuf_mismatch_kit` 0.637 and 0.833, `rxbuf_dvdd_kit` 0.879 and 0.874, and the stretch row `rxbuf_delay_kit` 0.892 and 0.891. `signoff sim` of the bench on commit 1580a13, before the reference copy, with sf and fs added in a scratch configuration gave mismatch kit ratios of 0.757 at sf and 0.688 at fs. At ff the bench stops at its span check, because the enable path's input transitions run only from 29 to 75 ps there.
+
+`PAD`'s Liberty capacitance is the charge that a copy of the LevelDown hands into it over its swing, its pad node on the same ramp as the other pins at the pad's swing. At tt it is 6.11 fF, and an ideal ramp on the pin gives 6.11 fF too (`tests/test_rxbuf_pins.py`).
+
+`tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV. It does the same for `timing_oen`, whose skew and mean delay at the first edge agree with the second run within 0.1 and 0.2 ps, and for `timing_rxbuf`, whose delays from `p2c` and from the reference agree within 0.1 ps for both cells.
 
 The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode, so each bench adds the junction of the slice's NWell (at VDD) over the substrate (at VSS) with the kit's `dsub_2kv_mod`, the model that the kit's own `diodevdd_2kv` uses for that junction, sized by the merged NWell area and perimeter that `python3 -m driverslice.characterise.well` measures on the slice's GDS (212.7384 um2 and 164.12 um for both slices). `tests/test_supply_benches.py` holds the decks' figures to a fresh build and the current to a hand calculation from the model's saturation current. The decks lower gmin to 1e-18 S, because ngspice's default puts 1.2 pA across the junction at 1.2 V, 45 times its own current at tt. In `signoff sim` runs of the decks of commit 29ba755, both benches print 2.66e-5 nA at tt and 3.27 nA at ss (125 C). The ss figures miss `tap_leakage` (at most 1 nA) and `rail_leakage` (at most 0.01 nA), and both stand in `signoff/pending`. The extracted netlists of the logic slices hold no well diode either, so their Liberty leakage leaves this junction out.
 
