@@ -218,14 +218,26 @@ def test_open_ties_fail(built, tmp_path):
     assert "open: VDD of slice_inv_x4 at 40.000, 186.330 on Metal3.text is apart from the pads' vdd" in text
 
 
-def test_short_fails(built, tmp_path):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_short.txt"))
+# A c2p joined to the c2p_en of its column, and PAD of slice_rxbuf joined to its Z
+SHORTS = [
+    ("ring_short.txt",
+     "short: sg13g2_IOPadInOut4mA c2p in column 0 and sg13g2_IOPadInOut4mA c2p_en in column 0 on one net",
+     "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL, 1 finding"),
+    ("ring_rxbuf_short.txt",
+     "short: column 10 slice_rxbuf Z in row 0 and sg13g2_IOPadInOut16mA p2c in column 10 on one net",
+     "ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) FAIL, 1 finding"),
+]
+
+
+@pytest.mark.parametrize("case, short, column", SHORTS, ids=["c2p_to_c2p_en", "rxbuf_pad_to_z"])
+def test_short_fails(built, tmp_path, case, short, column):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, case))
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures == 1
     assert lines[-1].startswith("ring: trace FAIL, 0 opens and 1 short")
-    assert ("short: sg13g2_IOPadInOut4mA c2p in column 0 and sg13g2_IOPadInOut4mA c2p_en in column 0 on one net") in text
-    assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL, 1 finding" in text
+    assert short in text
+    assert column in text
     assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
 
 
@@ -277,14 +289,6 @@ def test_rxbuf_z_that_misses_the_core_edge_fails(built, tmp_path, edits, message
     assert [index for index, line in enumerate(columns) if ") FAIL, " in line] == failing
 
 
-def test_rxbuf_pad_joined_to_z_fails(built, tmp_path):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_rxbuf_short.txt"))
-    print("\n".join(lines))
-    text = "\n".join(lines)
-    assert failures == 1
-    assert lines[-1].startswith("ring: trace FAIL, 0 opens and 1 short")
-    assert "short: column 10 slice_rxbuf Z in row 0 and sg13g2_IOPadInOut16mA p2c in column 10 on one net" in text
-    assert "ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) FAIL, 1 finding" in text
     assert "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok" in text
 
 

@@ -288,13 +288,14 @@ def test_missing_kit_netlist_stops(tmp_path, monkeypatch):
         timing.kit_netlists("slice_inv_x4", "sg13g2_inv_4")
 
 
-def test_mismatched_cells_stop():
+@pytest.mark.parametrize("slice_cell", ["slice_nand2_x2", "slice_rxbuf"])
+def test_mismatched_cells_stop(slice_cell):
     environment = dict(os.environ, SIGNOFF_DIR="/nonexistent", SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
                        SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="netlist.spice")
-    result = subprocess.run([sys.executable, "benches/timing.py", "slice_nand2_x2", "sg13g2_inv_4"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "benches/timing.py", slice_cell, "sg13g2_inv_4"], cwd=ROOT,
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 1
-    assert "not have the same inputs" in result.stderr
+    assert f"{slice_cell} and sg13g2_inv_4 do not have the same inputs" in result.stderr
 
 
 def test_failing_ngspice_run_exits_non_zero(tmp_path):
@@ -396,15 +397,6 @@ def test_receive_kind_is_compared_with_a_kit_buffer_only():
     assert timing.kind_of("slice_rxbuf") == "receive"
     assert timing.fits("slice_rxbuf", "sg13g2_buf_4")
     assert not timing.fits("slice_rxbuf", "sg13g2_inv_4")
-
-
-def test_receive_slice_against_an_inverter_stops():
-    environment = dict(os.environ, SIGNOFF_DIR="/nonexistent", SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
-                       SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="netlist.spice")
-    result = subprocess.run([sys.executable, "benches/timing.py", "slice_rxbuf", "sg13g2_inv_4"], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
-    assert result.returncode == 1
-    assert "slice_rxbuf and sg13g2_inv_4 do not have the same inputs" in result.stderr
 
 
 @pytest.mark.parametrize("tag, cell, pins", [("slice", "slice_rxbuf", ("PAD", "Z")),
