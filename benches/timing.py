@@ -16,6 +16,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from driverslice.characterise import CharacteriseError  # noqa: E402
+from driverslice.characterise.corners import CORNERS  # noqa: E402
 from driverslice.characterise.leveldown import NAME as LEVEL_DOWN, leveldown  # noqa: E402
 from driverslice.kit import KitError  # noqa: E402
 from driverslice.loads import CORE_LOAD_CELL, CORE_WIRE_FF, CORE_WIRE_UM  # noqa: E402
@@ -32,8 +33,8 @@ SOURCE_EDGES_PS = (170.0, 400.0, 650.0)
 TRANSITION_PS = (25.0, 135.0)
 SPAN_PS = (50.0, 85.0)
 
-# The pads' own supply at each process corner, as the kit's sg13g2_io Liberty files name it
-IOVDD = {"tt": 3.3, "ss": 3.0, "ff": 3.6, "sf": 3.3, "fs": 3.3}
+# The pads' own supply at each process corner
+IOVDD = {corner.process: corner.iovdd for corner in CORNERS.values()}
 IO_SPICE = ("libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
 # Port order of each cell with the bench's nets: {a} the data input, {b} the
