@@ -218,19 +218,22 @@ def test_open_ties_fail(built, tmp_path):
     assert "open: VDD of slice_inv_x4 at 40.000, 186.330 on Metal3.text is apart from the pads' vdd" in text
 
 
-# A c2p joined to the c2p_en of its column, and PAD of slice_rxbuf joined to its Z
+# A c2p joined to the c2p_en of its column, and PAD of slice_rxbuf joined to
+# its Z, each with the column that it fails and a neighbour that stays clean
 SHORTS = [
     ("ring_short.txt",
      "short: sg13g2_IOPadInOut4mA c2p in column 0 and sg13g2_IOPadInOut4mA c2p_en in column 0 on one net",
-     "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL, 1 finding"),
+     "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL, 1 finding",
+     "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok"),
     ("ring_rxbuf_short.txt",
      "short: column 10 slice_rxbuf Z in row 0 and sg13g2_IOPadInOut16mA p2c in column 10 on one net",
-     "ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) FAIL, 1 finding"),
+     "ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) FAIL, 1 finding",
+     "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok"),
 ]
 
 
-@pytest.mark.parametrize("case, short, column", SHORTS, ids=["c2p_to_c2p_en", "rxbuf_pad_to_z"])
-def test_short_fails(built, tmp_path, case, short, column):
+@pytest.mark.parametrize("case, short, column, neighbour", SHORTS, ids=["c2p_to_c2p_en", "rxbuf_pad_to_z"])
+def test_short_fails(built, tmp_path, case, short, column, neighbour):
     lines, failures = ring.trace(edited_ring(built, tmp_path, case))
     print("\n".join(lines))
     text = "\n".join(lines)
@@ -238,7 +241,7 @@ def test_short_fails(built, tmp_path, case, short, column):
     assert lines[-1].startswith("ring: trace FAIL, 0 opens and 1 short")
     assert short in text
     assert column in text
-    assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
+    assert neighbour in text
 
 
 def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path):
@@ -287,9 +290,6 @@ def test_rxbuf_z_that_misses_the_core_edge_fails(built, tmp_path, edits, message
     assert f"ring:   {message}" in lines
     columns = [line for line in lines if line.startswith("ring: column ")]
     assert [index for index, line in enumerate(columns) if ") FAIL, " in line] == failing
-
-
-    assert "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok" in text
 
 
 # Listed misses: the trace follows labels, so a cut between a pin's label and

@@ -44,7 +44,7 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
-`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit 974323b all 17 row NAND2 instances see the four pairs, and 5 of the 17 column instances do.
+`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit e2a9251 all 19 row NAND2 instances see the four pairs, and 5 of the 19 column instances do.
 
 ## Demonstrator
 
@@ -72,7 +72,7 @@ Each column is tied to the pads' supply bands in the 2 um below the pad edge. Th
 
 ![The junction of the InOut column and its pad](doc/ring_segment_junction.png)
 
-`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. `slice_rxbuf` drives no pad pin, so in its column the same source drives the pad's `c2p` through the feedthroughs, with `c2p_en` high, and the bench reads `Z` at the column's core edge. The level then loops out through the pad's driver and back through its pad node, `sg13g2_LevelDown` and `p2c`, so a `slice_rxbuf` with `Z` or `PAD` cut fails. Because `Z` then equals `c2p` at both points, a second run forces that column's pad node through 1 ohm to the level opposite to `c2p`, against the pad's own driver, and `Z` must follow the pad node. The post script takes that run's pair among the columns. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
+`make picture` renders both pictures with KLayout. `signoff/ring_segment.toml` (kind analog) checks `ring_segment` and `pad_row` in one run. Its bench `benches/ring_dc.sp` holds `A` of the six logic columns that drive `c2p` at 0 V and then at VDD from one source, with `c2p_en` of every InOut column at VDD (in the `slice_oen` column through its `OE`), so that both NAND2 slices pass `A` and every InOut pad's driver is enabled. `slice_oen` does not invert, so its column is high at the second point and low at the first, and the bench also prints its `EN` at both points. `slice_rxbuf` drives no pad pin, so in its column the same source drives the pad's `c2p` through the feedthroughs, with `c2p_en` high, and the bench reads `Z` at the column's core edge. The level then loops out through the pad's driver and back through its pad node, `sg13g2_LevelDown` and `p2c`, so a `slice_rxbuf` with `Z` or `PAD` cut fails. Because `Z` then equals `c2p` at both points, a second run forces that column's pad node through 1 ohm to the level opposite to `c2p`, against the pad's own driver, and `Z` must follow the pad node. The post script takes that run's pair among the columns. Every supply is fed through the pads' pins. The bench prints each pad's `c2p` net over VDD, and its post script `benches/ring_dc_post.py` prints the least of the high fractions and the greatest of the low ones over the logic columns.
 
 | Figure | Column | Rows of `signoff/ring_segment.limits.toml` |
 |---|---|---|
@@ -155,7 +155,7 @@ Each deck runs its transient once, with the settings that the time-step study ch
 | `slice_oen` / one `sg13g2_buf_4` a path (run of commit 974323b) | 3.06 / 16.9 | 0.166 / 0.180 | 208 / 202 | 0.36 / 0.60 |
 | `slice_rxbuf` / `sg13g2_buf_4`, from the reference `p2c` (run of commit 479ec59) | 2.45 / 3.85 | 0.193 / 0.219 | 105 / 117 | 103 / 90.4 |
 
-These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the six logic slices from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
+These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the seven logic slices from the last sign-off run (the run of commit 479ec59 for the pages now committed), with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
 
 `timing_oen` puts `slice_oen` alone into one `sg13g2_GateDecode`, `Y` on its `core` input and `EN` on its `en` input, and each net also carries the wiring capacitance of the pad's own net: 4.74 fF on `c2p` and 5.97 fF on `c2p_en`. `make pad-load` (`python3 -m driverslice.characterise.pad_load`) measured them at tt on the extracted `sg13g2_IOPadInOut16mA` with its driver disabled, by AC runs at 10 MHz and 1 GHz and by a charge run, as the pad less the same netlist without that net's capacitors. The methods agree within 0.6%, and the `sg13g2_IOPadInOut4mA` gives the same. With both inputs switching together, a net then loads the slice with 33.7 fF (`c2p`) and 40.0 fF (`c2p_en`) at tt, by charge over swing. The kit's `sg13g2_GateDecode` netlist draws about 7.5 fF more on each pin than the decoder of the extracted pad, whose devices carry no allowance for layout, so both loads are heavier than the pad's own by about the same amount. Its kit counterpart is one `sg13g2_buf_4` in each path on the same loads in the same deck. Both paths of each cell take drivers from the one source, so the skew is the arrival of `Y` less the arrival of `EN`, rising and falling, the larger magnitude, and mismatch and delay change are the worse path's. In the `signoff run` of commit 974323b the skew is 0.36 ps at tt and 0.64 ps at ss against 0.60 and 0.94 ps for the two `sg13g2_buf_4`, which see the difference of the loads alone. A `signoff sim` with the other corners added to a scratch configuration gave 0.35 ps at sf and 0.37 ps at fs. At ff the bench stops at its span check, because the sweep's input transitions run only from 31 to 80 ps there, and the skew from the same six decks is 0.26 ps. The stretch row `oen_delay_kit` is missed (1.030 at tt), because `slice_oen`'s inputs carry 4.85 fF against 3.70 fF for `sg13g2_buf_4`. The chosen time step was checked on `timing_oen` too, by `python3 benches/step_study.py --workers 4 --benches timing_oen --candidates tmax_20ps_reltol_1e-5_trtol_0p1 --fetch` on commit f421e7d with its page written outside the repository, so that `doc/bench_resolution.rst` keeps the study of the five other benches: its largest error share is 0.477 and its dearest deck costs 5.7 core seconds.
 
