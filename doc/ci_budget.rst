@@ -17,6 +17,8 @@ Cores  Commit   State                         Wall         Core seconds
 8      fac5933  array in pieces, chosen step  11 min 41 s  2,190
 2      30932e7  eight slices, ten pads        28 min 42 s  2,934 in the timed steps
 8      6124d5e  eight slices, ten pads        16 min 46 s  3,195 in the timed steps
+8      720d3a2  nine slices, eleven pads      17 min 41 s  3,022
+2      34918f9  nine slices, eleven pads      32 min 58 s  3,221
 =====  =======  ============================  ===========  =======================
 
 The run of commit fe00e68 is the one that the issue on the CI budget gives. At that commit one abutment array of 99 slices held the logic check for about 29 minutes on 2 cores, and every bench deck was simulated twice at a forced 1 ps step (the deck's control block ran the transient again after batch mode's own run). In the run of commit 2817f12 the array was in pieces but the benches were not yet changed. From commit 2de5571 on, each deck runs once, and from commit a2f1efd on, at the step that the time-step study chose (``doc/bench_resolution.rst``).
@@ -78,6 +80,26 @@ characterisation at tt and ss (``make lib``)    107         208            127
 ==============================================  ==========  =============  ==============
 
 The timed steps cost 2,934 core seconds, so both cores were busy for 85% of the wall time. The library's run grew by 404 core seconds. Inside it, the benches ended at 649 s, the logic check at 747 s, and the faults check reported 386 s. The ring segment grew by 265 core seconds with its tenth pad, most of it in the kit's DRC, which ended at 1,111 s.
+
+Nine slices
+-----------
+
+``slice_rxbuf`` brought the bench ``timing_rxbuf``, whose six decks each hold three copies of the pad's LevelDown and two flip-flops, four more pieces of the abutment array (fourteen in all, 82 places), an eleventh pad in the ring segment with a second run of ``ring_dc``, and 85 more tests. The parts below come from the 2-core run of commit 34918f9. The 8-core run of commit 720d3a2 differs from it in tests only.
+
+==============================================  ==========  =============  ==============
+Part                                            wall        core seconds   at eight slices
+==============================================  ==========  =============  ==============
+``make gds`` and ``signoff extract``            16          21             21
+tests (``pytest``, 480 tests, one process)      540         543            387
+``check-rails`` and ``check-repro``             37          36             32
+characterisation at tt and ss (``make lib``)    117         228            208
+``signoff run signoff/driverslice.toml``        1,221       1,294          1,171
+``signoff run signoff/ring_segment.toml``       1,154       1,142          1,093
+``check-ring``                                  15          15             17
+``.ci/run`` as a whole                          1,978       3,221          1,722 (wall)
+==============================================  ==========  =============  ==============
+
+The tests grew most, by 156 core seconds, and they run in one process, so on 2 cores they hold one core for 9 minutes while the other idles. In a separate run on two cores of a busy machine, ``tests/test_ring.py`` alone took 269 s. The library's run grew by 123 core seconds and the ring segment's by 49. On 8 cores the run took 17 min 41 s, of which the tests were 477 s.
 
 Eleven slices
 -------------
