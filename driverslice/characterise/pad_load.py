@@ -330,6 +330,13 @@ def source(level):
     return "pwl(" + " ".join(f"{time:.6g} {volts:g}" for time, volts in points) + ")"
 
 
+def transient_lines():
+    """Options and the transient of a charge deck, over both edges' windows."""
+    stop = edges()["fall"][1]
+    return ["", f".option {TRAN_OPTIONS}", ".control", "set num_threads=1",
+            f"tran {TRAN_STEP:.6g} {stop:.6g} 0 {TRAN_MAX_STEP:.6g}"]
+
+
 def charge_deck(title, includes, instances):
     """Charge that each ramped role draws over each edge's window.
 
@@ -341,9 +348,7 @@ def charge_deck(title, includes, instances):
         lines += ["", *instance.lines()]
         lines += [f"v{instance.node(role)} {instance.node(role)} 0 {source(instance.levels[role])}" for role in ROLES]
 
-    stop = edges()["fall"][1]
-    lines += ["", f".option {TRAN_OPTIONS}", ".control", "set num_threads=1",
-              f"tran {TRAN_STEP:.6g} {stop:.6g} 0 {TRAN_MAX_STEP:.6g}"]
+    lines += transient_lines()
     measures = {}
     for instance in instances:
         for role in ROLES:
@@ -435,9 +440,7 @@ def wire_charge_deck(title, includes, receivers):
             raise PadLoadError(f"{receiver.tag} has no probe on the wire of p2c")
         lines += ["", *receiver.lines(), f"v{receiver.node()} {receiver.node()} 0 {source(p2c_swing(receiver))}"]
 
-    stop = edges()["fall"][1]
-    lines += ["", f".option {TRAN_OPTIONS}", ".control", "set num_threads=1",
-              f"tran {TRAN_STEP:.6g} {stop:.6g} 0 {TRAN_MAX_STEP:.6g}"]
+    lines += transient_lines()
     measures = {}
     for receiver in receivers:
         for index, (begin, end) in enumerate(edges().values()):
