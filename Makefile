@@ -2,10 +2,10 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 LOGIC_CELLS := slice_inv_x2 slice_inv_x4 slice_inv_x8 slice_nand2_x2 slice_nand2_x4 slice_oen slice_rxbuf
-CELLS := $(LOGIC_CELLS) slice_tap slice_rail
+CELLS := $(LOGIC_CELLS) slice_tap slice_rail slice_decap slice_esd2
 PREFIX ?=
 BUILD ?= build
-KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4 sg13g2_dfrbp_1
+KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4 sg13g2_dfrbp_1 sg13g2_decap_8
 LIB_CORNERS := tt ss
 EXTRA_CORNERS := ff sf fs
 MAX_RUNS := 400

@@ -11,7 +11,7 @@ from driverslice import kit
 from driverslice.checks import names
 from driverslice.geometry import Drawing, new_layout, snap, write_gds
 from driverslice.rules import load_rules
-from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice
+from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice, home_pad
 from driverslice.slices.nand import NANDS
 from driverslice.template import build_template
 from driverslice.views.cdl import read_pininfo
@@ -160,13 +160,15 @@ def signals(instances):
     return sorted(set(net_of.values()), key=natural), driven
 
 
-def draw_piece(piece, template, prefix=""):
+def draw_piece(piece, templates, prefix=""):
+    """A piece of slices, each drawn on templates[cell], the template of the pad that it is drawn for."""
     layout = new_layout()
-    subcells = {cell: build_slice(cell, template, prefix + cell, layout)[1] for cell in sorted(set(piece.cells))}
+    subcells = {cell: build_slice(cell, templates[cell], prefix + cell, layout)[1] for cell in sorted(set(piece.cells))}
     top = layout.create_cell(prefix + piece.name)
     drawing = Drawing(layout, top, kit.layers())
 
     # Place at the pitch read from the kit's LEF, never at the drawn width
+    template = templates[piece.cells[0]]
     pitch = template.pads.pitch
     height = template.height
     instances = placements(piece)
@@ -183,7 +185,7 @@ def draw_piece(piece, template, prefix=""):
             if net in labelled:
                 continue
             labelled.add(net)
-            centre = snap(sum(template.column_box(PORT_COLUMNS[cell][pin])) / 2)
+            centre = snap(sum(templates[cell].column_box(PORT_COLUMNS[cell][pin])) / 2)
             inside = 0.1 if edge != "upper" else snap(height - 0.1)
             drawing.label("metal2_text", net, snap(column * pitch + centre), snap(row * height + inside))
 
@@ -340,15 +342,26 @@ def config(cells):
     return "\n".join(lines) + "\n"
 
 
-def generate(cells, gds_dir, cdl_dir, verilog_dir, prefix="", pad="sg13g2_IOPadInOut4mA", kit_name=None):
+def templates_of(cells, pad=None, kit_name=None):
+    """Template of each cell: the pad given, or the cell's own pad where none is."""
+    rules = load_rules()
+    by_pad = {}
+    for cell in cells:
+        cell_pad = pad or home_pad(cell)
+        if cell_pad not in by_pad:
+            by_pad[cell_pad] = build_template(rules, cell_pad, kit_name)
+    return {cell: by_pad[pad or home_pad(cell)] for cell in cells}
+
+
+def generate(cells, gds_dir, cdl_dir, verilog_dir, prefix="", pad=None, kit_name=None):
     names.check_prefix(prefix)
     pieces = pieces_of(cells)
     names.check_names([prefix + piece.name for piece in pieces] + [prefix + cell for cell in cells], kit_name)
     check_nand2_pairs([(piece, nand2_pairs(piece)) for piece in pieces], cells)
-    template = build_template(load_rules(), pad, kit_name)
+    templates = templates_of(cells, pad, kit_name)
     paths = []
     for piece in pieces:
-        layout, top, instances = draw_piece(piece, template, prefix)
+        layout, top, instances = draw_piece(piece, templates, prefix)
         gds_path = os.path.join(gds_dir, f"{prefix}{piece.name}.gds")
         write_gds(layout, top, gds_path)
         print(f"gds: {gds_path} ({len(instances)} slices in a {piece.direction})")

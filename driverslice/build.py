@@ -7,22 +7,27 @@ from driverslice import array
 from driverslice.checks import names
 from driverslice.geometry import write_gds
 from driverslice.rules import load_rules
-from driverslice.slices import SLICES, build_slice
+from driverslice.slices import SLICES, build_slice, home_pad
 from driverslice.template import build_template
 
 CELLS = ("slice_inv_x2", "slice_inv_x4", "slice_inv_x8", "slice_nand2_x2", "slice_nand2_x4", "slice_oen", "slice_rxbuf",
-         "slice_tap", "slice_rail")
+         "slice_tap", "slice_rail", "slice_decap", "slice_esd2")
 
 
-def generate(cells, out_dir, prefix="", pad="sg13g2_IOPadInOut4mA", kit_name=None):
+def generate(cells, out_dir, prefix="", pad=None, kit_name=None):
+    """Every cell drawn for the pad given, or for its own pad where none is."""
     names.check_prefix(prefix)
     written = [prefix + cell for cell in cells]
     names.check_names(written, kit_name)
 
     rules = load_rules()
-    template = build_template(rules, pad, kit_name)
+    templates = {}
     paths = []
     for cell_name in cells:
+        cell_pad = pad or home_pad(cell_name)
+        if cell_pad not in templates:
+            templates[cell_pad] = build_template(rules, cell_pad, kit_name)
+        template = templates[cell_pad]
         layout, cell = build_slice(cell_name, template, prefix + cell_name)
         path = os.path.join(out_dir, f"{prefix}{cell_name}.gds")
         write_gds(layout, cell, path)
@@ -35,7 +40,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="driverslice-gds")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--prefix", default=os.environ.get("PREFIX", ""))
-    parser.add_argument("--pad", default="sg13g2_IOPadInOut4mA")
+    parser.add_argument("--pad", help="draw every cell for this pad; default: each slice's own pad")
     parser.add_argument("--array", action="store_true", help="also write the pieces of the abutment array of the cells, with their CDL and Verilog")
     parser.add_argument("--cdl", default="build/cdl")
     parser.add_argument("--verilog", default="build/verilog")

@@ -79,6 +79,7 @@ LAYER_NAMES = {
     "metal4": "Metal4.drawing",
     "metal4_pin": "Metal4.pin",
     "metal4_text": "Metal4.text",
+    "diode": "Recog.diode",
     "boundary": "prBoundary.boundary",
 }
 

@@ -6,7 +6,7 @@ import klayout.db as db
 from driverslice import kit, primitives
 from driverslice.geometry import Drawing
 from driverslice.rules import load_rules
-from driverslice.slices import SLICES
+from driverslice.slices import SLICES, home_pad
 from driverslice.template import build_template
 
 LIBRARY_NAME = "driverslice"
@@ -93,7 +93,7 @@ def slice_pcell(name):
     class SlicePCell(db.PCellDeclarationHelper):
         def __init__(self):
             super().__init__()
-            self.param("pad", self.TypeString, "Pad", default="sg13g2_IOPadInOut4mA")
+            self.param("pad", self.TypeString, "Pad", default=home_pad(name))
 
         def display_text_impl(self):
             return name

@@ -117,7 +117,7 @@ def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch, rules):
     monkeypatch.setattr(module.Template, "__post_init__", narrow)
     template = module.build_template(rules)
     layout, top, instances = array.draw_piece(array.Piece("test", "row", ["slice_rail", "slice_tap", "slice_rail"]),
-                                              template)
+                                              {"slice_rail": template, "slice_tap": template})
     offsets = sorted(round(inst.dcplx_trans.disp.x, 3) for inst in top.each_inst())
     print("array test: x offsets", offsets)
     assert offsets == [0.0, 80.0, 160.0]

@@ -54,6 +54,8 @@ CELLS = {
     "slice_rxbuf": BUFFER,
     "slice_tap": {"functions": {}, "arcs": []},
     "slice_rail": {"functions": {}, "arcs": []},
+    "slice_decap": {"functions": {}, "arcs": []},
+    "slice_esd2": {"functions": {}, "arcs": [], "directions": {"padres": "inout"}},
 }
 
 
@@ -66,6 +68,7 @@ class Cell:
     functions: dict
     arcs: list
     drivers: dict = field(default_factory=dict)
+    directions: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
@@ -114,10 +117,11 @@ def load_cell(name, netlist):
         raise CharacteriseError(f"{name}: no arc table in the characteriser (known: {', '.join(CELLS)})")
     subckt, ports = read_subckt(netlist)
     table = CELLS[name]
-    cell = Cell(name, os.path.abspath(netlist), subckt, ports, table["functions"], table["arcs"], table.get("drivers", {}))
+    cell = Cell(name, os.path.abspath(netlist), subckt, ports, table["functions"], table["arcs"], table.get("drivers", {}),
+                table.get("directions", {}))
 
     # Check the table against the ports
-    needed = set(SUPPLIES) | set(cell.functions) | set(cell.drivers)
+    needed = set(SUPPLIES) | set(cell.functions) | set(cell.drivers) | set(cell.directions)
     for arc in cell.arcs:
         needed |= {arc.related, arc.pin} | {pin for side in arc.sides for pin in side}
     missing = sorted(needed - set(ports))

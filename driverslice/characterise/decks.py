@@ -17,6 +17,24 @@ GAP = 0.1e-9
 # charges set the time step, which ngspice's default would not.
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
+# Leave out gear where the cell holds one of the kit's antenna diodes. At this
+# chgtol ngspice stalls under gear on the dantenna's transit-time charge
+# (slice_esd2's pin ramp at tt had not ended after 150 s), while the
+# trapezoidal rule gives the pin's charge within 1% of a gear run at reltol=1e-6.
+DIODES = ("dantenna", "dpantenna")
+
+
+def options(cell):
+    """Transient options of a cell's decks."""
+    try:
+        with open(cell.netlist) as handle:
+            words = set(handle.read().lower().split())
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the netlist {cell.netlist}: {error.strerror}") from None
+    if words & set(DIODES):
+        return OPTIONS.replace(" method=gear", "")
+    return OPTIONS
+
 OTHER = {"rise": "fall", "fall": "rise"}
 
 
@@ -90,7 +108,7 @@ def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
     # Return the loads to ground rather than VSS, so that a falling output's charge passes through vVSS
     lines += [f"c{pin} {pin} 0 {loads[0]:.6g}" for pin in cell.outputs]
     step = (max(ramps.values()) + settle) / 50
-    lines += [f".option {OPTIONS}", ".control", "set num_threads=1"]
+    lines += [f".option {options(cell)}", ".control", "set num_threads=1"]
 
     measures = {}
     for index, load in enumerate(loads):
@@ -163,7 +181,7 @@ def pins_deck(cell, corner, thresholds, transition, load):
     lines = circuit(cell, corner, f"{cell.name} pin capacitance", sources, cell.drivers)
     lines += [f"c{pin} {pin} VSS {load:.6g}" for pin in cell.outputs]
     step = settle / 50
-    lines += [f".option {OPTIONS}", ".control", "set num_threads=1", f"tran {step / 10:.6g} {time:.9g} 0 {step:.6g}"]
+    lines += [f".option {options(cell)}", ".control", "set num_threads=1", f"tran {step / 10:.6g} {time:.9g} 0 {step:.6g}"]
     lines += meas + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", measures, windows
 

@@ -64,7 +64,7 @@ def cell_figures(cell, corner, thresholds, transitions, loads, runs, results):
     for pin in cell.inputs:
         charges = [pin_charge(results[run.name], pin, edge, run.windows[f"{pin.lower()}_{edge}"], vdd)
                    for edge in ("rise", "fall")]
-        pins[pin] = {"name": pin, "direction": "input", "capacitance": capacitance(*charges)}
+        pins[pin] = {"name": pin, "direction": cell.directions.get(pin, "input"), "capacitance": capacitance(*charges)}
 
     # Fill each arc's tables
     for pin in cell.outputs:

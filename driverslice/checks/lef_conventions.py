@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from driverslice.kit import KitError
 from driverslice.pads import PadError
 from driverslice.rules import RuleError, load_rules
-from driverslice.slices import PORT_COLUMNS
+from driverslice.slices import PORT_COLUMNS, home_pad
 from driverslice.template import TemplateError, build_template
 
 POWER_USES = ("POWER", "GROUND")
@@ -136,7 +136,11 @@ def check_pin(pin, template, column):
 
 
 def check_lef(path, template, prefix=""):
-    """Print one line a pin and a verdict, and return True when the LEF passes."""
+    """Print one line a pin and a verdict, and return True when the LEF passes.
+
+    template is the template of the slices, or a function from a slice's name
+    to the template of the pad that it is drawn for.
+    """
     print(f"{path}:")
     try:
         macro = read_lef(path)
@@ -152,6 +156,8 @@ def check_lef(path, template, prefix=""):
         print(f"  {macro.name}: FAIL macro is not {prefix!r} plus a slice of PORT_COLUMNS")
         problems += 1
         ports = {}
+    if callable(template):
+        template = template(slice_name)
 
     # Compare the size
     width, height = macro.size
@@ -189,16 +195,21 @@ def main(argv=None):
     parser.add_argument("lefs", nargs="+", metavar="LEF")
     args = parser.parse_args(argv)
 
+    # Read the template of every pad that a slice is drawn for
+    templates = {}
     try:
-        template = build_template(load_rules())
+        rules = load_rules()
+        for pad in sorted({home_pad(name) for name in PORT_COLUMNS}):
+            templates[pad] = build_template(rules, pad)
     except (KitError, PadError, RuleError, TemplateError) as error:
         print(f"error: cannot read the kit: {error}", file=sys.stderr)
         return 1
-    print(f"lef conventions: SIZE {template.width:.3f} x {template.height:.3f} um")
-    for name in sorted(template.columns):
-        left, right = template.column_box(name)
-        print(f"lef conventions: column {name} x = {left:.3f}..{right:.3f}")
-    results = [check_lef(path, template, args.prefix) for path in args.lefs]
+    for pad, template in templates.items():
+        print(f"lef conventions: {pad} SIZE {template.width:.3f} x {template.height:.3f} um")
+        for name in sorted(template.columns):
+            left, right = template.column_box(name)
+            print(f"lef conventions: {pad} column {name} x = {left:.3f}..{right:.3f}")
+    results = [check_lef(path, lambda name: templates[home_pad(name)], args.prefix) for path in args.lefs]
     failed = results.count(False)
     print(f"lef conventions: {len(results) - failed} of {len(results)} file(s) pass")
     return 1 if failed else 0

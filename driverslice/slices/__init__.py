@@ -1,7 +1,7 @@
 # Slice registry
 from driverslice import kit
 from driverslice.geometry import Drawing, new_layout
-from driverslice.slices import inverter, nand, oen, rxbuf, supply
+from driverslice.slices import decap, esd, inverter, nand, oen, rxbuf, supply
 from driverslice.slices.common import SliceError
 
 
@@ -21,6 +21,14 @@ def _rxbuf(name):
     return lambda drawing, template: rxbuf.draw_rxbuf(drawing, template, rxbuf.RXBUFS[name])
 
 
+def _decap(name):
+    return lambda drawing, template: decap.draw_decap(drawing, template, decap.DECAPS[name])
+
+
+def _clamp(name):
+    return lambda drawing, template: esd.draw_clamp(drawing, template, esd.CLAMPS[name])
+
+
 SLICES = {
     **{name: _inverter(name) for name in inverter.INVERTERS},
     **{name: _nand2(name) for name in nand.NANDS},
@@ -28,7 +36,14 @@ SLICES = {
     **{name: _rxbuf(name) for name in rxbuf.RXBUFS},
     "slice_tap": supply.draw_tap,
     "slice_rail": supply.draw_rail,
+    **{name: _decap(name) for name in decap.DECAPS},
+    **{name: _clamp(name) for name in esd.CLAMPS},
 }
+
+DEFAULT_PAD = "sg13g2_IOPadInOut4mA"
+
+# Pad whose core-side pins a slice is drawn for, where it is not the InOut pads'
+HOME_PADS = {name: esd.PAD for name in esd.CLAMPS}
 
 # Pin column of every signal port, as the LEF and the pad see it
 PORT_COLUMNS = {
@@ -38,6 +53,8 @@ PORT_COLUMNS = {
     **{name: {"PAD": "p2c", "Z": "p2c", "c2p": "c2p", "c2p_en": "c2p_en"} for name in rxbuf.RXBUFS},
     "slice_tap": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
     "slice_rail": {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"},
+    **{name: {"c2p": "c2p", "c2p_en": "c2p_en", "p2c": "p2c"} for name in decap.DECAPS},
+    **{name: {"padres": "padres"} for name in esd.CLAMPS},
 }
 
 # Ports that reach only one edge; every other port runs from edge to edge
@@ -46,6 +63,10 @@ PORT_EDGES = {
     **{name: {"A": "upper", "Y": "lower", "OE": "upper", "EN": "lower"} for name in oen.OENS},
     **{name: {"PAD": "lower", "Z": "upper"} for name in rxbuf.RXBUFS},
 }
+
+
+def home_pad(name):
+    return HOME_PADS.get(name, DEFAULT_PAD)
 
 
 def build_slice(name, template, cell_name=None, layout=None):

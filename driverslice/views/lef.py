@@ -9,6 +9,7 @@ from driverslice import kit
 from driverslice.views.cdl import CdlError, read_pininfo
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
+USES = {"padres": "ANALOG"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 LEF_LAYERS = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4"}
 OBS_LAYERS = ("metal1", "metal2", "metal4")
@@ -85,7 +86,7 @@ def write_lef(gds_path, cdl_path, lef_path, cell_name):
     for port in ports:
         lines.append(f"  PIN {port}")
         lines.append(f"    DIRECTION {DIRECTIONS[directions[port]]} ;")
-        lines.append(f"    USE {POWER.get(port, 'SIGNAL')} ;")
+        lines.append(f"    USE {POWER.get(port, USES.get(port, 'SIGNAL'))} ;")
         lines.append("    PORT")
         for key, region in sorted(pins[port].items()):
             if port in POWER and key != "metal3":

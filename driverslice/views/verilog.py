@@ -23,6 +23,8 @@ FUNCTIONS = {
     "slice_rxbuf": ["buf (Z, PAD);"],
     "slice_tap": [],
     "slice_rail": [],
+    "slice_decap": [],
+    "slice_esd2": [],
 }
 
 # Outputs of each slice, read from its gate primitives
