@@ -1,10 +1,12 @@
 # ngspice decks of the characterisation runs
 import itertools
+import re
 
 from driverslice.characterise import CharacteriseError
 from driverslice.characterise.corners import header
-from driverslice.characterise.leveldown import LEVEL_DOWN, NAME as LEVEL_DOWN_COPY, leveldown
+from driverslice.characterise.leveldown import DIODES, LEVEL_DOWN, NAME as LEVEL_DOWN_COPY, diode_capacitance, leveldown, number
 from driverslice.characterise.thresholds import EDGES, ramp_time
+from driverslice.kit import kit_file
 
 START = 0.1e-9
 
@@ -17,25 +19,15 @@ GAP = 0.1e-9
 # charges set the time step, which ngspice's default would not.
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-# Leave out gear where the cell holds one of the kit's antenna diodes. At this
-# chgtol ngspice stalls under gear on the dantenna's transit-time charge
-# (slice_esd2's pin ramp at tt had not ended after 150 s), while the
-# trapezoidal rule gives the pin's charge within 1% of a gear run at reltol=1e-6.
-DIODES = ("dantenna", "dpantenna")
-
-
-def options(cell):
-    """Transient options of a cell's decks."""
-    try:
-        with open(cell.netlist) as handle:
-            words = set(handle.read().lower().split())
-    except OSError as error:
-        raise CharacteriseError(f"cannot read the netlist {cell.netlist}: {error.strerror}") from None
-    if words & set(DIODES):
-        return OPTIONS.replace(" method=gear", "")
-    return OPTIONS
-
 OTHER = {"rise": "fall", "fall": "rise"}
+
+# In a transient run each kit antenna diode of a cell stands as its depletion
+# capacitance over the run's swing, as in the pad's LevelDown copy. With the
+# kit's dantenna ngspice stalls on slice_esd2's pin ramp at ss (at 125 C the
+# lone diode's 0 to 1.2 V ramp had not passed 0.3 ns after 20 s, at every
+# integration method and tolerance tried). The capacitor leaves out the
+# diode's leakage and its transit-time charge; the leakage runs keep the diode.
+KIT_DIODES = ("dantenna", "dpantenna")
 
 
 def settle_time(load):
@@ -52,10 +44,45 @@ def pwl(level, edges, vdd):
     return "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
 
 
-def circuit(cell, corner, title, sources, drivers=None):
+def read_netlist(cell):
+    try:
+        with open(cell.netlist) as handle:
+            return handle.read()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the netlist {cell.netlist}: {error.strerror}") from None
+
+
+def netlist_lines(cell, swing, kit_name=None):
+    """The cell's netlist for a transient run: its include, or a copy with each kit diode as a capacitor."""
+    text = read_netlist(cell)
+    if not set(text.lower().split()) & set(KIT_DIODES):
+        return [f'.include "{cell.netlist}"']
+    diodes_path = kit_file(*DIODES, kit=kit_name)
+    try:
+        with open(diodes_path) as handle:
+            diodes_text = handle.read()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {diodes_path}: {error.strerror}") from None
+    lines = [f"* {cell.netlist} with each kit diode as its depletion capacitance from 0 to {swing:g} V"]
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        device = next((word for word in words[1:] if "=" not in word and word.lower() in KIT_DIODES), None)
+        if device is None:
+            lines.append(line)
+            continue
+        sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+        if "l" not in sizes or "w" not in sizes:
+            raise CharacteriseError(f"{cell.netlist}: the diode {words[0]} gives no l and w")
+        farads = diode_capacitance(diodes_text, device, number(sizes["l"]), number(sizes["w"]), swing, diodes_path)
+        lines.append(f"C{words[0]} {words[1]} {words[2]} {farads:.6g}")
+    return lines
+
+
+def circuit(cell, corner, title, sources, drivers=None, transient=True):
     """Title, models, the cell, its supplies and a source on every input, or on the input of its driver."""
     drivers = drivers or {}
-    lines = [f"* {title}", header(corner).rstrip(), f'.include "{cell.netlist}"']
+    cell_lines = netlist_lines(cell, corner.vdd) if transient else [f'.include "{cell.netlist}"']
+    lines = [f"* {title}", header(corner).rstrip(), *cell_lines]
     lines.append(f"xdut {' '.join(cell.ports)} {cell.subckt}")
     lines += [f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0"]
     for pin in cell.inputs:
@@ -108,7 +135,7 @@ def timing_deck(cell, corner, thresholds, arc, side, transition, loads):
     # Return the loads to ground rather than VSS, so that a falling output's charge passes through vVSS
     lines += [f"c{pin} {pin} 0 {loads[0]:.6g}" for pin in cell.outputs]
     step = (max(ramps.values()) + settle) / 50
-    lines += [f".option {options(cell)}", ".control", "set num_threads=1"]
+    lines += [f".option {OPTIONS}", ".control", "set num_threads=1"]
 
     measures = {}
     for index, load in enumerate(loads):
@@ -181,7 +208,7 @@ def pins_deck(cell, corner, thresholds, transition, load):
     lines = circuit(cell, corner, f"{cell.name} pin capacitance", sources, cell.drivers)
     lines += [f"c{pin} {pin} VSS {load:.6g}" for pin in cell.outputs]
     step = settle / 50
-    lines += [f".option {options(cell)}", ".control", "set num_threads=1", f"tran {step / 10:.6g} {time:.9g} 0 {step:.6g}"]
+    lines += [f".option {OPTIONS}", ".control", "set num_threads=1", f"tran {step / 10:.6g} {time:.9g} 0 {step:.6g}"]
     lines += meas + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", measures, windows
 
@@ -195,7 +222,7 @@ def leakage_states(cell):
 def leakage_deck(cell, corner):
     """Operating point of each input state, and the power that all sources deliver. Returns (deck, {measure: where}, {})."""
     vdd = corner.vdd
-    lines = circuit(cell, corner, f"{cell.name} leakage", dict.fromkeys(cell.inputs, "0"))
+    lines = circuit(cell, corner, f"{cell.name} leakage", dict.fromkeys(cell.inputs, "0"), transient=False)
     lines += [".control", "set num_threads=1"]
     measures = {}
     for index, state in enumerate(leakage_states(cell)):
