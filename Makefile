@@ -78,7 +78,8 @@ views: lef lib verilog
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/cdl/slice_array_*.cdl cells/
 
-test: $(SETUP) extract
+# The decap bench's tests read the built LEF for the slice's area
+test: $(SETUP) extract lef
 	$(call TIMED,pytest) $(PYTHON) -m pytest -v tests
 
 # Own layout checks on the build. The merged ring is read from 2 um below
