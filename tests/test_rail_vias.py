@@ -239,3 +239,20 @@ def test_written_table_names_its_window_and_reads_back(built, tmp_path, above, w
     print(text)
     assert text.splitlines(keepends=True)[2] == window
     assert rail_vias.main(["--table", table, built[INVERTER]] + ([] if above is None else ["--above", str(above)])) == 0
+
+
+def test_a_kit_diode_is_no_tap_but_bare_diffusion_is(tmp_path):
+    path = generate(["slice_esd2"], str(tmp_path))[0]
+    cell, found = rail_vias.measure(path)
+    taps = sorted(key[1] for key in found if key[1] in ("ptap", "ntap"))
+    print(f"rail vias test: {cell} taps {taps}")
+    assert taps == ["ntap", "ptap"]
+
+    # Take the diode's recognition layer away, so its Activ reads as a bare tap
+    layout = db.Layout()
+    layout.read(path)
+    layout.clear_layer(layout.layer(*kit.layers()["diode"]))
+    bare = str(tmp_path / "bare.gds")
+    layout.write(bare)
+    with pytest.raises(rail_vias.RailViaError, match="neither ptap nor ntap"):
+        rail_vias.measure(bare)

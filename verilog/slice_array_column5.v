@@ -1,32 +1,34 @@
 // slice_array_column5: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column5 (C0_A, C0_B, C0_Y, C0_p2c, C2_A, C4_A, C5_A, C6_A, C6_OE, C7_A, C8_Z, C9_A, C11_A, C13_A, C13_OE);
-  output C0_A;
-  output C0_B;
-  output C0_Y;
+module slice_array_column5 (C0_c2p, C0_c2p_en, C0_p2c, C1_A, C3_A, C4_padres, C5_A, C5_B, C5_Y, C5_p2c, C6_A, C7_A, C8_A, C9_A, C9_OE, C10_A, C11_Z, C12_A);
+  output C0_c2p;
+  input C0_c2p_en;
   input C0_p2c;
-  output C2_A;
-  output C4_A;
+  output C1_A;
+  input C3_A;
+  input C4_padres;
   output C5_A;
+  output C5_B;
+  output C5_Y;
+  input C5_p2c;
   output C6_A;
-  output C6_OE;
   output C7_A;
-  output C8_Z;
+  output C8_A;
   output C9_A;
-  output C11_A;
-  input C13_A;
-  input C13_OE;
+  input C9_OE;
+  output C10_A;
+  output C11_Z;
+  input C12_A;
 
-  nand (C0_Y, C0_A, C0_B);
-  nand (C0_A, C2_A, C0_B);
-  nand (C2_A, C4_A, C0_B);
-  nand (C4_A, C5_A, C0_B);
-  buf (C5_A, C6_A);
-  buf (C0_B, C6_OE);
-  nand (C6_A, C7_A, C6_OE);
-  buf (C8_Z, C0_p2c);
-  nand (C7_A, C9_A, C6_OE);
-  nand (C9_A, C11_A, C6_OE);
-  buf (C11_A, C13_A);
-  buf (C6_OE, C13_OE);
+  not (C0_c2p, C1_A);
+  not (C1_A, C3_A);
+  nand (C5_Y, C5_A, C5_B);
+  nand (C5_A, C6_A, C5_B);
+  nand (C6_A, C7_A, C5_B);
+  nand (C7_A, C8_A, C5_B);
+  buf (C8_A, C9_A);
+  buf (C5_B, C9_OE);
+  nand (C9_A, C10_A, C9_OE);
+  buf (C11_Z, C5_p2c);
+  nand (C10_A, C12_A, C9_OE);
 endmodule

@@ -1,32 +1,32 @@
 // slice_array_column6: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column6 (C0_A, C0_EN, C0_OE, C0_Y, C0_p2c, C1_A, C1_OE, C2_Z, C3_A, C3_OE, C5_A, C5_OE, C7_Z, C8_Z, C10_Z);
-  output C0_A;
-  output C0_EN;
-  output C0_OE;
-  output C0_Y;
+module slice_array_column6 (C0_c2p, C0_c2p_en, C0_p2c, C1_A, C3_A, C5_A, C6_padres, C7_A, C7_B, C7_Y, C7_p2c, C8_A, C9_A, C9_OE, C10_A, C11_Z, C12_A);
+  output C0_c2p;
+  input C0_c2p_en;
   input C0_p2c;
   output C1_A;
-  output C1_OE;
-  output C2_Z;
   output C3_A;
-  output C3_OE;
   input C5_A;
-  input C5_OE;
-  output C7_Z;
-  output C8_Z;
-  output C10_Z;
+  input C6_padres;
+  output C7_A;
+  output C7_B;
+  output C7_Y;
+  input C7_p2c;
+  output C8_A;
+  output C9_A;
+  input C9_OE;
+  output C10_A;
+  output C11_Z;
+  input C12_A;
 
-  buf (C0_Y, C0_A);
-  buf (C0_EN, C0_OE);
-  buf (C0_A, C1_A);
-  buf (C0_OE, C1_OE);
-  buf (C2_Z, C0_p2c);
-  buf (C1_A, C3_A);
-  buf (C1_OE, C3_OE);
-  buf (C3_A, C5_A);
-  buf (C3_OE, C5_OE);
-  buf (C7_Z, C2_Z);
-  buf (C8_Z, C7_Z);
-  buf (C10_Z, C8_Z);
+  nand (C0_c2p, C1_A, C0_c2p_en);
+  nand (C1_A, C3_A, C0_c2p_en);
+  nand (C3_A, C5_A, C0_c2p_en);
+  nand (C7_Y, C7_A, C7_B);
+  nand (C7_A, C8_A, C7_B);
+  buf (C8_A, C9_A);
+  buf (C7_B, C9_OE);
+  nand (C9_A, C10_A, C9_OE);
+  buf (C11_Z, C7_p2c);
+  nand (C10_A, C12_A, C9_OE);
 endmodule

@@ -1,6 +1,6 @@
 // slice_array_row2: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_c2p, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_c2p, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_Y, R6_c2p_en, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_B, R10_Y, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_A, R12_EN, R12_OE, R12_Y, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
+module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_c2p, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_c2p, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_c2p, R5_c2p_en, R5_p2c, R6_A, R6_Y, R6_c2p_en, R6_p2c, R7_padres, R8_A, R8_Y, R8_c2p_en, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_Y, R10_c2p_en, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_A, R12_B, R12_Y, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
   input R0_A;
   output R0_Y;
   input R0_c2p_en;
@@ -19,37 +19,32 @@ module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_c2p, R1_c2p_en, R1_p2
   output R4_Y;
   input R4_c2p_en;
   input R4_p2c;
-  input R5_A;
-  output R5_Y;
+  input R5_c2p;
   input R5_c2p_en;
   input R5_p2c;
   input R6_A;
   output R6_Y;
   input R6_c2p_en;
   input R6_p2c;
-  input R7_A;
-  output R7_Y;
-  input R7_c2p_en;
-  input R7_p2c;
+  input R7_padres;
   input R8_A;
-  input R8_B;
   output R8_Y;
+  input R8_c2p_en;
   input R8_p2c;
   input R9_A;
   output R9_Y;
   input R9_c2p_en;
   input R9_p2c;
   input R10_A;
-  input R10_B;
   output R10_Y;
+  input R10_c2p_en;
   input R10_p2c;
   input R11_A;
   output R11_Y;
   input R11_c2p_en;
   input R11_p2c;
   input R12_A;
-  output R12_EN;
-  input R12_OE;
+  input R12_B;
   output R12_Y;
   input R12_p2c;
   input R13_A;
@@ -60,14 +55,11 @@ module slice_array_row2 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_c2p, R1_c2p_en, R1_p2
   not (R0_Y, R0_A);
   not (R2_Y, R2_A);
   not (R4_Y, R4_A);
-  not (R5_Y, R5_A);
   not (R6_Y, R6_A);
-  not (R7_Y, R7_A);
-  nand (R8_Y, R8_A, R8_B);
+  not (R8_Y, R8_A);
   not (R9_Y, R9_A);
-  nand (R10_Y, R10_A, R10_B);
+  not (R10_Y, R10_A);
   not (R11_Y, R11_A);
-  buf (R12_Y, R12_A);
-  buf (R12_EN, R12_OE);
+  nand (R12_Y, R12_A, R12_B);
   not (R13_Y, R13_A);
 endmodule

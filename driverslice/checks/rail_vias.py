@@ -142,8 +142,9 @@ def measure(path, above=None):
     if circuit is None:
         raise RailViaError(f"GDS {path}: no netlist extracted for {top.name}")
 
-    # Classify tap diffusions
-    taps = region["activ"].merged().not_overlapping(region["gatpoly"])
+    # Classify tap diffusions, leaving out the kit diodes under their recognition layer
+    diodes = db.Region(top.begin_shapes_rec(layout.layer(*layers["diode"])))
+    taps = region["activ"].merged().not_overlapping(region["gatpoly"]).not_overlapping(diodes)
     if window is not None:
         taps = taps.inside(window)
     tap_kinds = {"ptap": taps.inside(region["psd"]).outside(region["nwell"]),
