@@ -108,7 +108,8 @@ picture: demo
 
 # Datasheets from the last sign-off run, with pictures of the layouts
 datasheets: $(SETUP)
-	$(PYTHON) -m driverslice.views.datasheet --signoff build/signoff/driverslice --gds $(BUILD)/gds --out doc/datasheets $(LOGIC_CELLS)
+	$(PYTHON) -m driverslice.views.datasheet --signoff build/signoff/driverslice --gds $(BUILD)/gds --out doc/datasheets \
+	  $(LOGIC_CELLS) slice_decap slice_esd2
 
 # Run both sign-off configurations side by side, each on every core, so that
 # the serial phases of one are filled by the other's work. Each keeps its log,

@@ -239,6 +239,12 @@ def verilog(piece, prefix=""):
 VECTOR_LEVELS = ((1, 0), (1, 1), (0, 1), (0, 0), (1, 1), (1, 0))
 ENABLES = ("B", "OE", "c2p_en")
 
+# Hold padres at 0 V in every vector. It feeds no logic, and the kit's
+# dantenna on it stops ngspice in a transient that ramps its reverse bias: the
+# logic check of pieces that held slice_esd2 ran past 15 minutes each at tt and
+# ss. LVS joins the net from slice to slice all the same.
+HELD = {"padres": 0}
+
 
 def inputs(instances):
     """Input nets with the pin that names each, in the order of the schematic."""
@@ -256,7 +262,7 @@ def vectors(instances):
     found = inputs(instances)
     lines = []
     for enable, other in VECTOR_LEVELS:
-        levels = {net: enable if pin in ENABLES else other for net, pin in found.items()}
+        levels = {net: HELD[pin] if pin in HELD else enable if pin in ENABLES else other for net, pin in found.items()}
         lines.append(" ".join(f"{net}={level}" for net, level in levels.items()))
     return lines
 

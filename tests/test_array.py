@@ -11,7 +11,7 @@ from driverslice.build import CELLS
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # The nine slices drawn, and eleven names for the library as planned
-ELEVEN = list(CELLS) + ["slice_decap", "slice_esd2"]
+NINE = [cell for cell in CELLS if cell not in ("slice_decap", "slice_esd2")]
 
 
 def ordered_pairs(cells):
@@ -35,7 +35,7 @@ def test_sequence_holds_every_ordered_pair_once(cells):
     assert sorted(pairs) == ordered_pairs(cells)
 
 
-@pytest.mark.parametrize("cells", [list(CELLS), ELEVEN], ids=["nine", "eleven"])
+@pytest.mark.parametrize("cells", [NINE, list(CELLS)], ids=["nine", "eleven"])
 def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
     pieces = array.pieces_of(cells)
     for direction in ("row", "column"):
@@ -46,11 +46,11 @@ def test_every_pair_stands_in_exactly_one_row_and_one_column_piece(cells):
     assert all(len(piece.cells) <= array.MAX_PLACES for piece in pieces)
 
 
-def test_nine_slices_give_seven_pieces_of_each_kind():
+def test_eleven_slices_give_ten_pieces_of_each_kind():
     pieces = array.pieces_of(list(CELLS))
-    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14, 14, 14, 14, 14, 14, 4]
+    assert [len(piece.cells) for piece in pieces if piece.direction == "row"] == [14] * 9 + [5]
     assert [piece.name for piece in pieces if piece.direction == "column"] == [
-        f"slice_array_column{index}" for index in range(1, 8)]
+        f"slice_array_column{index}" for index in range(1, 11)]
 
 
 def test_each_piece_starts_on_the_last_place_of_the_one_before():
@@ -250,3 +250,16 @@ def test_rxbuf_in_a_row_keeps_its_pins_apart():
     instances = array.placements(array.Piece("test", "row", ["slice_rxbuf", "slice_rxbuf"]))
     net_of = array.nets(instances)
     assert len({net_of[(name, pin)] for name in ("R0", "R1") for pin in ("PAD", "Z")}) == 4
+
+
+def test_padres_is_held_low_while_the_other_inputs_switch():
+    piece = next(piece for piece in array.pieces_of(list(CELLS)) if "slice_esd2" in piece.cells)
+    levels = {}
+    for line in array.vectors(array.placements(piece)):
+        for item in line.split():
+            net, _, value = item.partition("=")
+            levels.setdefault(net, set()).add(value)
+    held = sorted(net for net in levels if net.endswith("_padres"))
+    print(f"array test: {piece.name} holds {held}")
+    assert held and all(levels[net] == {"0"} for net in held)
+    assert any(levels[net] == {"0", "1"} for net in levels if not net.endswith("_padres"))

@@ -387,7 +387,8 @@ def test_held_inputs_count_with_their_rails(held, expected):
 
 def test_deck_integrates_every_held_input():
     table = CELLS["slice_nand2_x2"]
-    cell = Cell("slice_nand2_x2", "slice_nand2_x2.spice", "slice_nand2_x2", ["A", "B", "Y", "p2c", "VDD", "VSS"],
+    netlist = os.path.join(ROOT, "build", "extracted", "slice_nand2_x2.spice")
+    cell = Cell("slice_nand2_x2", netlist, "slice_nand2_x2", ["A", "B", "Y", "p2c", "VDD", "VSS"],
                 table["functions"], table["arcs"])
     arc = next(arc for arc in cell.arcs if arc.related == "B")
     held = held_levels(cell, arc, arc.sides[0])

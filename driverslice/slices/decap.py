@@ -14,10 +14,10 @@ class DecapSize:
 
 
 # nmos gates on VDD and pmos gates on VSS, each stack filling the slice from
-# side to side under the feedthroughs. Most of the row goes to pmos, whose
+# side to side under the feedthroughs. Most of the height goes to pmos, whose
 # gates leak about a sixth of what nmos gates leak for the same capacitance
-# (480 and 80 pA/um2 at tt). The 3 um gates leave 11% of each row to the
-# contact strips, and the channel keeps its RC corner above 2 GHz at ss.
+# (77 and 476 pA/um2 at tt). The 3 um gates leave 11% of each row to the
+# contact strips.
 DECAPS = {
     "slice_decap": DecapSize(nmos_width=0.60, length=3.0),
 }

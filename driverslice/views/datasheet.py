@@ -13,6 +13,7 @@ import klayout.db as db
 
 from benches import timing
 from driverslice.characterise.cells import CELLS as CHARACTERISED
+from driverslice.characterise.well import WellError, measure
 from driverslice.kit import KitError, kit_file
 from driverslice.loads import CORE_LOAD_CELL, CORE_LOAD_PIN, CORE_WIRE_FF, CORE_WIRE_UM
 from driverslice.rules import load_rules
@@ -399,6 +400,30 @@ def run_name(report_path):
             f"of commit {commit}{changes}")
 
 
+def spec_rows(facts, limits, values):
+    """The table of the bench's rows at each corner, and the misses as text."""
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    misses = []
+    for name, row in limits.items():
+        if not name.startswith(facts["rows"]) or not row["figure"].startswith(facts["bench"] + "."):
+            continue
+        found = []
+        for corner in CORNERS:
+            if (name, corner) not in values:
+                raise DatasheetError(f"row {name} has no value at {corner} in the spec values")
+            found.append(values[(name, corner)])
+        verdicts = {status(value, row) for value in found}
+        verdict = "missed" if any(word.startswith("missed") for word in verdicts) else "met"
+        verdict += " (stretch)" if row.get("stretch") else ""
+        bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        lines.append(f"| `{name}` | {bound} | " + " | ".join(number(value, 4) for value in found) + f" | {verdict} |")
+        if verdict.startswith("missed"):
+            misses.append(f"`{name}` ({row['about']})")
+    if len(lines) == 2:
+        raise DatasheetError(f"no row of the specification reads {facts['bench']}")
+    return lines, misses
+
+
 def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, loads, height, tracks, run):
     facts = SLICES[cell]
     kit = facts["kit"]
@@ -439,25 +464,143 @@ def datasheet(cell, signoff_dir, libraries, kit_libraries, limits, loads, height
     lines += bench_tables(cell, kit, facts["bench"], printed, facts.get("labels"))
 
     # Rows of the specification
-    lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    misses = []
-    for name, row in limits.items():
-        if not name.startswith(facts["rows"]) or not row["figure"].startswith(facts["bench"] + "."):
-            continue
-        found = []
-        for corner in CORNERS:
-            if (name, corner) not in values:
-                raise DatasheetError(f"row {name} has no value at {corner} in the spec values")
-            found.append(values[(name, corner)])
-        verdicts = {status(value, row) for value in found}
-        verdict = "missed" if any(word.startswith("missed") for word in verdicts) else "met"
-        verdict += " (stretch)" if row.get("stretch") else ""
-        bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
-        lines.append(f"| `{name}` | {bound} | " + " | ".join(number(value, 4) for value in found) + f" | {verdict} |")
-        if verdict.startswith("missed"):
-            misses.append(f"`{name}` ({row['about']})")
+    rows, misses = spec_rows(facts, limits, values)
+    lines += [""] + rows
     lines += ["", "Misses: " + ("; ".join(misses) if misses else "none") + ".", "",
               f"Every figure on this page comes from {run}. This page was written by `driverslice.views.datasheet`."]
+    return "\n".join(lines) + "\n"
+
+
+# Slices without logic, each with its DC bench; devices: the x range in um of the picture of the devices
+DECAP_TEXT = ("`slice_decap` decouples the column's supply. Its nmos gates are tied to VDD and its pmos gates to "
+              "VSS, so both stacks sit in inversion at the supply, and the stacks fill the slice from side to side "
+              "under the three feedthroughs, which pass `c2p`, `c2p_en` and `p2c` from edge to edge as in "
+              "`slice_tap`. The devices use Metal1 and below, so each feedthrough keeps the capacitance that it has "
+              "in the other slices. The pmos row takes most of the height, because for the same capacitance a pmos "
+              "gate leaks about a sixth of what an nmos gate leaks.")
+DECAP_BENCH = ("The bench `dc_decap` puts the extracted `slice_decap` and `sg13g2_decap_8` in one deck, each on "
+               "its own supply source at the corner's VDD. Magic extracts no well diode, so each cell also gets "
+               "its NWell over the substrate in the kit's `dsub_2kv_mod`, sized by the merged NWell that "
+               "`driverslice.characterise.well` measures on the built GDS and on the kit's GDS. The capacitance is "
+               "the susceptance of an AC run at 10 MHz, which reads the same from 100 kHz to 1 GHz, and the "
+               "leakage is the supply current at the operating point. Each cell's area is its LEF size.")
+CLAMP_TEXT = ("`slice_esd2` is a secondary clamp for the `padres` pin of `sg13g2_IOPadAnalog`, the pad node "
+              "behind the pad's own `rppd` and protection diodes. It is drawn for that pad's pin column, so it "
+              "abuts the pad's `padres` pin and offers `padres` to the core at its upper edge. A grounded-gate "
+              "`sg13_lv_nmos` and a `dantenna` run from `padres` to VSS. Both are thin-oxide 1.2 V devices, so the "
+              "signal on `padres` must stay between 0 and 1.2 V. The nmos carries almost all of the clamp current "
+              "when `padres` falls below VSS, because its drain then acts as its source with the gate above it. "
+              "The diode adds a clamp to VSS that does not rest on the nmos gate.")
+CLAMP_BENCH = ("The bench `dc_esd2` holds the extracted `slice_esd2` with VDD at the corner's supply. It sets "
+               "`padres` to 1.2 V and reads the current into the node (leakage), then sets it 0.8 V below VSS and "
+               "reads the current that the cell returns into the node (clamp current).")
+CLAMP_LIMITS = ("The positive event is not simulated. A grounded-gate nmos conducts above its supply only by "
+                "snapback, which the kit's transistor models do not hold, so no figure here tells how much "
+                "positive current the clamp carries. `signoff` does not judge voltages across devices either, so "
+                "nothing here checks that a device stays within its rated voltage. Keep the node within 0 to 1.2 V "
+                "in normal operation.")
+DC_SLICES = {
+    "slice_decap": {"bench": "dc_decap", "rows": "decap_", "kit": "sg13g2_decap_8", "text": DECAP_TEXT,
+                    "bench_text": DECAP_BENCH, "devices": (0, 9), "pad": "sg13g2_IOPadInOut4mA"},
+    "slice_esd2": {"bench": "dc_esd2", "rows": "esd2_", "text": CLAMP_TEXT, "bench_text": CLAMP_BENCH,
+                   "limits": CLAMP_LIMITS, "devices": (45, 63), "pad": "sg13g2_IOPadAnalog"},
+}
+DECAP_FIGURES = (
+    ("cap_ff", "VDD to VSS capacitance (fF)"),
+    ("density_ff_per_um2", "Capacitance per area (fF/um2)"),
+    ("leakage_na", "Supply leakage (nA)"),
+    ("leakage_pa_per_pf", "Leakage per capacitance (pA/pF)"),
+)
+CLAMP_FIGURES = (
+    ("leakage_na", "Current into padres at 1.2 V (nA)"),
+    ("clamp_ma", "Current returned with padres 0.8 V below VSS (mA)"),
+)
+
+
+def devices_table(cell, cdl_path):
+    """Devices of the hand-written schematic, grouped by model and size."""
+    groups = {}
+    try:
+        with open(cdl_path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {cdl_path}: {error.strerror}") from None
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() not in "MX" or words[0].startswith("*"):
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        model = next(word for word in reversed(words) if "=" not in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise DatasheetError(f"{cdl_path}: {words[0]} gives no w and l")
+        key = (model, sizes["w"].rstrip("u"), sizes["l"].rstrip("u"), " ".join(words[1:3]))
+        groups[key] = groups.get(key, 0) + 1
+    if not groups:
+        raise DatasheetError(f"{cdl_path} holds no device")
+    table = ["| Device | Terminals | Count | W (um) | L (um) | Area (um2) |", "|---|---|---|---|---|---|"]
+    for (model, width, length, nodes), count in sorted(groups.items()):
+        area = count * float(width) * float(length)
+        table.append(f"| `{model}` | {nodes} | {count} | {width} | {length} | {number(area, 4)} |")
+    return table
+
+
+def dc_bench_table(cell, facts, printed):
+    """Bench figures at each corner; the decap bench's beside the kit cell's."""
+    if cell == "slice_decap":
+        header = " | ".join(f"{cell} {corner} | {facts['kit']} {corner}" for corner in CORNERS)
+        lines = [f"| Figure | {header} |", "|---|" + "---|---|" * len(CORNERS)]
+        for key, label in DECAP_FIGURES:
+            cells = []
+            for corner in CORNERS:
+                for side in ("slice", "kit"):
+                    name = f"{side}_{key}"
+                    if name not in printed[corner]:
+                        raise DatasheetError(f"{facts['bench']} at {corner} printed no {name}")
+                    cells.append(number(printed[corner][name], 4))
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        return lines
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for key, label in CLAMP_FIGURES:
+        for corner in CORNERS:
+            if key not in printed[corner]:
+                raise DatasheetError(f"{facts['bench']} at {corner} printed no {key}")
+        lines.append(f"| {label} | " + " | ".join(number(printed[corner][key], 4) for corner in CORNERS) + " |")
+    return lines
+
+
+def dc_datasheet(cell, signoff_dir, libraries, limits, height, tracks, well, run):
+    facts = DC_SLICES[cell]
+    left, right = facts["devices"]
+    values = read_values(os.path.join(signoff_dir, "spec", "values.csv"))
+    output = "command.log" if cell == "slice_decap" else "run.log"
+    printed = {corner: read_figures(os.path.join(signoff_dir, "spec", facts["bench"], corner, output))
+               for corner in CORNERS}
+
+    lines = [f"# {cell}", "", facts["text"], "",
+             f"It is one pad pitch wide and abuts the core-side edge of `{facts['pad']}`, the other slices of its "
+             "column and the slices of the neighbouring pads. It has no logic, so its DC bench stands in for the "
+             "logic check.", "",
+             f"![Layout of {cell}]({cell}.png)", "",
+             f"![Devices of {cell}, between x = {left} and {right} um]({cell}_devices.png)", "",
+             "## Ports", ""]
+    lines += ports_table(cell, os.path.join("cells", f"{cell}.cdl"))
+    lines += ["", "## Size and devices", "",
+              "| Width (um) | Height (um) | Tracks of 0.42 um | Area (um2) | NWell (um2) |", "|---|---|---|---|---|",
+              f"| 80.000 | {height:.3f} | {tracks} | {80 * height:.1f} | {number(well, 5)} |", ""]
+    lines += devices_table(cell, os.path.join("cells", f"{cell}.cdl"))
+    lines += ["", "## Liberty", "", "The figures come from `lib/driverslice_CORNER.lib`.", ""]
+    lines += liberty_table(cell, libraries, {})
+
+    # Bench figures and rows
+    title = f"Against {facts['kit']}" if "kit" in facts else "DC bench"
+    lines += ["", f"## {title}", "", facts["bench_text"], ""]
+    lines += dc_bench_table(cell, facts, printed)
+    rows, misses = spec_rows(facts, limits, values)
+    lines += [""] + rows
+    lines += ["", "Misses: " + ("; ".join(misses) if misses else "none") + "."]
+    if "limits" in facts:
+        lines += ["", "## Not covered", "", facts["limits"]]
+    lines += ["", f"Every figure on this page comes from {run}. This page was written by `driverslice.views.datasheet`."]
     return "\n".join(lines) + "\n"
 
 
@@ -466,7 +609,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/signoff/driverslice", help="folder of the last signoff run")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/datasheets")
-    parser.add_argument("cells", nargs="+", choices=list(SLICES))
+    parser.add_argument("cells", nargs="+", choices=list(SLICES) + list(DC_SLICES))
     args = parser.parse_args(argv)
     try:
         template = build_template(load_rules())
@@ -480,10 +623,16 @@ def main(argv=None):
             kit_libraries[corner] = (path, read_liberty(path))
         limits = read_limits("signoff/driverslice.limits.toml")
         run = run_name(os.path.join(args.signoff, "report.json"))
-        pages = {cell: datasheet(cell, args.signoff, libraries, kit_libraries, limits, verilog.output_loads(cell),
-                                 template.height, template.tracks, run)
-                 for cell in args.cells}
-    except (DatasheetError, LibertyError, CdlError, KitError) as error:
+        pages = {}
+        for cell in args.cells:
+            if cell in DC_SLICES:
+                well_area = measure(os.path.join(args.gds, f"{cell}.gds"), cell)[0]
+                pages[cell] = dc_datasheet(cell, args.signoff, libraries, limits, template.height, template.tracks,
+                                           well_area, run)
+            else:
+                pages[cell] = datasheet(cell, args.signoff, libraries, kit_libraries, limits,
+                                        verilog.output_loads(cell), template.height, template.tracks, run)
+    except (DatasheetError, LibertyError, CdlError, KitError, WellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -496,7 +645,7 @@ def main(argv=None):
         print(f"datasheet: {path}")
         gds = os.path.join(args.gds, f"{cell}.gds")
         render(gds, os.path.join(args.out, f"{cell}.png"), 1200, 180)
-        left, right = SLICES[cell]["devices"]
+        left, right = (SLICES.get(cell) or DC_SLICES[cell])["devices"]
         render(gds, os.path.join(args.out, f"{cell}_devices.png"), round(100 * (right - left)), 800,
                db.DBox(left, 0, right, 8))
     return 0

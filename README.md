@@ -25,6 +25,8 @@ The first command also installs the package and pytest into the Python that `pyt
 | `slice_rxbuf` | `Z = PAD` | `PAD` (pad edge) and `Z` (core edge) on the `p2c` column, feedthroughs `c2p` and `c2p_en` |
 | `slice_tap` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
 | `slice_rail` | none | feedthroughs `c2p`, `c2p_en`, `p2c` |
+| `slice_decap` | none, VDD to VSS capacitance | feedthroughs `c2p`, `c2p_en`, `p2c` |
+| `slice_esd2` | none, a clamp from `padres` to VSS | `padres` on the `padres` column of `sg13g2_IOPadAnalog`, from edge to edge |
 
 Every slice has a VSS rail at the pad edge and a VDD rail at the core edge, each under a Metal3 strap that is the LEF power pin, and a VSS and a VDD Metal4 spine at x = 10 um and x = 70 um from edge to edge. The slice height is 19 tracks of 0.42 um (7.98 um). `doc/pad_edges.rst` gives the pad band that sets it, and `doc/design_review.rst` the review of the plan.
 
@@ -36,15 +38,19 @@ The NAND2 slices are built of units of four fingers, two an input, with 0.92 um 
 
 `slice_rxbuf` takes the pad's `p2c`, the output of the pad's `sg13g2_LevelDown`, on `PAD` and drives it into the core on `Z`, so that the core sees a characterised driver at the pad rather than the LevelDown's inverter behind a long route. It is two inverters left of the `p2c` column, drawn by the same code as a path of `slice_oen`, with the output bar across the pmos row so that `Z` leaves at the core edge. The first stage has two fingers of 0.60 um nmos and 1.20 um pmos and the second four of 0.92 and 1.18 um, sized on the sweep of `timing_rxbuf` at tt, ss, sf and fs. The LevelDown's `p2c` rises in about 25 ps and falls in about 75 ps, so the first stage's narrow nmos fingers hold back the rise of `Z`. With 0.55 um fingers the slice met the kit at tt and ss but not at sf, where `Z` rose 4.7% later than it fell against 2.1% for `sg13g2_buf_4`.
 
+`slice_decap` holds two stacks of gate capacitors between its rails: 22 `sg13_lv_nmos` fingers of 0.60 by 3.0 um with their gates on VDD and above them 22 `sg13_lv_pmos` fingers of 1.75 by 3.0 um with their gates on VSS. The pmos stack sits half a finger pitch to the right, so every gate has its own contact on a narrow poly neck in the gap between the rows, and the neck's Metal1 runs straight on to a source strip of the other stack, which holds the other rail. The gap is set by the rules (Gat.c and Gat.b beside the other stack's end caps, then Cnt.e, Cnt.a and Cnt.d for the neck, 0.73 um in all). The stacks run under the three feedthroughs, on Metal1 and below, and each feedthrough keeps the capacitance that it has in `slice_tap` (1.29 and 1.30 fF of wiring on `c2p` in the extracted netlists). Most of the height goes to pmos, because for the same capacitance a pmos gate leaks about a sixth of what an nmos gate leaks (77 and 476 pA/um2 of gate at tt, in ngspice runs of one 1 by 3 um device of each). The 3 um gates leave 11% of each row to the contact strips.
+
+`slice_esd2` is a secondary clamp for the `padres` pin of `sg13g2_IOPadAnalog`, the pad node behind the pad's own `rppd` and protection diodes, for a thin-oxide input in the core. It is drawn for that pad's pin column (Metal2 from x = 57.460 to 57.750 um), so the generator draws it on the template of the analog pad, and its `padres` column runs from edge to edge. Twenty grounded-gate `sg13_lv_nmos` fingers of 0.92 by 0.13 um stand left of the column, their gates joined to their sources on a poly bar, and a `dantenna` of 4.0 by 1.04 um (Activ under `Recog.diode`) stands right of it. When `padres` falls below VSS the nmos drain acts as its source with its gate above it, so the nmos carries almost all of the clamp current, while the diode's forward current is held back by the model's series resistance. The diode keeps a clamp to VSS that does not rest on the nmos gate. Both devices are thin-oxide, so the node must stay between 0 and 1.2 V. The template of the analog pad also keeps the rail vias off that pad's wide `pad` pin (x = 26.105 to 50.875 um), so `slice_esd2` has 27 rail via stacks on each rail where the other slices have 39. The generator draws every slice for its own pad unless `--pad` names one.
+
 The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
 
 ## Abutment array
 
-`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 82 places for 9 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row7`) and as a column (`slice_array_column1` to `slice_array_column7`), six of 14 places and one of 4, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
+`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 122 places for 11 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row10`) and as a column (`slice_array_column1` to `slice_array_column10`), nine of 14 places and one of 5, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
-`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit e2a9251 all 19 row NAND2 instances see the four pairs, and 5 of the 19 column instances do.
+`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit c6807db all 22 row NAND2 instances see the four pairs, and 8 of the 22 column instances do.
 
 ## Demonstrator
 
