@@ -104,7 +104,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, an open pin of a column's top slice misses the column's core edge, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
 | `make gds` | the prefix starts with `sg13g2_`, or a written name equals a cell of `sg13g2_stdcell`, `sg13g2_io`, `sg13g2_pr` or `sg13g2_sram` |
 
-`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
+`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. Activ under `Recog.diode` is a diode (the `dantenna` of `slice_esd2`) and not a tap, and any other Activ without a gate that is neither a ptap nor an ntap stops the check. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
 
 ## Views
 
@@ -161,7 +161,7 @@ Each deck runs its transient once, with the settings that the time-step study ch
 | `slice_oen` / one `sg13g2_buf_4` a path (run of commit 974323b) | 3.06 / 16.9 | 0.166 / 0.180 | 208 / 202 | 0.36 / 0.60 |
 | `slice_rxbuf` / `sg13g2_buf_4`, from the reference `p2c` (run of commit 479ec59) | 2.45 / 3.85 | 0.193 / 0.219 | 105 / 117 | 103 / 90.4 |
 
-These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the seven logic slices from the last sign-off run (the run of commit 479ec59 for the pages now committed), with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout.
+These figures come from the `signoff run signoff/driverslice.toml` whose inputs equal the files of commit b8d79cd, the run of the datasheets, which also give ss. Every binding row of the five slices is met at tt and ss; the closest are `inv_x2_dvdd_kit` (0.997 at tt), `inv_x8_dvdd_kit` (0.985) and `inv_x4_dvdd_kit` (0.983), and `inv_x2_mismatch_kit` at ss (0.921). The stretch rows `inv_x2_delay_kit` (1.059 at tt), `inv_x4_delay_kit` (1.024), `inv_x8_delay_kit` (1.016), `nand2_x2_delay_kit` (1.040), `nand2_x4_delay_kit` (1.022) and `nand2_x2_skew_kit` (1.001) are missed, which the datasheets print. The slices' inputs carry more capacitance than the kit cells' (`A` of `slice_nand2_x2` 7.15 fF in the project's Liberty against 5.59 fF in the kit's at tt), and their drivers pay for it in the mean delay. The slices take the kit cells' structure with other widths. The inverter slices have 0.80 um nmos fingers where the kit's inverters have 0.74 um, and the NAND2 slices 0.92 um nmos and 0.90 um pmos fingers where `sg13g2_nand2_2` has 0.72 and 1.12 um, so that rise and fall are balanced over the sweep. With 1.00 um pmos fingers, `slice_nand2_x2` missed `nand2_x2_mismatch` at ss (9.99% against 8%, in a `signoff sim` of the bench with a 150 ps first edge). `make datasheets` writes `doc/datasheets/SLICE.md` for the seven logic slices and for `slice_decap` and `slice_esd2` from the last sign-off run, with every bench figure at each edge beside the kit counterpart's, the input capacitances, the specification rows with their status and pictures of the layout. The pages of the logic slices now committed come from the run of commit 479ec59, and each page names its run.
 
 `timing_oen` puts `slice_oen` alone into one `sg13g2_GateDecode`, `Y` on its `core` input and `EN` on its `en` input, and each net also carries the wiring capacitance of the pad's own net: 4.74 fF on `c2p` and 5.97 fF on `c2p_en`. `make pad-load` (`python3 -m driverslice.characterise.pad_load`) measured them at tt on the extracted `sg13g2_IOPadInOut16mA` with its driver disabled, by AC runs at 10 MHz and 1 GHz and by a charge run, as the pad less the same netlist without that net's capacitors. The methods agree within 0.6%, and the `sg13g2_IOPadInOut4mA` gives the same. With both inputs switching together, a net then loads the slice with 33.7 fF (`c2p`) and 40.0 fF (`c2p_en`) at tt, by charge over swing. The kit's `sg13g2_GateDecode` netlist draws about 7.5 fF more on each pin than the decoder of the extracted pad, whose devices carry no allowance for layout, so both loads are heavier than the pad's own by about the same amount. Its kit counterpart is one `sg13g2_buf_4` in each path on the same loads in the same deck. Both paths of each cell take drivers from the one source, so the skew is the arrival of `Y` less the arrival of `EN`, rising and falling, the larger magnitude, and mismatch and delay change are the worse path's. In the `signoff run` of commit 974323b the skew is 0.36 ps at tt and 0.64 ps at ss against 0.60 and 0.94 ps for the two `sg13g2_buf_4`, which see the difference of the loads alone. A `signoff sim` with the other corners added to a scratch configuration gave 0.35 ps at sf and 0.37 ps at fs. At ff the bench stops at its span check, because the sweep's input transitions run only from 31 to 80 ps there, and the skew from the same six decks is 0.26 ps. The stretch row `oen_delay_kit` is missed (1.030 at tt), because `slice_oen`'s inputs carry 4.85 fF against 3.70 fF for `sg13g2_buf_4`. The chosen time step was checked on `timing_oen` too, by `python3 benches/step_study.py --workers 4 --benches timing_oen --candidates tmax_20ps_reltol_1e-5_trtol_0p1 --fetch` on commit f421e7d with its page written outside the repository, so that `doc/bench_resolution.rst` keeps the study of the five other benches: its largest error share is 0.477 and its dearest deck costs 5.7 core seconds.
 
@@ -175,3 +175,8 @@ In every copy of the LevelDown each diode of the pad's `sg13g2_SecondaryProtecti
 
 The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode, so each bench adds the junction of the slice's NWell (at VDD) over the substrate (at VSS) with the kit's `dsub_2kv_mod`, the model that the kit's own `diodevdd_2kv` uses for that junction, sized by the merged NWell area and perimeter that `python3 -m driverslice.characterise.well` measures on the slice's GDS (212.7384 um2 and 164.12 um for both slices). `tests/test_supply_benches.py` holds the decks' figures to a fresh build and the current to a hand calculation from the model's saturation current. The decks lower gmin to 1e-18 S, because ngspice's default puts 1.2 pA across the junction at 1.2 V, 45 times its own current at tt. In `signoff sim` runs of the decks of commit 29ba755, both benches print 2.66e-5 nA at tt and 3.27 nA at ss (125 C). The ss figures miss `tap_leakage` (at most 1 nA) and `rail_leakage` (at most 0.01 nA), and both stand in `signoff/pending`. The extracted netlists of the logic slices hold no well diode either, so their Liberty leakage leaves this junction out.
 
+`benches/dc_decap.py` is a command bench that puts the extracted `slice_decap` and `sg13g2_decap_8` in one deck, each on its own supply source at the corner's VDD. Magic extracts no well diode, so each cell gets its NWell over the substrate in the kit's `dsub_2kv_mod`, which the bench sizes from the merged NWell that `driverslice.characterise.well` measures on the built GDS and on the kit's standard-cell GDS (232.5834 and 9.2928 um2). Each cell's area comes from its LEF SIZE, so `make test` builds the LEF first. The capacitance is the susceptance of an AC run at 10 MHz, which reads the same from 100 kHz to 1 GHz, and the leakage comes from an operating point. The bench prints each cell's capacitance, density, leakage and leakage per pF, then the two kit ratios. In `signoff sim` runs of the bench at tt `slice_decap` gives 1957 fF (3.07 fF/um2) and 29.5 nA, and `sg13g2_decap_8` gives 36.2 fF (2.85 fF/um2) and 0.65 nA. `decap_density_kit` reads 1.076 at tt and 1.075 at ss (at least 1.0), and `decap_leakage_kit` 0.834 and 0.682 (at most 1.0). `tests/test_dc_benches.py` holds both capacitances to 0.80 to 1.00 of Cox times the gate area, with the gate oxides of the SG13G2 Process Specification, 2.16 Layer Thickness Values (2.65 nm for nmos and 2.45 nm for pmos). They come to 0.913 and 0.925, because the kit's model adds a quantum correction and poly depletion in series with the oxide.
+
+`benches/dc_esd2.sp` is a plain deck that holds the extracted `slice_esd2` with VDD at the corner's supply. It sets `padres` to 1.2 V and prints `leakage_na`, the current into `padres`, then sets `padres` 0.8 V below VSS and prints `clamp_ma`, the current that the cell returns into the pad node. Both figures are signed, so a reversed sense reads negative. The deck lowers gmin to 1e-18 S, because ngspice's default puts 1 pS across each of the dantenna's three junctions, which adds 3.6 pA at 1.2 V, about 3% of the leakage at ff. In `signoff sim` runs the leakage is 0.508 nA at tt and 4.11 nA at ss (at most 100 nA), and the clamp current is 3.44 mA at tt and 4.70 mA at ss (at least 2 mA). With the ff corner (`mos_ff`, 1.32 V, -40 C) added in a scratch configuration they are 0.121 nA and 4.42 mA. The grounded-gate nmos carries almost the whole clamp current, because the dantenna alone carries 1.2 uA at the same bias. `tests/test_dc_benches.py` holds the dantenna's forward current at 0.45 V and 27 C within 3% of a hand calculation from the kit's saturation currents (3.195e-11 A simulated against 3.155e-11 A). The positive event is not simulated, because a grounded-gate nmos conducts above its supply only by snapback, which the kit's models do not hold, and `signoff` does not judge voltages across devices.
+
+The kit's `dantenna` stops ngspice in transients that ramp its reverse bias (on `slice_esd2`'s pin ramp at ss, 125 C, under every integration method and tolerance that was tried). The characteriser therefore puts each kit antenna diode of a cell into its transient decks as its depletion capacitance over the run's swing, computed from the model cards as for the pad's LevelDown copy, and keeps the diode in the leakage runs. At tt, where a trapezoidal run with the kit's diode finishes, the charge into `padres` over its ramp is 24.93 fC with the capacitor and 25.01 fC with the diode (`tests/test_diode_decks.py`), so `padres` is written with 20.8 fF. For the same reason the array's vectors hold every `padres` net at 0 V, while its other inputs switch. `padres` feeds no logic, and LVS joins it from slice to slice.
