@@ -19,7 +19,7 @@ Viovdd iovdd 0 3.3
 Va a 0 0
 Ven en 0 {vdd}
 Xdut a en inout_p2c inout_pad in_c2p in_en in_p2c in_pad in_pad_p2c
-+ analog_c2p analog_en analog_p2c analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
++ analog_pad analog_padres vdd_c2p vdd_en vdd_p2c
 + vss_c2p vss_en vss_p2c a en inout16_p2c inout16_pad a en inout16_2_p2c inout16_2_pad
 + a en inout16_3_p2c inout16_3_pad a en inout16_4_p2c inout16_4_pad a en inout16_5_p2c inout16_5_pad
 + a en rxbuf_z inout16_6_pad iovdd vdd vss ring_segment
@@ -33,29 +33,26 @@ Rp4 in_en 0 1G
 Rp5 in_p2c 0 1G
 Rp6 in_pad 0 1G
 Rp7 in_pad_p2c 0 1G
-Rp8 analog_c2p 0 1G
-Rp9 analog_en 0 1G
-Rp10 analog_p2c 0 1G
-Rp11 analog_pad 0 1G
-Rp12 analog_padres 0 1G
-Rp13 vdd_c2p 0 1G
-Rp14 vdd_en 0 1G
-Rp15 vdd_p2c 0 1G
-Rp16 vss_c2p 0 1G
-Rp17 vss_en 0 1G
-Rp18 vss_p2c 0 1G
-Rp19 inout16_p2c 0 1G
-Rp20 inout16_pad 0 1G
-Rp21 inout16_2_p2c 0 1G
-Rp22 inout16_2_pad 0 1G
-Rp23 inout16_3_p2c 0 1G
-Rp24 inout16_3_pad 0 1G
-Rp25 inout16_4_p2c 0 1G
-Rp26 inout16_4_pad 0 1G
-Rp27 inout16_5_p2c 0 1G
-Rp28 inout16_5_pad 0 1G
-Rp29 rxbuf_z 0 1G
-Rp30 inout16_6_pad 0 1G
+Rp8 analog_pad 0 1G
+Rp9 analog_padres 0 1G
+Rp10 vdd_c2p 0 1G
+Rp11 vdd_en 0 1G
+Rp12 vdd_p2c 0 1G
+Rp13 vss_c2p 0 1G
+Rp14 vss_en 0 1G
+Rp15 vss_p2c 0 1G
+Rp16 inout16_p2c 0 1G
+Rp17 inout16_pad 0 1G
+Rp18 inout16_2_p2c 0 1G
+Rp19 inout16_2_pad 0 1G
+Rp20 inout16_3_p2c 0 1G
+Rp21 inout16_3_pad 0 1G
+Rp22 inout16_4_p2c 0 1G
+Rp23 inout16_4_pad 0 1G
+Rp24 inout16_5_p2c 0 1G
+Rp25 inout16_5_pad 0 1G
+Rp26 rxbuf_z 0 1G
+Rp27 inout16_6_pad 0 1G
 Bforce padforce 0 V = 3.3 * (1 - V(a) / {vdd})
 Rforce inout16_6_pad padforce 1G
 .dc Va 0 {vdd} {vdd}

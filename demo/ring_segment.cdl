@@ -14,9 +14,10 @@
 .INCLUDE cells/slice_rxbuf.cdl
 .INCLUDE cells/slice_tap.cdl
 .INCLUDE cells/slice_rail.cdl
+.INCLUDE cells/slice_esd2.cdl
 .INCLUDE $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
 .SUBCKT ring_segment inout4ma_c2p inout4ma_c2p_en inout4ma_p2c inout4ma_pad in_c2p in_c2p_en in_p2c
-+ in_pad in_pad_p2c analog_c2p analog_c2p_en analog_p2c analog_pad analog_padres vdd_c2p vdd_c2p_en vdd_p2c
++ in_pad in_pad_p2c analog_pad analog_padres vdd_c2p vdd_c2p_en vdd_p2c
 + vss_c2p vss_c2p_en vss_p2c inout16ma_c2p inout16ma_c2p_en inout16ma_p2c inout16ma_pad
 + inout16ma_2_c2p inout16ma_2_c2p_en inout16ma_2_p2c inout16ma_2_pad inout16ma_3_c2p inout16ma_3_c2p_en inout16ma_3_p2c
 + inout16ma_3_pad inout16ma_4_c2p inout16ma_4_c2p_en inout16ma_4_p2c inout16ma_4_pad inout16ma_5_c2p inout16ma_5_c2p_en
@@ -28,7 +29,7 @@ XP1 vss vdd vss iovdd in_pad_p2c in_pad sg13g2_IOPadIn
 XS10 in_c2p in_c2p_en in_p2c vdd vss slice_tap
 XS11 in_c2p in_c2p_en in_p2c vdd vss slice_rail
 XP2 vss vdd vss iovdd analog_pad analog_padres sg13g2_IOPadAnalog
-XS20 analog_c2p analog_c2p_en analog_p2c vdd vss slice_rail
+XS20 analog_padres vdd vss slice_esd2
 XP3 vss vdd vss iovdd sg13g2_IOPadVdd
 XS30 vdd_c2p vdd_c2p_en vdd_p2c vdd vss slice_tap
 XP4 vss vdd vss iovdd sg13g2_IOPadVss

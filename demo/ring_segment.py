@@ -8,16 +8,17 @@ import klayout.db as db
 from driverslice import kit
 from driverslice.geometry import Drawing, cut_edges, new_layout, snap, write_gds
 from driverslice.rules import load_rules
-from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice
+from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice, home_pad
 from driverslice.template import SPINE_CENTRES, build_template
 
 # Pads edge to edge, each with its column of slices from the pad edge up.
-# Only the InOut pads have pins where the slices have theirs, so the other
-# columns hold slices without logic.
+# Only the InOut pads have pins where the logic slices have theirs, so the
+# other columns hold slices without logic, and the analog pad's padres pin
+# takes the secondary clamp drawn for it.
 RING = (
     ("sg13g2_IOPadInOut4mA", ("slice_inv_x4", "slice_tap")),
     ("sg13g2_IOPadIn", ("slice_tap", "slice_rail")),
-    ("sg13g2_IOPadAnalog", ("slice_rail",)),
+    ("sg13g2_IOPadAnalog", ("slice_esd2",)),
     ("sg13g2_IOPadVdd", ("slice_tap",)),
     ("sg13g2_IOPadVss", ("slice_rail",)),
     ("sg13g2_IOPadInOut16mA", ("slice_nand2_x2", "slice_tap")),
@@ -89,6 +90,7 @@ def draw_ties(drawing, template, x0, pad_height):
 def build(with_slices=True):
     rules = load_rules()
     template = build_template(rules)
+    templates = {}
     pitch = template.pads.pitch
     pad_height = template.pads.height
     layout = new_layout()
@@ -107,18 +109,23 @@ def build(with_slices=True):
             continue
         for row, name in enumerate(column):
             if name not in slices:
-                slices[name] = build_slice(name, template, layout=layout)[1]
+                # Draw each slice on the template of its own pad
+                slice_pad = home_pad(name)
+                if slice_pad not in templates:
+                    templates[slice_pad] = build_template(rules, slice_pad)
+                slices[name] = build_slice(name, templates[slice_pad], layout=layout)[1]
             offset = db.DVector(x0, pad_height + row * template.height)
             top.insert(db.DCellInstArray(slices[name].cell_index(), db.DTrans(offset)))
         draw_ties(drawing, template, x0, pad_height)
 
         # Label the open pins at the top of the column
         cell = column[-1]
+        top_template = templates[home_pad(cell)]
         y_top = snap(pad_height + len(column) * template.height - 0.1)
         for pin, pin_column in PORT_COLUMNS[cell].items():
             if PORT_EDGES.get(cell, {}).get(pin) == "lower":
                 continue
-            centre = snap(x0 + sum(template.column_box(pin_column)) / 2)
+            centre = snap(x0 + sum(top_template.column_box(pin_column)) / 2)
             drawing.label("metal2_text", f"{labels[index]}_{pin_column}", centre, y_top)
 
     for net, layer, x, y in SUPPLY_LABELS:

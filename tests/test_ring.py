@@ -77,6 +77,29 @@ def signoff_folder(built, tmp_path, report, databases=None):
     return str(target / "report.json")
 
 
+def keep_columns(layout, top, count):
+    """Drop every pad and slice right of the first count columns, and the top cell's shapes there."""
+    pads = sorted({inst.trans.disp.x for inst in top.each_inst() if inst.cell.name.startswith("sg13g2_IOPad")})
+    if count >= len(pads):
+        return
+    right = pads[count]
+    print(f"ring test: keeping the first {count} of {len(pads)} columns, left of x = {right / 1000} um")
+    for inst in list(top.each_inst()):
+        if inst.trans.disp.x >= right:
+            inst.delete()
+    bounds = top.bbox()
+    kept = db.Box(bounds.left, bounds.bottom, right, bounds.top)
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        texts = [shape.text for shape in shapes.each(db.Shapes.STexts) if kept.contains(shape.text.position())]
+        region = db.Region(shapes) & db.Region(kept)
+        shapes.clear()
+        shapes.insert(region)
+        for text in texts:
+            shapes.insert(text)
+    layout.cleanup()
+
+
 def edited_ring(built, tmp_path, edits):
     """A copy of the built ring with the edits of a case file applied to its top cell."""
     layout = db.Layout()
@@ -87,6 +110,9 @@ def edited_ring(built, tmp_path, edits):
         for line in handle:
             words = line.split("#")[0].split()
             if not words:
+                continue
+            if words[0] == "columns":
+                keep_columns(layout, top, int(words[1]))
                 continue
             if words[0] == "cut":
                 # Cut a box out of one layer of a subcell, in the subcell's own coordinates
@@ -125,6 +151,7 @@ def test_clean_ring_passes(built, tmp_path):
     assert "ring: 0 markers in ring_segment and 0 in pad_row" in result.stdout
     assert "ring: trace PASS" in result.stdout
     assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) ok" in result.stdout
+    assert "ring: column 2 sg13g2_IOPadAnalog (slice_esd2) ok, 1 slice net, padres joined to the pad" in result.stdout
     assert ("ring: column 5 sg13g2_IOPadInOut16mA (slice_nand2_x2, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
     assert ("ring: column 6 sg13g2_IOPadInOut16mA (slice_inv_x2, slice_tap) ok, 4 slice nets, "
@@ -138,7 +165,7 @@ def test_clean_ring_passes(built, tmp_path):
     assert ("ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) ok, 4 slice nets, "
             "c2p c2p_en p2c joined to the pad") in result.stdout
     assert "ring: trace PASS, 11 columns and 4 supplies" in result.stdout
-    assert "33 core-edge probes" in result.stdout
+    assert "31 core-edge probes" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("ring: PASS")
     assert "FAIL" not in result.stdout
 
@@ -218,8 +245,9 @@ def test_open_ties_fail(built, tmp_path):
     assert "open: VDD of slice_inv_x4 at 40.000, 186.330 on Metal3.text is apart from the pads' vdd" in text
 
 
-# A c2p joined to the c2p_en of its column, and PAD of slice_rxbuf joined to
-# its Z, each with the column that it fails and a neighbour that stays clean
+# A c2p joined to the c2p_en of its column, PAD of slice_rxbuf joined to its
+# Z, and padres of slice_esd2 joined to VSS, each with the column that it
+# fails and a neighbour that stays clean
 SHORTS = [
     ("ring_short.txt",
      "short: sg13g2_IOPadInOut4mA c2p in column 0 and sg13g2_IOPadInOut4mA c2p_en in column 0 on one net",
@@ -229,10 +257,15 @@ SHORTS = [
      "short: column 10 slice_rxbuf Z in row 0 and sg13g2_IOPadInOut16mA p2c in column 10 on one net",
      "ring: column 10 sg13g2_IOPadInOut16mA (slice_rxbuf, slice_tap) FAIL, 1 finding",
      "ring: column 9 sg13g2_IOPadInOut16mA (slice_oen, slice_tap) ok"),
+    ("ring_esd2_short.txt",
+     "short: sg13g2_IOPadAnalog padres in column 2 and the pads' vss on one net",
+     "ring: column 2 sg13g2_IOPadAnalog (slice_esd2) FAIL, 1 finding",
+     "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok"),
 ]
 
 
-@pytest.mark.parametrize("case, short, column, neighbour", SHORTS, ids=["c2p_to_c2p_en", "rxbuf_pad_to_z"])
+@pytest.mark.parametrize("case, short, column, neighbour", SHORTS,
+                         ids=["c2p_to_c2p_en", "rxbuf_pad_to_z", "esd2_padres_to_vss"])
 def test_short_fails(built, tmp_path, case, short, column, neighbour):
     lines, failures = ring.trace(edited_ring(built, tmp_path, case))
     print("\n".join(lines))
@@ -244,14 +277,20 @@ def test_short_fails(built, tmp_path, case, short, column, neighbour):
     assert neighbour in text
 
 
-def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_pin_open.txt"))
+@pytest.mark.parametrize("edits, column, pin, pad_pin", [
+    ("ring_pin_open.txt", "column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap)",
+     "Y of slice_inv_x4", "sg13g2_IOPadInOut4mA c2p in column 0"),
+    ("ring_esd2_padres_open.txt", "column 2 sg13g2_IOPadAnalog (slice_esd2)",
+     "padres of slice_esd2", "sg13g2_IOPadAnalog padres in column 2"),
+], ids=["inv_x4_y", "esd2_padres"])
+def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column, pin, pad_pin):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures > 0
-    assert "ring: column 0 sg13g2_IOPadInOut4mA (slice_inv_x4, slice_tap) FAIL" in text
+    assert f"ring: {column} FAIL" in text
     assert "ring: column 1 sg13g2_IOPadIn (slice_tap, slice_rail) ok" in text
-    assert "open: Y of slice_inv_x4" in text and "apart from sg13g2_IOPadInOut4mA c2p in column 0" in text
+    assert f"open: {pin}" in text and f"apart from {pad_pin}" in text
 
 
 @pytest.mark.parametrize("edits, column, cell, pin, pad_pin", [

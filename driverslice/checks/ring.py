@@ -1,6 +1,7 @@
 # Pad junction check
 import argparse
 import collections
+import dataclasses
 import glob
 import hashlib
 import json
@@ -18,8 +19,8 @@ from driverslice.array import nets
 from driverslice.geometry import read_layout
 from driverslice.pads import PadError, pad_macros, parse_lef, pin_columns
 from driverslice.rules import RuleError, load_rules
-from driverslice.slices import PORT_COLUMNS, PORT_EDGES
-from driverslice.template import TemplateError, build_template
+from driverslice.slices import PORT_COLUMNS, PORT_EDGES, home_pad
+from driverslice.template import Template, TemplateError, build_template
 
 RING = "ring_segment"
 BARE = "pad_row"
@@ -317,7 +318,24 @@ def find_columns(top, macros, template):
     return pads, placed
 
 
-def slice_keys(instances, pads, macros, template):
+def slice_templates(rules, instances, template, macros):
+    """Template of each placed slice, drawn on the pins of its own pad."""
+    by_pad = {template.pads.pad: template}
+    templates = {}
+    for _name, cell, _column, _row in instances:
+        pad = home_pad(cell)
+        if pad not in by_pad:
+            # Reuse the pad edges already read, because they cover every pad of the kit
+            facts = dataclasses.replace(template.pads, pad=pad, columns=pin_columns(macros, pad))
+            by_pad[pad] = Template(rules, facts)
+        templates[cell] = by_pad[pad]
+        if templates[cell].height != template.height:
+            raise RingError(f"{cell} is drawn {templates[cell].height} um high for {pad}, "
+                            f"not {template.height} um as the columns are stacked")
+    return templates
+
+
+def slice_keys(instances, pads, macros, templates):
     """Expected net of every slice pin and supply by (instance, pin), and a title of each net."""
     net_of = nets(instances)
     keys, titles = {}, {("supply", net): f"the pads' {net}" for net in SUPPLIES}
@@ -334,7 +352,7 @@ def slice_keys(instances, pads, macros, template):
         for pin, pin_column in PORT_COLUMNS[cell].items():
             if row or PORT_EDGES.get(cell, {}).get(pin) == "upper" or pin_column not in reach:
                 continue
-            left, right = template.column_box(pin_column)
+            left, right = templates[cell].column_box(pin_column)
             centre, width = reach[pin_column]
             if centre - width / 2 < right and centre + width / 2 > left:
                 chain = keys[(name, pin)]
@@ -394,15 +412,15 @@ def read_labels(layout, top, table, pads, placed, keys, l2n, regions):
     return labels, skipped
 
 
-def core_edges(instances, placed, template, keys, l2n, regions):
+def core_edges(instances, placed, templates, keys, l2n, regions):
     """A probe on Metal2 of every open pin at the top of each column, 1 nm below the column's core edge."""
     origins = {name: origin for origin, (name, _cell, _column, _row) in placed.items()}
     tops = {column: (name, cell) for name, cell, column, _row in instances}
-    height = round(template.height * 1000)
     probes = []
     for column, (name, cell) in sorted(tops.items()):
+        template = templates[cell]
         x0, y0 = origins[name]
-        edge = y0 + height
+        edge = y0 + round(template.height * 1000)
         for pin, pin_column in PORT_COLUMNS[cell].items():
             if PORT_EDGES.get(cell, {}).get(pin) == "lower":
                 continue
@@ -471,18 +489,20 @@ def judge(labels, keys, titles, pads, instances):
 def trace(gds_path):
     """Lines and failures of the metal trace of the merged ring."""
     layout, top = read_gds(gds_path, RING)
-    template = build_template(load_rules())
+    rules = load_rules()
+    template = build_template(rules)
     table = kit.layer_table()
     macros = parse_lef(kit.io_lef())
     pads, placed = find_columns(top, macros, template)
     instances = sorted(placed.values(), key=lambda item: (item[2], item[3]))
-    keys, titles = slice_keys(instances, pads, macros, template)
+    templates = slice_templates(rules, instances, template, macros)
+    keys, titles = slice_keys(instances, pads, macros, templates)
     for column, (_x, _y, pad) in enumerate(pads):
         for pin in pin_columns(macros, pad):
             titles.setdefault(("pad", column, pin), f"{pad} {pin} in column {column}")
     l2n, regions = extract(layout, top, table)
     labels, skipped = read_labels(layout, top, table, pads, placed, keys, l2n, regions)
-    probes = core_edges(instances, placed, template, keys, l2n, regions)
+    probes = core_edges(instances, placed, templates, keys, l2n, regions)
     problems, notes, joins, net_count = judge(labels + probes, keys, titles, pads, instances)
 
     # Report each supply and column
