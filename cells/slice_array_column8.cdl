@@ -1,18 +1,18 @@
 * slice_array_column8: written by driverslice.array from the pair sequence, not from the layout
-.SUBCKT slice_array_column8 C0_c2p C0_c2p_en C0_p2c C1_A C1_OE C3_A C3_OE C4_padres C5_PAD C5_Z C5_c2p C5_c2p_en C6_Z C8_Z C10_Z C12_Z C13_padres VDD VSS
-*.PININFO C0_c2p:O C0_c2p_en:O C0_p2c:I C1_A:O C1_OE:O C3_A:I C3_OE:I C4_padres:I C5_PAD:I C5_Z:O C5_c2p:I C5_c2p_en:I C6_Z:O C8_Z:O C10_Z:O C12_Z:O C13_padres:I VDD:B VSS:B
-XC0 C0_c2p C0_c2p_en C0_p2c VDD VSS slice_rail
-XC1 C1_A C1_OE C0_c2p C0_c2p_en C0_p2c VDD VSS slice_oen
-XC2 C1_A C1_OE C0_p2c VDD VSS slice_decap
-XC3 C3_A C3_OE C1_A C1_OE C0_p2c VDD VSS slice_oen
-XC4 C4_padres VDD VSS slice_esd2
-XC5 C5_PAD C5_Z C5_c2p C5_c2p_en VDD VSS slice_rxbuf
-XC6 C5_Z C6_Z C5_c2p C5_c2p_en VDD VSS slice_rxbuf
-XC7 C5_c2p C5_c2p_en C6_Z VDD VSS slice_tap
-XC8 C6_Z C8_Z C5_c2p C5_c2p_en VDD VSS slice_rxbuf
-XC9 C5_c2p C5_c2p_en C8_Z VDD VSS slice_rail
-XC10 C8_Z C10_Z C5_c2p C5_c2p_en VDD VSS slice_rxbuf
-XC11 C5_c2p C5_c2p_en C10_Z VDD VSS slice_decap
-XC12 C10_Z C12_Z C5_c2p C5_c2p_en VDD VSS slice_rxbuf
-XC13 C13_padres VDD VSS slice_esd2
+.SUBCKT slice_array_column8 C0_A C0_B C0_Y C0_p2c C2_A C2_OE C4_Z C5_A C6_A C7_padres C8_A C8_B C8_Y C8_p2c C9_A C10_A C11_A C11_OE C12_A C13_Z VDD VSS
+*.PININFO C0_A:O C0_B:O C0_Y:O C0_p2c:I C2_A:O C2_OE:I C4_Z:O C5_A:O C6_A:I C7_padres:I C8_A:O C8_B:O C8_Y:O C8_p2c:I C9_A:O C10_A:O C11_A:O C11_OE:I C12_A:I C13_Z:O VDD:B VSS:B
+XC0 C0_A C0_B C0_Y C0_p2c VDD VSS slice_nand2_x4
+XC1 C0_A C0_B C0_p2c VDD VSS slice_decap
+XC2 C2_A C2_OE C0_A C0_B C0_p2c VDD VSS slice_oen
+XC3 C2_A C2_OE C0_p2c VDD VSS slice_decap
+XC4 C0_p2c C4_Z C2_A C2_OE VDD VSS slice_rxbuf
+XC5 C5_A C2_OE C2_A C4_Z VDD VSS slice_nand2_x2
+XC6 C6_A C2_OE C5_A C4_Z VDD VSS slice_nand2_x2
+XC7 C7_padres VDD VSS slice_esd2
+XC8 C8_A C8_B C8_Y C8_p2c VDD VSS slice_nand2_x2
+XC9 C9_A C8_B C8_A C8_p2c VDD VSS slice_nand2_x4
+XC10 C10_A C8_B C9_A C8_p2c VDD VSS slice_nand2_x2
+XC11 C11_A C11_OE C10_A C8_B C8_p2c VDD VSS slice_oen
+XC12 C12_A C11_OE C11_A C8_p2c VDD VSS slice_nand2_x2
+XC13 C8_p2c C13_Z C12_A C11_OE VDD VSS slice_rxbuf
 .ENDS

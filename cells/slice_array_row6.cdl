@@ -1,18 +1,18 @@
 * slice_array_row6: written by driverslice.array from the pair sequence, not from the layout
-.SUBCKT slice_array_row6 R0_c2p R0_c2p_en R0_p2c R1_A R1_B R1_Y R1_p2c R2_c2p R2_c2p_en R2_p2c R3_A R3_B R3_Y R3_p2c R4_c2p R4_c2p_en R4_p2c R5_A R5_B R5_Y R5_p2c R6_padres R7_A R7_B R7_Y R7_p2c R8_A R8_B R8_Y R8_p2c R9_A R9_EN R9_OE R9_Y R9_p2c R10_A R10_B R10_Y R10_p2c R11_PAD R11_Z R11_c2p R11_c2p_en R12_A R12_B R12_Y R12_p2c R13_c2p R13_c2p_en R13_p2c VDD VSS
-*.PININFO R0_c2p:I R0_c2p_en:I R0_p2c:I R1_A:I R1_B:I R1_Y:O R1_p2c:I R2_c2p:I R2_c2p_en:I R2_p2c:I R3_A:I R3_B:I R3_Y:O R3_p2c:I R4_c2p:I R4_c2p_en:I R4_p2c:I R5_A:I R5_B:I R5_Y:O R5_p2c:I R6_padres:I R7_A:I R7_B:I R7_Y:O R7_p2c:I R8_A:I R8_B:I R8_Y:O R8_p2c:I R9_A:I R9_EN:O R9_OE:I R9_Y:O R9_p2c:I R10_A:I R10_B:I R10_Y:O R10_p2c:I R11_PAD:I R11_Z:O R11_c2p:I R11_c2p_en:I R12_A:I R12_B:I R12_Y:O R12_p2c:I R13_c2p:I R13_c2p_en:I R13_p2c:I VDD:B VSS:B
-XR0 R0_c2p R0_c2p_en R0_p2c VDD VSS slice_tap
-XR1 R1_A R1_B R1_Y R1_p2c VDD VSS slice_nand2_x2
-XR2 R2_c2p R2_c2p_en R2_p2c VDD VSS slice_rail
-XR3 R3_A R3_B R3_Y R3_p2c VDD VSS slice_nand2_x2
-XR4 R4_c2p R4_c2p_en R4_p2c VDD VSS slice_decap
-XR5 R5_A R5_B R5_Y R5_p2c VDD VSS slice_nand2_x2
-XR6 R6_padres VDD VSS slice_esd2
-XR7 R7_A R7_B R7_Y R7_p2c VDD VSS slice_nand2_x4
-XR8 R8_A R8_B R8_Y R8_p2c VDD VSS slice_nand2_x4
-XR9 R9_A R9_OE R9_Y R9_EN R9_p2c VDD VSS slice_oen
-XR10 R10_A R10_B R10_Y R10_p2c VDD VSS slice_nand2_x4
-XR11 R11_PAD R11_Z R11_c2p R11_c2p_en VDD VSS slice_rxbuf
-XR12 R12_A R12_B R12_Y R12_p2c VDD VSS slice_nand2_x4
-XR13 R13_c2p R13_c2p_en R13_p2c VDD VSS slice_tap
+.SUBCKT slice_array_row6 R0_padres R1_c2p R1_c2p_en R1_p2c R2_A R2_B R2_Y R2_p2c R3_c2p R3_c2p_en R3_p2c R4_A R4_EN R4_OE R4_Y R4_p2c R5_c2p R5_c2p_en R5_p2c R6_PAD R6_Z R6_c2p R6_c2p_en R7_A R7_Y R7_c2p_en R7_p2c R8_A R8_Y R8_c2p_en R8_p2c R9_c2p R9_c2p_en R9_p2c R10_A R10_Y R10_c2p_en R10_p2c R11_A R11_B R11_Y R11_p2c R12_A R12_Y R12_c2p_en R12_p2c R13_padres VDD VSS
+*.PININFO R0_padres:I R1_c2p:I R1_c2p_en:I R1_p2c:I R2_A:I R2_B:I R2_Y:O R2_p2c:I R3_c2p:I R3_c2p_en:I R3_p2c:I R4_A:I R4_EN:O R4_OE:I R4_Y:O R4_p2c:I R5_c2p:I R5_c2p_en:I R5_p2c:I R6_PAD:I R6_Z:O R6_c2p:I R6_c2p_en:I R7_A:I R7_Y:O R7_c2p_en:I R7_p2c:I R8_A:I R8_Y:O R8_c2p_en:I R8_p2c:I R9_c2p:I R9_c2p_en:I R9_p2c:I R10_A:I R10_Y:O R10_c2p_en:I R10_p2c:I R11_A:I R11_B:I R11_Y:O R11_p2c:I R12_A:I R12_Y:O R12_c2p_en:I R12_p2c:I R13_padres:I VDD:B VSS:B
+XR0 R0_padres VDD VSS slice_esd2
+XR1 R1_c2p R1_c2p_en R1_p2c VDD VSS slice_rail
+XR2 R2_A R2_B R2_Y R2_p2c VDD VSS slice_nand2_x4
+XR3 R3_c2p R3_c2p_en R3_p2c VDD VSS slice_rail
+XR4 R4_A R4_OE R4_Y R4_EN R4_p2c VDD VSS slice_oen
+XR5 R5_c2p R5_c2p_en R5_p2c VDD VSS slice_rail
+XR6 R6_PAD R6_Z R6_c2p R6_c2p_en VDD VSS slice_rxbuf
+XR7 R7_A R7_Y R7_c2p_en R7_p2c VDD VSS slice_inv_x8
+XR8 R8_A R8_Y R8_c2p_en R8_p2c VDD VSS slice_inv_x8
+XR9 R9_c2p R9_c2p_en R9_p2c VDD VSS slice_decap
+XR10 R10_A R10_Y R10_c2p_en R10_p2c VDD VSS slice_inv_x8
+XR11 R11_A R11_B R11_Y R11_p2c VDD VSS slice_nand2_x2
+XR12 R12_A R12_Y R12_c2p_en R12_p2c VDD VSS slice_inv_x8
+XR13 R13_padres VDD VSS slice_esd2
 .ENDS

@@ -90,11 +90,34 @@ def check_pieces(pieces, cells):
         raise ArrayError("the pieces do not hold every ordered pair exactly once: " + "; ".join(problems))
 
 
+def walk_order(cells):
+    """The cells with those without logic dealt in between the logic slices.
+
+    Walked in the given order, the pairs among the slices without logic
+    follow one another for 17 places at eleven slices, so a piece would hold
+    no logic output for the logic check to judge.
+    """
+    logic = [cell for cell in cells if FUNCTIONS[cell]]
+    others = [cell for cell in cells if not FUNCTIONS[cell]]
+    order = []
+    while logic or others:
+        order += [group.pop(0) for group in (logic, others) if group]
+    return order
+
+
+def check_logic(pieces):
+    """Stop when a piece holds no slice with an output."""
+    for index, piece in enumerate(pieces, 1):
+        if not any(FUNCTIONS[cell] for cell in piece):
+            raise ArrayError(f"piece {index} holds no slice with an output: {', '.join(piece)}")
+
+
 def pieces_of(cells):
     """Row pieces, then column pieces, of the checked pair sequence."""
-    sequence = pair_sequence(list(cells))
+    sequence = pair_sequence(walk_order(list(cells)))
     parts = cut(sequence)
     check_pieces(parts, cells)
+    check_logic(parts)
     rows = [Piece(f"{NAME}_row{index}", "row", part) for index, part in enumerate(parts, 1)]
     columns = [Piece(f"{NAME}_column{index}", "column", part) for index, part in enumerate(parts, 1)]
     return rows + columns

@@ -263,3 +263,20 @@ def test_padres_is_held_low_while_the_other_inputs_switch():
     print(f"array test: {piece.name} holds {held}")
     assert held and all(levels[net] == {"0"} for net in held)
     assert any(levels[net] == {"0", "1"} for net in levels if not net.endswith("_padres"))
+
+
+def test_a_piece_without_a_logic_slice_stops():
+    with pytest.raises(array.ArrayError, match="piece 2 holds no slice with an output"):
+        array.check_logic([["slice_inv_x4", "slice_tap"], ["slice_tap", "slice_rail", "slice_decap"]])
+    array.check_logic([["slice_tap", "slice_inv_x4"], ["slice_inv_x4", "slice_rail"]])
+
+
+def test_the_walk_deals_the_slices_without_logic_between_the_others():
+    order = array.walk_order(list(CELLS))
+    print("array test: walk order", order)
+    assert sorted(order) == sorted(CELLS)
+    assert order[:4] == ["slice_inv_x2", "slice_tap", "slice_inv_x4", "slice_rail"]
+
+    # Walked in the registry's order, the last pieces would hold no logic slice
+    with pytest.raises(array.ArrayError, match="holds no slice with an output"):
+        array.check_logic(array.cut(array.pair_sequence(list(CELLS))))

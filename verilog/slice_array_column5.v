@@ -1,34 +1,25 @@
 // slice_array_column5: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column5 (C0_c2p, C0_c2p_en, C0_p2c, C1_A, C3_A, C4_padres, C5_A, C5_B, C5_Y, C5_p2c, C6_A, C7_A, C8_A, C9_A, C9_OE, C10_A, C11_Z, C12_A);
-  output C0_c2p;
-  input C0_c2p_en;
+module slice_array_column5 (C0_A, C0_B, C0_Y, C0_p2c, C1_A, C2_A, C2_OE, C3_A, C4_Z, C7_A, C11_A, C13_padres);
+  output C0_A;
+  output C0_B;
+  output C0_Y;
   input C0_p2c;
   output C1_A;
-  input C3_A;
-  input C4_padres;
-  output C5_A;
-  output C5_B;
-  output C5_Y;
-  input C5_p2c;
-  output C6_A;
+  output C2_A;
+  input C2_OE;
+  output C3_A;
+  output C4_Z;
   output C7_A;
-  output C8_A;
-  output C9_A;
-  input C9_OE;
-  output C10_A;
-  output C11_Z;
-  input C12_A;
+  input C11_A;
+  input C13_padres;
 
-  not (C0_c2p, C1_A);
-  not (C1_A, C3_A);
-  nand (C5_Y, C5_A, C5_B);
-  nand (C5_A, C6_A, C5_B);
-  nand (C6_A, C7_A, C5_B);
-  nand (C7_A, C8_A, C5_B);
-  buf (C8_A, C9_A);
-  buf (C5_B, C9_OE);
-  nand (C9_A, C10_A, C9_OE);
-  buf (C11_Z, C5_p2c);
-  nand (C10_A, C12_A, C9_OE);
+  nand (C0_Y, C0_A, C0_B);
+  not (C0_A, C1_A);
+  buf (C1_A, C2_A);
+  buf (C0_B, C2_OE);
+  not (C2_A, C3_A);
+  buf (C4_Z, C0_p2c);
+  not (C3_A, C7_A);
+  nand (C7_A, C11_A, C2_OE);
 endmodule

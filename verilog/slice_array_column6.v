@@ -1,32 +1,28 @@
 // slice_array_column6: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_column6 (C0_c2p, C0_c2p_en, C0_p2c, C1_A, C3_A, C5_A, C6_padres, C7_A, C7_B, C7_Y, C7_p2c, C8_A, C9_A, C9_OE, C10_A, C11_Z, C12_A);
-  output C0_c2p;
-  input C0_c2p_en;
-  input C0_p2c;
-  output C1_A;
-  output C3_A;
-  input C5_A;
-  input C6_padres;
+module slice_array_column6 (C0_padres, C1_c2p, C1_c2p_en, C1_p2c, C2_A, C4_A, C4_OE, C6_Z, C7_A, C8_A, C10_A, C11_A, C12_A, C13_padres);
+  input C0_padres;
+  output C1_c2p;
+  output C1_c2p_en;
+  input C1_p2c;
+  output C2_A;
+  output C4_A;
+  input C4_OE;
+  output C6_Z;
   output C7_A;
-  output C7_B;
-  output C7_Y;
-  input C7_p2c;
   output C8_A;
-  output C9_A;
-  input C9_OE;
   output C10_A;
-  output C11_Z;
+  output C11_A;
   input C12_A;
+  input C13_padres;
 
-  nand (C0_c2p, C1_A, C0_c2p_en);
-  nand (C1_A, C3_A, C0_c2p_en);
-  nand (C3_A, C5_A, C0_c2p_en);
-  nand (C7_Y, C7_A, C7_B);
-  nand (C7_A, C8_A, C7_B);
-  buf (C8_A, C9_A);
-  buf (C7_B, C9_OE);
-  nand (C9_A, C10_A, C9_OE);
-  buf (C11_Z, C7_p2c);
-  nand (C10_A, C12_A, C9_OE);
+  nand (C1_c2p, C2_A, C1_c2p_en);
+  buf (C2_A, C4_A);
+  buf (C1_c2p_en, C4_OE);
+  buf (C6_Z, C1_p2c);
+  not (C4_A, C7_A);
+  not (C7_A, C8_A);
+  not (C8_A, C10_A);
+  nand (C10_A, C11_A, C4_OE);
+  not (C11_A, C12_A);
 endmodule

@@ -1,6 +1,6 @@
 // slice_array_row1: written by driverslice.array from the pair sequence
 `timescale 1ns/1ps
-module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_A, R2_Y, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_A, R6_B, R6_Y, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_B, R8_Y, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_A, R10_EN, R10_OE, R10_Y, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_PAD, R12_Z, R12_c2p, R12_c2p_en, R13_A, R13_Y, R13_c2p_en, R13_p2c);
+module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R1_p2c, R2_c2p, R2_c2p_en, R2_p2c, R3_A, R3_Y, R3_c2p_en, R3_p2c, R4_A, R4_Y, R4_c2p_en, R4_p2c, R5_A, R5_Y, R5_c2p_en, R5_p2c, R6_c2p, R6_c2p_en, R6_p2c, R7_A, R7_Y, R7_c2p_en, R7_p2c, R8_A, R8_Y, R8_c2p_en, R8_p2c, R9_A, R9_Y, R9_c2p_en, R9_p2c, R10_c2p, R10_c2p_en, R10_p2c, R11_A, R11_Y, R11_c2p_en, R11_p2c, R12_A, R12_B, R12_Y, R12_p2c, R13_A, R13_Y, R13_c2p_en, R13_p2c);
   input R0_A;
   output R0_Y;
   input R0_c2p_en;
@@ -9,8 +9,7 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   output R1_Y;
   input R1_c2p_en;
   input R1_p2c;
-  input R2_A;
-  output R2_Y;
+  input R2_c2p;
   input R2_c2p_en;
   input R2_p2c;
   input R3_A;
@@ -25,35 +24,32 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
   output R5_Y;
   input R5_c2p_en;
   input R5_p2c;
-  input R6_A;
-  input R6_B;
-  output R6_Y;
+  input R6_c2p;
+  input R6_c2p_en;
   input R6_p2c;
   input R7_A;
   output R7_Y;
   input R7_c2p_en;
   input R7_p2c;
   input R8_A;
-  input R8_B;
   output R8_Y;
+  input R8_c2p_en;
   input R8_p2c;
   input R9_A;
   output R9_Y;
   input R9_c2p_en;
   input R9_p2c;
-  input R10_A;
-  output R10_EN;
-  input R10_OE;
-  output R10_Y;
+  input R10_c2p;
+  input R10_c2p_en;
   input R10_p2c;
   input R11_A;
   output R11_Y;
   input R11_c2p_en;
   input R11_p2c;
-  input R12_PAD;
-  output R12_Z;
-  input R12_c2p;
-  input R12_c2p_en;
+  input R12_A;
+  input R12_B;
+  output R12_Y;
+  input R12_p2c;
   input R13_A;
   output R13_Y;
   input R13_c2p_en;
@@ -61,17 +57,13 @@ module slice_array_row1 (R0_A, R0_Y, R0_c2p_en, R0_p2c, R1_A, R1_Y, R1_c2p_en, R
 
   not (R0_Y, R0_A);
   not (R1_Y, R1_A);
-  not (R2_Y, R2_A);
   not (R3_Y, R3_A);
   not (R4_Y, R4_A);
   not (R5_Y, R5_A);
-  nand (R6_Y, R6_A, R6_B);
   not (R7_Y, R7_A);
-  nand (R8_Y, R8_A, R8_B);
+  not (R8_Y, R8_A);
   not (R9_Y, R9_A);
-  buf (R10_Y, R10_A);
-  buf (R10_EN, R10_OE);
   not (R11_Y, R11_A);
-  buf (R12_Z, R12_PAD);
+  nand (R12_Y, R12_A, R12_B);
   not (R13_Y, R13_A);
 endmodule
