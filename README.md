@@ -50,17 +50,17 @@ The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and t
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
-`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. In the build of commit c6807db all 22 row NAND2 instances see the four pairs, and 8 of the 22 column instances do.
+`driverslice/array.py` writes every piece's CDL and Verilog from the sequence, never from the layout, and `make views` copies them to `cells/` and `verilog/`. `make array-config` writes the pieces' ports and input vectors to `signoff/array.toml`, which `signoff/driverslice.toml` includes. Each vector names every input: the enables (`B`, `OE` and the `c2p_en` feedthroughs) high with the other inputs low and high, then the enables low. In a column, the `EN` of a `slice_oen` drives the `c2p_en` net of the slices below it, and the `Z` of a `slice_rxbuf` drives the `p2c` net of the slices above it. In a row every NAND2 then sees all four input pairs. In a column the NAND2s share one enable net and most take `A` from the slice above, so a NAND2 below another NAND2 never sees `A` = 0 with the enable low, and only the rows show the four pairs. The generator prints the pairs that each NAND2 instance sees, and it stops when a NAND2 slice has no row instance that sees all four. With the enables high, each column's chain passes both levels from its top. The walk deals the slices without logic between the logic slices, because in the registry's order the pairs among the four slices without logic follow one another for 17 places, and a piece that holds no output gives the logic check nothing to judge. `driverslice.array` stops when a piece holds no slice with an output. In the build of commit fba3ba3 all 24 row NAND2 instances see the four pairs, and 14 of the 24 column instances do.
 
 ## Demonstrator
 
-`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places eleven kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the slices' columns, so each logic slice stands on an InOut pad of its own, and the other columns hold only slices without logic.
+`make demo` runs `demo/ring_segment.py`, a `klayout.db` script that places eleven kit pads edge to edge and abuts a column of slices on the core-side edge of each. It writes `build/demo/ring_segment.gds` and `build/demo/pad_row.gds`, the same pads without slices. Only the InOut pads have pins on the logic slices' columns, so each logic slice stands on an InOut pad of its own. The analog pad holds `slice_esd2`, which is drawn for its `padres` pin, and the other columns hold only slices without logic.
 
 | Pad | Column, from the pad edge up |
 |---|---|
 | `sg13g2_IOPadInOut4mA` | `slice_inv_x4` (its `Y` drives the pad's `c2p`), `slice_tap` |
 | `sg13g2_IOPadIn` | `slice_tap`, `slice_rail` |
-| `sg13g2_IOPadAnalog` | `slice_rail` |
+| `sg13g2_IOPadAnalog` | `slice_esd2` (its `padres` is the pad's `padres`, clamped to VSS) |
 | `sg13g2_IOPadVdd` | `slice_tap` |
 | `sg13g2_IOPadVss` | `slice_rail` |
 | `sg13g2_IOPadInOut16mA` | `slice_nand2_x2` (its `Y` drives the pad's `c2p`, and its `B` is the pad's `c2p_en`), `slice_tap` |
@@ -72,7 +72,7 @@ The array is cut because its extraction and its logic check grow faster than its
 
 Every InOut pad of the kit loads `c2p` and `c2p_en` with the same `sg13g2_GateDecode`, so a slice sees the same load on each. The new columns stand on `sg13g2_IOPadInOut16mA` rather than `sg13g2_IOPadInOut30mA`: in a trial run of `signoff run signoff/ring_segment.toml` with two 30mA columns, DRC reported 12 `metal1_pin_Offgrid` markers on each 30mA pad, in the bare `pad_row` as in `ring_segment`, from three Metal1 pin boxes off the 5 nm grid inside the pad's clamps (`sg13g2_Clamp_N15N15D` at 2.427, 13.781 to 4.005, 14.069 um, and two in `sg13g2_Clamp_P15N15D`). The kit's 30mA pad therefore fails the kit's own DRC on its own, and a ring that uses it carries those markers whatever stands above it. The nets of a column are named after its pad (`inout16ma_pad`), and a pad that appears again adds its count (`inout16ma_2_pad`, `inout16ma_4_c2p`).
 
-Each column is tied to the pads' supply bands in the 2 um below the pad edge. The VSS spine runs down onto the pad's Metal4 `vss` band, which ends at pad y = 178 um. The VDD spine stops M4.b short of that band and drops to the Metal3 `vdd` band through eight Via3 cuts. No other supply reaches the slices.
+Each column is tied to the pads' supply bands in the 2 um below the pad edge. The VSS spine runs down onto the pad's Metal4 `vss` band, which ends at pad y = 178 um. The VDD spine stops M4.b short of that band and drops to the Metal3 `vdd` band through eight Via3 cuts. No other supply reaches the slices. `slice_esd2` meets the analog pad's core-side `padres` pin by abutment, because its own `padres` column runs from its lower edge to its upper edge, and the column offers that net to the core as the port `analog_padres`. `make check-ring` traces `padres` of `slice_esd2` to the pad's `padres` pin and to the column's core edge, and its short check covers that net as it covers every other. The trace follows labels, so a cut between the clamp's drain bar and its `padres` column would pass it, as would the cuts inside `slice_rxbuf` that the test file lists. Such a cut would leave the nmos off `padres` in the slice's own LVS and `dc_esd2`, but no planted case shows it.
 
 ![The ring segment](doc/ring_segment.png)
 
