@@ -1,18 +1,13 @@
 # Kit diodes in the characteriser's transient decks
-import os
-
 import pytest
 
 from conftest import case
 from driverslice.characterise import CharacteriseError
-from driverslice.characterise.cells import CELLS, Cell
-from driverslice.characterise.corners import CORNERS
-from driverslice.characterise.decks import OPTIONS, netlist_lines, pins_deck
+from driverslice.characterise.cells import Cell
+from driverslice.characterise.corners import CORNERS, header
+from driverslice.characterise.decks import netlist_lines
 from driverslice.characterise.runs import Run, run_all
-from driverslice.characterise.thresholds import read_thresholds
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-ESD2 = os.path.join(ROOT, "build", "extracted", "slice_esd2.spice")
 
 
 def clamp(netlist):
@@ -56,25 +51,31 @@ def test_a_diode_without_size_or_a_missing_netlist_stops(path, says):
         netlist_lines(clamp(path), 1.2)
 
 
-def test_pin_charge_matches_a_run_with_the_kit_diode(tmp_path):
-    if not os.path.isfile(ESD2):
-        pytest.fail(f"{ESD2} is missing; run make extract")
-    cell = Cell("slice_esd2", ESD2, "slice_esd2", ["padres", "VDD", "VSS"], {}, [],
-                directions=CELLS["slice_esd2"]["directions"])
-    deck, measures, windows = pins_deck(cell, CORNERS["tt"], read_thresholds(), 0.05e-9, 0.002e-12)
+def ac_capacitance(folder, corner, swing, points=24):
+    """Charge over swing of the kit's dantenna of 4 by 1.04 um, from ngspice AC runs across the reverse bias."""
+    levels = [swing * index / points for index in range(points + 1)]
+    lines = ["* dantenna capacitance across its reverse bias", header(CORNERS[corner]).rstrip(),
+             "X1 0 k dantenna w=4u l=1.04u", "V1 k 0 dc 0 ac 1", ".control", "set num_threads=1"]
+    for index, level in enumerate(levels):
+        lines += [f"alter V1 dc = {level:.6g}", "ac lin 1 1meg 1meg",
+                  f"let c{index} = -imag(i(V1)) / (2 * pi * 1e6)", f"print c{index}"]
+    lines += ["quit", ".endc", ".end"]
+    measures = {f"c{index}": f"bias {level:.3g} V" for index, level in enumerate(levels)}
+    run = Run(f"ac_{corner}", "dantenna", "capacitance", corner, "\n".join(lines) + "\n", measures, {})
+    values = run_all([run], str(folder), 1)[run.name]
+    charge = sum((values[f"c{index}"] + values[f"c{index + 1}"]) / 2 * (levels[index + 1] - levels[index])
+                 for index in range(points))
+    return charge / swing * 1e15
 
-    # At tt the kit's own diode runs through the same ramp under the trapezoidal rule, which gear cannot
-    include = f'.include "{ESD2}"'
-    first = next(line for line in deck.splitlines() if line.startswith("* ") and "depletion" in line)
-    start = deck.splitlines().index(first)
-    body = deck.splitlines()
-    end = next(index for index in range(start, len(body)) if body[index].lower().startswith(".ends"))
-    kit_deck = "\n".join(body[:start] + [include] + body[end + 1:]) + "\n"
-    kit_deck = kit_deck.replace(OPTIONS, OPTIONS.replace(" method=gear", ""))
-    runs = [Run("copy", "slice_esd2", "pins", "capacitor", deck, measures, windows),
-            Run("kit", "slice_esd2", "pins", "kit diode", kit_deck, measures, windows)]
-    results = run_all(runs, str(tmp_path / "runs"), 2)
-    charges = {name: -values["charge_padres_rise"] for name, values in results.items()}
-    print(f"diode deck test: padres charge {charges['copy'] * 1e15:.3f} fC with the capacitor,"
-          f" {charges['kit'] * 1e15:.3f} fC with the kit's diode")
-    assert charges["copy"] == pytest.approx(charges["kit"], rel=0.02)
+
+# The substitute is computed at the models' nominal temperature (27 C). At ss
+# (125 C) ngspice scales the junction and adds the transit-time capacitance of
+# the hotter diode's current, so the substitute stands about 10% below.
+@pytest.mark.parametrize("corner, band", [("tt", 0.015), ("ss", 0.12)])
+def test_the_capacitor_matches_the_kit_diode_by_ac(tmp_path, corner, band):
+    swing = CORNERS[corner].vdd
+    line = next(line for line in netlist_lines(clamp(case("char_diode.spice")), swing) if line.startswith("CX6"))
+    substitute = float(line.split()[3]) * 1e15
+    measured = ac_capacitance(tmp_path, corner, swing)
+    print(f"diode deck test: at {corner} the capacitor is {substitute:.4f} fF, the kit diode by AC {measured:.4f} fF")
+    assert substitute == pytest.approx(measured, rel=band)

@@ -25,8 +25,11 @@ OTHER = {"rise": "fall", "fall": "rise"}
 # capacitance over the run's swing, as in the pad's LevelDown copy. With the
 # kit's dantenna ngspice stalls on slice_esd2's pin ramp at ss (at 125 C the
 # lone diode's 0 to 1.2 V ramp had not passed 0.3 ns after 20 s, at every
-# integration method and tolerance tried). The capacitor leaves out the
-# diode's leakage and its transit-time charge; the leakage runs keep the diode.
+# integration method and tolerance tried). The capacitor is taken at the
+# models' nominal temperature and leaves out the diode's leakage and its
+# transit-time charge: against AC runs of the kit's diode across its bias it is
+# 0.8% low at tt and 9.5% low at ss, 1.8% of slice_esd2's padres at ss. The
+# leakage runs keep the diode.
 KIT_DIODES = ("dantenna", "dpantenna")
 
 

@@ -483,7 +483,11 @@ DECAP_BENCH = ("The bench `dc_decap` puts the extracted `slice_decap` and `sg13g
                "its NWell over the substrate in the kit's `dsub_2kv_mod`, sized by the merged NWell that "
                "`driverslice.characterise.well` measures on the built GDS and on the kit's GDS. The capacitance is "
                "the susceptance of an AC run at 10 MHz, which reads the same from 100 kHz to 1 GHz, and the "
-               "leakage is the supply current at the operating point. Each cell's area is its LEF size.")
+               "leakage is the supply current at the operating point. Each cell's area is its LEF size. The kit's "
+               "transistor models are quasi-static and the extracted netlists hold no resistors, so the figures "
+               "say nothing of the channel's resistance. By hand, a pmos finger of 1.75 by 3.0 um has about "
+               "33 kOhm of channel at ss, which with its 70 fF rolls the finger off near 0.9 GHz, where the kit "
+               "cell's 1 um gates reach about 7 GHz.")
 CLAMP_TEXT = ("`slice_esd2` is a secondary clamp for the `padres` pin of `sg13g2_IOPadAnalog`, the pad node "
               "behind the pad's own `rppd` and protection diodes. It is drawn for that pad's pin column, so it "
               "abuts the pad's `padres` pin and offers `padres` to the core at its upper edge. A grounded-gate "
@@ -498,7 +502,14 @@ CLAMP_LIMITS = ("The positive event is not simulated. A grounded-gate nmos condu
                 "snapback, which the kit's transistor models do not hold, so no figure here tells how much "
                 "positive current the clamp carries. `signoff` does not judge voltages across devices either, so "
                 "nothing here checks that a device stays within its rated voltage. Keep the node within 0 to 1.2 V "
-                "in normal operation.")
+                "in normal operation. The SG13G2 Process Specification gives the drain breakdown of a thin-oxide "
+                "nmos (BVDSSN013) as at least 2.0 V, while the pad's own secondary protection holds `padres` only "
+                "near its `iovdd` plus a diode drop, so a level between the two can break the clamp's nmos down.\n\n"
+                "The leakage row holds at the corners of the specification, which never put fast silicon at 125 C. "
+                "An ngspice run of the extracted netlist at `mos_ff`, 1.32 V and 125 C gives 122 nA into `padres` at "
+                "1.2 V, above the 100 nA of `esd2_leakage`, and 29 nA at `mos_tt` and 125 C. With fewer fingers the "
+                "clamp current at ss and -40 C falls below 2 mA (2.30 mA with 20 fingers), so no finger count meets "
+                "both figures at both of those corners.")
 DC_SLICES = {
     "slice_decap": {"bench": "dc_decap", "rows": "decap_", "kit": "sg13g2_decap_8", "text": DECAP_TEXT,
                     "bench_text": DECAP_BENCH, "devices": (0, 9), "pad": "sg13g2_IOPadInOut4mA"},

@@ -179,4 +179,4 @@ The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to
 
 `benches/dc_esd2.sp` is a plain deck that holds the extracted `slice_esd2` with VDD at the corner's supply. It sets `padres` to 1.2 V and prints `leakage_na`, the current into `padres`, then sets `padres` 0.8 V below VSS and prints `clamp_ma`, the current that the cell returns into the pad node. Both figures are signed, so a reversed sense reads negative. The deck lowers gmin to 1e-18 S, because ngspice's default puts 1 pS across each of the dantenna's three junctions, which adds 3.6 pA at 1.2 V, about 3% of the leakage at ff. In `signoff sim` runs the leakage is 0.508 nA at tt and 4.11 nA at ss (at most 100 nA), and the clamp current is 3.44 mA at tt and 4.70 mA at ss (at least 2 mA). With the ff corner (`mos_ff`, 1.32 V, -40 C) added in a scratch configuration they are 0.121 nA and 4.42 mA. The grounded-gate nmos carries almost the whole clamp current, because the dantenna alone carries 1.2 uA at the same bias. `tests/test_dc_benches.py` holds the dantenna's forward current at 0.45 V and 27 C within 3% of a hand calculation from the kit's saturation currents (3.195e-11 A simulated against 3.155e-11 A). The positive event is not simulated, because a grounded-gate nmos conducts above its supply only by snapback, which the kit's models do not hold, and `signoff` does not judge voltages across devices.
 
-The kit's `dantenna` stops ngspice in transients that ramp its reverse bias (on `slice_esd2`'s pin ramp at ss, 125 C, under every integration method and tolerance that was tried). The characteriser therefore puts each kit antenna diode of a cell into its transient decks as its depletion capacitance over the run's swing, computed from the model cards as for the pad's LevelDown copy, and keeps the diode in the leakage runs. At tt, where a trapezoidal run with the kit's diode finishes, the charge into `padres` over its ramp is 24.93 fC with the capacitor and 25.01 fC with the diode (`tests/test_diode_decks.py`), so `padres` is written with 20.8 fF. For the same reason the array's vectors hold every `padres` net at 0 V, while its other inputs switch. `padres` feeds no logic, and LVS joins it from slice to slice.
+The kit's `dantenna` stops ngspice in transients that ramp its reverse bias (on `slice_esd2`'s pin ramp at ss, 125 C, under every integration method and tolerance that was tried). The characteriser therefore puts each kit antenna diode of a cell into its transient decks as its depletion capacitance over the run's swing, computed from the model cards as for the pad's LevelDown copy, and keeps the diode in the leakage runs. A transient with the kit's diode is no reference either. The design review found that one which does finish returns a charge that depends on its window and reaches ten times the depletion charge, because the model's soft breakdown makes the diode's current jump 470 times between 75 and 80 mV of reverse bias. `tests/test_diode_decks.py` therefore holds the capacitor to AC runs of the kit's diode across its reverse bias, integrated over the swing. The capacitor is taken at the models' nominal temperature and comes to 3.459 fF against 3.486 fF at tt and 3.501 fF against 3.869 fF at ss (125 C), where ngspice also scales the junction and adds the transit-time capacitance of the hotter diode. `padres` is written with 20.8 fF at tt and 21.2 fF at ss, so the shortfall at ss is about 0.37 fF, 1.8% of the pin. For the same reason the array's vectors hold every `padres` net at 0 V, while its other inputs switch. `padres` feeds no logic, and LVS joins it from slice to slice.
