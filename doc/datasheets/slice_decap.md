@@ -42,7 +42,7 @@ The figures come from `lib/driverslice_CORNER.lib`.
 
 ## Against sg13g2_decap_8
 
-The bench `dc_decap` puts the extracted `slice_decap` and `sg13g2_decap_8` in one deck, each on its own supply source at the corner's VDD. Magic extracts no well diode, so each cell also gets its NWell over the substrate in the kit's `dsub_2kv_mod`, sized by the merged NWell that `driverslice.characterise.well` measures on the built GDS and on the kit's GDS. The capacitance is the susceptance of an AC run at 10 MHz, which reads the same from 100 kHz to 1 GHz, and the leakage is the supply current at the operating point. Each cell's area is its LEF size.
+The bench `dc_decap` puts the extracted `slice_decap` and `sg13g2_decap_8` in one deck, each on its own supply source at the corner's VDD. Magic extracts no well diode, so each cell also gets its NWell over the substrate in the kit's `dsub_2kv_mod`, sized by the merged NWell that `driverslice.characterise.well` measures on the built GDS and on the kit's GDS. The capacitance is the susceptance of an AC run at 10 MHz, which reads the same from 100 kHz to 1 GHz, and the leakage is the supply current at the operating point. Each cell's area is its LEF size. The kit's transistor models are quasi-static and the extracted netlists hold no resistors, so the figures say nothing of the channel's resistance. By hand, a pmos finger of 1.75 by 3.0 um has about 33 kOhm of channel at ss, which with its 70 fF rolls the finger off near 0.9 GHz, where the kit cell's 1 um gates reach about 7 GHz.
 
 | Figure | slice_decap tt | sg13g2_decap_8 tt | slice_decap ss | sg13g2_decap_8 ss |
 |---|---|---|---|---|
@@ -58,4 +58,4 @@ The bench `dc_decap` puts the extracted `slice_decap` and `sg13g2_decap_8` in on
 
 Misses: none.
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 4b20a1d. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 371ae4b. This page was written by `driverslice.views.datasheet`.

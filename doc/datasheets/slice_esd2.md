@@ -54,6 +54,8 @@ Misses: none.
 
 ## Not covered
 
-The positive event is not simulated. A grounded-gate nmos conducts above its supply only by snapback, which the kit's transistor models do not hold, so no figure here tells how much positive current the clamp carries. `signoff` does not judge voltages across devices either, so nothing here checks that a device stays within its rated voltage. Keep the node within 0 to 1.2 V in normal operation.
+The positive event is not simulated. A grounded-gate nmos conducts above its supply only by snapback, which the kit's transistor models do not hold, so no figure here tells how much positive current the clamp carries. `signoff` does not judge voltages across devices either, so nothing here checks that a device stays within its rated voltage. Keep the node within 0 to 1.2 V in normal operation. The SG13G2 Process Specification gives the drain breakdown of a thin-oxide nmos (BVDSSN013) as at least 2.0 V, while the pad's own secondary protection holds `padres` only near its `iovdd` plus a diode drop, so a level between the two can break the clamp's nmos down.
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 4b20a1d. This page was written by `driverslice.views.datasheet`.
+The leakage row holds at the corners of the specification, which never put fast silicon at 125 C. An ngspice run of the extracted netlist at `mos_ff`, 1.32 V and 125 C gives 122 nA into `padres` at 1.2 V, above the 100 nA of `esd2_leakage`, and 29 nA at `mos_tt` and 125 C. With fewer fingers the clamp current at ss and -40 C falls below 2 mA (2.30 mA with 20 fingers), so no finger count meets both figures at both of those corners.
+
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 371ae4b. This page was written by `driverslice.views.datasheet`.

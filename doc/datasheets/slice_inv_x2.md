@@ -84,4 +84,4 @@ At ss:
 
 Misses: `inv_x2_delay_kit` (mean delay of slice_inv_x2 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 4b20a1d. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 371ae4b. This page was written by `driverslice.views.datasheet`.

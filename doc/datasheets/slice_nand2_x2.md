@@ -93,4 +93,4 @@ At ss:
 
 Misses: `nand2_x2_skew_kit` (data-to-enable skew magnitude of slice_nand2_x2 over that of its kit counterpart; in a NAND2 column the enable is B, so the skew is the B to Y delay); `nand2_x2_delay_kit` (mean delay of slice_nand2_x2 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 4b20a1d. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 371ae4b. This page was written by `driverslice.views.datasheet`.

@@ -93,4 +93,4 @@ At ss:
 
 Misses: `nand2_x4_delay_kit` (mean delay of slice_nand2_x4 over that of its kit counterpart in the same bench).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 4b20a1d. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 371ae4b. This page was written by `driverslice.views.datasheet`.

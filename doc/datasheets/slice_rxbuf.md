@@ -84,4 +84,4 @@ At ss:
 
 Misses: `rxbuf_skew_kit` (data-to-enable skew magnitude of slice_rxbuf over that of its kit counterpart paired with sg13g2_buf_4 as the enable path).
 
-Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 4b20a1d. This page was written by `driverslice.views.datasheet`.
+Every figure on this page comes from the run of `signoff run signoff/driverslice.toml` (signoff 1.6c) whose inputs equal the files of commit 371ae4b. This page was written by `driverslice.views.datasheet`.
