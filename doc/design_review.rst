@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices. When ``slice_rxbuf`` was built, the plan gained the drive of its bench (a copy of the pad's LevelDown whose protection diodes are capacitors), its core load and the release of ``p2c`` from the core's transition range, and one reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's LevelDown, ``sg13g2_buf_1``, ``sg13g2_buf_4`` and ``sg13g2_buf_8``.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices. When ``slice_rxbuf`` was built, the plan gained the drive of its bench (a copy of the pad's LevelDown whose protection diodes are capacitors), its core load and the release of ``p2c`` from the core's transition range, and one reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's LevelDown, ``sg13g2_buf_1``, ``sg13g2_buf_4`` and ``sg13g2_buf_8``. When ``slice_decap`` and ``slice_esd2`` were built, four passages were new: the two slices with their benches, the kit's antenna diode as a capacitor in the characteriser's transient runs, and ``padres`` held low in the array's vectors. One reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's models and schematic devices.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,23 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - Each cell's ``p2c`` transition must stay within twice the reference copy's of the same edge. At tt the slice's are 1.24 (rise) and 1.10 (fall) times the reference's.
      - ``tests/test_timing_bench.py``, with each cell just past and just within twice the reference, in both orders, and a reference of zero.
+   * - A transient with the kit's ``dantenna`` cannot serve as the reference for its substitute. A 0 to 1.2 V ramp on a 4 by 1.04 um diode at 25 C returns 41.7 fC up to 3 ns and 74.2 fC up to 5 ns, against a depletion charge of 4.18 fC from AC runs integrated over the swing, because the model's soft breakdown (``nbv`` = 48.9) makes the current jump 470 times between 75 and 80 mV of reverse bias and the series resistance then rings at femtosecond steps. At 125 C the run had not ended after 900 s.
+     - high
+     - The substitute is held to AC runs of the kit's diode across its reverse bias, integrated over the swing, at tt and ss. The transient comparison was removed, and the README says why. ``signoff``'s Liberty check of ``slice_esd2`` ran without a stall.
+     - ``tests/test_diode_decks.py`` (3.459 against 3.486 fF at tt, 3.501 against 3.869 fF at ss). The ``signoff run`` of commit fba3ba3 passed ``liberty`` (109 of 109 items) and ``logic`` on every piece that holds ``slice_esd2``.
+   * - ``slice_esd2`` leaks 122 nA into ``padres`` at 1.2 V with fast silicon at 125 C (130 nA with 1.32 V on ``padres``), above the 100 nA of ``esd2_leakage``. No corner of the specification puts fast silicon at 125 C. With 16 fingers the leakage falls to 97.7 nA, but the clamp current at ss and -40 C falls to 1.84 mA.
+     - medium
+     - None to the slice. No finger count meets both 100 nA at ff and 125 C and 2 mA at ss and -40 C, and neither corner is one of the specification's. The datasheet and the README give the hot fast leakage.
+     - An ngspice run of the extracted netlist of commit fba3ba3 (122 nA at ``mos_ff``, 125 C; 29 nA at ``mos_tt``, 125 C; 2.30 mA at ``mos_ss``, -40 C), and the datasheet of ``slice_esd2``.
+   * - The clamp test is an undervoltage, and the ``dantenna`` adds nothing to it: at -0.8 V the diode carries 1.2 uA of 3.46 mA. Above the supply the slice conducts 1.9 nA at +2.0 V in the models, while the SG13G2 Process Specification gives ``BVDSSN013`` as at least 2.0 V and the pad's own secondary protection holds ``padres`` only near ``iovdd`` plus a diode drop.
+     - medium
+     - The bench and the datasheet name the case 0.8 V below VSS and credit the current to the nmos. The datasheet states the breakdown margin and that the positive event is not simulated. No +2.0 V figure is printed, because models without snapback would read a few nA there and suggest a protection that they cannot show.
+     - ``tests/test_dc_benches.py`` (the diode alone against the whole cell at -0.8 V) and the datasheet of ``slice_esd2``.
+   * - The substitute capacitance is taken at the models' nominal temperature. For the 0 to 1.08 V swing at 125 C it stands 9.6% below ngspice's own junction, which puts ``padres`` about 0.37 fF (1.8%) low at ss.
+     - low
+     - None. The shortfall is stated in ``driverslice/characterise/decks.py`` and in the README with its size.
+     - ``tests/test_diode_decks.py``, which holds the substitute within 12% at ss and 1.5% at tt.
+   * - The 3 um gates of ``slice_decap`` stop decoupling well above about 1 GHz, and nothing can see it. A pmos finger of 1.75 by 3.0 um has 32.8 kOhm of channel at ss, which with about 70 fF gives RC/12 near 0.19 ns, a roll-off near 0.85 GHz, against about 7 GHz for a 1 um finger of ``sg13g2_decap_8``. The models are quasi-static, so the AC figure is flat to 10 GHz.
+     - low
+     - The datasheet says that the figure is the 10 MHz capacitance and gives the hand estimate. The gates stay 3 um long, because shorter gates give more of each row to contact strips: by gate length per row the density ratio would fall to about 1.00 with 1.5 um gates and 0.91 with 1 um gates.
+     - The datasheet of ``slice_decap``.
