@@ -134,3 +134,30 @@ def test_datasheet_names_the_bench_drivers_and_counterpart(cell):
     with open(os.path.join(os.path.dirname(os.path.dirname(__file__)), "signoff", "driverslice.toml"), "rb") as handle:
         benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
     assert benches[facts["bench"]]["command"] == f"python3 benches/timing.py {cell} {facts['kit']}"
+
+
+def test_devices_are_grouped_from_the_hand_schematic():
+    table = datasheet.devices_table("slice_esd2", os.path.join("cells", "slice_esd2.cdl"))
+    print("datasheet test:", table)
+    assert "| `sg13_lv_nmos` | padres VSS | 20 | 0.92 | 0.13 | 2.392 |" in table
+    assert "| `dantenna` | VSS padres | 1 | 4 | 1.04 | 4.16 |" in table
+
+
+@pytest.mark.parametrize("text, message", [
+    (".SUBCKT x a b\nM0 a b b b sg13_lv_nmos w=1u\n.ENDS\n", "gives no w and l"),
+    (".SUBCKT x a b\n.ENDS\n", "holds no device"),
+])
+def test_a_schematic_without_sizes_or_devices_stops(tmp_path, text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.devices_table("x", write(tmp_path / "x.cdl", text))
+
+
+def test_decap_table_puts_each_cell_in_its_own_column_and_stops_on_a_missing_figure():
+    printed = {corner: {f"{side}_{key}": value for side, value in (("slice", 2.0), ("kit", 1.0))
+                        for key, _ in datasheet.DECAP_FIGURES} for corner in datasheet.CORNERS}
+    table = datasheet.dc_bench_table("slice_decap", datasheet.DC_SLICES["slice_decap"], printed)
+    print("datasheet test:", table[2])
+    assert table[2].endswith("| 2 | 1 | 2 | 1 |")
+    del printed["ss"]["kit_cap_ff"]
+    with pytest.raises(datasheet.DatasheetError, match="dc_decap at ss printed no kit_cap_ff"):
+        datasheet.dc_bench_table("slice_decap", datasheet.DC_SLICES["slice_decap"], printed)
