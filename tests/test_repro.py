@@ -34,8 +34,9 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_rail_generates_the_same_bytes_twice():
-    print("repro: slice_rail")
-    assert main(["slice_rail"]) == 0
+    # An array of slices without logic holds no output, so an inverter goes with the rail
+    print("repro: slice_inv_x2 and slice_rail")
+    assert main(["slice_inv_x2", "slice_rail"]) == 0
 
 
 def test_failed_generation_fails():
