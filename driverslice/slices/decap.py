@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 from driverslice.geometry import snap, snap_down
-from driverslice.primitives import mos_stack, stack_length
+from driverslice.primitives import finger_pitch, mos_stack, stack_length
 from driverslice.slices.common import SliceError
 from driverslice.template import draw_template
 
@@ -59,7 +59,7 @@ def draw_decap(drawing, template, size):
         raise SliceError("the NWell comes closer than NW.d to the nmos row")
 
     # Fingers: as many as fit between the sides, the pmos stack half a pitch right
-    pitch = snap(size.length + 2 * r["Cnt.f"] + r["Cnt.a"])
+    pitch = finger_pitch(r, size.length)
     half = snap(pitch / 2)
     if abs(2 * half - pitch) > 1e-9:
         raise SliceError(f"a finger pitch of {pitch} um has no half on the grid")
