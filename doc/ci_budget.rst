@@ -19,6 +19,8 @@ Cores  Commit   State                         Wall         Core seconds
 8      6124d5e  eight slices, ten pads        16 min 46 s  3,195 in the timed steps
 8      720d3a2  nine slices, eleven pads      17 min 41 s  3,022
 2      34918f9  nine slices, eleven pads      32 min 58 s  3,221
+8      93aa0cb  eleven slices, eleven pads    25 min 7 s   4,466 in the timed steps
+2      b55b8e5  eleven slices, eleven pads    45 min 20 s  4,572 in the timed steps
 =====  =======  ============================  ===========  =======================
 
 The run of commit fe00e68 is the one that the issue on the CI budget gives. At that commit one abutment array of 99 slices held the logic check for about 29 minutes on 2 cores, and every bench deck was simulated twice at a forced 1 ps step (the deck's control block ran the transient again after batch mode's own run). In the run of commit 2817f12 the array was in pieces but the benches were not yet changed. From commit 2de5571 on, each deck runs once, and from commit a2f1efd on, at the step that the time-step study chose (``doc/bench_resolution.rst``).
@@ -101,10 +103,10 @@ characterisation at tt and ss (``make lib``)    117         228            208
 
 The tests grew most, by 156 core seconds, and they run in one process, so on 2 cores they hold one core for 9 minutes while the other idles. In a separate run on two cores of a busy machine, ``tests/test_ring.py`` alone took 269 s. The library's run grew by 123 core seconds and the ring segment's by 49. On 8 cores the run took 17 min 41 s, of which the tests were 477 s.
 
-Eleven slices
--------------
+Eleven slices, projected at seven
+---------------------------------
 
-The library will hold eleven slices once ``slice_rxbuf``, ``slice_decap`` and ``slice_esd2`` are built. The projection below was made at seven slices from the core seconds above, each part scaled by what it grows with.
+The projection below was made at seven slices from the core seconds above, each part scaled by what it grows with, before ``slice_rxbuf``, ``slice_decap`` and ``slice_esd2`` were built. The next section gives the measured run.
 
 ===========================  ===========  ===================================================  ===========
 Part                         7 slices     Grows with                                           11 slices
@@ -126,3 +128,27 @@ The library's whole run on 2 cores cost 0.76 of the sum of its separate check ru
 At eight slices the measured run already costs more than this projection allows for one slice in four. Tests, the ring segment and the library's run each grew by about a third, where the projection gave them a quarter for all four slices. Scaled from the run of commit 30932e7 instead, the three remaining slices add about 500 core seconds to the library's run (one timing bench, two DC benches, the array growing to about 20 pieces and its faults), about 130 to the ring segment (one more pad), about 100 to the tests and 40 to the characterisation. That gives about 3,700 core seconds, or about 36 minutes on 2 cores at the same 85%.
 
 The routed block of the pad ring in OpenROAD is not built yet, so its share is an estimate only. The description of this kind of machine gives 1 to 3 minutes on 8 cores for a small ``ihp-sg13g2`` block through the ORFS flow, and two to three times as long on 2 cores. The kit's DRC of a bare four-sided ring of 16 pads took 405 s on 2 processes in the plan's review, and the block's sign-off adds its own DRC, LVS and timing. The routed block is estimated at 20 to 30 minutes on 2 cores, which puts CI at 56 to 66 minutes there. When a 2-core run or a projection passes 60 minutes, the row ``ci:two_cores`` in ``signoff/pending`` gives the measured time and the parts that exceed. It stands from commit 30932e7 on, because the upper end of that range passes 60 minutes. The kit's DRC of the ring segment and of the block is where the 2-core budget will be decided.
+
+Eleven slices, measured
+-----------------------
+
+``slice_decap`` and ``slice_esd2`` brought the benches ``dc_decap`` and ``dc_esd2``, six more pieces of the abutment array (twenty in all, 122 places), ``slice_esd2`` in place of ``slice_rail`` on the analog pad of the ring segment, and 60 more tests. Neither run had the shared folder beside it, so ``lock`` was not applicable in both. The parts below come from the 2-core run of commit b55b8e5, held to cores 0 and 1 with nothing else running on them. The 8-core run of commit 93aa0cb differs from it only in a refactor that leaves every GDS byte-identical.
+
+==============================================  ==========  =============  ==========  =============  ==============
+Part                                            2 cores     2 cores        8 cores     8 cores        at nine slices,
+                                                wall        core seconds   wall        core seconds   2 cores, wall
+==============================================  ==========  =============  ==========  =============  ==============
+``make gds`` and ``signoff extract``            25          31             17          29             16
+tests (``pytest``, 540 tests, one process)      666         657            676         681            540
+``check-rails`` and ``check-repro``             54          53             52          52             37
+characterisation at tt and ss (``make lib``)    122         238            33          230            117
+demonstrator (``make demo``)                    9           9              11          11             not timed
+``signoff run signoff/driverslice.toml``        1,797       2,066          462         2,019          1,221
+``signoff run signoff/ring_segment.toml``       1,561       1,497          666         1,423          1,154
+``check-ring``                                  20          20             21          21             15
+``.ci/run`` as a whole                          2,720       4,572          1,507       4,466          1,978
+==============================================  ==========  =============  ==========  =============  ==============
+
+The timed steps kept both cores busy for 84% of the 2-core run. The library's run grew by 772 core seconds. Its checks reported these wall times on 2 cores and on 8 (the checks of one phase share the run's cores, so each shows when it ended): ``drc`` 737 and 255 s, ``lvs`` and ``pex`` 890 and 175 s, ``logic`` 1,294 and 238 s, ``arcs`` 1,043 and 186 s, ``spec`` 1,002 and 210 s, and ``faults`` 499 and 205 s. The twenty pieces of the array set most of that growth, through their DRC, extraction and logic check. ``padres`` is held low in the array's vectors, because the kit's ``dantenna`` stalled the logic check of every piece that held ``slice_esd2`` for over 15 minutes while its bias ramped. The ring segment's run grew by 355 core seconds, which these runs do not explain, because the segment gained no pad and ``slice_esd2`` brings 21 devices where ``slice_rail`` had none. Its ``drc`` ended at 1,226 s on 2 cores. The tests grew by 114 core seconds and still run in one process, so on 2 cores they hold one core for 11 minutes while the other idles.
+
+The library now holds all eleven slices of the plan, and CI takes 45 min 20 s on 2 cores. The routed block of the pad ring in OpenROAD is the part still to come, estimated above at 20 to 30 minutes on 2 cores, which would put CI at 65 to 75 minutes there. The row ``ci:two_cores`` in ``signoff/pending`` gives these figures.
