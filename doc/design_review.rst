@@ -46,14 +46,14 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - ``sg13g2_IOPadIn`` has ``p2c`` at x = 39.975 um, not 59.975 um, so the default ``slice_rxbuf`` meets no pad metal there, and a slice redrawn for that pad would take the name of the default one.
      - medium
      - The library is drawn for the pin columns of the InOut pads. A slice drawn for another pad takes that pad's columns, a name suffix and its own views.
-     - The cell-name check and the net trace of ``make check-ring``, in which the slice columns on ``sg13g2_IOPadIn`` meet no pad pin. The name suffix is not built yet. The cell-name check (``driverslice/checks/names.py``, ``tests/test_names.py``) compares written names with the kit's cell names only.
+     - The cell-name check and the net trace of ``make check-ring``, in which the slice columns on ``sg13g2_IOPadIn`` meet no pad pin. The name suffix is not built yet. The cell-name check (``driverslice/names.py``, ``tests/test_names.py``) compares written names with the kit's cell names only.
    * - A secondary clamp on ``p2c`` protects nothing. The node is driven by a 1.2 V inverter inside ``sg13g2_LevelDown``, behind the pad's ``rppd`` and diodes, so no ESD event reaches it, and an undershoot of 0.8 V is a state that this inverter cannot produce.
      - medium
      - ``slice_esd2`` clamps the ``padres`` column of ``sg13g2_IOPadAnalog``, after the kit's ``rppd``, and states a signal range of 0 to 1.2 V.
      - The ``dc_esd2`` bench. Not built yet, and neither is ``slice_esd2``.
    * - The planted case of a prefix that recreates a kit cell name cannot be built. No name among the 1,736 cells of the kit's four GDS libraries ends in a name that the generator writes.
      - medium
-     - The cell-name check also refuses a prefix that starts with ``sg13g2_``, ignoring letter case, and the fault plants that prefix instead. The check is in ``driverslice/checks/names.py``, with tests in ``tests/test_names.py``.
+     - The cell-name check also refuses a prefix that starts with ``sg13g2_``, ignoring letter case, and the fault plants that prefix instead. The check is in ``driverslice/names.py``, with tests in ``tests/test_names.py``.
      - The ``prefix_kit_name`` fault, caught by the cell-name check in ``make gds``. The literal case is a miss, because no kit cell name ends in a name that the generator writes.
    * - The demonstrator's schematic keeps ``iovss`` and ``vss`` apart, but both tap the same substrate, so Magic extracts one net where the schematic has two.
      - medium

@@ -8,10 +8,10 @@ from collections import Counter, namedtuple
 import klayout.db as db
 
 from driverslice import kit
-from driverslice.checks import names
+from driverslice import names
 from driverslice.geometry import Drawing, new_layout, snap, write_gds
 from driverslice.rules import load_rules
-from driverslice.slices import PORT_COLUMNS, PORT_EDGES, build_slice, home_pad
+from driverslice.slices import CELLS, PORT_COLUMNS, PORT_EDGES, home_pad
 from driverslice.slices.nand import NANDS
 from driverslice.template import build_template
 from driverslice.views.cdl import read_pininfo
@@ -183,10 +183,30 @@ def signals(instances):
     return sorted(set(net_of.values()), key=natural), driven
 
 
-def draw_piece(piece, templates, prefix=""):
-    """A piece of slices, each drawn on templates[cell], the template of the pad that it is drawn for."""
+def read_slice(layout, gds_dir, name):
+    """The built slice name from gds_dir/name.gds, copied into layout as a cell of that name."""
+    path = os.path.join(gds_dir, f"{name}.gds")
+    if not os.path.isfile(path):
+        raise ArrayError(f"{path} is missing: the array places the built slices, so write them first")
+    built = db.Layout()
+    try:
+        built.read(path)
+    except RuntimeError as error:
+        raise ArrayError(f"{path} cannot be read: {error}") from None
+    source = built.cell(name)
+    if source is None:
+        raise ArrayError(f"{path} holds no cell {name}")
+    if abs(built.dbu - layout.dbu) > 1e-12:
+        raise ArrayError(f"{path} has a database unit of {built.dbu} um, not {layout.dbu}")
+    cell = layout.create_cell(name)
+    cell.copy_tree(source)
+    return cell
+
+
+def draw_piece(piece, templates, gds_dir, prefix=""):
+    """A piece of the built slices read from gds_dir, placed at the pitch of the pad in templates[cell]."""
     layout = new_layout()
-    subcells = {cell: build_slice(cell, templates[cell], prefix + cell, layout)[1] for cell in sorted(set(piece.cells))}
+    subcells = {cell: read_slice(layout, gds_dir, prefix + cell) for cell in sorted(set(piece.cells))}
     top = layout.create_cell(prefix + piece.name)
     drawing = Drawing(layout, top, kit.layers())
 
@@ -383,6 +403,7 @@ def templates_of(cells, pad=None, kit_name=None):
 
 
 def generate(cells, gds_dir, cdl_dir, verilog_dir, prefix="", pad=None, kit_name=None):
+    """The pieces of the array of cells, each placing the built slices that gds_dir holds."""
     names.check_prefix(prefix)
     pieces = pieces_of(cells)
     names.check_names([prefix + piece.name for piece in pieces] + [prefix + cell for cell in cells], kit_name)
@@ -390,7 +411,7 @@ def generate(cells, gds_dir, cdl_dir, verilog_dir, prefix="", pad=None, kit_name
     templates = templates_of(cells, pad, kit_name)
     paths = []
     for piece in pieces:
-        layout, top, instances = draw_piece(piece, templates, prefix)
+        layout, top, instances = draw_piece(piece, templates, gds_dir, prefix)
         gds_path = os.path.join(gds_dir, f"{prefix}{piece.name}.gds")
         write_gds(layout, top, gds_path)
         print(f"gds: {gds_path} ({len(instances)} slices in a {piece.direction})")
@@ -408,7 +429,6 @@ def generate(cells, gds_dir, cdl_dir, verilog_dir, prefix="", pad=None, kit_name
 
 
 def main(argv=None):
-    from driverslice.build import CELLS
     parser = argparse.ArgumentParser(prog="python3 -m driverslice.array")
     parser.add_argument("--config", default=CONFIG, help="where to write the array's cells for the sign-off")
     parser.add_argument("cells", nargs="*", default=list(CELLS))

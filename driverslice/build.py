@@ -4,15 +4,11 @@ import os
 import sys
 
 from driverslice import array
-from driverslice.checks import names
+from driverslice import names
 from driverslice.geometry import write_gds
 from driverslice.rules import load_rules
-from driverslice.slices import SLICES, build_slice, home_pad
+from driverslice.slices import CELLS, SLICES, build_slice, home_pad
 from driverslice.template import build_template
-
-CELLS = ("slice_inv_x2", "slice_inv_x4", "slice_inv_x8", "slice_nand2_x2", "slice_nand2_x4", "slice_oen", "slice_rxbuf",
-         "slice_tap", "slice_rail", "slice_decap", "slice_esd2")
-
 
 def generate(cells, out_dir, prefix="", pad=None, kit_name=None):
     """Every cell drawn for the pad given, or for its own pad where none is."""

@@ -5,8 +5,10 @@ import tomllib
 
 import pytest
 
-from driverslice import array
-from driverslice.build import CELLS
+import klayout.db as db
+
+from driverslice import array, build, kit
+from driverslice.slices import CELLS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -105,7 +107,7 @@ def test_side_by_side_pins_stay_apart():
     assert nets[("R0", "A")] != nets[("R1", "A")]
 
 
-def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch, rules):
+def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch, rules, tmp_path):
     from driverslice import template as module
     original = module.Template.__post_init__
 
@@ -116,8 +118,9 @@ def test_slices_sit_at_the_lef_pitch_not_the_drawn_width(monkeypatch, rules):
 
     monkeypatch.setattr(module.Template, "__post_init__", narrow)
     template = module.build_template(rules)
+    build.generate(["slice_rail", "slice_tap"], str(tmp_path))
     layout, top, instances = array.draw_piece(array.Piece("test", "row", ["slice_rail", "slice_tap", "slice_rail"]),
-                                              {"slice_rail": template, "slice_tap": template})
+                                              {"slice_rail": template, "slice_tap": template}, str(tmp_path))
     offsets = sorted(round(inst.dcplx_trans.disp.x, 3) for inst in top.each_inst())
     print("array test: x offsets", offsets)
     assert offsets == [0.0, 80.0, 160.0]
@@ -280,3 +283,69 @@ def test_the_walk_deals_the_slices_without_logic_between_the_others():
     # Walked in the registry's order, the last pieces would hold no logic slice
     with pytest.raises(array.ArrayError, match="holds no slice with an output"):
         array.check_logic(array.cut(array.pair_sequence(list(CELLS))))
+
+
+def spine_pieces(path, cell, box):
+    """Merged Metal4 of a cell inside box (um), as its polygons' (bottom, top) in um, lowest first."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell(cell)
+    index = layout.find_layer(*kit.layers()["metal4"])
+    region = db.Region(top.begin_shapes_rec(index)).merged() & db.Region(db.DBox(*box).to_itype(layout.dbu))
+    return sorted((round(p.bbox().bottom * layout.dbu, 3), round(p.bbox().top * layout.dbu, 3)) for p in region.each())
+
+
+def cut_spine(path, net, template, short):
+    """Shorten the Metal4 spine of net in a built slice by short um at its upper edge, as the random draw did."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    left, right = template.spine_box(net)
+    spine = db.DBox(left, 0, right, template.height).to_itype(layout.dbu)
+    shapes = top.shapes(layout.find_layer(*kit.layers()["metal4"]))
+    found = [shape for shape in shapes.each() if shape.is_box() and shape.box == spine]
+    assert len(found) == 1, f"no single {net} spine box in {path}"
+    found[0].box = db.DBox(left, 0, right, round(template.height - short, 3)).to_itype(layout.dbu)
+    layout.write(path)
+
+
+@pytest.mark.parametrize("short", [0, 0.05])
+def test_a_spine_cut_in_the_built_slice_reaches_the_column(tmp_path, monkeypatch, template, short):
+    # The array reads the built GDS, so a change made to it after the
+    # generator ran must show in the column that stacks two such slices
+    monkeypatch.chdir(ROOT)
+    gds = str(tmp_path / "gds")
+    build.generate(["slice_oen"], gds)
+    cut_spine(os.path.join(gds, "slice_oen.gds"), "VSS", template, short)
+    array.generate(["slice_oen"], gds, str(tmp_path / "cdl"), str(tmp_path / "verilog"))
+    left, right = template.spine_box("VSS")
+    height = template.height
+    found = spine_pieces(os.path.join(gds, "slice_array_column1.gds"), "slice_array_column1",
+                         (left, 0, right, 2 * height))
+    print(f"array test: VSS spine {short} um short gives Metal4 {found} in the column of two slice_oen")
+    if short:
+        assert found == [(0, round(height - short, 3)), (height, round(2 * height - short, 3))]
+    else:
+        assert found == [(0, 2 * height)]
+
+
+def test_a_missing_built_slice_stops_the_array(tmp_path, template):
+    piece = array.Piece("test", "row", ["slice_oen", "slice_oen"])
+    with pytest.raises(array.ArrayError, match="slice_oen.gds is missing"):
+        array.draw_piece(piece, {"slice_oen": template}, str(tmp_path))
+
+
+def test_a_garbled_built_slice_stops_the_array(tmp_path, template):
+    (tmp_path / "slice_oen.gds").write_text("not a layout\n")
+    piece = array.Piece("test", "row", ["slice_oen", "slice_oen"])
+    with pytest.raises(array.ArrayError, match="cannot be read"):
+        array.draw_piece(piece, {"slice_oen": template}, str(tmp_path))
+
+
+def test_a_built_file_without_its_cell_stops_the_array(tmp_path, template):
+    layout = db.Layout()
+    layout.create_cell("other")
+    layout.write(str(tmp_path / "slice_oen.gds"))
+    piece = array.Piece("test", "row", ["slice_oen", "slice_oen"])
+    with pytest.raises(array.ArrayError, match="holds no cell slice_oen"):
+        array.draw_piece(piece, {"slice_oen": template}, str(tmp_path))

@@ -1,7 +1,7 @@
 # Cell-name check tests
 import pytest
 
-from driverslice.checks import names
+from driverslice import names
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ import pytest
 
 from driverslice import array
 from driverslice.build import CELLS, generate
-from driverslice.checks.names import CellNameError
+from driverslice.names import CellNameError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

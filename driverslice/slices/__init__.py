@@ -40,6 +40,9 @@ SLICES = {
     **{name: _clamp(name) for name in esd.CLAMPS},
 }
 
+# The library's slices, in the order that the generator and the array take them
+CELLS = tuple(SLICES)
+
 DEFAULT_PAD = "sg13g2_IOPadInOut4mA"
 
 # Pad whose core-side pins a slice is drawn for, where it is not the InOut pads'
