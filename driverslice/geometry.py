@@ -41,6 +41,32 @@ class Drawing:
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
 
+    def drop_covered(self):
+        """Erase every box that lies wholly inside another box of its layer, and all but one of equal boxes.
+
+        Such a box is drawn twice in effect, and deleting it changes no
+        merged shape, so no check could see the deletion. Returns the count.
+        """
+        dropped = 0
+        for index in self.layout.layer_indexes():
+            shapes = self.cell.shapes(index)
+            kept = set()
+            covered = []
+            for shape in list(shapes.each()):
+                if not shape.is_box():
+                    continue
+                box = shape.box
+                around = [other.box for other in shapes.each_overlapping(box) if other.is_box() and other != shape]
+                if any(outer != box and outer.contains(box.p1) and outer.contains(box.p2) for outer in around) \
+                        or (box in around and str(box) in kept):
+                    covered.append(shape)
+                else:
+                    kept.add(str(box))
+            for shape in covered:
+                shapes.erase(shape)
+            dropped += len(covered)
+        return dropped
+
 
 def new_layout():
     layout = db.Layout()

@@ -6,7 +6,7 @@ import klayout.db as db
 from driverslice import kit, primitives
 from driverslice.geometry import Drawing
 from driverslice.rules import load_rules
-from driverslice.slices import SLICES, home_pad
+from driverslice.slices import SLICES, draw_slice, home_pad
 from driverslice.template import build_template
 
 LIBRARY_NAME = "driverslice"
@@ -99,10 +99,7 @@ def slice_pcell(name):
             return name
 
         def produce_impl(self):
-            template = _template(self.pad)
-            drawing = _drawing(self.layout, self.cell)
-            SLICES[name](drawing, template)
-            drawing.box("boundary", 0, 0, template.width, template.height)
+            draw_slice(name, _drawing(self.layout, self.cell), _template(self.pad))
 
     SlicePCell.__name__ = "".join(part.title() for part in name.split("_"))
     return SlicePCell

@@ -72,12 +72,19 @@ def home_pad(name):
     return HOME_PADS.get(name, DEFAULT_PAD)
 
 
+def draw_slice(name, drawing, template):
+    """Slice name on template, with its boundary, each shape written once."""
+    if name not in SLICES:
+        raise SliceError(f"unknown slice {name}")
+    SLICES[name](drawing, template)
+    drawing.box("boundary", 0, 0, template.width, template.height)
+    drawing.drop_covered()
+
+
 def build_slice(name, template, cell_name=None, layout=None):
     if name not in SLICES:
         raise SliceError(f"unknown slice {name}")
     layout = layout or new_layout()
     cell = layout.create_cell(cell_name or name)
-    drawing = Drawing(layout, cell, kit.layers())
-    SLICES[name](drawing, template)
-    drawing.box("boundary", 0, 0, template.width, template.height)
+    draw_slice(name, Drawing(layout, cell, kit.layers()), template)
     return layout, cell
