@@ -42,11 +42,11 @@ The NAND2 slices are built of units of four fingers, two an input, with 0.92 um 
 
 `slice_esd2` is a secondary clamp for the `padres` pin of `sg13g2_IOPadAnalog`, the pad node behind the pad's own `rppd` and protection diodes, for a thin-oxide input in the core. It is drawn for that pad's pin column (Metal2 from x = 57.460 to 57.750 um), so the generator draws it on the template of the analog pad, and its `padres` column runs from edge to edge. Twenty grounded-gate `sg13_lv_nmos` fingers of 0.92 by 0.13 um stand left of the column, their gates joined to their sources on a poly bar, and a `dantenna` of 4.0 by 1.04 um (Activ under `Recog.diode`) stands right of it. When `padres` falls below VSS the nmos drain acts as its source with its gate above it, so the nmos carries almost all of the clamp current, while the diode's forward current is held back by the model's series resistance. The diode keeps a clamp to VSS that does not rest on the nmos gate. Both devices are thin-oxide, so the node must stay between 0 and 1.2 V. The template of the analog pad also keeps the rail vias off that pad's wide `pad` pin (x = 26.105 to 50.875 um), so `slice_esd2` has 27 rail via stacks on each rail where the other slices have 39. The generator draws every slice for its own pad unless `--pad` names one.
 
-The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`.
+The primitives (`mos_stack`, `contact_row`, `tap_strip`, `rail_via_stack`) and the slices are registered as the KLayout library `driverslice` by `driverslice.library.register()`. The generator and the library write each shape once. A box that lies wholly inside another box of its layer, such as a contact row's Metal1 under a longer source strip, is dropped after a slice is drawn, because its deletion would change no merged shape and no check could see it. Dropping it leaves every merged layer as it was.
 
 ## Abutment array
 
-`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pairs are walked as one sequence (an Euler circuit of 122 places for 11 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row10`) and as a column (`slice_array_column1` to `slice_array_column10`), nine of 14 places and one of 5, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
+`make gds` also writes the abutment array, in which every ordered pair of the built slices, a slice beside itself included, stands side by side once and stacked once. The pieces place the slices that `make gds` has just written to `build/gds/`, read back as files, so the cells that are abutted are the ones that you get. A slice is never drawn again for the array, and a change to a built slice's GDS (a spine cut short at its upper edge, say) reaches every piece that holds it. The pairs are walked as one sequence (an Euler circuit of 122 places for 11 slices), which is cut into pieces of at most 14 places, each starting on the last place of the piece before, so that every pair of the sequence lies inside exactly one piece. Each piece is drawn as a row (`slice_array_row1` to `slice_array_row10`) and as a column (`slice_array_column1` to `slice_array_column10`), nine of 14 places and one of 5, and each is a cell of the sign-off, so the kit's DRC, LVS and the logic check run on it. The slices are placed at the pad pitch read from the kit's LEF, never at their drawn width, so a slice drawn one grid step off the pitch breaks a spacing rule in every row piece. A column piece gets its supplies only through the spines of its slices, and its schematic declares no joined port.
 
 The array is cut because its extraction and its logic check grow faster than its length. With seven slices a single 50-place row took 55 s to extract and a 13-place row 5 s (`signoff extract` on 6 cores), and at eleven slices one row would hold 122 places. In a `signoff run` of commit be0984d limited to the layout, logic and fault checks, DRC, LVS and the logic check of all fifteen cells took 43 s, 10 s and 40 s on 8 cores.
 
