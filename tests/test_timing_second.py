@@ -2,7 +2,7 @@
 import os
 import shutil
 import subprocess
-import sys
+from unittest import mock
 
 import numpy
 import pytest
@@ -96,23 +96,29 @@ def second_run(folder, supply):
 
 
 def run_bench(folder, slice_cell, kit_cell, cells):
-    """The bench at tt as signoff runs it, with its printed figures; cells are the extracted netlists that it needs."""
+    """The bench's figures of its first source edge at tt, from its own decks and its own figure code.
+
+    Only the two decks of the first edge are run, at the supply and 10 mV
+    above it, because the second run checks that edge alone.
+    """
     missing = [cell for cell in cells if not os.path.exists(os.path.join(EXTRACTED, f"{cell}.spice"))]
     if missing:
         pytest.fail(f"no extracted netlist of {', '.join(missing)}; run make extract first")
     bench = folder / "bench"
     bench.mkdir()
-    with open(folder / "header.spice", "w") as handle:
+    header_path = str(folder / "header.spice")
+    with open(header_path, "w") as handle:
         handle.write(header(CORNERS["tt"]))
-    env = environment(bench)
-    env.update(SIGNOFF_DIR=str(bench), SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt",
-               SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=os.path.join(EXTRACTED, f"{slice_cell}.spice"))
-    result = subprocess.run([sys.executable, "benches/timing.py", slice_cell, kit_cell], cwd=ROOT,
-                            capture_output=True, text=True, env=env)
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return {name: float(value) for name, value in printed.items()}
+    kind = timing.kind_of(slice_cell)
+    netlists = [os.path.join(EXTRACTED, f"{slice_cell}.spice")] + timing.kit_netlists(slice_cell, kit_cell)
+    kit_root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    runs = {}
+    with mock.patch.dict(os.environ, environment(bench)):
+        for name, supply in (("nominal", 1.2), ("raised", 1.2 + timing.STEP_MV / 1000)):
+            text = timing.deck(slice_cell, kit_cell, header_path, netlists, kit_root, supply, timing.IOVDD["tt"], EDGE_PS)
+            print(f"timing second run: bench deck of {slice_cell} at {supply} V, source edge {EDGE_PS:g} ps")
+            runs[name] = timing.simulate(str(bench), f"e1_{name}", text, timing.measures(kind))
+    return timing.figures([timing.edge_figures(runs["nominal"], runs["raised"], kind)])
 
 
 def second_pair_run(folder):
