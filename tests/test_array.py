@@ -1,6 +1,7 @@
 # Abutment array tests
 import os
 import re
+import shutil
 import tomllib
 
 import pytest
@@ -309,13 +310,20 @@ def cut_spine(path, net, template, short):
     layout.write(path)
 
 
+@pytest.fixture(scope="module")
+def built_oen(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("oen"))
+    return build.generate(["slice_oen"], folder)[0]
+
+
 @pytest.mark.parametrize("short", [0, 0.05])
-def test_a_spine_cut_in_the_built_slice_reaches_the_column(tmp_path, monkeypatch, template, short):
+def test_a_spine_cut_in_the_built_slice_reaches_the_column(tmp_path, monkeypatch, template, built_oen, short):
     # The array reads the built GDS, so a change made to it after the
     # generator ran must show in the column that stacks two such slices
     monkeypatch.chdir(ROOT)
     gds = str(tmp_path / "gds")
-    build.generate(["slice_oen"], gds)
+    os.makedirs(gds)
+    shutil.copy(built_oen, gds)
     cut_spine(os.path.join(gds, "slice_oen.gds"), "VSS", template, short)
     array.generate(["slice_oen"], gds, str(tmp_path / "cdl"), str(tmp_path / "verilog"))
     left, right = template.spine_box("VSS")
