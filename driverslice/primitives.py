@@ -112,17 +112,43 @@ def contact_row(drawing, rules, left, right, bottom, below="activ"):
     return edges
 
 
-def tap_strip(drawing, rules, kind, left, right, bottom):
-    """Tap diffusion with its implant, contacts and Metal1; NWell is the caller's."""
+def tap_strip(drawing, rules, kind, left, right, bottom, top=None):
+    """Tap diffusion with its implant, contacts and Metal1; NWell is the caller's.
+
+    The diffusion is one contact high unless top is given, with the contact
+    row centred in it.
+    """
     if kind not in TAP_KINDS:
         raise PrimitiveError(f"unknown tap {kind}; expected one of {', '.join(TAP_KINDS)}")
-    top = snap(bottom + rules["Cnt.a"] + 2 * rules["Cnt.c"])
+    if top is None:
+        top = snap(bottom + rules["Cnt.a"] + 2 * rules["Cnt.c"])
     drawing.box("activ", left, bottom, right, top)
-    contact_row(drawing, rules, left, right, bottom)
+    contact_row(drawing, rules, left, right, snap((bottom + top - rules["Cnt.a"]) / 2 - rules["Cnt.c"]))
     if kind == "ptap1":
         margin = rules["pSD.c1"]
         drawing.box("psd", left - margin, bottom - margin, right + margin, top + margin)
     return top
+
+
+def single_tap_size(rules):
+    """Width and height of a one-contact tap diffusion whose NWell, NW.e all round, is least.
+
+    One contact needs a square of Cnt.a plus twice Cnt.c, but that square is
+    under the Activ area rule, so the least well is searched on the grid.
+    Of two sizes with the same well the lower one is taken.
+    """
+    side = snap(rules["Cnt.a"] + 2 * rules["Cnt.c"])
+    margin = 2 * rules["NW.e"]
+    grid = rules["grid"]
+    best = None
+    height = side
+    while height <= max(side, rules.snap_up(rules["Act.d"] / side)):
+        width = max(side, rules.snap_up(rules["Act.d"] / height))
+        well = round((width + margin) * (height + margin), 8)
+        if best is None or well < best[0]:
+            best = (well, width, height)
+        height = snap(height + grid)
+    return best[1], best[2]
 
 
 VIA_LAYERS = (("via1", "metal2"), ("via2", "metal3"), ("via3", "metal4"))

@@ -24,6 +24,7 @@ TABLE = {
     "Act.a": ("Act_a", "5.5 Activ"),
     "Act.b": ("Act_b", "5.5 Activ"),
     "Act.c": ("Act_c", "5.5 Activ"),
+    "Act.d": ("Act_d", "5.5 Activ"),
     "Gat.a": ("Gat_a", "5.8 GatPoly"),
     "Gat.b": ("Gat_b", "5.8 GatPoly"),
     "Gat.c": ("Gat_c", "5.8 GatPoly"),

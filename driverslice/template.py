@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from driverslice import pads as pad_reader
 from driverslice.geometry import cut_edges, snap, snap_up
-from driverslice.primitives import rail_via_stack, tap_strip, via_pad_size
+from driverslice.primitives import rail_via_stack, single_tap_size, tap_strip, via_pad_size
 from driverslice.rules import via_to_rail_keepout
 
 TRACK = 0.42
@@ -205,8 +205,17 @@ def side_setbacks(rules):
     return result
 
 
-def draw_template(drawing, template, feedthroughs=(), labels=True):
-    """Rails, straps, spines, taps, NWell and the full-height pin columns named."""
+NTAP_STYLES = ("strip", "row", "contact")
+
+
+def draw_template(drawing, template, feedthroughs=(), labels=True, ntap="strip"):
+    """Rails, straps, spines, taps, NWell and the full-height pin columns named.
+
+    ntap "strip" draws the NWell over the pmos row and the ntap strip, "row"
+    over the ntap strip alone, and "contact" over a single-contact ntap.
+    """
+    if ntap not in NTAP_STYLES:
+        raise TemplateError(f"unknown ntap {ntap}; expected one of {', '.join(NTAP_STYLES)}")
     t = template
     r = t.rules
     w = t.width
@@ -223,11 +232,15 @@ def draw_template(drawing, template, feedthroughs=(), labels=True):
 
     # Taps and NWell
     ptap = t.side["ptap"].value
-    ntap = t.side["ntap"].value
     tap_strip(drawing, r, "ptap1", ptap, snap(w - ptap), t.y["ptap"])
-    tap_strip(drawing, r, "ntap1", ntap, snap(w - ntap), t.y["ntap"])
-    nwell = t.side["nwell"].value
-    drawing.box("nwell", nwell, t.y["nwell"], snap(w - nwell), t.y["nwell_top"])
+    if ntap == "contact":
+        draw_single_ntap(drawing, t)
+    else:
+        side = t.side["ntap"].value
+        tap_strip(drawing, r, "ntap1", side, snap(w - side), t.y["ntap"])
+        nwell = t.side["nwell"].value
+        bottom = t.y["nwell"] if ntap == "strip" else snap(t.y["ntap"] - r["NW.e"])
+        drawing.box("nwell", nwell, bottom, snap(w - nwell), t.y["nwell_top"])
 
     # Rail via stacks
     for net in ("VSS", "VDD"):
@@ -249,6 +262,21 @@ def draw_template(drawing, template, feedthroughs=(), labels=True):
     # Feedthrough columns
     for name in feedthroughs:
         pin_column(drawing, t, name, name, 0, t.height, labels)
+
+
+def draw_single_ntap(drawing, template):
+    """One-contact ntap at the middle of the VDD rail, in the least NWell that the rules allow."""
+    t = template
+    r = t.rules
+    width, height = single_tap_size(r)
+
+    # Keep the NWell's top edge where the strip's is
+    left = snap(t.width / 2 - width / 2)
+    right = snap(left + width)
+    bottom = snap(t.y["ntap_top"] - height)
+    tap_strip(drawing, r, "ntap1", left, right, bottom, t.y["ntap_top"])
+    drawing.box("nwell", snap(left - r["NW.e"]), snap(bottom - r["NW.e"]),
+                snap(right + r["NW.e"]), t.y["nwell_top"])
 
 
 def pin_column(drawing, template, column, net, bottom, top, labels=True):

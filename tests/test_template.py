@@ -82,3 +82,44 @@ def test_height_just_past_the_track_limit_stops(rules, template, monkeypatch):
     monkeypatch.setattr(module, "MAX_TRACKS", template.tracks - 1)
     with pytest.raises(module.TemplateError, match="more than"):
         module.Template(rules, template.pads)
+
+
+def test_single_tap_is_the_least_well_over_the_activ_area(rules):
+    from driverslice.primitives import single_tap_size
+    width, height = single_tap_size(rules)
+    print(f"template test: single ntap Activ {width} by {height} um")
+
+    # By hand: a 0.30 um square breaks Act.d (0.09 um2 against 0.122), 0.35 by 0.35 um
+    # gives an NWell of 0.6889 um2, and 0.37 by 0.33 um one of 0.81 by 0.85 um = 0.6885 um2
+    assert (width, height) == pytest.approx((0.37, 0.33))
+    assert width * height >= rules["Act.d"]
+    assert (width + 2 * rules["NW.e"]) * (height + 2 * rules["NW.e"]) == pytest.approx(0.6885)
+
+
+@pytest.mark.parametrize("area, expected", [(0.09, (0.30, 0.30)), (0.0905, (0.305, 0.30))])
+def test_single_tap_grows_just_past_the_area_rule(rules, area, expected):
+    from driverslice.primitives import single_tap_size
+    from driverslice.rules import Rules
+    values = dict(rules.values, **{"Act.d": area})
+    assert single_tap_size(Rules(values, "case")) == pytest.approx(expected)
+
+
+def test_unknown_ntap_style_stops(template):
+    from driverslice.geometry import Drawing, new_layout
+    from driverslice.template import TemplateError, draw_template
+    layout = new_layout()
+    drawing = Drawing(layout, layout.create_cell("case"), kit.layers())
+    with pytest.raises(TemplateError, match="unknown ntap ring"):
+        draw_template(drawing, template, ntap="ring")
+
+
+@pytest.mark.parametrize("cell, box", [("slice_tap", (0.31, 4.66, 79.69, 5.44)),
+                                       ("slice_rail", (39.575, 4.63, 40.425, 5.44))])
+def test_supply_slices_keep_their_nwell_to_the_ntap(tmp_path, cell, box):
+    path = generate([cell], str(tmp_path))[0]
+    layout = db.Layout()
+    layout.read(path)
+    well = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layers()["nwell"]))).merged()
+    print(f"template test: {cell} NWell {[str(piece.to_dtype(layout.dbu)) for piece in well.each()]}")
+    assert well.count() == 1
+    assert well.bbox().to_dtype(layout.dbu) == db.DBox(*box)
