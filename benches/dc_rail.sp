@@ -9,9 +9,10 @@ Xdut c2p c2p_en p2c vdd vss slice_rail
 * NWell to substrate junction
 * Magic extracts no well diode, so it is added here. dsub_2kv_mod is the kit's model of an
 * NWell over the substrate, which the kit sizes (in diodevdd_2kv) by the merged NWell area
-* and perimeter in um2 and um. The figures are those of slice_rail from
-* python3 -m driverslice.characterise.well on its GDS.
-Dwell vss vdd dsub_2kv_mod area=212.7384 pj=164.12
+* and perimeter in um2 and um. The NWell of slice_rail is the least around a single-contact
+* ntap that Act.d allows (0.85 by 0.81 um), and make check-well holds these figures to the
+* built GDS.
+Dwell vss vdd dsub_2kv_mod area=0.6885 pj=3.32
 
 * Lower gmin, because ngspice puts 1 pS across every junction, which at tt
 * would pass 45 times the junction's own reverse current
