@@ -95,7 +95,13 @@ check-lef: lef
 check-repro: $(SETUP)
 	$(call TIMED,check-repro) $(PYTHON) -m driverslice.checks.repro --prefix "$(PREFIX)" --demo demo/ring_segment.py $(CELLS)
 
-checks: check-rails check-lef check-repro
+# Well diodes of the supply benches, held to the built NWell: one contact row across
+# slice_tap, and around slice_rail's single contact the least NWell that Act.d allows
+check-well: gds
+	$(PYTHON) -m driverslice.characterise.well --deck benches/dc_tap.sp --max-area 61.9164 $(BUILD)/gds/$(PREFIX)slice_tap.gds
+	$(PYTHON) -m driverslice.characterise.well --deck benches/dc_rail.sp --max-area 0.6885 $(BUILD)/gds/$(PREFIX)slice_rail.gds
+
+checks: check-rails check-lef check-repro check-well
 
 # Demonstrator: slices abutted against the kit's pads
 demo: $(SETUP)
@@ -131,4 +137,4 @@ check-ring:
 
 check: test checks signoff check-ring
 
-.PHONY: all setup gds pad-load array-config cdl lef verilog extract lib characterise corners views test check-rails check-lef check-repro checks demo picture datasheets signoff check-ring check
+.PHONY: all setup gds pad-load array-config cdl lef verilog extract lib characterise corners views test check-rails check-lef check-repro check-well checks demo picture datasheets signoff check-ring check

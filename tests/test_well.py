@@ -106,3 +106,95 @@ def test_command_reports_and_fails(tmp_path, capsys):
     assert f"{CELL}: NWell area=30 um2 perimeter=26 um" in capsys.readouterr().out
     assert well.main([str(tmp_path / "absent.gds")]) == 1
     assert "well: FAIL" in capsys.readouterr().err
+
+
+DECK = """* well case
+Vdd vdd 0 1.2
+Dwell vss vdd dsub_2kv_mod area={area} pj={perimeter}
+.end
+"""
+
+
+def write_deck(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+@pytest.fixture
+def rectangle(tmp_path):
+    # 10 by 3 um: 30 um2 and 26 um
+    return write_case(tmp_path / f"{CELL}.gds", [(0, 0, 10, 3)])
+
+
+def test_deck_with_the_measured_figures_passes(tmp_path, rectangle):
+    deck = write_deck(tmp_path / "deck.sp", DECK.format(area="30", perimeter="26.0"))
+    lines = well.check(rectangle, deck=deck, max_area=30)
+    print("\n".join(lines))
+    assert lines[-2] == f"{CELL}: Dwell in {deck} has the same area and pj"
+
+
+def test_deck_on_continuation_lines_is_read(tmp_path, rectangle):
+    deck = write_deck(tmp_path / "deck.sp", "* well case\nDwell vss vdd dsub_2kv_mod\n+ area=30\n+ pj=26\n.end\n")
+    assert well.deck_diode(deck) == (30.0, 26.0)
+    well.check(rectangle, deck=deck)
+
+
+@pytest.mark.parametrize("area, perimeter", [("30.0001", "26"), ("29.9999", "26"), ("30", "26.0001"), ("30", "25.9999")])
+def test_deck_one_step_off_fails(tmp_path, rectangle, area, perimeter):
+    deck = write_deck(tmp_path / "deck.sp", DECK.format(area=area, perimeter=perimeter))
+    with pytest.raises(WellError, match="but well_case measures area=30 pj=26"):
+        well.check(rectangle, deck=deck)
+
+
+def test_area_just_past_the_bound_fails(rectangle):
+    well.check(rectangle, max_area=30)
+    with pytest.raises(WellError, match="area 30 um2 is above 29.9999 um2"):
+        well.check(rectangle, max_area=29.9999)
+
+
+def test_missing_deck_fails(tmp_path, rectangle):
+    with pytest.raises(WellError, match="not found"):
+        well.check(rectangle, deck=str(tmp_path / "absent.sp"))
+
+
+def test_deck_without_a_well_diode_fails(tmp_path, rectangle):
+    deck = write_deck(tmp_path / "deck.sp", "* well case\nDother vss vdd dsub_2kv_mod area=30 pj=26\n.end\n")
+    with pytest.raises(WellError, match="holds 0 Dwell lines"):
+        well.check(rectangle, deck=deck)
+
+
+def test_deck_with_two_well_diodes_fails(tmp_path, rectangle):
+    line = "Dwell vss vdd dsub_2kv_mod area=30 pj=26\n"
+    deck = write_deck(tmp_path / "deck.sp", "* well case\n" + line + line + ".end\n")
+    with pytest.raises(WellError, match="holds 2 Dwell lines"):
+        well.check(rectangle, deck=deck)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Dwell vss vdd dsub_2kv_mod area=30u pj=26", "area=30u, which is not a number"),
+    ("Dwell vss vdd dsub_2kv_mod area=30 pj=twenty", "pj=twenty, which is not a number"),
+    ("Dwell vss vdd dsub_2kv_mod pj=26", "area= 0 times"),
+    ("Dwell vss vdd dsub_2kv_mod area=30 pj=26 pj=26", "pj= 2 times"),
+])
+def test_garbled_well_diode_fails(tmp_path, rectangle, line, message):
+    deck = write_deck(tmp_path / "deck.sp", f"* well case\n{line}\n.end\n")
+    with pytest.raises(WellError, match=message):
+        well.check(rectangle, deck=deck)
+
+
+def test_undecodable_deck_fails(tmp_path, rectangle):
+    path = tmp_path / "deck.sp"
+    path.write_bytes(b"* well case\nDwell vss vdd dsub_2kv_mod area=30 pj=26 \xff\xfe\n")
+    with pytest.raises(WellError, match="cannot read deck"):
+        well.check(rectangle, deck=str(path))
+
+
+def test_command_checks_a_deck(tmp_path, rectangle, capsys):
+    good = write_deck(tmp_path / "good.sp", DECK.format(area="30", perimeter="26"))
+    bad = write_deck(tmp_path / "bad.sp", DECK.format(area="31", perimeter="26"))
+    assert well.main(["--deck", good, "--max-area", "30", rectangle]) == 0
+    assert "has the same area and pj" in capsys.readouterr().out
+    assert well.main(["--deck", bad, rectangle]) == 1
+    assert "well: FAIL" in capsys.readouterr().err
+    assert well.main(["--max-area", "29.9", rectangle]) == 1
+    assert "above 29.9 um2" in capsys.readouterr().err
