@@ -15,7 +15,8 @@ Xdut c2p c2p_en p2c vdd vss slice_rail
 Dwell vss vdd dsub_2kv_mod area=0.6885 pj=3.32
 
 * Lower gmin, because ngspice puts 1 pS across every junction, which at tt
-* would pass 45 times the junction's own reverse current
+* would pass 14,000 times the junction's own reverse current. The 1e-18 S
+* that is left still adds 1.4% at tt.
 .option gmin=1e-18
 
 .control

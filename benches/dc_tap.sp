@@ -14,7 +14,7 @@ Xdut c2p c2p_en p2c vdd vss slice_tap
 Dwell vss vdd dsub_2kv_mod area=61.9164 pj=160.32
 
 * Lower gmin, because ngspice puts 1 pS across every junction, which at tt
-* would pass 45 times the junction's own reverse current
+* would pass 155 times the junction's own reverse current
 .option gmin=1e-18
 
 .control
