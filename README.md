@@ -30,6 +30,8 @@ The first command also installs the package and pytest into the Python that `pyt
 
 Every slice has a VSS rail at the pad edge and a VDD rail at the core edge, each under a Metal3 strap that is the LEF power pin, and a VSS and a VDD Metal4 spine at x = 10 um and x = 70 um from edge to edge. The slice height is 19 tracks of 0.42 um (7.98 um). `doc/pad_edges.rst` gives the pad band that sets it, and `doc/design_review.rst` the review of the plan.
 
+`slice_tap` and `slice_rail` hold no pmos, so their NWell covers only their `ntap1`, because its junction to the substrate is their whole supply leakage. In `slice_tap` the `ntap1` is one contact row across the slice in an NWell of 79.38 by 0.78 um, and a second `ptap1` strip in the nmos row is strapped to the VSS rail. `slice_rail` ties its NWell with a single contact. The 0.30 um square Activ that one contact needs is under Act.d (0.09 against 0.122 um2), and `signoff` `drc` reports it, so the Activ is 0.37 by 0.33 um, the size whose NWell (0.85 by 0.81 um, NW.e all round) is the least that the rules allow. `single_tap_size` in `driverslice/primitives.py` finds it from the rule table.
+
 The inverter slices have 2, 4 and 8 fingers like `sg13g2_inv_2`, `_4` and `_8`, with 0.80 um nmos fingers. Their pmos fingers are 1.12 um at x4 and x8 and 1.20 um at x2, sized on the timing bench's sweep at tt and ss: the wire from the drains to the `c2p` column is the same at every drive, so it weighs most on the weakest one, and with 1.12 um pmos fingers `slice_inv_x2` missed `inv_x2_mismatch_kit` (3.33 at tt, 4.31 at ss; 1.20 um gave 0.61 and 0.92 in `signoff sim` runs of the bench). `slice_inv_x8` fits the one template height, as every slice does.
 
 The NAND2 slices are built of units of four fingers, two an input, with 0.92 um nmos and 0.90 um pmos fingers: one unit in `slice_nand2_x2` (like `sg13g2_nand2_2`), two in `slice_nand2_x4`. In each unit the A fingers sit inside the B fingers, so the A gates of a unit share a poly bar between the device rows, and all B gates share a bar above the pmos stack. The pieces of the series node are joined by a Metal2 bar low in the nmos row, and the A bars by Metal1 on their way to the `c2p` column. The nmos fingers of every slice keep pSD.j from the ptap implant, which leaves 0.92 um of the nmos row for a finger.
@@ -101,10 +103,11 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | `make check-rails` | a strap crossing (Metal3 strap over a Metal1 rail, or Metal4 spine over a Metal3 strap, of the same net) or a tap strip of any slice or piece of the array holds a Via1, Via2, Via3 or Cont count other than `tests/cases/rail_vias.csv` gives |
 | `make check-lef` | a power pin is on a layer other than Metal3, a signal pin is off its pin column, or the size is not the pitch by the library's height |
 | `make check-repro` | two generations into two folders give GDS files that are not byte-identical, the demonstrator's too |
+| `make check-well` | the well diode of `benches/dc_tap.sp` or `benches/dc_rail.sp` differs in area or perimeter from the NWell of the built slice, or that NWell grows past the one contact row of `slice_tap` or the single contact of `slice_rail` |
 | `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, an open pin of a column's top slice misses the column's core edge, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
 | `make gds` | the prefix starts with `sg13g2_`, or a written name equals a cell of `sg13g2_stdcell`, `sg13g2_io`, `sg13g2_pr` or `sg13g2_sram` |
 
-`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. Activ under `Recog.diode` is a diode (the `dantenna` of `slice_esd2`) and not a tap, and any other Activ without a gate that is neither a ptap nor an ntap stops the check. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
+`make checks` runs the first four, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. Activ under `Recog.diode` is a diode (the `dantenna` of `slice_esd2`) and not a tap, and any other Activ without a gate that is neither a ptap nor an ntap stops the check. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
 
 ## Views
 
@@ -173,7 +176,7 @@ In every copy of the LevelDown each diode of the pad's `sg13g2_SecondaryProtecti
 
 `tests/test_timing_second.py` runs the inverter bench at tt and, apart from it, the same circuit at the first edge with its waveforms measured in Python. The two agree within 0.1 ps on every delay and transition and within 10% on the delay change per mV. It does the same for `timing_oen`, whose skew and mean delay at the first edge agree with the second run within 0.1 and 0.2 ps, and for `timing_rxbuf`, whose delays from `p2c` and from the reference agree within 0.1 ps for both cells.
 
-The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode, so each bench adds the junction of the slice's NWell (at VDD) over the substrate (at VSS) with the kit's `dsub_2kv_mod`, the model that the kit's own `diodevdd_2kv` uses for that junction, sized by the merged NWell area and perimeter that `python3 -m driverslice.characterise.well` measures on the slice's GDS (212.7384 um2 and 164.12 um for both slices). `tests/test_supply_benches.py` holds the decks' figures to a fresh build and the current to a hand calculation from the model's saturation current. The decks lower gmin to 1e-18 S, because ngspice's default puts 1.2 pA across the junction at 1.2 V, 45 times its own current at tt. In `signoff sim` runs of the decks of commit 29ba755, both benches print 2.66e-5 nA at tt and 3.27 nA at ss (125 C). The ss figures miss `tap_leakage` (at most 1 nA) and `rail_leakage` (at most 0.01 nA), and both stand in `signoff/pending`. The extracted netlists of the logic slices hold no well diode either, so their Liberty leakage leaves this junction out.
+The supply benches `benches/dc_tap.sp` and `benches/dc_rail.sp` print the VDD to VSS current of the two slices without logic. Magic extracts no well diode, so each bench adds the junction of the slice's NWell (at VDD) over the substrate (at VSS) with the kit's `dsub_2kv_mod`, the model that the kit's own `diodevdd_2kv` uses for that junction, sized by the merged NWell area and perimeter that `python3 -m driverslice.characterise.well` measures on the slice's GDS (61.9164 um2 and 160.32 um for `slice_tap`, 0.6885 um2 and 3.32 um for `slice_rail`). `make check-well` and `tests/test_supply_benches.py` hold both decks to the built GDS, and the test also holds the current to a hand calculation from the model's saturation current. The model has no sidewall current, so the leakage follows the area alone, 15.35 pA/um2 at ss. The decks lower gmin to 1e-18 S, because ngspice's default puts 1.2 pA across the junction at 1.2 V, 155 times the current of `slice_tap` at tt. In `signoff sim` runs of the decks of commit aedf457, `dc_tap` prints 7.74e-6 nA at tt and 0.950 nA at ss, within `tap_leakage` (at most 1 nA). `dc_rail` prints 8.72e-8 nA at tt, of which gmin's 1e-18 S carries 1.4%, and 0.0106 nA at ss, which misses `rail_leakage` (at most 0.01 nA, or 0.65 um2 of NWell) and stands in `signoff/pending`. The extracted netlists of the logic slices hold no well diode either, so their Liberty leakage leaves this junction out.
 
 `benches/dc_decap.py` is a command bench that puts the extracted `slice_decap` and `sg13g2_decap_8` in one deck, each on its own supply source at the corner's VDD. Magic extracts no well diode, so each cell gets its NWell over the substrate in the kit's `dsub_2kv_mod`, which the bench sizes from the merged NWell that `driverslice.characterise.well` measures on the built GDS and on the kit's standard-cell GDS (232.5834 and 9.2928 um2). Each cell's area comes from its LEF SIZE, so `make test` builds the LEF first. The capacitance is the susceptance of an AC run at 10 MHz, which reads the same from 100 kHz to 1 GHz, and the leakage comes from an operating point. The bench prints each cell's capacitance, density, leakage and leakage per pF, then the two kit ratios. In `signoff sim` runs of the bench at tt `slice_decap` gives 1957 fF (3.07 fF/um2) and 29.5 nA, and `sg13g2_decap_8` gives 36.2 fF (2.85 fF/um2) and 0.65 nA. `decap_density_kit` reads 1.076 at tt and 1.075 at ss (at least 1.0), and `decap_leakage_kit` 0.834 and 0.682 (at most 1.0). `tests/test_dc_benches.py` holds both capacitances to 0.80 to 1.00 of Cox times the gate area, with the gate oxides of the SG13G2 Process Specification, 2.16 Layer Thickness Values (2.65 nm for nmos and 2.45 nm for pmos). They come to 0.913 and 0.925, because the kit's model adds a quantum correction and poly depletion in series with the oxide.
 
