@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices. When ``slice_rxbuf`` was built, the plan gained the drive of its bench (a copy of the pad's LevelDown whose protection diodes are capacitors), its core load and the release of ``p2c`` from the core's transition range, and one reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's LevelDown, ``sg13g2_buf_1``, ``sg13g2_buf_4`` and ``sg13g2_buf_8``. When ``slice_decap`` and ``slice_esd2`` were built, four passages were new: the two slices with their benches, the kit's antenna diode as a capacitor in the characteriser's transient runs, and ``padres`` held low in the array's vectors. One reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's models and schematic devices.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was changed after their findings. A second review later added three more cases, and a review of the revised plan added the cases of the swept benches, the NAND2 skew and the energy rule. The case of the deleted tap contact was found by a random draw of layout changes, not by a review. When the swept benches and the characteriser's energy rule were built, three passages of the plan changed (the energy rule, the drivers of the benches, and the source edges with the band of input transitions), and one reviewer who had no part in them got the specification and the plan with those passages. The last rows of the table are that reviewer's findings, each worked with ngspice runs on the kit's own cells. When CI neared its budget at seven slices, three passages of the plan changed (the array cut into pieces, the benches' time step set by a study with a cost cap, and the CI budget recorded check by check), and one reviewer who had no part in them got the specification and the plan. The four rows after the reviewer's of the swept benches are that review's findings, worked from the measured check times and the Euler sequences of 7 and 11 slices. When ``slice_rxbuf`` was built, the plan gained the drive of its bench (a copy of the pad's LevelDown whose protection diodes are capacitors), its core load and the release of ``p2c`` from the core's transition range, and one reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's LevelDown, ``sg13g2_buf_1``, ``sg13g2_buf_4`` and ``sg13g2_buf_8``. When ``slice_decap`` and ``slice_esd2`` were built, four passages were new: the two slices with their benches, the kit's antenna diode as a capacitor in the characteriser's transient runs, and ``padres`` held low in the array's vectors. One reviewer who had no part in them got the specification and those passages. The last five rows are that reviewer's findings, worked with ngspice runs on the kit's models and schematic devices. After a probe placed nine slices in a routed south row in OpenROAD, five passages changed: the pad ring in OpenROAD (every column fed from its own pad, antenna figures in the LEF, the block's sign-off), the array's pieces built of the shipped slices, the NWell of ``slice_tap`` and ``slice_rail``, the benches at five corners, and a budget row for the routed block. One reviewer who had no part in them got the specification and the whole plan, read the probe, the kit's LEF, the ORFS IHP platform and the junction model, and ran nothing. The last five rows are that reviewer's findings. The reviewer found no fault in building the pieces from the shipped slices, because every built slice is one flat cell.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +191,23 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - The datasheet says that the figure is the 10 MHz capacitance and gives the hand estimate. The gates stay 3 um long, because shorter gates give more of each row to contact strips: by gate length per row the density ratio would fall to about 1.00 with 1.5 um gates and 0.91 with 1 um gates.
      - The datasheet of ``slice_decap``.
+   * - The budget row for the routed block gave no number, so no run could fail it. At nine slices the 2-core CI took 32 min 58 s in one run and 20 min 55 s in another. With ``slice_decap`` and ``slice_esd2`` about 8 to 10 minutes more, 17 to 30 minutes are left for the block, and the probe's kit DRC alone took 533 s of one core. The pads are black boxes in the block's sign-off, but spacing and shorts to their metal are still checked, so that saving is not established.
+     - high
+     - The row gives 15 minutes of wall time on 2 cores for ``make block`` and the block's sign-off together, measured and recorded, and ``make check`` starts ``make block`` beside the tests, which leave one of two cores idle for 6 to 9 minutes.
+     - Not built yet. No filed issue builds the routed block; issue 27 builds the OpenROAD columns on small cases only.
+   * - With no corner in its limits an IHP block is timed at slow, typical and fast, but CI characterises the slices at tt and ss only. At fast the sign-off finds no slice Liberty, and a flow that repairs typical and slow never repairs hold at fast.
+     - high
+     - The block is timed at the kit's three corners, CI characterises the slices at ff as well once the block is in CI, and the flow repairs at slow and fast (``CORNERS = slow fast``).
+     - Not built yet. Issue 28 adds the ff Liberty and benches under ``make corners``; no filed issue builds the block or puts ff into CI.
+   * - The probe's merged GDS broke M2.d 18 times at pins of kit core cells (9 in ``sg13g2_dfrbp_1``, 5 in ``sg13g2_buf_1``) on the 0.48 by 0.42 um tracks with no router violation, so the block's ``drc`` would fail on a rule outside the slices.
+     - medium
+     - The cause is found and removed in the flow before the block's sign-off enters CI, and until then a pending row gives the count.
+     - Not built yet. No filed issue builds the routed block.
+   * - The kit's well junction model has no sidewall current, so the tap and rail leakage follows the NWell area alone (15.4 pA/um2 at ss). ``rail_leakage`` allows 0.65 um2, which a single-contact ``ntap1`` in a 0.78 um square NWell meets (0.61 um2, 9.4 pA) and two contacts (0.87 um2, 13.4 pA) do not. A strip across the slice (61.9 um2, 0.95 nA) misses ``rail_leakage`` 95 times while meeting ``tap_leakage`` by 4.8%. The template still called for an ``ntap1`` strip in every slice.
+     - medium
+     - A strip in every slice that holds pmos, one contact row in ``slice_tap`` and a single contact in ``slice_rail``. ``driverslice.characterise.well`` checks the areas.
+     - ``dc_tap`` and ``dc_rail`` in ``signoff sim`` of commit aedf457. ``slice_tap``, with an NWell of 61.92 um2 around its ntap row, leaks 0.950 nA at ss and meets ``tap_leakage``. ``slice_rail`` leaks 0.0106 nA at ss and misses ``rail_leakage``, because the plan's single contact (an Activ of 0.30 um square) is under Act.d, and the least Activ that meets Act.d takes an NWell of 0.85 by 0.81 um (0.6885 um2). The row ``driverslice:spec:rail_leakage`` in ``signoff/pending`` gives the figures. ``make check-well`` holds each deck's well diode to the built NWell (``tests/test_well.py``).
+   * - The plan said that OpenROAD's extraction gives no wire to a net that joins a pad only through an abutting feedthrough, but in the probe the router patched every junction with Metal2 and the SPEF held every net that touches a slice. What the timing leaves out is the metal inside the slice, which only the Liberty's pin capacitance carries.
+     - low
+     - The example compares, for one feedthrough net, the capacitance that the timing uses with that of the net in the extracted merged GDS.
+     - Not built yet. No filed issue builds the example block.
