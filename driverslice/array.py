@@ -9,7 +9,7 @@ import klayout.db as db
 
 from driverslice import kit
 from driverslice import names
-from driverslice.geometry import Drawing, new_layout, snap, write_gds
+from driverslice.geometry import Drawing, new_layout, read_layout, snap, write_gds
 from driverslice.rules import load_rules
 from driverslice.slices import CELLS, PORT_COLUMNS, PORT_EDGES, home_pad
 from driverslice.slices.nand import NANDS
@@ -186,13 +186,7 @@ def signals(instances):
 def read_slice(layout, gds_dir, name):
     """The built slice name from gds_dir/name.gds, copied into layout as a cell of that name."""
     path = os.path.join(gds_dir, f"{name}.gds")
-    if not os.path.isfile(path):
-        raise ArrayError(f"{path} is missing: the array places the built slices, so write them first")
-    built = db.Layout()
-    try:
-        built.read(path)
-    except RuntimeError as error:
-        raise ArrayError(f"{path} cannot be read: {error}") from None
+    built = read_layout(path, ArrayError)
     source = built.cell(name)
     if source is None:
         raise ArrayError(f"{path} holds no cell {name}")

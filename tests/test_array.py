@@ -339,14 +339,14 @@ def test_a_spine_cut_in_the_built_slice_reaches_the_column(tmp_path, monkeypatch
 
 def test_a_missing_built_slice_stops_the_array(tmp_path, template):
     piece = array.Piece("test", "row", ["slice_oen", "slice_oen"])
-    with pytest.raises(array.ArrayError, match="slice_oen.gds is missing"):
+    with pytest.raises(array.ArrayError, match="slice_oen.gds not found"):
         array.draw_piece(piece, {"slice_oen": template}, str(tmp_path))
 
 
 def test_a_garbled_built_slice_stops_the_array(tmp_path, template):
     (tmp_path / "slice_oen.gds").write_text("not a layout\n")
     piece = array.Piece("test", "row", ["slice_oen", "slice_oen"])
-    with pytest.raises(array.ArrayError, match="cannot be read"):
+    with pytest.raises(array.ArrayError, match="cannot read GDS"):
         array.draw_piece(piece, {"slice_oen": template}, str(tmp_path))
 
 
