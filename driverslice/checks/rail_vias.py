@@ -94,6 +94,12 @@ def read_top(path):
     return layout, top
 
 
+def flat(region):
+    copy = db.Region()
+    copy.insert(region)
+    return copy
+
+
 def measure(path, above=None):
     """Crossings and taps of the one top cell, read flat, by key.
 
@@ -153,6 +159,11 @@ def measure(path, above=None):
     if not odd.is_empty():
         raise RailViaError(f"GDS {path}: tap diffusion at {odd.bbox().to_dtype(layout.dbu)} is neither ptap nor ntap")
 
+    # Count on flat copies, because each query of the extractor's own layers
+    # costs about ten times as much, once for every crossing and tap
+    cuts = {key: flat(region[key]) for key in ("cont", "via1", "via2", "via3")}
+    tap_kinds = {kind: flat(pieces) for kind, pieces in tap_kinds.items()}
+
     found = {}
 
     def add(kind, net, piece, counts):
@@ -170,17 +181,16 @@ def measure(path, above=None):
         # Count cuts in each same-net crossing
         for piece in (shapes["metal3"] & shapes["metal1"]).merged().each():
             inside = db.Region(piece)
-            add("rail", name, piece, (region["via1"].inside(inside).count(),
-                                      region["via2"].inside(inside).count(), 0, 0))
+            add("rail", name, piece, (cuts["via1"].inside(inside).count(), cuts["via2"].inside(inside).count(), 0, 0))
         for piece in (shapes["metal4"] & shapes["metal3"]).merged().each():
             inside = db.Region(piece)
-            add("spine", name, piece, (0, 0, region["via3"].inside(inside).count(), 0))
+            add("spine", name, piece, (0, 0, cuts["via3"].inside(inside).count(), 0))
 
         # Count contacts on each tap of the net
         own = l2n.shapes_of_net(net, diffusion, True)
         for kind, pieces in tap_kinds.items():
             for piece in pieces.interacting(own).each():
-                add(kind, name, piece, (0, 0, 0, region["cont"].inside(db.Region(piece)).count()))
+                add(kind, name, piece, (0, 0, 0, cuts["cont"].inside(db.Region(piece)).count()))
 
     # Check every tap landed on a net
     placed = sum(key[1] in tap_kinds for key in found)
