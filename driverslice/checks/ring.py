@@ -279,10 +279,6 @@ def check_markers(report_path, gds_path):
     return lines, failures
 
 
-def layer_region(layout, top, pair):
-    return db.Region(top.begin_shapes_rec(layout.layer(*pair)))
-
-
 def find_columns(top, macros, template):
     """Pads left to right as (x, y, name), and the slices by origin as (instance, cell, column, row)."""
     pad_names = set(pad_macros(macros))
@@ -363,19 +359,36 @@ def slice_keys(instances, pads, macros, templates):
 
 
 def extract(layout, top, table):
-    """Flat connectivity of the merged metal stack, from Activ up to TopMetal2."""
-    l2n = db.LayoutToNetlist(top.name, layout.dbu)
-    regions = {name: layer_region(layout, top, table[f"{name}.drawing"]) for name in CONDUCTORS}
+    """Connectivity of the merged metal stack, from Activ up to TopMetal2, in the ring's hierarchy."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    # Keep every instance in the netlist, so that each probe finds its subcircuit path
+    l2n.include_floating_subcircuits = True
+    regions = {name: l2n.make_layer(layout.layer(*table[f"{name}.drawing"]), name) for name in CONDUCTORS}
+
     # Cut the gates out of Activ, so a transistor does not join its source and drain
-    regions["Activ"] -= layer_region(layout, top, table["GatPoly.drawing"])
-    for name, region in regions.items():
-        l2n.register(region, name)
+    regions["Activ"] -= l2n.make_layer(layout.layer(*table["GatPoly.drawing"]), "GatPoly")
+    l2n.register(regions["Activ"], "Activ_without_gates")
     for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
         l2n.connect(regions[lower])
         l2n.connect(regions[lower], regions[upper])
     l2n.connect(regions[CONDUCTORS[-1]])
     l2n.extract_netlist()
     return l2n, regions
+
+
+def probe(l2n, region, point):
+    """The net under a point as its subcircuit path, circuit and cluster, or None.
+
+    A net that stays inside a pad is one net of that pad's circuit for every
+    instance of the pad, so only the path tells two pads apart.
+    """
+    path = []
+    net = l2n.probe_net(region, point, path)
+    if net is None:
+        return None
+    if any(subcircuit is None for subcircuit in path):
+        raise RingError(f"the net at {um(point.x)}, {um(point.y)} lies in an instance that the netlist lacks")
+    return tuple(subcircuit.id() for subcircuit in path), net.circuit().cell_index, net.cluster_id
 
 
 def read_labels(layout, top, table, pads, placed, keys, l2n, regions):
@@ -407,7 +420,7 @@ def read_labels(layout, top, table, pads, placed, keys, l2n, regions):
                 else:
                     owner, column = None, columns[origin.x]
                     key = ("supply", text.string) if text.string in SUPPLIES else ("pad", column, text.string)
-                net = l2n.probe_net(regions[metal], point)
+                net = probe(l2n, regions[metal], point)
                 labels.append(Label(text.string, key, column, owner, where, net))
     return labels, skipped
 
@@ -425,7 +438,7 @@ def core_edges(instances, placed, templates, keys, l2n, regions):
             if PORT_EDGES.get(cell, {}).get(pin) == "lower":
                 continue
             x = x0 + round(sum(template.column_box(pin_column)) / 2 * 1000)
-            net = l2n.probe_net(regions["Metal2"], db.Point(x, edge - 1))
+            net = probe(l2n, regions["Metal2"], db.Point(x, edge - 1))
             where = f"{pin} of {cell} at the core edge, {um(x)}, {um(edge)} on Metal2"
             probes.append(Label(f"{pin} at the core edge", keys[(name, pin)], column, name, where, net))
     return probes
@@ -448,13 +461,13 @@ def judge(labels, keys, titles, pads, instances):
     for key, group in by_key.items():
         probed = [label for label in group if label.net is not None]
         anchor = [label for label in probed if label.owner is None] or probed
-        main = collections.Counter(label.net.cluster_id for label in anchor).most_common(1)[0][0] if anchor else None
+        main = collections.Counter(label.net for label in anchor).most_common(1)[0][0] if anchor else None
         for label in group:
             if label.net is None and label.owner is None:
                 notes.append(f"ring: note, the kit's label {label.where} lies on no metal of its layer and is not traced")
             elif label.net is None:
                 blame(key, label.column, True, f"open: {label.where} lies on no metal of its layer")
-            elif label.net.cluster_id != main:
+            elif label.net != main:
                 blame(key, label.column, label.owner is not None, f"open: {label.where} is apart from {titles.get(key, key)}")
 
     # Require every slice and pad label
@@ -472,7 +485,7 @@ def judge(labels, keys, titles, pads, instances):
     by_net = collections.defaultdict(set)
     for label in labels:
         if label.net is not None:
-            by_net[label.net.cluster_id].add(label.key)
+            by_net[label.net].add(label.key)
     joins = collections.defaultdict(set)
     for found in by_net.values():
         kinds = {("supply", PERMITTED.get(key[1], key[1])) if key[0] == "supply" else key for key in found}
@@ -486,11 +499,11 @@ def judge(labels, keys, titles, pads, instances):
     return problems, notes, joins, len(by_net)
 
 
-def trace(gds_path):
-    """Lines and failures of the metal trace of the merged ring."""
+def trace(gds_path, template=None):
+    """Lines and failures of the metal trace of the merged ring, on the InOut pad's template unless one is given."""
     layout, top = read_gds(gds_path, RING)
-    rules = load_rules()
-    template = build_template(rules)
+    template = template or build_template(load_rules())
+    rules = template.rules
     table = kit.layer_table()
     macros = parse_lef(kit.io_lef())
     pads, placed = find_columns(top, macros, template)
