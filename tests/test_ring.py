@@ -1,6 +1,5 @@
 # Pad junction check tests
 import hashlib
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -9,18 +8,11 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import case
+from conftest import case, load_demo
 from driverslice import kit
 from driverslice.checks import ring
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load_demo():
-    spec = importlib.util.spec_from_file_location("ring_segment", os.path.join(ROOT, "demo", "ring_segment.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def compose_checked(paths, target):
@@ -44,17 +36,10 @@ def compose_checked(paths, target):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(tmp_path_factory, demo_build):
     folder = tmp_path_factory.mktemp("ring")
-    demo = load_demo()
-    paths = {}
-    for with_slices in (True, False):
-        layout, top = demo.build(with_slices)
-        paths[top.name] = str(folder / "demo" / f"{top.name}.gds")
-        demo.write_gds(layout, top, paths[top.name])
-        print(f"ring test: built {paths[top.name]}")
-    compose_checked(paths, str(folder / "checked.gds"))
-    return folder, paths
+    compose_checked(demo_build, str(folder / "checked.gds"))
+    return folder, demo_build
 
 
 def signoff_folder(built, tmp_path, report, databases=None):
@@ -230,8 +215,8 @@ def test_stale_report_fails(built, tmp_path, capsys):
     assert "was written for another ring_segment.gds" in text
 
 
-def test_open_ties_fail(built, tmp_path):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_open.txt"))
+def test_open_ties_fail(built, template, tmp_path):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, "ring_open.txt"), template)
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures > 0
@@ -266,8 +251,8 @@ SHORTS = [
 
 @pytest.mark.parametrize("case, short, column, neighbour", SHORTS,
                          ids=["c2p_to_c2p_en", "rxbuf_pad_to_z", "esd2_padres_to_vss"])
-def test_short_fails(built, tmp_path, case, short, column, neighbour):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, case))
+def test_short_fails(built, template, tmp_path, case, short, column, neighbour):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, case), template)
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures == 1
@@ -283,8 +268,8 @@ def test_short_fails(built, tmp_path, case, short, column, neighbour):
     ("ring_esd2_padres_open.txt", "column 2 sg13g2_IOPadAnalog (slice_esd2)",
      "padres of slice_esd2", "sg13g2_IOPadAnalog padres in column 2"),
 ], ids=["inv_x4_y", "esd2_padres"])
-def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column, pin, pad_pin):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+def test_slice_pin_that_misses_its_pad_pin_fails(built, template, tmp_path, edits, column, pin, pad_pin):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits), template)
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures > 0
@@ -302,8 +287,8 @@ def test_slice_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column,
     ("ring_rxbuf_c2p_open.txt", 10, "slice_rxbuf", "c2p", "c2p"),
     ("ring_rxbuf_c2p_en_open.txt", 10, "slice_rxbuf", "c2p_en", "c2p_en"),
 ])
-def test_logic_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column, cell, pin, pad_pin):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+def test_logic_pin_that_misses_its_pad_pin_fails(built, template, tmp_path, edits, column, cell, pin, pad_pin):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits), template)
     print("\n".join(lines))
     text = "\n".join(lines)
     assert failures > 0
@@ -321,8 +306,8 @@ def test_logic_pin_that_misses_its_pad_pin_fails(built, tmp_path, edits, column,
      "open: p2c of slice_tap at the core edge, 859.975, 195.960 on Metal2 lies on no metal of its layer",
      [0, 1, 3, 5, 6, 7, 8, 9, 10]),
 ])
-def test_rxbuf_z_that_misses_the_core_edge_fails(built, tmp_path, edits, message, failing):
-    lines, failures = ring.trace(edited_ring(built, tmp_path, edits))
+def test_rxbuf_z_that_misses_the_core_edge_fails(built, template, tmp_path, edits, message, failing):
+    lines, failures = ring.trace(edited_ring(built, tmp_path, edits), template)
     print("\n".join(lines))
     assert failures == len(failing)
     assert lines[-1].startswith("ring: trace FAIL")
@@ -349,3 +334,28 @@ def test_repeated_pads_get_their_own_nets():
     assert len(set(labels)) == len(labels)
     assert labels[:6] == ["inout4ma", "in", "analog", "vdd", "vss", "inout16ma"]
     assert labels[6:] == ["inout16ma_2", "inout16ma_3", "inout16ma_4", "inout16ma_5", "inout16ma_6"]
+
+
+def test_a_net_inside_a_repeated_cell_is_one_net_for_each_instance():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    table = kit.layer_table()
+    metal1 = layout.layer(*table["Metal1.drawing"])
+    inner = layout.create_cell("inner")
+    inner.shapes(metal1).insert(db.Box(0, 0, 1000, 1000))
+    top = layout.create_cell(ring.RING)
+    for x in (0, 5000):
+        top.insert(db.CellInstArray(inner.cell_index(), db.Trans(x, 0)))
+
+    # Probe both instances, then join them in the top cell
+    found = []
+    for joined in (False, True):
+        if joined:
+            top.shapes(metal1).insert(db.Box(500, 400, 5500, 600))
+        l2n, regions = ring.extract(layout, top, table)
+        nets = [ring.probe(l2n, regions["Metal1"], db.Point(x + 500, 500)) for x in (0, 5000)]
+        print(f"ring test: {'joined' if joined else 'apart'}: {nets}")
+        assert ring.probe(l2n, regions["Metal1"], db.Point(3000, 2000)) is None
+        found.append(nets)
+    assert found[0][0] != found[0][1]
+    assert found[1][0] == found[1][1]
