@@ -21,12 +21,22 @@ INVERTER = "slice_inv_x4"
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    cells = sorted(cell for cell in {key[0] for key in rail_vias.read_table(TABLE)} if not cell.startswith(array.NAME))
+    """The inverter alone, the one cell whose counts the cases change."""
     folder = tmp_path_factory.mktemp("build")
-    print(f"rail vias test: building {', '.join(cells)} and the pieces of their array in {folder}")
-    paths = generate(cells, str(folder / "gds"))
-    paths += array.generate(list(CELLS), str(folder / "gds"), str(folder / "cdl"), str(folder / "verilog"))
-    return {os.path.basename(path)[:-len(".gds")]: path for path in paths}
+    print(f"rail vias test: building {INVERTER} in {folder}")
+    return {INVERTER: generate([INVERTER], str(folder))[0]}
+
+
+@pytest.fixture(scope="module")
+def inverter_table(tmp_path_factory):
+    """The committed table's header and the inverter's rows."""
+    path = tmp_path_factory.mktemp("table") / "rail_vias_inverter.csv"
+    with open(TABLE) as handle:
+        lines = [line for line in handle if line.startswith(("cell,", f"{INVERTER},"))]
+    assert lines[0].startswith("cell,") and len(lines) > 1
+    path.write_text("".join(lines))
+    print(f"rail vias test: {len(lines) - 1} rows of {INVERTER} from {TABLE}")
+    return str(path)
 
 
 def run_check(capsys, paths, table=TABLE):
@@ -65,8 +75,12 @@ def erase_one(layout, cell, layer, box):
     raise AssertionError(f"no shape of {layer} inside {box}")
 
 
-def test_clean_build_passes(built):
-    command = [sys.executable, "-m", "driverslice.checks.rail_vias", "--table", TABLE] + list(built.values())
+def test_clean_build_passes(tmp_path):
+    cells = sorted(cell for cell in {key[0] for key in rail_vias.read_table(TABLE)} if not cell.startswith(array.NAME))
+    print(f"rail vias test: building {', '.join(cells)} and the pieces of their array in {tmp_path}")
+    paths = generate(cells, str(tmp_path / "gds"))
+    paths += array.generate(list(CELLS), str(tmp_path / "gds"), str(tmp_path / "cdl"), str(tmp_path / "verilog"))
+    command = [sys.executable, "-m", "driverslice.checks.rail_vias", "--table", TABLE] + paths
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
@@ -74,17 +88,17 @@ def test_clean_build_passes(built):
     assert "FAIL" not in result.stdout
 
 
-def test_one_via1_fewer_fails(built, template, tmp_path, capsys):
+def test_one_via1_fewer_fails(built, inverter_table, template, tmp_path, capsys):
     def change(layout, cell, layers):
         bottom, top = template.strap("VSS")
         erase_one(layout, cell, layers["via1"], to_box(layout, 0, bottom, template.width, top))
 
-    code, text = run_check(capsys, edited_copy(built, tmp_path, change))
+    code, text = run_check(capsys, edited_copy(built, tmp_path, change), inverter_table)
     assert code == 1
     assert f"{INVERTER} rail VSS 0.000 0.240 80.000 1.140 via1 77/78 via2 78/78 FAIL" in text
 
 
-def test_one_via1_more_fails(built, template, tmp_path, capsys):
+def test_one_via1_more_fails(built, inverter_table, template, tmp_path, capsys):
     def change(layout, cell, layers):
         sites = template.rail_via_sites()
         x = (sites[0] + sites[1]) / 2
@@ -93,18 +107,18 @@ def test_one_via1_more_fails(built, template, tmp_path, capsys):
         cell.shapes(layout.layer(*layers["via1"])).insert(to_box(layout, x - half, y - half, x + half, y + half))
         print(f"rail vias test: added a Via1 cut at {x:.3f}, {y:.3f}")
 
-    code, text = run_check(capsys, edited_copy(built, tmp_path, change))
+    code, text = run_check(capsys, edited_copy(built, tmp_path, change), inverter_table)
     assert code == 1
     assert f"{INVERTER} rail VSS 0.000 0.240 80.000 1.140 via1 79/78 via2 78/78 FAIL" in text
 
 
-def test_deleted_tap_contact_fails(built, template, tmp_path, capsys):
+def test_deleted_tap_contact_fails(built, inverter_table, template, tmp_path, capsys):
     def change(layout, cell, layers):
         side = template.side["ptap"].value
         erase_one(layout, cell, layers["cont"],
                   to_box(layout, side, template.y["ptap"], template.width - side, template.y["ptap_top"]))
 
-    code, text = run_check(capsys, edited_copy(built, tmp_path, change))
+    code, text = run_check(capsys, edited_copy(built, tmp_path, change), inverter_table)
     assert code == 1
     assert f"{INVERTER} ptap VSS 0.185 0.860 79.815 1.160 cont 233/234 FAIL" in text
 
