@@ -9,6 +9,7 @@ KIT_CELLS := sg13g2_inv_4 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 
 LIB_CORNERS := tt ss
 EXTRA_CORNERS := ff sf fs
 MAX_RUNS := 400
+RAIL_TABLE ?= tests/cases/rail_vias.csv
 
 # Wall time and core seconds of a step, for doc/ci_budget.rst
 TIMED = /usr/bin/time -f "time: $(1) %e s wall, %U s user, %S s system"
@@ -85,7 +86,7 @@ test: $(SETUP) extract lef
 # Own layout checks on the build. The merged ring is read from 2 um below
 # the pad edge up, so that the supply ties count and the pads' insides do not.
 check-rails: gds demo
-	$(call TIMED,check-rails) $(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/rail_vias.csv --prefix "$(PREFIX)" \
+	$(call TIMED,check-rails) $(PYTHON) -m driverslice.checks.rail_vias --table $(RAIL_TABLE) --prefix "$(PREFIX)" \
 	  $(foreach cell,$(CELLS),$(BUILD)/gds/$(PREFIX)$(cell).gds) $(wildcard $(BUILD)/gds/$(PREFIX)slice_array_*.gds)
 	$(PYTHON) -m driverslice.checks.rail_vias --table tests/cases/ring_vias.csv --above 178 $(BUILD)/demo/ring_segment.gds
 
