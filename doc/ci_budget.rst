@@ -152,3 +152,27 @@ demonstrator (``make demo``)                    9           9              11   
 The timed steps kept both cores busy for 84% of the 2-core run. The library's run grew by 772 core seconds. Its checks reported these wall times on 2 cores and on 8 (the checks of one phase share the run's cores, so each shows when it ended): ``drc`` 737 and 255 s, ``lvs`` and ``pex`` 890 and 175 s, ``logic`` 1,294 and 238 s, ``arcs`` 1,043 and 186 s, ``spec`` 1,002 and 210 s, and ``faults`` 499 and 205 s. The twenty pieces of the array set most of that growth, through their DRC, extraction and logic check. ``padres`` is held low in the array's vectors, because the kit's ``dantenna`` stalled the logic check of every piece that held ``slice_esd2`` for over 15 minutes while its bias ramped. The ring segment's run grew by 355 core seconds, which these runs do not explain, because the segment gained no pad and ``slice_esd2`` brings 21 devices where ``slice_rail`` had none. Its ``drc`` ended at 1,226 s on 2 cores. The tests grew by 114 core seconds and still run in one process, so on 2 cores they hold one core for 11 minutes while the other idles.
 
 The library now holds all eleven slices of the plan, and CI takes 45 min 20 s on 2 cores. The routed block of the pad ring in OpenROAD is the part still to come, estimated above at 20 to 30 minutes on 2 cores, which would put CI at 65 to 75 minutes there. The row ``ci:two_cores`` in ``signoff/pending`` gives these figures.
+
+Test time
+---------
+
+The tests run in one process, so their time counts in full on 2 cores as on 8. At eleven slices (commit bd15a98) they took 745 s, and three files held 607 s of it. Each case of ``tests/test_ring.py`` traced the whole ring of eleven pads, four cases of ``tests/test_rail_vias.py`` each counted every crossing of the whole build with its array pieces, and one case of ``tests/test_prefix.py`` built and checked the whole library with a prefix. The issue on test time gives 469 s at nine slices (commit 9318d22) and asks for half of that.
+
+From commit 8f32550 on, the ring trace extracts the merged metal in the ring's hierarchy, so each kit pad is extracted once, and it tells a net inside a pad by the pad's instance. It prints the same lines as the flat trace on the clean ring and on every edited ring of the tests, in 9 s instead of 19 s for the whole ring. The rail-via check counts the cuts on flat copies of the extracted layers and prints the same report, in 12 s instead of 61 s for the whole build and 10 s instead of 27 s for the ring. These times come from one run each.
+
+The tests build the demonstrator once for the session and hand one template to every trace. The ring cases of columns 0, 5 and 9 trace the first two, six and ten columns. The other ring cases still trace all eleven columns, because they name column 10 or count the columns. The rail-via cases that edit a cell read ``slice_inv_x4`` alone against its rows of the committed table, and only the clean case builds the whole library and checks it against the whole table (18 s). The prefix cases share one build of ``slice_inv_x4``, ``slice_tap`` and ``slice_esd2`` with their two array pieces.
+
+Both runs below were made at the same time on one machine with ``python3 -m pytest --durations=0 tests``, each held to a core of its own with ``taskset``. Separate runs on the same machine took 863 s for commit bd15a98 and 340 s for commit 8f32550, so the machine's load moves these figures by up to a sixth.
+
+================================  =========  =========
+File                              bd15a98    8f32550
+================================  =========  =========
+``tests/test_ring.py``            256        135
+``tests/test_rail_vias.py``       237        24
+``tests/test_prefix.py``          114        32
+``tests/test_timing_second.py``   50         58
+the other files                   88         91
+all tests, in seconds             745        341
+================================  =========  =========
+
+The tests now take 341 s, more than half of the 469 s that the issue gives. The ring tests still trace the whole ring in ten cases, at about 7 s each, and the second runs of the timing benches simulate for 58 s.

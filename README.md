@@ -104,7 +104,7 @@ The schematics `demo/ring_segment.cdl` and `demo/pad_row.cdl` include the kit's 
 | `make check-ring` | a DRC marker of `ring_segment` has no twin in `pad_row` or lies within 2 um of a slice, a slice pin or supply misses its pad pin or band, an open pin of a column's top slice misses the column's core edge, or the merged metal joins two different nets (`iovss` to `vss` is the only permitted join) |
 | `make gds` | the prefix starts with `sg13g2_`, or a written name equals a cell of `sg13g2_stdcell`, `sg13g2_io`, `sg13g2_pr` or `sg13g2_sram` |
 
-`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. Activ under `Recog.diode` is a diode (the `dantenna` of `slice_esd2`) and not a tap, and any other Activ without a gate that is neither a ptap nor an ntap stops the check. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
+`make checks` runs the first three, and `make check` runs them between the tests and the sign-off. `make check-ring` reads the report of the last `signoff run signoff/ring_segment.toml`, so `make check` runs it last. The rail-via check also reads the merged ring from 2 um below the pad edge up, against `tests/cases/ring_vias.csv`, so the Via3 cuts of the supply ties are counted too. Activ under `Recog.diode` is a diode (the `dantenna` of `slice_esd2`) and not a tap, and any other Activ without a gate that is neither a ptap nor an ntap stops the check. The table of expected cuts was written by `python3 -m driverslice.checks.rail_vias --write` from a clean build, and its counts must never be taken from the template. After a change that moves a via or a tap on purpose, you write it again and read the change in the diff. `make check-rails RAIL_TABLE=FILE` reads the slices and pieces against another table of the same form, as the prefix tests do for a build of three slices. The planted faults of `tests/faults/` are listed as `[[fault]]` in `signoff/driverslice.toml`, and `signoff run` applies each to a copy of the project.
 
 ## Views
 
