@@ -317,7 +317,8 @@ def test_rxbuf_z_that_misses_the_core_edge_fails(built, template, tmp_path, edit
 
 
 # Listed misses: the trace follows labels, so a cut between a pin's label and
-# its devices leaves every label on its net
+# its devices leaves every label on its net. Both stand in signoff/pending
+# under miss:check-ring, with what catches them instead
 @pytest.mark.xfail(strict=True, reason="the trace reads labels and not the devices behind them")
 @pytest.mark.parametrize("edits", ["ring_rxbuf_z_inner_open.txt", "ring_rxbuf_pad_inner_open.txt"])
 def test_rxbuf_pin_cut_from_its_devices_fails(built, tmp_path, edits):
