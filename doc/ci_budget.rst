@@ -156,7 +156,7 @@ The library now holds all eleven slices of the plan, and CI takes 45 min 20 s on
 Test time
 ---------
 
-The tests run in one process, so their time counts in full on 2 cores as on 8. At eleven slices (commit bd15a98) they took 745 s, and three files held 607 s of it. Each case of ``tests/test_ring.py`` traced the whole ring of eleven pads, four cases of ``tests/test_rail_vias.py`` each counted every crossing of the whole build with its array pieces, and one case of ``tests/test_prefix.py`` built and checked the whole library with a prefix. The issue on test time gives 469 s at nine slices (commit 9318d22) and asks for half of that.
+The tests run in one process, so their time counts in full on 2 cores as on 8. At eleven slices (commit bd15a98) they took 745 s, and three files held 607 s of it. Each case of ``tests/test_ring.py`` traced the whole ring of eleven pads, four cases of ``tests/test_rail_vias.py`` each counted every crossing of the whole build with its array pieces, and one case of ``tests/test_prefix.py`` built and checked the whole library with a prefix. At nine slices (commit 9318d22) they had taken 469 s on the machine that first timed them, and the aim is at most half of that, with no case dropped.
 
 From commit 8f32550 on, the ring trace extracts the merged metal in the ring's hierarchy, so each kit pad is extracted once, and it tells a net inside a pad by the pad's instance. It prints the same lines as the flat trace on the clean ring and on every edited ring of the tests, in 9 s instead of 19 s for the whole ring. The rail-via check counts the cuts on flat copies of the extracted layers and prints the same report, in 12 s instead of 61 s for the whole build and 10 s instead of 27 s for the ring. These times come from one run each.
 
@@ -175,4 +175,6 @@ the other files                   88         91
 all tests, in seconds             745        341
 ================================  =========  =========
 
-The tests now take 341 s, more than half of the 469 s that the issue gives. The ring tests still trace the whole ring in ten cases, at about 7 s each, and the second runs of the timing benches simulate for 58 s.
+The second runs of the timing benches ran the whole bench, six decks, to compare the figures of its first edge. From commit fbef3af on they run only the bench's two decks of that edge, at the supply and 10 mV above it, through the bench's own deck and figure code.
+
+Because the machine's load moves single runs so much, the aim is judged by two runs made side by side on this machine, each held to a core of its own with ``taskset``: commit 9318d22 at nine slices took 689 s (480 passed, 2 expected failures), and commit 4966cb5 at eleven slices took 315 s (575 passed, 2 expected failures), which is 46% of it. The ring tests took 256 and 115 s, the rail-via tests 168 and 22 s, the second runs of the timing benches 119 and 64 s, and the prefix tests 78 and 25 s. The ring tests still trace the whole ring in ten cases, at about 7 s each.
