@@ -178,3 +178,25 @@ all tests, in seconds             745        341
 The second runs of the timing benches ran the whole bench, six decks, to compare the figures of its first edge. From commit fbef3af on they run only the bench's two decks of that edge, at the supply and 10 mV above it, through the bench's own deck and figure code.
 
 Because the machine's load moves single runs so much, the aim is judged by two runs made side by side on this machine, each held to a core of its own with ``taskset``: commit 9318d22 at nine slices took 689 s (480 passed, 2 expected failures), and commit 4966cb5 at eleven slices took 315 s (575 passed, 2 expected failures), which is 46% of it. The ring tests took 256 and 115 s, the rail-via tests 168 and 22 s, the second runs of the timing benches 119 and 64 s, and the prefix tests 78 and 25 s. The ring tests still trace the whole ring in ten cases, at about 7 s each.
+
+After the repair of the abutment array
+--------------------------------------
+
+The array's pieces now place the built slices, ``slice_tap`` and ``slice_rail`` carry a smaller NWell, and the tests take less than half of their former time. The two runs below are ``.ci/run`` on clean clones of commit bdf270f with an empty HOME, one held to cores 0 and 1 and the other to cores 2 to 7 with ``taskset``. They ran side by side, so for the 20 minutes of the shorter run neither had the machine to itself.
+
+==============================================  ==========  =============  ==========  =============
+Part                                            2 cores     2 cores        6 cores     6 cores
+                                                wall        core seconds   wall        core seconds
+==============================================  ==========  =============  ==========  =============
+``make gds`` and ``signoff extract``            18          25             12          24
+tests (``pytest``, 577 tests, one process)      330         336            333         336
+``check-rails`` and ``check-repro``             44          43             42          42
+characterisation at tt and ss (``make lib``)    127         238            47          235
+demonstrator (``make demo``)                    10          10             8           8
+``signoff run signoff/driverslice.toml``        1,350       1,502          547         1,798
+``signoff run signoff/ring_segment.toml``       1,224       1,183          715         1,327
+``check-ring``                                  8           8              10          9
+``.ci/run`` as a whole                          1,914       not summed     1,192       not summed
+==============================================  ==========  =============  ==========  =============
+
+CI took 31 min 54 s on 2 cores, against 45 min 20 s at commit b55b8e5. The tests account for 5.5 minutes of the saving, and the two sign-off runs for most of the rest, although neither changed its checks. The earlier 2-core run had the machine to itself, so these figures do not separate the tests' share from the load. With the routed block estimated above at 20 to 30 minutes on 2 cores, CI would take 52 to 62 minutes there, and the row ``ci:two_cores`` in ``signoff/pending`` stands for the upper end.
